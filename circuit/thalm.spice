@@ -1,0 +1,31 @@
+* Thalm multiplying DLL
+.subckt thalm vdd vss ref_in clk600 clk200
++ band3 band2 band1 band0 code4 code3 code2 code1 code0 trim4 trim3 trim2 trim1 trim0
++ bias_en ring_en inj_en rst_n cmp_en pump_en hold_n preset_en
++ early in_window ref_lost vctrl
+
+* bias and reference path
+xbias vdd vss bias_en ibias vbias bias
+xrefbuf vdd vss ref_in vctrl vbias ref refbuf
+xrefdet vdd vss ref ibias ref_lost refdet
+
+* oscillator, taps and divider
+xring vdd vss ref sel vctrl vbias band3 band2 band1 band0 ring_en n0 n4 ring
+xtap vdd vss n0 clk tapbuf
+xdivider vdd vss clk rst_n inj_en div3 fb sel divider
+xbuf600 vdd vss clk clk600 buffer
+xbuf200 vdd vss div3 clk200 buffer
+
+* detector
+xrefgate vdd vss ref cmp_en vdd refg gate
+xfbgate vdd vss n4 sel cmp_en fbg gate
+xpfd vdd vss refg fbg up dn upb dnb pfd
+xarbiter vdd vss refg fbg early arbiter
+xlockwin vdd vss refg fbg vbias in_window lockwin
+
+* pump, hold switch and loop filter
+xpump vdd vss up dn upb dnb pump_en trim4 trim3 trim2 trim1 trim0 ibias vpump vctrl vguard pump
+xhold vdd vss vpump vctrl hold_n vguard hold
+xpreset vdd vss code4 code3 code2 code1 code0 preset_en vctrl preset
+xcloop vctrl vss cloop
+.ends thalm
