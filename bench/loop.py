@@ -180,7 +180,7 @@ def refine_v600(setup, band, guess, slope):
 def loop_deck(setup, band, code, start_volts):
     period = REFERENCE_PERIOD
     edge = 100e-12
-    # Reference rises at (k + 0.5) periods
+    # refbuf inverts, so ref_in falls where ref rises, at (k + 0.5) periods
     first_rise = 0.5 * period
     release = first_rise + (RELEASE_PERIODS - 1) * period + 0.5 * period + 3e-9
     injection = release + 0.5 * period - 3e-9
@@ -197,7 +197,7 @@ def loop_deck(setup, band, code, start_volts):
 
     body = [
         "vsup vdd 0 {vdd}",
-        f"vref ref_src 0 pulse(0 {{vdd}} {first_rise - edge / 2:.4e} {edge} {edge} {period / 2 - edge:.4e} {period})",
+        f"vref ref_src 0 pulse({{vdd}} 0 {first_rise - edge / 2:.4e} {edge} {edge} {period / 2 - edge:.4e} {period})",
         "rref ref_src ref_in 100",
         *(level_source(f"band{3 - index}", f"band{3 - index}", vdd * bit) for index, bit in enumerate(band_bits)),
         *(level_source(f"code{4 - index}", f"code{4 - index}", vdd * bit) for index, bit in enumerate(code_bits)),
@@ -218,7 +218,7 @@ def loop_deck(setup, band, code, start_volts):
         "xlwin in_window 0 0 vdd vdd in_window_q sky130_fd_sc_hd__buf_2",
         "xllost ref_lost 0 0 vdd vdd ref_lost_q sky130_fd_sc_hd__buf_2",
         f".ic v(vctrl)={start_volts:.4f}",
-        f".tran 2p {stop:.4e} 0 4p",
+        f".tran 2p {stop:.4e} 0 8p",
         ".control",
         "set wr_singlescale",
         "run",

@@ -1,0 +1,55 @@
+# Thalm build and checks
+
+CORNER ?= tt
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCHES := ring divider capture pfd_pump pump_range arbiter refstop paths preset
+JOBS ?= $(shell nproc)
+SETUP := build/setup.stamp
+
+.PHONY: all setup loop benches check test signoff dev-loop model logic relock layout datasheet clean
+
+all: check
+
+# Install the Python packages that the scripts import
+setup: $(SETUP)
+$(SETUP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# Whole loop on transistors at one corner
+loop: $(SETUP)
+	$(SIGNOFF) sim signoff/thalm.toml loop --corner $(CORNER) -j 1 --out build/loop/$(CORNER)
+
+# Block benches at one corner
+benches: $(SETUP)
+	@for bench in $(BENCHES); do \
+	  echo "benches: $$bench at $(CORNER)"; \
+	  $(SIGNOFF) sim signoff/thalm.toml $$bench --corner $(CORNER) -j $(JOBS) --out build/benches/$$bench/$(CORNER) || exit 1; \
+	done
+
+# Mixed behavioural and transistor loop while integrating, for example TRANSISTOR=ring,divider
+dev-loop: $(SETUP)
+	$(PYTHON) bench/loop.py dev --corner $(CORNER) --transistor "$(TRANSISTOR)" --workdir build/dev_loop
+
+# Tests of the measurement code, then sign-off on every configuration
+check: test signoff
+
+test: $(SETUP)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(SETUP)
+	@for config in $(CONFIGS); do \
+	  echo "check: signoff run $$config"; \
+	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	done
+
+model logic relock layout datasheet:
+	@echo "make $@: not built yet; see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

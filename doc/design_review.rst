@@ -1,0 +1,163 @@
+Design review
+=============
+
+Thalm's plan was reviewed three times before and during the first build: the plan itself (R1 to R13), two further reads of the plan (Q1 to Q5) and the changes made while building the first loop (S1 to S6). Each finding was worked as a concrete case by reading the plan and the specification. The table gives the case, its severity, the fix, and the run or test that covers it with its state. A run named as "planned" has not been built yet and its item stands in ``signoff/pending``.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A 3-bit preset steps 0.1 V, so the best code can leave the ring 500 to 700 ps a period off, outside the mux capture, and the count reads as a failed calibration.
+     - serious
+     - 5-bit preset of 22.6 mV taps, 64-cycle windows for the last two bits, nearer of the last two codes, failure threshold of half a tap plus one count.
+     - Planned: logic bench with the model at 180 and 420 MHz/V, 600 MHz midway between taps and at both ends of the code range; model cold start at every corner. The preset DAC itself is checked by ``bench/preset.sp``.
+   * - R2
+     - With no way to turn injection off, a fast ring waits at the mux and counts exactly 12 a period, so the band search never sees "too fast".
+     - serious
+     - ``inj_en`` is ANDed into sel, and the search counts with injection off.
+     - ``bench/capture.sp`` prints the count with injection on and off in band 0. Planned: logic bench with the model ring 5% fast.
+   * - R3
+     - The loop gain range was misstated (0.076 at the extremes) and a trim vote right after a code change sees the old error, so the search can end 21 to 23 ps off.
+     - serious
+     - Icp 150 uA (G 0.11 to 0.61), 50 settling cycles before the trim, 24-cycle wait before each 16-cycle vote.
+     - Planned: logic bench with the model at the lowest and highest G. ``bench/pfd_pump.sp`` runs the same binary search with one settled measurement a step.
+   * - R4
+     - A NAND mutex holds its grant only while the winning request lasts. fbgate ends with sel, so a bare mutex reads "reference first" for most of the period and the trim runs to a rail.
+     - serious
+     - The mutex decision is captured by a latch 150 to 250 ps after the later edge and held for the period.
+     - ``bench/arbiter.sp`` at every corner with the real gates and a sel-like enable, feedback 20 ps early and late in both orders.
+   * - R5
+     - refgate passed reference edges through standby while fbgate had none, so a stale UP met the pump at wake and cost 17 to 35 cycles.
+     - serious
+     - cmp_en gates both detector inputs and is low through standby. The restart pairs the first reference edge with the first natural edge.
+     - Planned: transistor wake run at tt, ss and ff. The closed-loop run (``loop``) raises cmp_en, the pump and the hold switch in the reference's low half after the first injection, and its first periods show no stale pulse.
+   * - R6
+     - A single-type follower cannot hold the dump node over 0.5 to 1.2 V, so steering nodes swing 0.5 V a pulse and the guard is 0.6 V off.
+     - serious
+     - Rail-to-rail unity-gain buffer of lvt devices, offset under 10 mV with mismatch.
+     - ``bench/pump_range.sp`` sweeps vctrl 0.5 to 1.2 V at every corner.
+   * - R7
+     - The sel path through tapbuf, a flop and a driver slows at ss and leaves an early capture window of 165 to 250 ps.
+     - serious
+     - sel is launched by one ring-rate flop, the early window is at least 400 ps at ss, and it is measured per corner for the model.
+     - ``bench/capture.sp`` steps the reference early in 25 ps steps and prints ``w_early_ps`` at every corner. See S3.
+   * - R8
+     - With the reference stopped the detector latches DN and the pump drains vctrl through the closed hold switch.
+     - serious
+     - refdet (retriggerable timer of 2 to 3 periods) opens hold and disables the pump.
+     - ``bench/refstop.sp`` stops the reference for 2 us. S1 shows that the drain is far faster than first estimated.
+   * - R9
+     - A count-based lock detector fires on every sleep and needs 65 to 96 cycles to confirm relock.
+     - serious
+     - Phase-based lock from lockwin, frozen through standby, relock confirmed in 4 in-window cycles by cycle 12.
+     - Planned: logic bench (sleep 100 us and wake; wake 40 mV off).
+   * - R10
+     - An extracted ring runs at 0.45 to 0.8 of its schematic, so a ring sized to the range on the schematic misses it after layout.
+     - serious
+     - Estimated wire loads in the schematic, targets of 760 MHz at ss and 390 MHz at ff, 4-bit bank of steps no larger than 12%.
+     - ``bench/ring.sp`` at every corner on the schematic. Planned: the crossings and the extracted ring.
+   * - R11
+     - The trim nulls the error at the detector, but the spur depends on where the reference lands at the mux, and the two paths differ by an amount no trim sees.
+     - serious
+     - refbuf ends in a ring-stage replica, and the spur budget carries the untrimmed path terms (8 ps).
+     - ``bench/paths.sp`` prints the mux and gate path differences. ``loop`` prints ``spur_dbc``.
+   * - R12
+     - A fixed 40-period run at the lowest gain leaves 7.6 ps of settling residue, which the spur reads as static error.
+     - serious
+     - Run until the model's error is under 2 ps, then 10 periods, or the two-run form above 30 minutes a corner.
+     - ``loop`` runs a fixed 35 periods from a 200 ps start and prints its wall time per corner (``loop_wall_s``). The model-driven length is planned with the model.
+   * - R13
+     - A ring FoM of -150 dBc/Hz at 0.7 mW gives -92.9 dBc/Hz at 1 MHz, not -96.
+     - minor
+     - Ring budget 1.2 mW, -95 dBc/Hz.
+     - Planned: model jitter with the noise by source. The phase-noise measurement and its tests are in ``measure/phasenoise.py``.
+
+Findings of the second read
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - A slow ring whose natural n4 edge comes 400 ps after the reference loses its feedback edge when sel closes a fixed time after the injected edge. UP then stays on and vctrl runs to the top.
+     - serious
+     - sel falls 200 to 450 ps after the injected edge, so it stays open past a natural edge up to about 400 ps late. Recovery from a lost edge on lost lock is a logic item.
+     - ``bench/capture.sp`` prints ``slow_start_ok`` for a ring 400 ps late.
+   * - Q2
+     - The guard buffer sensed the pump's own output, which floats in standby, so the guard drifted and the reconnection step reached 28 mV.
+     - serious
+     - The pump has a sense input on the loop capacitor side of hold, and its idle output is tied to vguard.
+     - ``bench/pump_range.sp`` (guard within 10 mV). Planned: droop and reconnection step from pump, hold and cloop together.
+   * - Q3
+     - The divider reset could be released on the same reference edge that clocks the divider, so the first period can start one ring cycle off.
+     - serious
+     - The release is moved clear of both reference edges (3 ns after the idle falling edge in the loop run). S4 shows that the logic needs a retiming flop inside the divider to do this.
+     - ``loop`` counts 12 ring cycles in every period from the first. Planned: restart run with the logic's extreme output delays.
+   * - Q4
+     - Codes calibrated at one temperature leave too little tuning range when the die warms from -40 to 125 C with the codes frozen.
+     - serious
+     - Not fixed yet: the drift with frozen codes must be measured first.
+     - Planned: ring bench with the band frozen, swept over temperature and supply from each calibration extreme.
+   * - Q5
+     - The duty bench fed the divider from a clean source, so the ring's and tapbuf's duty error never reached the div3 figure, and nothing printed clk600's duty.
+     - serious
+     - The divider bench is driven by the transistor ring and tapbuf with mismatch in all three, and prints the clk600 duty.
+     - ``bench/divider.sp`` prints ``duty_pct`` and ``clk600_duty_pct`` over 20 mismatch samples at every corner.
+
+Findings on the changes made while building
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - With the reference stopped low, n4's natural edge latches DN about 20 ns later and refdet trips only at 40 to 60 ns, so DN runs 20 to 40 ns and vctrl falls 0.6 to 1.2 V (150 uA into 5 pF is 30 mV/ns).
+     - serious
+     - Not fixed yet. The pump must stop within the period of the missing edge, for example when UP or DN has been high for about 1.5 ns, and the stored preset must be applied again before the restart.
+     - ``bench/refstop.sp`` shows the drift. Planned: the same run at every corner with the fix.
+   * - S2
+     - hold_n and pump en follow ref_lost back up before the logic has taken a clock, while the divider's dynamic state may have decayed.
+     - serious
+     - Planned in the logic: ref_lost sets an asynchronous-set flag that forces the standby state until the sequencer restarts.
+     - Planned: logic bench with ref_lost clearing 0.1 ns after the first returning edge.
+   * - S3
+     - tapbuf's delay (145 to 236 ps at ss) comes out of both ends of the sel window if sel is timed from clk.
+     - serious
+     - Every sel delay is referred to n0, with tapbuf's delay in the budget.
+     - ``bench/capture.sp`` measures the window from n0 at every corner.
+   * - S4
+     - A logic release of rst_n on the falling reference edge races the clk edge that the same reference edge makes through the waiting ring.
+     - serious
+     - Planned: retime the release inside the divider on clk's rising edge.
+     - Planned: restart run with the synthesized logic's drivers at ff and ss.
+   * - S5
+     - Raising cmp_en while n4 and sel are high makes a false feedback edge 7 ns before the injected edge.
+     - minor
+     - cmp_en, pump en and hold_n rise in the reference's low half after the first injection, when sel and ref are low.
+     - ``loop`` uses this order.
+   * - S6
+     - With hold closed and the pump disabled, the buffer's offset drives cloop through the tie switch.
+     - minor
+     - Planned: the tie switch closes only while both pump en and hold_n are low, or the sequencer orders them and an assertion checks it.
+     - Planned: logic bench assertion.

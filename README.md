@@ -1,0 +1,51 @@
+# Thalm
+
+Thalm is a multiplying delay-locked loop (MDLL) for SKY130 at 1.8 V. From a 50 MHz reference it makes 600 MHz (N = 12) and, from the same divider, a 200 MHz clock with a true 50% duty cycle, both loaded by 0.2 pF. It clocks a burst-mode, half-rate serial transmitter whose lanes sleep between bursts, so Thalm keeps its codes through standby and relocks within a few reference cycles.
+
+A five-stage current-starved ring runs at 600 MHz. Its first stage is an inverting 2:1 mux that, once every twelve ring cycles, passes the reference edge in place of the ring's own edge, so phase error never builds up for longer than one reference period. A NAND phase-frequency detector compares the reference with the ring's natural edge in the same window, and a cascoded current-steering charge pump on a single 5 pF capacitor trims the ring's delay until the two coincide. A TSPC divide-by-three on both clock edges, then a divide-by-four, give the 200 MHz output and generate the mux select at ring rate.
+
+```
+ref_in -> refbuf --+-----------------------------------> ring.ref
+                   |   refdet -> ref_lost                ring (mux + 4 starved stages, 4-bit cap bank)
+                   |                                       | n0                    | n4
+                   |                                     tapbuf                    |
+                   |                                 +-----+------+                |
+                   |                              divider       buffer -> clk600   |
+                   |         inj_en, rst_n ->  (div3, fb, sel)                     |
+                   |                              | div3 -> buffer -> clk200       |
+                   |                              | sel -> ring.sel, fbgate        |
+                   +-> refgate(cmp_en) -> pfd <- fbgate(n4, sel, cmp_en) <---------+
+                                           | up/dn    arbiter -> early   lockwin -> in_window
+                                         pump (trim) -> hold -> vctrl on cloop <- preset DAC
+                                         bias (beta multiplier)
+```
+
+## Results
+
+Each figure names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or from the model. Random jitter is an estimate and is not given yet. Rows not yet met or not yet built are listed in `signoff/pending`.
+
+| Row | Specification | Figure | Run |
+|---|---|---|---|
+| Lock on transistors, typical | locked | see below | `make loop CORNER=tt`, schematic |
+
+## Use
+
+You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off tool. Only a run that ends SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+
+```
+make loop CORNER=tt     # whole loop on transistors at one corner (tt, ss or ff)
+make check              # tests of the measurement code, then signoff run on each configuration
+```
+
+Both commands install the Python packages that the scripts import on first use. `make benches CORNER=ss` runs the block benches at one corner, and `make dev-loop TRANSISTOR=ring,divider` runs the loop with the named blocks on transistors and the rest behavioural, which is how the loop was first closed.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuit/` | one SPICE subcircuit a block, and the top `thalm`, which only wires them |
+| `bench/` | ngspice testbenches of the blocks, and `loop.py`, the closed-loop run |
+| `bench/dev/` | behavioural stand-ins with the blocks' ports, for the development loop |
+| `measure/` | edge-time and phase-noise measurements, with tests in `tests/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review table and notes on design failures |
