@@ -1,0 +1,191 @@
+Divider duty bench
+
+.include ../circuit/ring.spice
+.include ../circuit/tapbuf.spice
+.include ../circuit/divider.spice
+.include ../circuit/buffer.spice
+.include ../circuit/bias.spice
+.include ../circuit/gate.spice
+
+.param vctl=0.85 bit3=1 bit2=0 bit1=0 bit0=0
+
+* Supplies
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* Band bits from register stand-ins
+vb3 b3in 0 {bit3*vdd}
+vb2 b2in 0 {bit2*vdd}
+vb1 b1in 0 {bit1*vdd}
+vb0 b0in 0 {bit0*vdd}
+xb3 b3in vss vss vdd vdd band3 sky130_fd_sc_hd__buf_2
+xb2 b2in vss vss vdd vdd band2 sky130_fd_sc_hd__buf_2
+xb1 b1in vss vss vdd vdd band1 sky130_fd_sc_hd__buf_2
+xb0 b0in vss vss vdd vdd band0 sky130_fd_sc_hd__buf_2
+
+* Enable the ring after the operating point so it starts from a clean edge
+ven enin 0 pwl(0 0 1n 0 1.05n {vdd})
+xen enin vss vss vdd vdd en sky130_fd_sc_hd__buf_2
+
+* Hold the ring's sel and ref low so it runs free
+vsel selin 0 0
+xsel selin vss vss vdd vdd ringsel sky130_fd_sc_hd__buf_2
+vref refin 0 0
+xref refin vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
+
+* Release the divider once the ring runs, injection off
+vrst rstin 0 pwl(0 0 4n 0 4.05n {vdd})
+xrst rstin vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
+vinj injin 0 0
+xinj injin vss vss vdd vdd inj_en sky130_fd_sc_hd__buf_2
+
+* Bias block, enabled from the start
+vbiasen biasin 0 {vdd}
+xbiasen biasin vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
+xbias vdd vss bias_en ibias vbias bias
+
+* Control voltage through about 10 kOhm
+vctl vctlin 0 {vctl}
+xrctl vctlin vctrl vss sky130_fd_pr__res_xhigh_po_0p35 l=1.8
+
+* Ring, tap buffer and divider
+xring vdd vss ref ringsel vctrl vbias band3 band2 band1 band0 en n0 n4 ring
+xtap vdd vss n0 clk tapbuf
+xdut vdd vss clk rst_n inj_en div3 fb sel divider
+
+* Output buffers into 0.2 pF
+xbuf200 vdd vss div3 clk200 buffer
+xbuf600 vdd vss clk clk600 buffer
+cl200 clk200 vss 0.2p
+cl600 clk600 vss 0.2p
+
+* Load sel with fbgate and a copy of the mux select devices
+xfbgate vdd vss n4 sel inj_en fbg gate
+xmseln selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmselp selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmselfp vdd sel vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmselrn vss sel vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+.control
+let settle = 20e-9
+let nper = 8
+
+* Search the band bits for the ring nearest 600 MHz at mid vctrl
+* Measure late in each run, because the ring speeds up by a few percent over its first 20 ns.
+let band = 0
+let fbest = 0
+let bbest = -1
+foreach bit 3 2 1 0
+ let trial = band + 2^$bit
+ let x3 = floor(trial / 8)
+ let x2 = floor((trial - 8 * x3) / 4)
+ let x1 = floor((trial - 8 * x3 - 4 * x2) / 2)
+ let x0 = trial - 8 * x3 - 4 * x2 - 2 * x1
+ alterparam bit3 = $&x3
+ alterparam bit2 = $&x2
+ alterparam bit1 = $&x1
+ alterparam bit0 = $&x0
+ reset
+ tran 5p 26n 0 10p
+ let ta = -1
+ let tb = -1
+ meas tran ta when v(n4)=0.9 rise=1 td=14n
+ meas tran tb when v(n4)=0.9 rise=5 td=14n
+ if ta > 0 and tb > ta
+  let f = 4 / (tb - ta) / 1e6
+ else
+  let f = 0
+ end
+ echo "band search: band $&trial runs at $&f MHz"
+ if f > 0 and f <= 600
+  let band = trial
+ end
+ if f > 0 and abs(f - 600) < abs(fbest - 600)
+  let fbest = f
+  let bbest = trial
+ end
+ destroy
+end
+if bbest < 0
+ echo "divider bench: the ring did not oscillate in any band tried, no figures"
+ quit
+end
+echo "divider bench: using band $&bbest ($&fbest MHz)"
+
+* Run the chosen band long enough to settle and average
+let x3 = floor(bbest / 8)
+let x2 = floor((bbest - 8 * x3) / 4)
+let x1 = floor((bbest - 8 * x3 - 4 * x2) / 2)
+let x0 = bbest - 8 * x3 - 4 * x2 - 2 * x1
+alterparam bit3 = $&x3
+alterparam bit2 = $&x2
+alterparam bit1 = $&x1
+alterparam bit0 = $&x0
+reset
+let tstop = settle + (nper + 2) * 3 / (fbest * 1e6)
+let tmax = 1 / (250 * fbest * 1e6)
+tran 2p $&tstop 0 $&tmax
+echo "divider bench: transient done to $&tstop s"
+
+* Measure each duty from edge times, rising edge to rising edge
+let half = v(vdd)[0] / 2
+let c200 = v(clk200) - half
+let c600 = v(clk600) - half
+let good = 1
+foreach scale 1 3
+ if $scale = 1
+  set signal = c200
+ else
+  set signal = c600
+ end
+ let ncyc = $scale * nper
+ let first = -1
+ meas tran first when $signal=0 rise=1 td=$&settle
+ if first < 0
+  let good = 0
+ end
+ let high = 0
+ let k = 1
+ while k <= ncyc and good > 0
+  let tr = -1
+  let tf = -1
+  meas tran tr when $signal=0 rise=$&k td=$&settle
+  meas tran tf when $signal=0 fall=1 td=$&tr
+  if tr > 0 and tf > tr
+   let high = high + tf - tr
+  else
+   let good = 0
+  end
+  let k = k + 1
+ end
+ let last = -1
+ let kend = ncyc + 1
+ meas tran last when $signal=0 rise=$&kend td=$&settle
+ if last <= first
+  let good = 0
+ end
+ if good > 0
+  if $scale = 1
+   let duty_c200 = 100 * high / (last - first)
+   let period_c200 = (last - first) / ncyc
+  else
+   let duty_c600 = 100 * high / (last - first)
+   let period_c600 = (last - first) / ncyc
+  end
+ end
+end
+
+if good > 0
+ let duty_pct = duty_c200
+ let clk600_duty_pct = duty_c600
+ let f_ring_mhz = 1e-6 / period_c600
+ echo "duty_pct = $&duty_pct"
+ echo "clk600_duty_pct = $&clk600_duty_pct"
+ echo "f_ring_mhz = $&f_ring_mhz"
+else
+ echo "divider bench: an edge was missing in the measuring window, no figures"
+end
+quit
+.endc
+
+.end
