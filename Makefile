@@ -5,11 +5,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := ring divider capture pfd_pump pump_range arbiter refstop paths preset
+BENCHES := ring divider capture pfd_pump pump_range arbiter paths preset
+LONG_BENCHES := refstop
 JOBS ?= $(shell nproc)
 SETUP := build/setup.stamp
 
-.PHONY: all setup loop benches check test signoff dev-loop model logic relock layout datasheet clean
+.PHONY: all setup loop benches long check test signoff dev-loop plots model logic relock layout datasheet clean
 
 all: check
 
@@ -29,6 +30,13 @@ benches: $(SETUP)
 	@for bench in $(BENCHES); do \
 	  echo "benches: $$bench at $(CORNER)"; \
 	  $(SIGNOFF) sim signoff/thalm.toml $$bench --corner $(CORNER) -j $(JOBS) --out build/benches/$$bench/$(CORNER) || exit 1; \
+	done
+
+# Runs too long for the sign-off run, recorded in doc/long_runs.rst
+long: $(SETUP)
+	@for bench in $(LONG_BENCHES); do \
+	  echo "long: $$bench at $(CORNER)"; \
+	  $(SIGNOFF) sim bench/long.toml $$bench --corner $(CORNER) -j 1 --out build/long/$$bench/$(CORNER) || exit 1; \
 	done
 
 # Mixed behavioural and transistor loop while integrating, for example TRANSISTOR=ring,divider
