@@ -43,6 +43,10 @@ long: $(SETUP)
 dev-loop: $(SETUP)
 	$(PYTHON) bench/loop.py dev --corner $(CORNER) --transistor "$(TRANSISTOR)" --workdir build/dev_loop
 
+# Datasheet plots from the ring bench and loop run at tt (run those first)
+plots: $(SETUP)
+	$(PYTHON) doc/plots.py --ring-log build/benches/ring/tt/spec/ring/tt/run.log --loop-data build/loop/tt/spec/loop/tt/loop.txt
+
 # Tests of the measurement code, then sign-off on every configuration
 check: test signoff
 

@@ -26,8 +26,8 @@ RATIO = 12
 TARGET_HZ = RATIO / REFERENCE_PERIOD
 START_ERROR = -200e-12
 PRESET_LOW, PRESET_HIGH, PRESET_TAPS = 0.5, 1.2, 32
-RELEASE_PERIODS = 10
-LOOP_PERIODS = 35
+RELEASE_PERIODS = 3
+LOOP_PERIODS = 28
 TAIL_PERIODS = 10
 
 
@@ -186,18 +186,22 @@ def loop_deck(setup, band, code, start_volts):
     injection = release + 0.5 * period - 3e-9
     enable = injection + 0.75 * period
     stop = injection + LOOP_PERIODS * period + 0.25 * period
+    # tanh(k sin) edges of about 100 ps from 10 to 90 %
+    sharpness = 0.8 / (2 * 3.14159265 / period * edge / 2)
     code_bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     band_bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = setup.vdd
 
+    # Smooth steps and edges: ngspice lost the pulse source's breakpoints to rounding and
+    # stopped with a timestep of 1e-23 s at the second reference edge.
     def step(name, node, at, rising=True):
-        low, high = (0, vdd) if rising else (vdd, 0)
-        return (f"v{name} {node}_in 0 pwl(0 {low} {at:.4e} {low} {at + edge:.4e} {high})\n"
+        sign = 1 if rising else -1
+        return (f"b{name} {node}_in 0 v = {{vdd}} * 0.5 * (1 + {sign} * tanh((time - {at:.4e}) / {edge / 3:.3e}))\n"
                 f"x{name} {node}_in 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2")
 
     body = [
         "vsup vdd 0 {vdd}",
-        f"vref ref_src 0 pulse({{vdd}} 0 {first_rise - edge / 2:.4e} {edge} {edge} {period / 2 - edge:.4e} {period})",
+        f"bref ref_src 0 v = {{vdd}} * 0.5 * (1 - tanh({sharpness:.1f} * sin(2 * pi * (time - {first_rise:.4e}) / {period:.4e})))",
         "rref ref_src ref_in 100",
         *(level_source(f"band{3 - index}", f"band{3 - index}", vdd * bit) for index, bit in enumerate(band_bits)),
         *(level_source(f"code{4 - index}", f"code{4 - index}", vdd * bit) for index, bit in enumerate(code_bits)),

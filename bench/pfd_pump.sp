@@ -113,11 +113,11 @@ foreach w 8 4 2 1
   alterparam bit0 = $&x0
   set trialband = $&trial
   reset
-  tran 10p 12n 0 10p
+  tran 10p 20n 0 10p
   let ta = 0
   let tb = 0
-  meas tran ta when v(n4)=v(half) rise=1 td=4n
-  meas tran tb when v(n4)=v(half) rise=3 td=4n
+  meas tran ta when v(n4)=v(half) rise=1 td=8n
+  meas tran tb when v(n4)=v(half) rise=3 td=8n
   let f = 0
   if tb > ta
     let f = 2/(tb - ta)
@@ -154,11 +154,11 @@ alterparam bit1 = $&x1
 alterparam bit0 = $&x0
 alterparam vr = $vhi
 reset
-tran 10p 12n 0 10p
+tran 10p 20n 0 10p
 let ta = 0
 let tb = 0
-meas tran ta when v(n4)=v(half) rise=1 td=4n
-meas tran tb when v(n4)=v(half) rise=3 td=4n
+meas tran ta when v(n4)=v(half) rise=1 td=8n
+meas tran tb when v(n4)=v(half) rise=3 td=8n
 let f = 0
 if tb > ta
   let f = 2/(tb - ta)
@@ -196,11 +196,11 @@ foreach end 0 1
   if $fend = 0
     alterparam vr = $vend
     reset
-    tran 10p 12n 0 10p
+    tran 10p 20n 0 10p
     let ta = 0
     let tb = 0
-    meas tran ta when v(n4)=v(half) rise=1 td=4n
-    meas tran tb when v(n4)=v(half) rise=3 td=4n
+    meas tran ta when v(n4)=v(half) rise=1 td=8n
+    meas tran tb when v(n4)=v(half) rise=3 td=8n
     let f = 0
     if tb > ta
       let f = 2/(tb - ta)
@@ -224,11 +224,11 @@ foreach k 1 2
   set vtrial = $&vnew
   alterparam vr = $vtrial
   reset
-  tran 10p 12n 0 10p
+  tran 10p 20n 0 10p
   let ta = 0
   let tb = 0
-  meas tran ta when v(n4)=v(half) rise=1 td=4n
-  meas tran tb when v(n4)=v(half) rise=3 td=4n
+  meas tran ta when v(n4)=v(half) rise=1 td=8n
+  meas tran tb when v(n4)=v(half) rise=3 td=8n
   let f = 0
   if tb > ta
     let f = 2/(tb - ta)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Thalm's plan was reviewed three times before and during the first build: the plan itself (R1 to R13), two further reads of the plan (Q1 to Q5) and the changes made while building the first loop (S1 to S6). Each finding was worked as a concrete case by reading the plan and the specification. The table gives the case, its severity, the fix, and the run or test that covers it with its state. A run named as "planned" has not been built yet and its item stands in ``signoff/pending``.
+Thalm's plan was reviewed four times before and during the first build: the plan itself (R1 to R13), a second read of the plan (Q1 to Q5), the changes made before the blocks were built (S1 to S6), and the divider's select as built (T1 to T3). Each finding was worked as a concrete case by reading the plan and the specification. The table gives the case, its severity, the fix, and the run or test that covers it with its state. A run named as "planned" has not been built yet and its item stands in ``signoff/pending``.
 
 Findings on the plan
 --------------------
@@ -161,3 +161,33 @@ Findings on the changes made while building
      - minor
      - Planned: the tie switch closes only while both pump en and hold_n are low, or the sequencer orders them and an assertion checks it.
      - Planned: logic bench assertion.
+
+Findings on the divider's select as built
+-----------------------------------------
+
+The divider makes sel as a gated clock: a falling-edge flop arms it in the eleventh ring cycle, and sel then follows clk's rising edge R12 and its falling edge F0 (the injected edge) through two gates. It holds sel high while rst_n is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - refbuf inverts, so a release of rst_n from a register on ``ref_in``'s rising edge lands while clk is still low (262 ps ahead of clk at ff and tt in a restart check). sel drops, the divider counts the next edge, and the first period holds 11 ring cycles, a DN pulse of about 1.67 ns.
+     - serious
+     - Planned in the logic with S4: the divider retimes rst_n on clk's rising edge, and pump en and hold_n stay low until the first pair after the restart. The loop run releases rst_n 3 ns after the falling edge of ``ref``, while clk is high.
+     - Planned: restart run with the synthesized logic's drivers at every corner and the crossings.
+   * - T2
+     - The early capture window is 225, 112 and 323 ps at tt, ss and ff, short of 400 ps at every corner. At ss a 300 ps early first error grows to 567 ps before it shrinks, and an error past about 730 ps is not injected cleanly.
+     - serious
+     - Not fixed yet. Take sel's rising edge from n4's falling edge ahead of tapbuf, gated by the armed flop, which wins back most of the mux and tapbuf delays. The loop run starts with the ring fast, which the late window (over 2.9 ns) always captures.
+     - ``capture_early`` row of ``bench/capture.sp``, pending with its figure.
+   * - T3
+     - The ring runs about 13% slow for its first 5 to 7 ns after en rises, so a wake with en only 9.5 ns ahead of the injection slips 95 to 221 ps in the first period.
+     - minor
+     - Raise ring en at least one reference period before the release. The loop run raises it ten periods ahead.
+     - Planned: wake run at ss and ff with en one and two periods ahead.

@@ -28,6 +28,31 @@ Each figure names the run that made it and whether it comes from the schematic (
 |---|---|---|---|
 | Lock on transistors, typical | locked | see below | `make loop CORNER=tt`, schematic |
 
+## Ports
+
+The top subcircuit `thalm` (`circuit/thalm.spice`) only wires the blocks. Codes and controls come from the logic's registers, which the benches stand in for with kit buffers (`sky130_fd_sc_hd__buf_2`).
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V +/- 5% |
+| ref_in | in | 50 MHz reference; refbuf inverts it, so the injected edge is the falling edge of ref_in |
+| clk600, clk200 | out | 600 MHz and 200 MHz outputs, each into 0.2 pF |
+| band3..band0 | in | ring band, 15 fastest |
+| code4..code0 | in | preset tap, 0.5 V + code x 22.6 mV at 1.8 V |
+| trim4..trim0 | in | two's complement trim of the UP current, 1% of Icp a step |
+| bias_en, ring_en | in | bias and ring enables; ring_en low holds the mux output low |
+| inj_en | in | injection enable; low lets the ring run free for counting |
+| rst_n | in | divider reset, low holds sel high so the ring waits for the next reference edge |
+| cmp_en | in | gates both detector inputs |
+| pump_en, hold_n | in | pump enable and hold switch (high closes it) |
+| preset_en | in | connects the preset DAC to vctrl |
+| early, in_window, ref_lost | out | arbiter decision, lock window and reference loss, to the logic |
+| vctrl | inout | the loop capacitor node, for probing |
+
+## Restart
+
+The loop is closed by a restart, and the closed-loop run uses the same order. With rst_n low and inj_en high, sel is held high and the ring waits at the mux with its output following the reference. rst_n rises 3 ns after a falling edge of the buffered reference, while clk is high and static. The next rising reference edge is injected and starts the ring. cmp_en, pump_en and hold_n rise in the low half of the reference after that injection, when sel and the reference are both low, so that neither detector gate makes a false edge. The first pair that the detector sees is the next reference edge and the ring's natural edge twelve cycles later.
+
 ## Use
 
 You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the project's sign-off tool. Only a run that ends SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
