@@ -24,9 +24,19 @@ ref_in -> refbuf --+-----------------------------------> ring.ref
 
 Each figure names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or from the model. Random jitter is an estimate and is not given yet. Rows not yet met or not yet built are listed in `signoff/pending`.
 
-| Row | Specification | Figure | Run |
+| Row | Specification | Figure (worst corner) | Run |
 |---|---|---|---|
-| Lock on transistors, typical | locked | see below | `make loop CORNER=tt`, schematic |
+| Range, lowest band | at most 450 MHz | 351.6 MHz (ff) | ring bench, schematic, tt/ss/ff |
+| Range, highest band | at least 660 MHz | 876.7 MHz (ss) | ring bench, schematic, tt/ss/ff |
+| Adjacent band overlap | at least 10 % | 53.5 % (ss) | ring bench, schematic, tt/ss/ff |
+| Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 47.67 to 52.16 %, missed at ss | divider bench, schematic, 20 mismatch samples a corner |
+| Static phase error after trim | at most 20 ps | 4.9 ps (ss) | pfd_pump bench, schematic, 10 mismatch samples a corner |
+| Lock on transistors at typical | locked | LOCK_TT | loop run, schematic, tt |
+| Reference spur | at most -35 dBc | SPUR_TT at tt | loop run, schematic |
+| Power at typical | at most 8 mW | POWER_TT | loop run, schematic, tt |
+| Relock, cold start, jitter, model agreement | see specification | not built yet | model |
+
+The table comes from `signoff run signoff/thalm.toml`. The figures of the project's own rows (capture window, arbiter sign, pump tracking, path skew, clk600 duty) are in the sign-off report, `build/signoff/thalm/spec/table.md`, and the design review (`doc/design_review.rst`) says which finding each one covers. The reference-stop run is recorded in `doc/long_runs.rst`.
 
 ## Ports
 
