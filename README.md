@@ -31,10 +31,16 @@ Each figure names the run that made it and whether it comes from the schematic (
 | Adjacent band overlap | at least 10 % | 53.5 % (ss) | ring bench, schematic, tt/ss/ff |
 | Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 47.67 to 52.16 %, missed at ss | divider bench, schematic, 20 mismatch samples a corner |
 | Static phase error after trim | at most 20 ps | 4.9 ps (ss) | pfd_pump bench, schematic, 10 mismatch samples a corner |
-| Lock on transistors at typical | locked | LOCK_TT | loop run, schematic, tt |
-| Reference spur | at most -35 dBc | SPUR_TT at tt | loop run, schematic |
-| Power at typical | at most 8 mW | POWER_TT | loop run, schematic, tt |
+| Lock on transistors at typical | locked | locked at tt, ss and ff; 12 ring cycles every period, last error -4.7 ps at tt | loop run, schematic, tt |
+| Reference spur | at most -35 dBc | -31.0 dBc (tt), -23.4 dBc (ss), -47.5 dBc (ff), missed | loop run, schematic, tt/ss/ff |
+| Power at typical | at most 8 mW | 2.55 mW | loop run, schematic, tt |
 | Relock, cold start, jitter, model agreement | see specification | not built yet | model |
+
+The closed-loop runs start from the preset code one tap above lock. The first measured errors were -0.94 ns (tt), -0.93 ns (ss) and -1.36 ns (ff) rather than the intended -200 ps, and the errors fell under 50 ps within 8, 14 and 5 periods. Each run took about 25 minutes of one core (`loop_wall_s`).
+
+![Ring tuning curves at tt, schematic](doc/tuning_tt.png)
+
+![Lock transient at tt, transistors](doc/lock_tt.png)
 
 The table comes from `signoff run signoff/thalm.toml`. The figures of the project's own rows (capture window, arbiter sign, pump tracking, path skew, clk600 duty) are in the sign-off report, `build/signoff/thalm/spec/table.md`, and the design review (`doc/design_review.rst`) says which finding each one covers. The reference-stop run is recorded in `doc/long_runs.rst`.
 
