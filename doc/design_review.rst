@@ -24,7 +24,7 @@ Findings on the plan
      - With no way to turn injection off, a fast ring waits at the mux and counts exactly 12 a period, so the band search never sees "too fast".
      - serious
      - ``inj_en`` is ANDed into sel, and the search counts with injection off.
-     - ``bench/capture.sp`` prints the count with injection on and off in band 0. Planned: logic bench with the model ring 5% fast.
+     - ``bench/capture.sp`` prints the count with injection on and off in band 0: 12 with injection on at tt, ss and ff (row ``injection_count``, met). Planned: logic bench with the model ring 5% fast.
    * - R3
      - The loop gain range was misstated (0.076 at the extremes) and a trim vote right after a code change sees the old error, so the search can end 21 to 23 ps off.
      - serious
@@ -34,7 +34,7 @@ Findings on the plan
      - A NAND mutex holds its grant only while the winning request lasts. fbgate ends with sel, so a bare mutex reads "reference first" for most of the period and the trim runs to a rail.
      - serious
      - The mutex decision is captured by a latch 150 to 250 ps after the later edge and held for the period.
-     - ``bench/arbiter.sp`` at every corner with the real gates and a sel-like enable, feedback 20 ps early and late in both orders.
+     - ``bench/arbiter.sp`` at every corner with the real gates and a sel-like enable, feedback 20 ps early and late in both orders: the bit follows the sign at tt, ss and ff (row ``arbiter_sign``, met). The capture delay is 121 ps at ff, under the 150 ps aimed for.
    * - R5
      - refgate passed reference edges through standby while fbgate had none, so a stale UP met the pump at wake and cost 17 to 35 cycles.
      - serious
@@ -44,17 +44,17 @@ Findings on the plan
      - A single-type follower cannot hold the dump node over 0.5 to 1.2 V, so steering nodes swing 0.5 V a pulse and the guard is 0.6 V off.
      - serious
      - Rail-to-rail unity-gain buffer of lvt devices, offset under 10 mV with mismatch.
-     - ``bench/pump_range.sp`` sweeps vctrl 0.5 to 1.2 V at every corner.
+     - ``bench/pump_range.sp`` sweeps vctrl 0.5 to 1.2 V at every corner. The guard stays within 3.8 mV (row ``guard_tracking``, met). The dump node is 18.8 mV off at ff (row ``dump_tracking``, missed and pending).
    * - R7
      - The sel path through tapbuf, a flop and a driver slows at ss and leaves an early capture window of 165 to 250 ps.
      - serious
      - sel is launched by one ring-rate flop, the early window is at least 400 ps at ss, and it is measured per corner for the model.
-     - ``bench/capture.sp`` steps the reference early in 25 ps steps and prints ``w_early_ps`` at every corner. See S3.
+     - ``bench/capture.sp`` steps the reference early in 25 ps steps and prints ``w_early_ps`` at every corner: 119.8 ps at ss and 291.9 ps at ff (row ``capture_early``, missed and pending). The late window is over 2.2 ns (row ``capture_late``, met). See S3 and T2.
    * - R8
      - With the reference stopped the detector latches DN and the pump drains vctrl through the closed hold switch.
      - serious
      - refdet (retriggerable timer of 2 to 3 periods) opens hold and disables the pump.
-     - ``bench/refstop.sp`` stops the reference for 2 us. S1 shows that the drain is far faster than first estimated.
+     - ``bench/refstop.sp`` (``make long``) stops the reference for 2 us: vctrl moves 727 to 755 mV against 5 mV, pending. S1 shows that the drain is far faster than first estimated (30 mV/ns, not 20 mV/us).
    * - R9
      - A count-based lock detector fires on every sleep and needs 65 to 96 cycles to confirm relock.
      - serious
@@ -69,12 +69,12 @@ Findings on the plan
      - The trim nulls the error at the detector, but the spur depends on where the reference lands at the mux, and the two paths differ by an amount no trim sees.
      - serious
      - refbuf ends in a ring-stage replica, and the spur budget carries the untrimmed path terms (8 ps).
-     - ``bench/paths.sp`` prints the mux and gate path differences. ``loop`` prints ``spur_dbc``.
+     - ``bench/paths.sp`` prints the mux and gate path differences: 73.7 ps at tt against the 8 ps budget (row ``path_skew``, missed and pending). ``loop`` prints ``spur_dbc``: -31.0 dBc at tt, -23.4 dBc at ss and -47.5 dBc at ff, pending.
    * - R12
      - A fixed 40-period run at the lowest gain leaves 7.6 ps of settling residue, which the spur reads as static error.
      - serious
      - Run until the model's error is under 2 ps, then 10 periods, or the two-run form above 30 minutes a corner.
-     - ``loop`` runs a fixed 35 periods from a 200 ps start and prints its wall time per corner (``loop_wall_s``). The model-driven length is planned with the model.
+     - ``loop`` runs a fixed 28 periods from preset and prints its wall time per corner (``loop_wall_s``, about 25 minutes of one core). At ss the last 10 periods still move by about 10 ps, so the spur there is not a settled figure. The model-driven length is planned with the model.
    * - R13
      - A ring FoM of -150 dBc/Hz at 0.7 mW gives -92.9 dBc/Hz at 1 MHz, not -96.
      - minor
@@ -97,7 +97,7 @@ Findings of the second read
      - A slow ring whose natural n4 edge comes 400 ps after the reference loses its feedback edge when sel closes a fixed time after the injected edge. UP then stays on and vctrl runs to the top.
      - serious
      - sel falls 200 to 450 ps after the injected edge, so it stays open past a natural edge up to about 400 ps late. Recovery from a lost edge on lost lock is a logic item.
-     - ``bench/capture.sp`` prints ``slow_start_ok`` for a ring 400 ps late.
+     - ``bench/capture.sp`` prints ``slow_start_ok`` for a ring 400 ps late: clean at tt, ss and ff (row ``slow_start``, met). Planned: a slow-ring start in the loop run.
    * - Q2
      - The guard buffer sensed the pump's own output, which floats in standby, so the guard drifted and the reconnection step reached 28 mV.
      - serious
@@ -117,7 +117,7 @@ Findings of the second read
      - The duty bench fed the divider from a clean source, so the ring's and tapbuf's duty error never reached the div3 figure, and nothing printed clk600's duty.
      - serious
      - The divider bench is driven by the transistor ring and tapbuf with mismatch in all three, and prints the clk600 duty.
-     - ``bench/divider.sp`` prints ``duty_pct`` and ``clk600_duty_pct`` over 20 mismatch samples at every corner.
+     - ``bench/divider.sp`` prints ``duty_pct`` and ``clk600_duty_pct`` over 20 mismatch samples at every corner. The 200 MHz duty reaches 47.67 % at ss and clk600 46.5 to 53.8 % (rows ``div3_duty`` and ``clk600_duty``, missed and pending).
 
 Findings on the changes made while building
 -------------------------------------------
