@@ -42,7 +42,7 @@ The closed-loop runs start from the preset code one tap above lock. The first me
 
 ![Lock transient at tt, transistors](doc/lock_tt.png)
 
-The table comes from `signoff run signoff/thalm.toml`. The figures of the project's own rows (capture window, arbiter sign, pump tracking, path skew, clk600 duty) are in the sign-off report, `build/signoff/thalm/spec/table.md`, and the design review (`doc/design_review.rst`) says which finding each one covers. The reference-stop run is recorded in `doc/long_runs.rst`.
+The block-bench figures come from `signoff run signoff/thalm.toml`, the closed-loop figures from `make loop CORNER=tt` (and ss, ff), and the static error at ss from `signoff sim signoff/thalm.toml pfd_pump --corner ss --samples 10`, after the bench's ring search was lengthened. The figures of the project's own rows (capture window, arbiter sign, pump tracking, path skew, clk600 duty) are in the sign-off report, `build/signoff/thalm/spec/table.md`, and the design review (`doc/design_review.rst`) says which finding each one covers. The reference-stop run is recorded in `doc/long_runs.rst`.
 
 ## Ports
 
