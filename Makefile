@@ -30,11 +30,15 @@ loop: $(SETUP)
 	@grep -q "^loop $(CORNER): locked=" build/loop/$(CORNER).log || { echo "make loop: the loop run gave no figures" >&2; exit 1; }
 
 # Block benches at one corner
+# A missed row does not stop the others; a bench that printed no figures fails the target.
 benches: $(SETUP)
-	@for bench in $(BENCHES); do \
+	@mkdir -p build/benches; failed=""; \
+	for bench in $(BENCHES); do \
 	  echo "benches: $$bench at $(CORNER)"; \
-	  $(SIGNOFF) sim signoff/thalm.toml $$bench --corner $(CORNER) -j $(JOBS) --out build/benches/$$bench/$(CORNER) || exit 1; \
-	done
+	  $(SIGNOFF) sim signoff/thalm.toml $$bench --corner $(CORNER) -j $(JOBS) --out build/benches/$$bench/$(CORNER) | tee build/benches/$$bench.$(CORNER).log; \
+	  grep -q "^$$bench $(CORNER)" build/benches/$$bench.$(CORNER).log || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make benches: no figures from$$failed" >&2; exit 1; fi
 
 # Runs too long for the sign-off run, recorded in doc/long_runs.rst
 long: $(SETUP)
