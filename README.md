@@ -36,7 +36,7 @@ Each figure names the run that made it and whether it comes from the schematic (
 | Power at typical | at most 8 mW | 2.55 mW | loop run, schematic, tt |
 | Relock, cold start, jitter, model agreement | see specification | not built yet | model |
 
-The closed-loop runs start from the preset code one tap above lock. The first measured errors were -0.94 ns (tt), -0.93 ns (ss) and -1.36 ns (ff) rather than the intended -200 ps, and the errors fell under 50 ps within 8, 14 and 5 periods. Each run took about 25 minutes of one core (`loop_wall_s`).
+The closed-loop runs start from the preset code one tap above lock. The first measured errors were -0.94 ns (tt), -0.93 ns (ss) and -1.36 ns (ff) rather than the intended -200 ps, and the errors fell under 50 ps within 8, 14 and 5 periods. Each run took 15 to 25 minutes of one core, depending on the load of the machine (`loop_wall_s`, which CI prints for every corner).
 
 ![Ring tuning curves at tt, schematic](doc/tuning_tt.png)
 
