@@ -2,6 +2,7 @@
 """Thalm closed-loop run"""
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -186,8 +187,8 @@ def loop_deck(setup, band, code, start_volts):
     injection = release + 0.5 * period - 3e-9
     enable = injection + 0.75 * period
     stop = injection + LOOP_PERIODS * period + 0.25 * period
-    # tanh(k sin) edges of about 100 ps from 10 to 90 %
-    sharpness = 0.8 / (2 * 3.14159265 / period * edge / 2)
+    # tanh(k sin) edges of about 140 ps from 10 to 90 %
+    sharpness = 0.8 / (2 * math.pi / period * edge / 2)
     code_bits = [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
     band_bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
     vdd = setup.vdd
