@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import pathlib
 import re
 import resource
@@ -18,14 +17,13 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import edges  # noqa: E402
+from model import spice  # noqa: E402
+from model.spice import CORNERS, RunFailed, TOP, level_source  # noqa: E402
 
-BLOCKS = ["refbuf", "starve", "ring", "tapbuf", "divider", "buffer", "gate", "pfd", "arbiter", "lockwin",
+BLOCKS = ["refbuf", "starve", "ring", "tapbuf", "divider", "buffer", "cmpsync", "gate", "pfd", "arbiter", "lockwin",
           "refdet", "pump", "hold", "preset", "bias", "cloop"]
 SETTLING_BEHAVIOURAL = ["ring", "tapbuf", "divider"]
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
-CORNERS = {"tt": (1.80, 25.0, "tt"), "ss": (1.71, 125.0, "ss"), "ff": (1.89, -40.0, "ff")}
 BEHAVIOURAL = ROOT / "bench/dev/behavioural"
-TOP = ROOT / "circuit/thalm.spice"
 
 REFERENCE_PERIOD = 20e-9
 RATIO = 12
@@ -71,10 +69,6 @@ FIT_KEYS = ["band", "v600_v", "kvco_hz_per_v", "band_step", "icp_a", "cloop_f",
             "divider_sel_rise_s", "divider_sel_fall_s", "divider_div3_s"]
 
 
-class RunFailed(RuntimeError):
-    pass
-
-
 def say(text):
     print(f"loop: {text}", flush=True)
 
@@ -84,47 +78,12 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-class Setup:
+class Setup(spice.Setup):
     """Where the models and cells come from: signoff's files, or a development mix."""
 
-    def __init__(self, workdir, corner, vdd, temp, header_lines, netlist_lines):
-        self.workdir = pathlib.Path(workdir)
-        self.workdir.mkdir(parents=True, exist_ok=True)
-        self.corner, self.vdd, self.temp = corner, vdd, temp
-        self.header_lines, self.netlist_lines = header_lines, netlist_lines
-        self.parameters = {}
-        self.last_cpu_s = 0.0
-
     @classmethod
-    def from_signoff(cls):
-        need = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
-        missing = [name for name in need if not os.environ.get(name)]
-        if missing:
-            raise RunFailed(f"not run by signoff: {', '.join(missing)} unset")
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                   float(os.environ["SIGNOFF_TEMP"]), [f'.include "{header}"'], [f'.include "{netlist}"'])
-
-    @classmethod
-    def development(cls, workdir, corner):
-        """Every block on transistors, with the kit's model files named as signoff names them."""
-        vdd, temp, process = CORNERS[corner]
-        passives = {"tt": ("nom", "typical"), "ss": ("high", "high"), "ff": ("low", "low")}[corner]
-        pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-        combined = pdk / "libs.tech/combined"
-        kit_cells = pathlib.Path(workdir) / "kit_cells.spice"
-        pathlib.Path(workdir).mkdir(parents=True, exist_ok=True)
-        kit_cells.write_text(kit_subcircuits(pdk / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", KIT_CELLS))
-        rescap = f"res_{passives[1]}__cap_{passives[1]}"
-        header = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
-        header += [f".include {combined}/continuous/{name}.spice" for name in (
-            f"parameters_fet_{process}", f"parameters_res_{passives[0]}", f"parameters_cap_{passives[0]}", "models_global",
-            "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
-        header += [f".include {combined}/corners/{process}.spice", f".include {combined}/corners/{process}/specialized_cells.spice",
-                   f".include {combined}/rescap/{rescap}.spice", f".include {combined}/rescap/{rescap}__lin.spice",
-                   ".option method=trap", f".temp {temp}", f".param vdd={vdd}"]
-        netlist = [f'.include "{kit_cells}"'] + [f'.include "{ROOT / "circuit" / (block + ".spice")}"' for block in BLOCKS]
-        return cls(workdir, corner, vdd, temp, header, netlist)
+    def development(cls, workdir, corner, blocks=BLOCKS):
+        return super().development(workdir, corner, blocks)
 
     def with_behavioural(self, blocks, name):
         """A copy whose netlist has the named blocks behavioural and the rest as before."""
@@ -138,40 +97,6 @@ class Setup:
         mixed = Setup(self.workdir, self.corner, self.vdd, self.temp, self.header_lines, netlist)
         mixed.parameters = dict(self.parameters)
         return mixed
-
-    def deck(self, name, title, body, top=True):
-        path = self.workdir / f"{name}.sp"
-        parameters = [f".param {key}={value:.9g}" for key, value in sorted(self.parameters.items())]
-        lines = [title, *self.header_lines, *parameters, *self.netlist_lines]
-        if top:
-            lines.append(f'.include "{TOP}"')
-        lines += [body, ".end"]
-        path.write_text("\n".join(lines) + "\n")
-        return path
-
-    def run(self, deck):
-        log = deck.with_suffix(".log")
-        started, cpu = time.time(), children_cpu()
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir, stdout=stream, stderr=subprocess.STDOUT)
-        self.last_cpu_s = children_cpu() - cpu
-        text = log.read_text(errors="replace")
-        bad = [line for line in text.split("\n") if re.search(
-            r"(?i)^\s*error|timestep too small|simulation\(s\) aborted|can't find model|unknown subckt|no such vector", line)]
-        if done.returncode != 0 or bad:
-            raise RunFailed(f"ngspice failed on {deck.name} ({done.returncode}): {'; '.join(bad[:2])}; see {log}")
-        return text, time.time() - started
-
-
-def kit_subcircuits(path, names):
-    text = pathlib.Path(path).read_text()
-    found = []
-    for name in names:
-        match = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
-        if not match:
-            raise RunFailed(f"{name} not found in {path}")
-        found.append(match[0])
-    return "\n".join(found) + "\n"
 
 
 def subcircuit_ports(text, name):
@@ -247,11 +172,6 @@ def _has(fit, name):
     return name in fit if isinstance(fit, Mapping) else hasattr(fit, name)
 
 
-def level_source(name, node, volts):
-    """A bench level entering through a kit buffer, standing for a register output."""
-    return f"v{name} {node}_in 0 dc {volts}\nx{name} {node}_in 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2"
-
-
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
@@ -319,19 +239,21 @@ class Timeline:
     """Times of the restart and the compared reference edges.
 
     refbuf inverts, so ref rises where ref_in falls, at (k + 0.5) periods. The ring runs free with
-    injection off for two periods so that its starving bias settles, as after the band search. inj_en
-    then rises in the low half of ref, which holds sel high and stops the ring at the mux. rst_n rises
-    3 ns after the falling edge of ref, while clk is high and static, and the next rising edge of ref
-    is injected. The detector, pump and hold switch are enabled in the low half of ref after that
-    injection, so the first compared pair is the next reference edge and the natural edge twelve
-    cycles after the injection. With idle_periods the detector waits that many more periods.
+    injection off for a period, as after the band search. inj_en then rises in the low half of ref,
+    which holds sel high, and the ring follows ref through the mux while its starving bias settles.
+    The divider retimes its release onto the next rising clk edge, which follows the falling edge
+    of ref, so rst_n rises 1 ns ahead of that edge, while clk is low and static, and the rising edge
+    of ref after it is injected. The detector, pump and hold switch are enabled in the low half of
+    ref after that injection, so the first compared pair is the next reference edge and the natural
+    edge twelve cycles after the injection. With idle_periods the detector waits that many more
+    periods.
     """
 
     def __init__(self, periods, release=None, idle_periods=0):
         period = REFERENCE_PERIOD
         self.first_fall = 0.5 * period
-        self.injection_enable = 2 * period + 1e-9
-        self.release = 2 * period + 3e-9 if release is None else release
+        self.injection_enable = period + 1.5e-9
+        self.release = 2 * period - 1e-9 if release is None else release
         self.injection = self.first_fall + period * math.ceil((self.release - self.first_fall) / period)
         self.enable = self.injection + (0.75 + idle_periods) * period
         self.first_pair = self.injection + (1 + idle_periods) * period
@@ -868,7 +790,9 @@ def divider_delays(setup, band, vctrl):
     sel_fall = edges.crossings(time_axis, table[:, 1], half, "falling")
     div3 = np.sort(np.concatenate([edges.crossings(time_axis, table[:, 2], half, kind) for kind in ("rising", "falling")]))
     clk_any = np.sort(np.concatenate([clk_rise, clk_fall]))
-    delays = {"divider_sel_rise_s": preceding_delay(clk_rise, sel_rise, "sel rise"),
+    # sel rises from n4 in the last cycle, before that cycle's rising clk edge, so its delay is
+    # taken from the falling edge that starts the cycle, as the behavioural divider times it
+    delays = {"divider_sel_rise_s": preceding_delay(clk_fall, sel_rise, "sel rise"),
               "divider_sel_fall_s": preceding_delay(clk_fall, sel_fall, "sel fall"),
               "divider_div3_s": preceding_delay(clk_any, div3, "div3")}
     say("divider delays (ps): " + ", ".join(f"{key} {value * 1e12:.1f}" for key, value in delays.items()))

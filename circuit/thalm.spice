@@ -17,8 +17,9 @@ xbuf600 vdd vss clk clk600 buffer
 xbuf200 vdd vss div3 clk200 buffer
 
 * detector
-xrefgate vdd vss ref cmp_en vdd refg gate
-xfbgate vdd vss n4 sel cmp_en fbg gate
+xcmpsync vdd vss ref cmp_en cmp_on cmpsync
+xrefgate vdd vss ref cmp_on vdd refg gate
+xfbgate vdd vss n4 sel cmp_on fbg gate
 xpfd vdd vss refg fbg ibias up dn upb dnb miss pfd
 xarbiter vdd vss refg fbg early arbiter
 xlockwin vdd vss refg fbg vbias in_window lockwin

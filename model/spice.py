@@ -7,6 +7,7 @@ import subprocess
 import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+TOP = ROOT / "circuit/thalm.spice"
 KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
 CORNERS = {"tt": (1.80, 25.0, "tt"), "ss": (1.71, 125.0, "ss"), "ff": (1.89, -40.0, "ff")}
 
@@ -14,7 +15,7 @@ CORNERS = {"tt": (1.80, 25.0, "tt"), "ss": (1.71, 125.0, "ss"), "ff": (1.89, -40
 # An operating point that needed gmin or source stepping warns of a singular matrix on the
 # way and is still sound, so only these lines void a run.
 FAILURE = re.compile(r"(?i)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|"
-                     r"timestep too small|can't find model|no such vector|no such command|"
+                     r"timestep too small|can't find model|unknown subckt|no such vector|no such command|"
                      r"unable to open input file|^undefined parameter|is not a valid .* line, ignored")
 
 
@@ -23,14 +24,20 @@ class RunFailed(RuntimeError):
 
 
 class Setup:
-    """Where the models and cells come from: signoff's files, or the kit directly."""
+    """Where the models and cells come from: signoff's files, or the kit directly.
+
+    parameters go into every deck as .param lines. cpu_seconds sums the CPU time of every run and
+    last_cpu_s holds the last run's.
+    """
 
     def __init__(self, workdir, corner, vdd, temp, header_lines, netlist_lines):
         self.workdir = pathlib.Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.corner, self.vdd, self.temp = corner, vdd, temp
         self.header_lines, self.netlist_lines = header_lines, netlist_lines
+        self.parameters = {}
         self.cpu_seconds = 0.0
+        self.last_cpu_s = 0.0
         self.runs = 0
 
     @classmethod
@@ -48,22 +55,32 @@ class Setup:
 
     @classmethod
     def development(cls, workdir, corner, blocks):
-        """The kit's combined models and the schematic of every block, outside signoff."""
-        vdd, temp, section = CORNERS[corner]
+        """The kit's model files as signoff names them at the corner, and the schematic of every block."""
+        vdd, temp, process = CORNERS[corner]
+        passives = {"tt": ("nom", "typical"), "ss": ("high", "high"), "ff": ("low", "low")}[corner]
         pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-        pathlib.Path(workdir).mkdir(parents=True, exist_ok=True)
-        kit_cells = pathlib.Path(workdir) / "kit_cells.spice"
+        combined = pdk / "libs.tech/combined"
+        workdir = pathlib.Path(workdir).resolve()
+        workdir.mkdir(parents=True, exist_ok=True)
+        kit_cells = workdir / "kit_cells.spice"
         kit_cells.write_text(kit_subcircuits(pdk / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", KIT_CELLS))
-        header = [f".lib {pdk}/libs.tech/combined/sky130.lib.spice {section}", ".option method=trap",
-                  f".temp {temp}", f".param vdd={vdd}"]
+        rescap = f"res_{passives[1]}__cap_{passives[1]}"
+        header = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+        header += [f".include {combined}/continuous/{name}.spice" for name in (
+            f"parameters_fet_{process}", f"parameters_res_{passives[0]}", f"parameters_cap_{passives[0]}", "models_global",
+            "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
+        header += [f".include {combined}/corners/{process}.spice", f".include {combined}/corners/{process}/specialized_cells.spice",
+                   f".include {combined}/rescap/{rescap}.spice", f".include {combined}/rescap/{rescap}__lin.spice",
+                   ".option method=trap", f".temp {temp}", f".param vdd={vdd}"]
         netlist = [f'.include "{kit_cells}"'] + [f'.include "{ROOT / "circuit" / (block + ".spice")}"' for block in blocks]
         return cls(workdir, corner, vdd, temp, header, netlist)
 
     def deck(self, name, title, body, top=True):
         path = self.workdir / f"{name}.sp"
-        lines = [title, *self.header_lines, *self.netlist_lines]
+        parameters = [f".param {key}={value:.9g}" for key, value in sorted(self.parameters.items())]
+        lines = [title, *self.header_lines, *parameters, *self.netlist_lines]
         if top:
-            lines.append(f'.include "{ROOT / "circuit/thalm.spice"}"')
+            lines.append(f'.include "{TOP}"')
         lines += [body, ".end"]
         path.write_text("\n".join(lines) + "\n")
         return path
@@ -77,7 +94,8 @@ class Setup:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir, stdout=stream,
                                   stderr=subprocess.STDOUT)
         after = os.times()
-        self.cpu_seconds += (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        self.last_cpu_s = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        self.cpu_seconds += self.last_cpu_s
         self.runs += 1
         text = log.read_text(errors="replace")
         bad = [line for line in text.split("\n") if FAILURE.search(line)]

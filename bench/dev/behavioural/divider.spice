@@ -1,5 +1,6 @@
 * Divider, behavioural
-.subckt divider vdd vss clk rst_n inj_en div3 fb sel
+.subckt divider vdd vss clk n4 rst_n inj_en div3 fb sel
+* n4 is a port as on the transistor divider, but this model times sel from clk alone.
 ain [clk rst_n inj_en] [dclk drst dinj] tobit
 ainv dclk dclkb inverter
 arst drst rst inverter
@@ -19,8 +20,10 @@ aq9 q8 dclkb NULL rst q9 NULL flop
 aq10 q9 dclkb NULL rst q10 NULL flop
 aq11 q10 dclkb rst NULL q11 NULL flop
 
-* Open sel on the last rising edge, close it after the injection edge
-alaunch q11 dclk rst NULL open NULL launcher
+* Open sel a fitted delay after the falling edge that starts the last cycle, close it after the
+* injection edge. The transistor divider raises sel from n4's fall in that cycle, which comes after
+* this edge and before the cycle's own rising edge, so the delay is taken from the falling edge.
+alaunch q10 dclkb rst NULL open NULL launcher
 aclose open dclkb NULL rst shut NULL closer
 ashutb shut shutb inverter
 awin [open shutb] win and2
@@ -35,11 +38,11 @@ aout [sel_d d3 dfb] [sel div3 fb] toanalog
 
 * Delays from the deck's fit parameters
 * Each path adds 1 ps at the input bridge, 1 ps in each gate and half the output edge (20 ps),
-* and div3 rises through two OR gates from a falling edge but falls through one from a rising edge.
+* sel's paths start through the clk inverter, and div3 rises through two OR gates from a falling edge but falls through one from a rising edge.
 .model tobit adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 1e-12 fall_delay = 1e-12)
 .model toanalog dac_bridge(out_low = 0 out_high = {vdd} t_rise = 40e-12 t_fall = 40e-12)
 .model flop d_dff(clk_delay = 30e-12 set_delay = 30e-12 reset_delay = 30e-12 rise_delay = 1e-12 fall_delay = 1e-12)
-.model launcher d_dff(clk_delay = {max(divider_sel_rise_s - 23e-12, 1e-12)} set_delay = 30e-12 reset_delay = 30e-12 rise_delay = 1e-12 fall_delay = 1e-12)
+.model launcher d_dff(clk_delay = {max(divider_sel_rise_s - 24e-12, 1e-12)} set_delay = 30e-12 reset_delay = 30e-12 rise_delay = 1e-12 fall_delay = 1e-12)
 .model closer d_dff(clk_delay = {max(divider_sel_fall_s - 25e-12, 1e-12)} set_delay = 30e-12 reset_delay = 30e-12 rise_delay = 1e-12 fall_delay = 1e-12)
 .model halfer d_dff(clk_delay = {max(divider_div3_s - 21e-12 - max((divider_div3_s - 52e-12) / 2, 1e-12), 1e-12)} set_delay = 30e-12 reset_delay = 30e-12 rise_delay = 1e-12 fall_delay = 1e-12)
 .model inverter d_inverter(rise_delay = 1e-12 fall_delay = 1e-12)
