@@ -35,11 +35,9 @@ def alter_band(band):
 
 # Ring tuning
 
-def ring_body(points, cycles=5):
-    """Free-running ring with its loads, one transient a point, from the operating point."""
-    stop = SETTLE_S + (cycles + 2) / 420e6
-    lines = [
-        f".param vctl={VMID} {band_bits()}",
+def ring_lines(control):
+    """Free-running ring with its loads; control is the line of the source vctl_src."""
+    return [
         "vsup vdd 0 {vdd}",
         *band_sources(),
         level_source("bias_en", "bias_en", "{vdd}"),
@@ -47,7 +45,7 @@ def ring_body(points, cycles=5):
         level_source("rst_n", "rst_n", "{vdd}"),
         level_source("inj_en", "inj_en", 0),
         "vrefin ref_in 0 0",
-        "vctl vctl_src 0 {vctl}",
+        control,
         "xrctl vctl_src vctrl 0 sky130_fd_pr__res_xhigh_po_0p35 l=1.8",
         "ven en_in 0 pwl(0 0 1n 0 1.05n {vdd})",
         "xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
@@ -59,8 +57,13 @@ def ring_body(points, cycles=5):
         "xdiv vdd 0 clk n4 rst_n inj_en div3 fb divsel divider",
         "xbuf600 vdd 0 clk clk600 buffer",
         "cl600 clk600 0 0.2p",
-        ".control",
     ]
+
+
+def ring_body(points, cycles=5):
+    """Free-running ring with its loads, one transient a point, from the operating point."""
+    stop = SETTLE_S + (cycles + 2) / 420e6
+    lines = [f".param vctl={VMID} {band_bits()}", *ring_lines("vctl vctl_src 0 {vctl}"), ".control"]
     for index, (band, vctrl) in enumerate(points):
         lines += alter_band(band) + [
             f"alterparam vctl = {vctrl:.4f}",
@@ -90,6 +93,66 @@ def ring_frequencies(setup, points, name):
             raise RunFailed(f"ring did not oscillate in band {band} at vctrl {vctrl:.3f} V; see {name}.log")
         result.append(float(match[-1]))
     return result
+
+
+# Ring's response to a vctrl step
+
+LAG_STEP_AT = 45e-9
+LAG_STEP_V = 0.03
+LAG_SETTLE_S = 30e-9
+LAG_STOP = 105e-9
+
+
+def ring_lag_body(band, vctrl):
+    """Free-running ring as for the tuning, with vctrl stepped up once the bias has settled."""
+    bits = " ".join(f"bit{bit}={(band >> bit) & 1}" for bit in (3, 2, 1, 0))
+    control = (f"vctl vctl_src 0 pwl(0 {vctrl:.4f} {LAG_STEP_AT:.4e} {vctrl:.4f} "
+               f"{LAG_STEP_AT + 50e-12:.4e} {vctrl + LAG_STEP_V:.4f})")
+    return "\n".join([
+        f".param {bits}",
+        *ring_lines(control),
+        ".save v(clk)",
+        f".tran 5p {LAG_STOP:.4e} 0 {step(10e-12):.3e}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "run",
+        "wrdata ring_lag.txt v(clk)",
+        ".endc",
+    ])
+
+
+def ring_lag(edges_s, step_at, settle_s=LAG_SETTLE_S, start_s=SETTLE_S, minimum=6):
+    """Lag of the ring's phase behind an instant response to a control step, in seconds.
+
+    Straight lines through the edge times before the step and settle_s after it give the two
+    frequencies and the phase at the step. A ring that followed the step at once would keep
+    the late line's phase from the step on, and the cycles it falls behind that, over the
+    change in frequency, are the lag. For a first-order response this is its time constant.
+    """
+    edges_s = np.asarray(edges_s, dtype=float)
+    if edges_s.ndim != 1 or not np.all(np.isfinite(edges_s)) or np.any(np.diff(edges_s) <= 0):
+        raise RunFailed("ring lag: edge times must be finite and rising")
+    index = np.arange(edges_s.size)
+    before = (edges_s >= start_s) & (edges_s < step_at)
+    after = edges_s > step_at + settle_s
+    if before.sum() < minimum or after.sum() < minimum:
+        raise RunFailed(f"ring lag: {before.sum()} edges before the step and {after.sum()} after it, "
+                        f"{minimum} of each needed")
+    period0, start0 = np.polyfit(index[before], edges_s[before], 1)
+    period1, start1 = np.polyfit(index[after], edges_s[after], 1)
+    f0, f1 = 1 / period0, 1 / period1
+    if abs(f1 / f0 - 1) < 1e-3:
+        raise RunFailed(f"ring lag: the step moved the ring by {(f1 / f0 - 1) * 100:.3f} %, too little to time")
+    cycles_at_step = (step_at - start0) * f0
+    return float((cycles_at_step - f1 * (step_at - start1)) / (f1 - f0))
+
+
+def measure_ring_lag(setup, band, vctrl):
+    setup.run(setup.deck("ring_lag", "* Ring response to a vctrl step for the model", ring_lag_body(band, vctrl)))
+    time_axis, table = edges.read_wrdata(setup.workdir / "ring_lag.txt", singlescale=True)
+    falling = edges.crossings(time_axis, table[:, 0], setup.vdd / 2, "falling")
+    return ring_lag(falling, LAG_STEP_AT)
 
 
 def fit_tuning(volts, hertz, band=None):

@@ -1,5 +1,6 @@
 """Thalm phase-domain model"""
 
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -36,6 +37,16 @@ def static_error(p, trim=0):
     return -p["reset_s"] * (p["pump_mismatch"] + trim * p["trim_step"])
 
 
+def lag_shares(p, period):
+    """Share of a vctrl step that the ring's mean frequency misses over the next period, and the
+    share still missing at its end, for a starving bias that follows vctrl with ring_lag_s."""
+    lag = p["ring_lag_s"]
+    if lag <= 0:
+        return 0.0, 0.0
+    left = math.exp(-period / lag)
+    return lag / period * (1 - left), left
+
+
 def free_count(p, band, v, periods):
     """div3 rising edges in periods reference periods, injection off."""
     return int(np.floor(periods * p["tref_s"] * ring_frequency(p, band, v) / 3))
@@ -65,10 +76,16 @@ def locked_run(p, band, v0, periods, trim=0, reference_periods=None, first_extra
     control = np.zeros(periods + 1)
     escaped = np.zeros(periods, dtype=bool)
     control[0] = v0
+    ring = v0
     carry = first_extra_s
     for k in range(periods):
+        # follow vctrl through the ring's starving bias
+        missed, left = lag_shares(p, reference_periods[k])
+        mean = control[k] + (ring - control[k]) * missed
+        ring = control[k] + (ring - control[k]) * left
+
         # take the natural error
-        e = p["ratio"] / ring_frequency(p, band, control[k]) - reference_periods[k] + carry
+        e = p["ratio"] / ring_frequency(p, band, mean) - reference_periods[k] + carry
         errors[k] = e
 
         # limit the injection to the capture window

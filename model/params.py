@@ -10,6 +10,7 @@ TYPICAL = {
     "band_step": 1.12,
     "vmid_v": 0.85,
     "kvco_hz_per_v": 300e6,
+    "ring_lag_s": 5e-9,
     "speed": 1.0,
     "icp_a": 150e-6,
     "cloop_f": 5e-12,

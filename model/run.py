@@ -47,6 +47,10 @@ def characterise(setup):
     for (item, volts), hertz in sorted(tuning.table.items()):
         say(f"  band {item:2d} at {volts:.4f} V: {hertz / 1e6:.1f} MHz")
 
+    # measure how slowly the ring's starving bias follows vctrl
+    fit["ring_lag_s"] = blocks.measure_ring_lag(setup, band, v600)
+    say(f"ring lags a vctrl step by {fit['ring_lag_s'] * 1e9:.2f} ns")
+
     # measure the detector and pump
     pump = blocks.measure_pump(setup, v600)
     fit.update(icp_a=pump["icp_a"], reset_s=pump["reset_s"], pump_mismatch=pump["pump_mismatch"],

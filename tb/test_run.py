@@ -65,7 +65,7 @@ def test_case_conflicting_with_file_stops_the_run(bench):
         run.run_case(vvp, run.CASES / "sleep_plain.params", build, case="cold_start")
 
 
-# Relock measurement: a 40 mV step at G = 0.3 leaves about 400 ps, which falls under 50 ps
+# Relock measurement: with the ring following vctrl at once, a 40 mV step at G = 0.3 leaves about 400 ps, which falls under 50 ps
 # at the seventh comparison (400 x 0.7^6 = 47 ps), whichever way the step goes.
 @pytest.mark.parametrize("side, sign", [("low", 1), ("high", -1)])
 def test_relock_cycles_after_a_known_step(bench, side, sign):

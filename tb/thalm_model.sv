@@ -30,7 +30,7 @@ module thalm_model (
   real ratio, tref_s, fmid_band0_hz, band_step, vmid_v, kvco_hz_per_v, speed;
   real icp_a, cloop_f, capture_early_s, capture_late_s, bound_s, reset_s;
   real pump_mismatch, trim_step, arbiter_offset_s, window_s, leak_a, reconnect_v;
-  real preset_low_v, preset_high_v, preset_taps, vctrl_low_v, vctrl_high_v;
+  real preset_low_v, preset_high_v, preset_taps, vctrl_low_v, vctrl_high_v, ring_lag_s;
 
   // Scenario settings for the testbench
   reg [8*24-1:0] bench_case;
@@ -40,7 +40,7 @@ module thalm_model (
   bit params_ready = 0;
 
   // Read the parameter file
-  localparam int NAMES = 33;
+  localparam int NAMES = 34;
   reg [8*24-1:0] names [NAMES];
   bit seen [NAMES];
   bit numeric [NAMES];
@@ -59,11 +59,11 @@ module thalm_model (
       18: reconnect_v = value;       19: preset_low_v = value;
       20: preset_high_v = value;     21: preset_taps = value;
       22: vctrl_low_v = value;       23: vctrl_high_v = value;
-      24: bench_case = text;         25: bench_sleep_s = value;
-      26: bench_stuck_s = value;     27: bench_ref_level = value;
-      28: bench_expect_lost = value; 29: bench_sweep_step = value;
-      30: bench_sweep_points = value; 31: bench_speed_step = value;
-      32: bench_start_error_s = value;
+      24: ring_lag_s = value;        25: bench_case = text;
+      26: bench_sleep_s = value;     27: bench_stuck_s = value;
+      28: bench_ref_level = value;   29: bench_expect_lost = value;
+      30: bench_sweep_step = value;  31: bench_sweep_points = value;
+      32: bench_speed_step = value;  33: bench_start_error_s = value;
     endcase
   endfunction
 
@@ -86,14 +86,14 @@ module thalm_model (
     names[18] = "reconnect_v";     names[19] = "preset_low_v";
     names[20] = "preset_high_v";   names[21] = "preset_taps";
     names[22] = "vctrl_low_v";     names[23] = "vctrl_high_v";
-    names[24] = "bench_case";      names[25] = "bench_sleep_s";
-    names[26] = "bench_stuck_s";   names[27] = "bench_ref_level";
-    names[28] = "bench_expect_lost"; names[29] = "bench_sweep_step";
-    names[30] = "bench_sweep_points"; names[31] = "bench_speed_step";
-    names[32] = "bench_start_error_s";
+    names[24] = "ring_lag_s";      names[25] = "bench_case";
+    names[26] = "bench_sleep_s";   names[27] = "bench_stuck_s";
+    names[28] = "bench_ref_level"; names[29] = "bench_expect_lost";
+    names[30] = "bench_sweep_step"; names[31] = "bench_sweep_points";
+    names[32] = "bench_speed_step"; names[33] = "bench_start_error_s";
     for (int i = 0; i < NAMES; i++) begin
       seen[i] = 0;
-      numeric[i] = (i != 24);
+      numeric[i] = (i != 25);
     end
 
     // Scenario defaults: a plain cold start
@@ -153,16 +153,16 @@ module thalm_model (
 
     // A case named on the command line must agree with the file
     if ($value$plusargs("case=%s", text)) begin
-      if (seen[24] && text != bench_case)
+      if (seen[25] && text != bench_case)
         $fatal(1, "model: +case=%0s but %0s names %0s", text, path, bench_case);
       bench_case = text;
     end
 
-    for (int i = 0; i < 24; i++)
+    for (int i = 0; i < 25; i++)
       if (!seen[i])
         $fatal(1, "model: %0s gives no %0s", path, names[i]);
     if (ratio <= 0 || tref_s <= 0 || fmid_band0_hz <= 0 || band_step <= 0 || speed <= 0 ||
-        cloop_f <= 0 || preset_taps < 2 || vctrl_high_v <= vctrl_low_v)
+        cloop_f <= 0 || preset_taps < 2 || vctrl_high_v <= vctrl_low_v || ring_lag_s < 0)
       $fatal(1, "model: %0s holds a parameter out of its range", path);
     params_ready = 1;
   end
@@ -187,6 +187,7 @@ module thalm_model (
 
   // Loop state
   real v = 0.0;
+  real ring_v = 0.0;
   real carry = 0.0;
   real e_last = 0.0;
   real t_v = 0.0;
@@ -286,12 +287,22 @@ module thalm_model (
 
   // Injected edge: the reference rises inside the ring when ref_in falls
   always @(negedge ref_in) begin
-    real f, e, charge, clipped;
+    real f, e, charge, clipped, left, missed;
     last_ref_fall = $realtime;
     advance();
     if (injecting && !ref_lost) begin
       last_injection = $realtime;
-      f = ring_hz(band, v);
+
+      // The ring's starving bias follows vctrl with ring_lag_s
+      if (ring_lag_s > 0.0) begin
+        left = $exp(-tref_s / ring_lag_s);
+        missed = ring_lag_s / tref_s * (1.0 - left);
+      end else begin
+        left = 0.0;
+        missed = 0.0;
+      end
+      f = ring_hz(band, v + (ring_v - v) * missed);
+      ring_v = v + (ring_v - v) * left;
       e = ratio / f - tref_s + carry;
       if (e > capture_early_s)
         carry = e - capture_early_s;
@@ -328,6 +339,7 @@ module thalm_model (
       end
       injecting = 1;
       armed = 0;
+      ring_v = v;
       carry = 0.0;
       comparisons = 0;
       restarts++;

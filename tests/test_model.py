@@ -9,7 +9,9 @@ from model import compare, equations, params
 
 
 def with_gain(gain, **changes):
-    p = dict(params.TYPICAL, **changes)
+    """A model whose loop is first order with gain G: the ring follows vctrl at once."""
+    p = dict(params.TYPICAL, ring_lag_s=0.0)
+    p.update(changes)
     p["fmid_band0_hz"] = 600e6 / p["band_step"] ** 5
     f0 = p["ratio"] / p["tref_s"]
     p["kvco_hz_per_v"] = gain * p["cloop_f"] * f0**2 / (p["ratio"] * p["icp_a"])
@@ -74,6 +76,56 @@ def test_late_escape_is_flagged():
     p = dict(params.TYPICAL)
     start = equations.control_for(p, 5, p["ratio"] / (p["tref_s"] - 900e-12))
     assert equations.locked_run(p, 5, start, 1).escaped[0]
+
+
+# Ring lag
+
+def lagged_errors(p, band, v0, steps, dt=1e-12):
+    """Errors of a ring whose control follows vctrl through a first-order lag, by direct integration.
+
+    vctrl takes the value steps[k] in period k. Each period's error is the time the ring needs
+    for ratio cycles less the reference period, written apart from the model.
+    """
+    ring, errors = v0, []
+    for v in steps:
+        cycles, elapsed = 0.0, 0.0
+        while cycles < p["ratio"]:
+            ring += (v - ring) * dt / p["ring_lag_s"]
+            cycles += equations.ring_frequency(p, band, ring) * dt
+            elapsed += dt
+        errors.append(elapsed - (cycles - p["ratio"]) / equations.ring_frequency(p, band, ring) - p["tref_s"])
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("lag", [2e-9, 8e-9])
+def test_lag_delays_a_control_step(lag):
+    p = with_gain(0.3, ring_lag_s=lag)
+    v0 = equations.control_for(p, 5, 600e6)
+    steps = [v0 + 0.01] * 3
+    direct = lagged_errors(p, 5, v0, steps)
+    missed, left = equations.lag_shares(p, p["tref_s"])
+    settled = p["ratio"] / equations.ring_frequency(p, 5, v0 + 0.01) - p["tref_s"]
+    first = p["ratio"] / equations.ring_frequency(p, 5, v0 + 0.01 * (1 - missed)) - p["tref_s"]
+    second = p["ratio"] / equations.ring_frequency(p, 5, v0 + 0.01 * (1 - missed * left)) - p["tref_s"]
+    print(f"lag {lag * 1e9:g} ns: direct {np.round(direct * 1e12, 2)} ps, model {first * 1e12:.2f}, {second * 1e12:.2f} ps")
+    assert first == pytest.approx(direct[0], abs=0.3e-12)
+    assert second == pytest.approx(direct[1], abs=0.3e-12)
+    assert abs(first - settled) > 0.05 * abs(settled)
+
+
+def test_model_carries_the_lag_into_the_next_period():
+    p = with_gain(0.3, ring_lag_s=5e-9)
+    v0 = equations.control_for(p, 5, 600e6)
+    lagged = equations.locked_run(p, 5, v0, 3, first_extra_s=60e-12).errors
+    prompt = equations.locked_run(dict(p, ring_lag_s=0.0), 5, v0, 3, first_extra_s=60e-12).errors
+    missed, _ = equations.lag_shares(p, p["tref_s"])
+    print(f"lagged {np.round(lagged * 1e12, 2)} ps, prompt {np.round(prompt * 1e12, 2)} ps")
+    assert lagged[0] == pytest.approx(prompt[0])
+    assert lagged[1] == pytest.approx(prompt[1] * (1 - missed), rel=0.02)
+
+
+def test_no_lag_reads_as_prompt():
+    assert equations.lag_shares(dict(params.TYPICAL, ring_lag_s=0.0), 20e-9) == (0.0, 0.0)
 
 
 # Relock
