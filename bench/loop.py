@@ -682,10 +682,8 @@ def transistor_run(setup, band, vctrl, time_step=TIME_STEP, name="transistor"):
 def run_loop(setup, fit, time_step=TIME_STEP, logic_root=None, settle_time_step=SETTLE_TIME_STEP):
     """Settling run on the fit, then the transistor run from its settled vctrl.
 
-    The settling run takes smooth-source controls unless a logic tree is named. With the
-    co-simulated logic, cmp_en rises a clock-to-output delay after ref_in's rising edge, while
-    ref falls only after refbuf's four starved stages, so refgate passes a false edge and the
-    loop opens on a lost reference (design review X7).
+    The settling run takes its controls from the logic of the tree logic_root, co-simulated,
+    or from smooth sources where no tree is named.
     """
     check_fit(fit)
     settle = settling_run(setup, fit, settle_time_step, logic_root=logic_root)

@@ -28,8 +28,12 @@ def say(text):
     print(f"model: {text}", flush=True)
 
 
-def characterise(setup):
-    """Measure the blocks at the corner and fit the model's parameters."""
+def characterise(setup, noise=True):
+    """Measure the blocks at the corner and fit the model's parameters.
+
+    Without noise the ring, pump and detector noise runs are left out, since the loop run's
+    step comparison needs none of them.
+    """
     fit = dict(params.TYPICAL)
     notes = [f"fitted at corner {setup.corner}, {setup.vdd} V, {setup.temp} C, from the schematic"]
 
@@ -71,17 +75,23 @@ def characterise(setup):
     fit.update(leak_a=leak, reconnect_v=reconnect, cloop_f=capacitance)
     say(f"standby leakage {leak * 1e12:.2f} pA, reconnection step {reconnect * 1e3:.2f} mV, cloop {capacitance * 1e12:.3f} pF")
 
+    extra = {
+        "band": band, "v600_v": v600, "kvco_measured_hz_per_v": slope, "tuning": {f"{b} {v}": f for (b, v), f in tuning.table.items()},
+        "sel_leads_s": leads, "pump_up_a": pump["up_a"], "pump_down_a": pump["down_a"],
+    }
+    if not noise:
+        notes.append("no noise runs: fitted for the loop run's step comparison")
+        return fit, extra, notes
+
     # measure ring, pump and detector noise
     ring = blocks.measure_ring_noise(setup, band, v600, blocks.TARGET_HZ, setup.vdd)
     pump_white, pump_flicker = blocks.measure_pump_noise(setup, v600)
     gate_white, gate_flicker = blocks.measure_gate_noise(setup)
-    extra = {
-        "band": band, "v600_v": v600, "kvco_measured_hz_per_v": slope, "tuning": {f"{b} {v}": f for (b, v), f in tuning.table.items()},
-        "sel_leads_s": leads, "wake_drift_s": ring["wake_drift_s"], "edge_slew_v_per_s": ring["edge_slew"],
+    extra.update({
+        "wake_drift_s": ring["wake_drift_s"], "edge_slew_v_per_s": ring["edge_slew"],
         "isf_rms": ring["isf"].rms, "isf_dc": ring["isf"].dc, "pump_noise": [pump_white, pump_flicker],
         "gate_noise": [gate_white, gate_flicker], "ring_node": ring["node"],
-        "pump_up_a": pump["up_a"], "pump_down_a": pump["down_a"],
-    }
+    })
     return fit, extra, notes
 
 
@@ -117,10 +127,11 @@ def cold_start(params_path):
 def save_fit(folder, fit, extra, notes):
     params.write(folder / "model.params", fit, notes)
     saved = {key: value for key, value in extra.items() if key != "ring_node"}
-    node = extra["ring_node"]
-    saved["ring_node"] = {"isf_phase": node.isf.phase.tolist(), "isf_gamma": node.isf.gamma.tolist(), "qmax": node.qmax,
-                          "bias_phase": node.bias_phase.tolist(), "white": node.white.tolist(),
-                          "flicker": node.flicker.tolist()}
+    node = extra.get("ring_node")
+    if node is not None:
+        saved["ring_node"] = {"isf_phase": node.isf.phase.tolist(), "isf_gamma": node.isf.gamma.tolist(), "qmax": node.qmax,
+                              "bias_phase": node.bias_phase.tolist(), "white": node.white.tolist(),
+                              "flicker": node.flicker.tolist()}
     (folder / "model.fit.json").write_text(json.dumps(saved, indent=1))
 
 
@@ -130,6 +141,8 @@ def load_fit(folder):
     if not path.is_file():
         raise RunFailed(f"{path}: no such file")
     extra = json.loads(path.read_text())
+    if "ring_node" not in extra:
+        return fit, extra
     node = extra["ring_node"]
     isf = phasenoise.isf_from_kicks(np.array(node["isf_phase"]), np.array(node["isf_gamma"]), node["qmax"], node["qmax"])
     extra["ring_node"] = phasenoise.NodeNoise(isf, node["qmax"], np.array(node["bias_phase"]), np.array(node["white"]),
@@ -200,7 +213,7 @@ def loop_figures(setup, fit, extra):
                   kvco_hz_per_v=extra["kvco_measured_hz_per_v"])
     try:
         handed.update(module.divider_delays(loop_setup, extra["band"], extra["v600_v"]))
-        result = module.run_loop(loop_setup, handed)
+        result = module.run_loop(loop_setup, handed, logic_root=ROOT)
     except module.RunFailed as error:
         raise RunFailed(str(error)) from None
     for key in ("errors_s", "step_s", "step_period", "locked", "spur_dbc", "power_mw"):
@@ -276,6 +289,8 @@ def main():
             raise RunFailed("relock needs --fit FOLDER from a model run")
         folder = pathlib.Path(arguments.fit)
         fit, extra = load_fit(folder)
+        if "wake_drift_s" not in extra:
+            raise RunFailed(f"{folder} holds a fit without noise runs, as a loop run leaves; give a model run's folder")
         say(f"wake after {arguments.standby * 1e6:g} us of standby on the fit in {folder}")
         model_figures(folder, fit, extra, arguments.standby, relock_only=True)
         return
@@ -284,7 +299,7 @@ def main():
     say(f"corner {setup.corner}, {setup.vdd} V, {setup.temp} C, in {setup.workdir}")
     if arguments.timestep_scale != 1.0:
         say(f"largest time steps scaled by {arguments.timestep_scale}")
-    fit, extra, notes = characterise(setup)
+    fit, extra, notes = characterise(setup, noise=arguments.mode == "model")
     save_fit(setup.workdir, fit, extra, notes)
     say(f"fitted parameters in {setup.workdir / 'model.params'}; G {equations.band_loop_gain(fit, extra['band']):.3f}")
     characterised = setup.cpu_seconds
