@@ -29,6 +29,7 @@ REFERENCE_PERIOD = 20e-9
 RATIO = 12
 TARGET_HZ = RATIO / REFERENCE_PERIOD
 PRESET_LOW, PRESET_HIGH, PRESET_TAPS = 0.5, 1.2, 32
+NOMINAL_VDD = 1.8
 VCTRL_LOW, VCTRL_HIGH = 0.5, 1.2
 
 # Settling run
@@ -189,13 +190,18 @@ def loop_gain(fit):
             / (float(parameter(fit, "cloop_f")) * TARGET_HZ ** 2))
 
 
-def preset_code(fit, start_error=START_ERROR):
-    """Preset code whose tap starts the ring about start_error a period from lock (negative is fast)."""
+def preset_code(fit, vdd=NOMINAL_VDD, start_error=START_ERROR):
+    """Preset code whose tap starts the ring about start_error a period from lock (negative is fast).
+
+    The string's taps are ratios of vdd, 0.5 to 1.2 V at 1.8 V, so at another supply every tap
+    moves by vdd / 1.8. Returns the code and its tap at vdd.
+    """
     start_hz = RATIO / (REFERENCE_PERIOD + start_error)
     volts = float(parameter(fit, "v600_v")) + (start_hz - TARGET_HZ) / float(parameter(fit, "kvco_hz_per_v"))
-    step = (PRESET_HIGH - PRESET_LOW) / (PRESET_TAPS - 1)
-    code = min(max(int(round((volts - PRESET_LOW) / step)), 0), PRESET_TAPS - 1)
-    return code, PRESET_LOW + code * step
+    scale = vdd / NOMINAL_VDD
+    step = (PRESET_HIGH - PRESET_LOW) / (PRESET_TAPS - 1) * scale
+    code = min(max(int(round((volts - PRESET_LOW * scale) / step)), 0), PRESET_TAPS - 1)
+    return code, PRESET_LOW * scale + code * step
 
 
 def settle_residual(errors, tail=5, quiet=SETTLE_TARGET / 2):
@@ -616,7 +622,7 @@ def settling_run(setup, fit, time_step=TIME_STEP, name="settling", behavioural=S
         calibrate_ring(mixed, fit, time_step)
     calibration_cpu = children_cpu() - calibration_cpu
 
-    code, volts = preset_code(fit)
+    code, volts = preset_code(fit, setup.vdd)
     gain = loop_gain(fit)
     predicted = RATIO / ring_hz(fit, volts) - REFERENCE_PERIOD
     periods = settle_periods(abs(predicted) + RESTART_ALLOWANCE, GAIN_ALLOWANCE * gain)

@@ -24,6 +24,9 @@ STANDBY_S = 100e-6
 LOGIC_BENCH = ROOT / "tb/run.py"
 
 
+NOMINAL_VDD = 1.8
+
+
 def say(text):
     print(f"model: {text}", flush=True)
 
@@ -36,6 +39,10 @@ def characterise(setup, noise=True):
     """
     fit = dict(params.TYPICAL)
     notes = [f"fitted at corner {setup.corner}, {setup.vdd} V, {setup.temp} C, from the schematic"]
+
+    # scale the preset string's taps, which are ratios of vdd
+    scale = setup.vdd / NOMINAL_VDD
+    fit.update(preset_low_v=params.TYPICAL["preset_low_v"] * scale, preset_high_v=params.TYPICAL["preset_high_v"] * scale)
 
     # measure the ring in the loop's band and its neighbours
     band, v600, slope, tuning = blocks.measure_tuning(setup, say)

@@ -117,6 +117,15 @@ def test_preset_code_starts_fast():
     assert slow < code
 
 
+@pytest.mark.parametrize("vdd", [1.71, 1.89])
+def test_preset_taps_follow_the_supply(vdd):
+    code, volts = loop.preset_code(FIT, vdd)
+    assert volts == pytest.approx((0.5 + code * 0.7 / 31) * vdd / 1.8)
+    first = 12 / loop.ring_hz(FIT, volts) - 20e-9
+    half_step = 0.5 * 0.7 / 31 * vdd / 1.8 * 300e6 * 12 / 600e6 ** 2
+    assert -200e-12 - half_step <= first <= -200e-12 + half_step
+
+
 def test_fit_missing_key_fails():
     partial = dict(FIT)
     del partial["v600_v"]
