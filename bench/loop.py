@@ -245,21 +245,23 @@ class Timeline:
     """Times of the restart and the compared reference edges.
 
     refbuf inverts, so ref rises where ref_in falls, at (k + 0.5) periods. The ring runs free with
-    injection off for a period, as after the band search. inj_en then rises in the low half of ref,
+    injection off for a period less than lead_periods, as after the band search. inj_en then rises
+    in the low half of ref,
     which holds sel high, and the ring follows ref through the mux while its starving bias settles.
     The divider retimes its release onto the next rising clk edge, which follows the falling edge
     of ref, so rst_n rises 1 ns ahead of that edge, while clk is low and static, and the rising edge
     of ref after it is injected. The detector, pump and hold switch are enabled in the low half of
     ref after that injection, so the first compared pair is the next reference edge and the natural
     edge twelve cycles after the injection. With idle_periods the detector waits that many more
-    periods.
+    periods. lead_periods sets the release, 1 ns ahead of the falling edge of ref at that many
+    periods; the transistor run starts from an operating point with the bias on, so one is enough.
     """
 
-    def __init__(self, periods, release=None, idle_periods=0):
+    def __init__(self, periods, release=None, idle_periods=0, lead_periods=2):
         period = REFERENCE_PERIOD
         self.first_fall = 0.5 * period
-        self.injection_enable = period + 1.5e-9
-        self.release = 2 * period - 1e-9 if release is None else release
+        self.injection_enable = (lead_periods - 1) * period + 1.5e-9
+        self.release = lead_periods * period - 1e-9 if release is None else release
         self.injection = self.first_fall + period * math.ceil((self.release - self.first_fall) / period)
         self.enable = self.injection + (0.75 + idle_periods) * period
         self.first_pair = self.injection + (1 + idle_periods) * period
@@ -383,10 +385,10 @@ LOGIC_OUTPUTS = ["band3", "band2", "band1", "band0", "code4", "code3", "code2", 
                  "trim4", "trim3", "trim2", "trim1", "trim0", "bias_en", "ring_en", "inj_en", "rst_n",
                  "cmp_en", "pump_en", "hold_n", "preset_en", "locked"]
 LOGIC_INPUTS = ["ref_in", "por_n", "div3", "early", "in_window", "ref_lost"]
-LOGIC_BIAS_CYCLES = 4
-LOGIC_PRESET_CYCLES = 4
+LOGIC_BIAS_CYCLES = 2
+LOGIC_PRESET_CYCLES = 1
 # por_n must stay low over a rising edge of ref_in, which clears the logic's lost-reference flag
-POWER_ON = 50e-9
+POWER_ON = 25e-9
 
 
 def logic_sources(root=ROOT):
@@ -666,7 +668,7 @@ def transistor_run(setup, band, vctrl, time_step=TIME_STEP, name="transistor"):
     first period after the wait at the mux is about 140 ps short of the settled one (tt), and its
     pump pulse would move vctrl off the settled value before the compared periods begin.
     """
-    timeline = Timeline(LOCKED_PERIODS, idle_periods=1)
+    timeline = Timeline(LOCKED_PERIODS, idle_periods=1, lead_periods=1)
     step_at = timeline.step_time(STEP_INDEX)
     say(f"transistor run: band {band}, vctrl {vctrl:.4f} V, {LOCKED_PERIODS} periods, "
         f"reference {STEP_DELAY * 1e12:.0f} ps late from pair {STEP_INDEX}")

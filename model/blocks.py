@@ -184,8 +184,12 @@ class Tuning:
         return self.table[(band, round(vctrl, 4))]
 
 
-def measure_tuning(setup, say):
-    """Band that holds 600 MHz nearest mid-window, its v600 and Kvco, and its neighbours."""
+def measure_tuning(setup, say, neighbour_ends=True):
+    """Band that holds 600 MHz nearest mid-window, its v600 and Kvco, and its neighbours.
+
+    Without neighbour_ends the neighbours are measured at mid-window only, enough for the band
+    step.
+    """
     tuning = Tuning()
 
     # search the band at mid-window
@@ -213,7 +217,8 @@ def measure_tuning(setup, say):
     neighbours = [item for item in (band - 1, band + 1) if 0 <= item <= 15]
     points = [(band, WINDOW[0]), (band, WINDOW[1])]
     points += [(item, VMID) for item in neighbours if (item, VMID) not in tuning.table]
-    points += [(item, end) for item in neighbours for end in WINDOW]
+    if neighbour_ends:
+        points += [(item, end) for item in neighbours for end in WINDOW]
     tuning.add(points, ring_frequencies(setup, points, "ring_sweep"))
     ends = [tuning.at(band, end) for end in WINDOW]
     if not ends[0] <= TARGET_HZ <= ends[1]:

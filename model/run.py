@@ -34,8 +34,8 @@ def say(text):
 def characterise(setup, noise=True):
     """Measure the blocks at the corner and fit the model's parameters.
 
-    Without noise the ring, pump and detector noise runs are left out, since the loop run's
-    step comparison needs none of them.
+    Without noise the ring, pump and detector noise runs and the neighbouring bands' window ends
+    are left out, since the loop run's step comparison needs none of them.
     """
     fit = dict(params.TYPICAL)
     notes = [f"fitted at corner {setup.corner}, {setup.vdd} V, {setup.temp} C, from the schematic"]
@@ -45,7 +45,7 @@ def characterise(setup, noise=True):
     fit.update(preset_low_v=params.TYPICAL["preset_low_v"] * scale, preset_high_v=params.TYPICAL["preset_high_v"] * scale)
 
     # measure the ring in the loop's band and its neighbours
-    band, v600, slope, tuning = blocks.measure_tuning(setup, say)
+    band, v600, slope, tuning = blocks.measure_tuning(setup, say, neighbour_ends=noise)
     middle = {item: tuning.at(item, blocks.VMID) for item in (band - 1, band, band + 1) if (item, blocks.VMID) in tuning.table}
     steps = [middle[item + 1] / middle[item] for item in middle if item + 1 in middle]
     band_step = float(np.exp(np.mean(np.log(steps))))

@@ -44,16 +44,15 @@ module thalm_cosim (
   assign {code4, code3, code2, code1, code0} = code;
   assign {trim4, trim3, trim2, trim1, trim0} = trim;
 
-  // Write one register between two falling edges of ref_in
+  // Drive one register write from a falling edge of ref_in
+  // The register block samples on the rising edge between, so writes follow each other
+  // on successive falling edges and the last is cleared on the next.
   task automatic write_reg(input logic [3:0] where, input logic [7:0] value);
     @(negedge ref_in);
     sel = 1'b1;
     write = 1'b1;
     addr = where;
     wdata = value;
-    @(negedge ref_in);
-    sel = 1'b0;
-    write = 1'b0;
   endtask
 
   // Load the codes given as plusargs, then enable
@@ -76,6 +75,9 @@ module thalm_cosim (
       control |= 8'h20;
     end
     write_reg(4'd0, control);
+    @(negedge ref_in);
+    sel = 1'b0;
+    write = 1'b0;
   end
 
 endmodule
