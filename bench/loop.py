@@ -37,11 +37,13 @@ START_ERROR = -200e-12
 SETTLE_TARGET = 2e-12
 SETTLE_MIN_PERIODS = 8
 SETTLE_MAX_PERIODS = 40
-# The restart adds to the preset's error and the loop settles slower than the fit's G: at tt
-# with the logic co-simulated the first error was 150 ps beyond the tap's and the error fell
-# as with 0.69 G. The settling length allows for both.
-RESTART_ALLOWANCE = 200e-12
-GAIN_ALLOWANCE = 0.6
+# The restart adds to the preset's error and the loop settles slower than the fit's G. In the
+# co-simulated settling runs the first error was 311 ps beyond the tap's at ss and inside it at
+# tt and ff, and the error fell by 0.68 to 0.72 a period at tt and ss, as with 0.75 to 0.85 G,
+# because the pump delivers about 0.8 of the charge measured into a held vctrl. The settling
+# length allows for both.
+RESTART_ALLOWANCE = 320e-12
+GAIN_ALLOWANCE = 0.75
 
 # Transistor run
 LOCKED_PERIODS = 10
