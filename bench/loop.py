@@ -387,8 +387,8 @@ LOGIC_OUTPUTS = ["band3", "band2", "band1", "band0", "code4", "code3", "code2", 
                  "trim4", "trim3", "trim2", "trim1", "trim0", "bias_en", "ring_en", "inj_en", "rst_n",
                  "cmp_en", "pump_en", "hold_n", "preset_en", "locked"]
 LOGIC_INPUTS = ["ref_in", "por_n", "div3", "early", "in_window", "ref_lost"]
-LOGIC_BIAS_CYCLES = 2
-LOGIC_PRESET_CYCLES = 1
+LOGIC_BIAS_CYCLES = 4
+LOGIC_PRESET_CYCLES = 4
 # por_n must stay low over a rising edge of ref_in, which clears the logic's lost-reference flag
 POWER_ON = 25e-9
 
