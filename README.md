@@ -120,10 +120,9 @@ Both commands install the Python packages that the scripts import on first use. 
 
 Every item below stands in `signoff/pending` with its figure and reason.
 
-- The loop bench gives no figures on this tree (lock, power, spur and model agreement): its settling run loses the first feedback edge and opens on the missed-reference latch, likely because the behavioural divider still raises sel from clk.
+- The loop locks at tt, ss and ff with the logic co-simulated (spur -42.2, -54.9 and -37.7 dBc, power 3.96 mW at tt); the model misses its agreement with the transistors at ss and ff (see signoff/pending).
 - The reference spur missed -35 dBc in the last loop runs, and the model missed its agreement with the transistors on the phase step: the model has neither the injection delay that moves with the error nor the ring's slow answer to a vctrl step.
 - The early capture window is 379 to 394 ps against the project's own 400 ps, and a natural edge 400 ps late is not injected cleanly (slow_start).
-- The loop's settling run takes smooth-source controls, because the co-simulated logic raises cmp_en before refbuf's slower reference has fallen.
 - A lost reference moves vctrl 31 to 33 mV against the project's own 5 mV; one bounded pulse is the floor.
 - make check takes more than the 150 CPU-minutes that a 2-core machine allows, most of it in the loop.
 - Not built yet: the logic's stock flow and its rows, the ring's layout and its fault, the transistor wake run, the datasheet, and the crossings of the divider, capture and paths benches as rows.
