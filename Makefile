@@ -11,7 +11,7 @@ LONG_CORNERS := tt ss ff
 JOBS ?= $(shell nproc)
 SETUP := build/setup.stamp
 
-.PHONY: all setup loop benches long check test signoff dev-loop plots model model-plots logic relock layout datasheet clean
+.PHONY: all setup loop benches long crossings check test signoff dev-loop plots model model-plots logic relock layout datasheet clean
 
 all: check
 
@@ -53,6 +53,23 @@ long: $(SETUP)
 	  done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "make long: no figures from$$failed" >&2; exit 1; fi
+
+# Passives against transistors, which the corners and the at key can't set, recorded in doc/crossings.rst
+# Each bench runs nominal at ss with low passives (1.71 V, 125 C) and at ff with high passives (1.89 V, -40 C).
+CROSSING_BENCHES := ring:none divider:none capture:none paths:skew arbiter:walltime,arbiter
+crossings: $(SETUP)
+	@mkdir -p build/crossings; failed=""; \
+	for entry in $(CROSSING_BENCHES); do \
+	  bench=$${entry%%:*}; post=$${entry##*:}; \
+	  for corner in "ss low 1.71 125" "ff high 1.89 -40"; do \
+	    set -- $$corner; out=build/crossings/$$bench.$$1; \
+	    option=""; [ $$post = none ] || option="--post $$post"; \
+	    $(PYTHON) bench/crossings.py $$bench --process $$1 --res $$2 --cap $$2 --vdd $$3 --temp $$4 --out $$out $$option \
+	      > $$out.log 2>&1 || failed="$$failed $$bench/$$1"; \
+	    cat $$out.log; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make crossings: no figures from$$failed" >&2; exit 1; fi
 
 # Mixed behavioural and transistor loop while integrating, for example TRANSISTOR=ring,divider
 dev-loop: $(SETUP)

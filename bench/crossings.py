@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ring bench at a process, supply, temperature and passive corner of your choice"""
+"""A block bench at a process, supply, temperature and passive corner of your choice"""
 
 import argparse
 import os
@@ -41,8 +41,15 @@ def kit_cell(name):
     return match.group(0) + "\n"
 
 
+def kit_cells(source):
+    """Every standard cell that the deck instantiates."""
+    names = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", source)))
+    return "".join(kit_cell(name) for name in names)
+
+
 def deck(bench, corner):
-    source = (ROOT / "bench" / f"{bench}.sp").read_text().splitlines()
+    text = (ROOT / "bench" / f"{bench}.sp").read_text()
+    source = text.splitlines()
     body = []
     for line in source[1:]:
         include = re.match(r"\.include\s+\.\./(\S+)", line)
@@ -51,7 +58,7 @@ def deck(bench, corner):
         body.append(line)
     control = body.index(".control")
     body.insert(control + 1, "set num_threads=1")
-    return f"{source[0]}\n" + header(*corner) + kit_cell("sky130_fd_sc_hd__buf_2") + "\n".join(body) + "\n"
+    return f"{source[0]}\n" + header(*corner) + kit_cells(text) + "\n".join(body) + "\n"
 
 
 def main():
@@ -63,6 +70,7 @@ def main():
     parser.add_argument("--vdd", required=True, type=float)
     parser.add_argument("--temp", required=True, type=float)
     parser.add_argument("--out", required=True, help="folder for the deck and its log")
+    parser.add_argument("--post", help="module under measure/ that reads the run folder, its arguments after commas, for example walltime,arbiter")
     arguments = parser.parse_args()
 
     # Assemble the deck and run it
@@ -80,6 +88,15 @@ def main():
     (out / "run.log").write_text(log)
     cpu = time.process_time() - start + sum(os.times()[2:4])
     print(f"crossings: ngspice took {time.time() - begin:.1f} s, {cpu:.1f} s of CPU", flush=True)
+
+    # Run the bench's own measurement on the run folder
+    if arguments.post:
+        module, *post_arguments = arguments.post.split(",")
+        post = subprocess.run([sys.executable, "-m", f"measure.{module}", *post_arguments], capture_output=True, text=True,
+                              cwd=ROOT, env={**os.environ, "SIGNOFF_DIR": str(out)})
+        log += post.stdout + post.stderr
+        if post.returncode != 0:
+            sys.exit(f"crossings: measure.{module} failed on {out}:\n{post.stderr}")
 
     # Print the figures, and fail when there are none
     figures = re.findall(r"(?m)^([a-z][a-z0-9_]*) = ([-+0-9.eE]+)\s*$", log)

@@ -217,7 +217,7 @@ Findings on the first loop as built
    * - U3
      - The loop run's preset was chosen from ring runs inside the ring's 25 ns start-up drift, so it started 0.9 to 1.4 ns from lock, and ss had not settled in 28 periods.
      - serious
-     - Two-run form: a settling run with a behavioural ring, tapbuf and divider fitted at the corner, run to the model's 2 ps, then ten periods on transistors from its vctrl. The settling run's controls are smooth sources until X7 is mended. Ring frequencies are measured 30 ns after en.
+     - Two-run form: a settling run with a behavioural ring, tapbuf and divider fitted at the corner, run to the model's 2 ps, then ten periods on transistors from its vctrl. The settling run co-simulates the logic (d_cosim with Icarus). Ring frequencies are measured 30 ns after en, and the preset taps scale with the supply (X9).
      - ``loop`` bench prints the errors of every period of both runs at tt, ss and ff.
    * - U4
      - The 200 MHz duty missed at ss (47.67 % as mean - 3 sigma), with a sigma larger than the 600 MHz spread explains.
@@ -371,15 +371,25 @@ Findings while building the second loop
    * - X6
      - An early reference is injected with more correction than the model assumes: the injected edge comes 100 to 150 ps sooner after it than after a reference that the ring waits for (about 30 % more correction at 300 ps early at tt, 45 % at ss).
      - minor
-     - Not fixed. The model carries only the capture limit, one cause of the model_agreement miss.
-     - Row ``model_agreement`` of the loop bench, pending.
+     - Not fixed. The model carries only the capture limit, one cause of the model_agreement miss. The model now also carries the ring's lag behind a vctrl step, measured at each corner (5.6, 6.9 and 4.7 ns at tt, ss and ff), which brought tt from 30.6 % to 17.8 % and left ss at 49.7 %.
+     - Row ``model_agreement`` of the loop bench at tt, ss and ff, pending with three attempts; ``tests/test_ring_lag.py`` tests the lag's measurement.
    * - X7
      - With the logic co-simulated in the settling run, cmp_en rises a clock-to-output delay after ref_in's rising edge, while ref falls only after refbuf's input inverter and four starved stage copies. refgate passes a false edge, the detector's bound ends a lone UP and then a lone DN pulse, the missed-reference latch sets, and the loop opens on a lost reference (CI run at tt, ss and ff: two gated reference edges where 21 were expected).
      - serious
-     - Not fixed. The settling run takes smooth-source controls that raise cmp_en in the reference's low half. The fix belongs in the logic or the gate: raise cmp_en half a reference period later, or delay it past refbuf.
-     - ``loop`` bench (smooth sources); ``make logic`` runs the d_cosim check deck of the logic alone. Listed in ``signoff/pending`` as ``loop_cosim``.
+     - New block ``cmpsync`` between cmp_en and both gates: its output rises only while ref is low, holds while cmp_en is high and falls with cmp_en, so the logic's timing is unchanged (design failure note "Detector enable gave refgate a false reference edge").
+     - ``loop`` bench with the logic co-simulated: twelve ring cycles in every period of the settling run, and locked at tt, ss and ff (``signoff sim signoff/thalm.toml loop --corner C``, schematic). Rows ``lock`` and ``lock_typical``.
    * - X8
      - In the settling run with smooth-source controls at tt, sel rose 0.6 ns after the first compared reference edge, so fbgate missed the natural edge. A lone feedback edge came 10.9 ns later, the pulse bound ended its DN pulse, the missed-reference latch set, and the loop opened (one feedback edge in 23 periods). The behavioural divider raises sel a fitted delay after clk (1.54 ns at tt), while the new divider raises it from n4's fall ahead of clk, which is the likely cause (not confirmed).
      - serious
-     - Not fixed. The behavioural divider must time sel's rise from n4 as the transistor divider does, and its fit must measure that delay.
-     - ``signoff sim signoff/thalm.toml loop --corner tt``; rows ``lock``, ``lock_typical`` and ``power`` stand in ``signoff/pending``.
+     - The behavioural divider launches sel from the falling clk edge that starts the last cycle, and the fit takes sel's delay from the falling clk edge before it (696 ps at tt). The cause was confirmed: the old fit had added 1539 ps to an edge a cycle late (design failure note "Behavioural divider raised sel a cycle late").
+     - ``signoff sim signoff/thalm.toml loop --corner tt``: twelve cycles in each of the settling run's periods. Rows ``lock``, ``lock_typical`` and ``power``, met at tt, ss and ff.
+   * - X9
+     - The loop bench and the model placed the preset taps at their 1.8 V voltages at every corner, though the taps are ratios of vdd. At ss (1.71 V) the chosen tap lay below the lock point and the run started about 228 ps slow where the bench predicted 285 ps fast; at ss and ff the settling run lost a feedback edge and the bench stopped.
+     - serious
+     - The bench and the model scale the taps by vdd / 1.8 (design failure note "Loop bench placed the preset taps at 1.8 V at every corner").
+     - ``tests/test_loop.py`` tests the scaled preset code; ``loop`` bench at ss and ff.
+   * - X10
+     - The loop bench released rst_n 3 ns after ref's falling edge, while clk was high and static, so the divider's retimed release waited a whole reference period and the detector's first pair closed a short period: the transistor run's first error was -228.6 ps at tt.
+     - minor
+     - inj_en rises in ref's low half one period earlier and rst_n 1 ns ahead of ref's falling edge, as the logic does (design failure note "Loop run released the divider after the edge it retimes onto"). First error -31.3 ps at tt.
+     - ``loop`` bench: the errors of every period of both runs are printed.

@@ -1,0 +1,26 @@
+600 MHz duty missed slow and cold
+=================================
+
+At the slow and cold crossing (ss, 1.71 V, -40 C) the divider bench gave clk600 a duty of
+47.40 % with no mismatch and 46.14 % as mean - 3 sigma over 20 samples, against the 47 %
+of the project's own row. At the corners themselves the row was met (50.3 to 51.0 % with no
+mismatch), and fast and hot at 1.71 V clk600 ran at 51.48 %.
+
+Each stage's share was found by timing the duty at every node of the chain. n0's duty moves
+from 47.9 % cold to 52.4 % hot, and tapbuf's first stage pulls it about half-way back to
+50 %. The rest came from the stages that drive large loads at the end of a weak edge:
+tapbuf's second stage took 1.8 % off cold and added 0.4 % hot, and the output buffer's last
+stage took 2.4 % off cold. Both pull up more slowly than they pull down at ss and -40 C,
+and the difference is a larger share of a 1.6 ns period the slower the stage is.
+
+tapbuf's second stage is now 1.5 times wider at a p/n ratio of 1.8, and the output buffer's
+last two stages are 1.5 and 2 times wider at their old ratios. Over 20 samples clk600 now
+averages 48.95 % slow and cold and 51.40 % fast and hot, and spans 47.68 to 50.23 % slow
+and cold and 50.53 to 52.26 % fast and hot, and 49.98 to 52.11 % at ss, all
+as mean -/+ 3 sigma. The larger output stages add switched capacitance to both outputs.
+
+The failing run was ``signoff sim signoff/thalm.toml divider --corner ss --at temp=-40`` on
+the schematic. The stage shares came from copies of that deck with the duty timed at each
+node, and the runs after the fix were the same command at that crossing, at ``--corner ff
+--at vdd=1.71 --at temp=125`` and at tt, ss and ff. The crossings stand as rows
+``clk600_duty_cold`` and ``clk600_duty_hot``.

@@ -14,7 +14,8 @@ ref_in -> refbuf --+-----------------------------------> ring.ref
                    |     |     inj_en & ref_ok -> (div3, fb, sel)                  |
                    |     |                           | div3 -> buffer -> clk200    |
                    |     |                           | sel -> ring.sel, fbgate     |
-                   +-> refgate(cmp_en) -> pfd (pulse bound) <- fbgate(n4, sel, cmp_en)
+                   +-> refgate(cmp_on) -> pfd (pulse bound) <- fbgate(n4, sel, cmp_on)
+                       cmpsync: cmp_on = cmp_en retimed to ref's low half
                                            | up/dn    arbiter -> early   lockwin -> in_window
                       pump_en & ref_ok -> pump (trim) -> hold (hold_n & ref_ok) -> vctrl on cloop <- preset DAC
                                          bias (beta multiplier), starve (ring and refbuf starving bias)
@@ -69,7 +70,7 @@ The top subcircuit `thalm` (`circuit/thalm.spice`) only wires the blocks. Codes 
 | bias_en, ring_en | in | bias and ring enables; ring_en low holds the mux output low |
 | inj_en | in | injection enable; low lets the ring run free for counting |
 | rst_n | in | divider reset, retimed on clk's rising edge; low holds sel high so the ring waits for the next reference edge, and clears the missed-reference latch |
-| cmp_en | in | gates both detector inputs |
+| cmp_en | in | gates both detector inputs; it takes effect once ref is low (cmpsync), so a rise while ref is still high passes no false edge |
 | pump_en, hold_n | in | pump enable and hold switch (high closes it) |
 | preset_en | in | connects the preset DAC to vctrl |
 | early, in_window, ref_lost | out | arbiter decision, lock window and reference loss, to the logic |
@@ -77,7 +78,7 @@ The top subcircuit `thalm` (`circuit/thalm.spice`) only wires the blocks. Codes 
 
 ## Restart and reference loss
 
-The loop is closed by a restart. The logic makes it in the order below; the closed-loop bench's settling run makes the same restart from smooth-source controls, because the co-simulated logic still races refbuf at the detector enable (design review X7). With rst_n low and inj_en high, sel is held high and the ring waits at the mux with its output following the reference. The logic raises rst_n and pump_en on a rising edge of ref_in, half a reference period before the injected edge, and the divider retimes the release on clk's rising edge, so a release on either reference edge starts the count on the same ring edge. The injected edge starts the ring. cmp_en and hold_n rise on the next rising edge of ref_in, while ref and sel are low, so that the first pair the detector sees is the next reference edge and the first natural edge. Raise ring_en at least one reference period before the release, because the ring runs slow for its first few nanoseconds.
+The loop is closed by a restart. The logic makes it in the order below, and the closed-loop bench's settling run co-simulates the logic to make the same restart. With rst_n low and inj_en high, sel is held high and the ring waits at the mux with its output following the reference. The logic raises rst_n and pump_en on a rising edge of ref_in, half a reference period before the injected edge, and the divider retimes the release on clk's rising edge, so a release on either reference edge starts the count on the same ring edge. The injected edge starts the ring. cmp_en and hold_n rise on the next rising edge of ref_in, so that the first pair the detector sees is the next reference edge and the first natural edge. ref is still high for refbuf's delay at that moment, so cmpsync passes cmp_en to both gates only once ref has fallen. Raise ring_en at least one reference period before the release, because the ring runs slow for its first few nanoseconds.
 
 Every detector pulse ends at a bound timed from the bias (about 540 ps after it starts at tt, never under 300 ps at any corner or crossing), whatever the reference, the ring and sel do. When the bound ends a DN pulse with no reference edge, the missed-reference latch sets ref_lost. ref_lost opens the hold switch, stops the pump and takes injection off without a clock, so the ring runs free on the held vctrl and both outputs keep clocking. When the reference is back, the logic wakes through the same restart with its codes kept, and the calibration preset is not applied again.
 
