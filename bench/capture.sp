@@ -111,7 +111,7 @@ let target = 1 / 600e6
 * 600 MHz lie close to it.
 let p0 = -1
 let p15 = -1
-tran 5p 23n 0 10p
+tran 5p 23n 0 20p
 let ta = -1
 let tb = -1
 meas tran ta when v(n4)=0.9 rise=1 td=6n
@@ -163,7 +163,7 @@ reset
 let dnat = -1
 let dlate = -1
 let wait_ps = -1
-let tmax = target / 200
+let tmax = target / 100
 let tstop = 12e-9 + 6 * pa + 3e-9
 tran 2p $&tstop 0 $&tmax
 echo "capture bench: restart run done to $&tstop s"

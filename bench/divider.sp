@@ -80,7 +80,7 @@ let target = 1 / 600e6
 * 600 MHz lie close to it.
 let p0 = -1
 let p15 = -1
-tran 5p 23n 0 10p
+tran 5p 23n 0 20p
 let ta = -1
 let tb = -1
 meas tran ta when v(n4)=0.9 rise=1 td=6n
@@ -126,7 +126,7 @@ echo "ring_band = $&band"
 
 * Run the chosen band past the bias settling and measure two 200 MHz periods
 let tstop = settle + (nper + 1) * 3 * target * 1.2
-let tmax = target / 200
+let tmax = target / 100
 tran 2p $&tstop 0 $&tmax
 echo "divider bench: transient done to $&tstop s"
 

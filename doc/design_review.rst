@@ -1,7 +1,7 @@
 Design review
 =============
 
-Thalm's plan was reviewed four times before and during the first build: the plan itself (R1 to R13), a second read of the plan (Q1 to Q5), the changes made before the blocks were built (S1 to S6), and the divider's select as built (T1 to T3). The first loop as built was then reviewed (U1 to U7), the repairs planned for it were reviewed (V1 to V5), and the changes chosen for the second loop were reviewed once more before they were built (W1 to W8). The X rows are faults that the second loop's own benches found while it was built. Each finding was worked as a concrete case by reading the plan and the specification. The table gives the case, its severity, the fix, and the run or test that covers it with its state. A run named as "planned" has not been built yet and its item stands in ``signoff/pending``.
+Thalm's plan was reviewed four times before and during the first build: the plan itself (R1 to R13), a second read of the plan (Q1 to Q5), the changes made before the blocks were built (S1 to S6), and the divider's select as built (T1 to T3). The first loop as built was then reviewed (U1 to U7), the repairs planned for it were reviewed (V1 to V5), and the changes chosen for the second loop were reviewed once more before they were built (W1 to W8). The X rows are faults that the second loop's own benches found while it was built. The changes made while building it (the detector enable's retimer, the ring's lag in the model, the preset's supply scaling and the co-simulated settling run) were then given to a fresh reviewer after they were built (Y1 to Y4). Each finding was worked as a concrete case by reading the plan and the specification. The table gives the case, its severity, the fix, and the run or test that covers it with its state. A run named as "planned" has not been built yet and its item stands in ``signoff/pending``.
 
 Findings on the plan
 --------------------
@@ -393,3 +393,36 @@ Findings while building the second loop
      - minor
      - inj_en rises in ref's low half one period earlier and rst_n 1 ns ahead of ref's falling edge, as the logic does (design failure note "Loop run released the divider after the edge it retimes onto"). First error -31.3 ps at tt.
      - ``loop`` bench: the errors of every period of both runs are printed.
+
+Review of the changes made while building the second loop
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Y1
+     - The logic launched rst_n from the rising edge of ref_in, and the divider retimes it on the clk edge that follows that edge by 0.94 to 1.04 ns. A kit flop and buffer leave 0.32 to 0.58 ns of that, before any clock tree. With rst_n 0.88 ns late at tt (0.90 ns at ss, 0.86 ns at ff) the count starts a period late, cmp_en still rises one period after the release, fbgate passes n4 while the ring is still slaved, and the pulse bound ends a lone DN pulse: ref_lost sets and vctrl drops 24 to 29 mV, on every wake. No bench showed it, because the co-simulated logic reaches the top 0.28 ns after ref_in, the behavioural divider releases at once, and the transistor run releases 1 ns ahead of ref_in's rising edge.
+     - serious
+     - rst_n now rises on the falling edge of ref_in at the end of PARK, half a period before pump_en, so it has about 9 ns before the retiming edge. Its fall is unchanged.
+     - The model in the logic bench counts a restart whose release comes in the high half of ref_in as an error of the restart order (row ``logic_bench``); ``loop`` bench with the logic co-simulated. The review's transistor runs with rst_n delayed were made outside the project; the transistor wake run is listed in ``signoff/pending``.
+   * - Y2
+     - No bench or fault holds cmpsync by itself: the block benches drive cmp_en straight into the gates, so a swapped ref input or a broken keeper would show only in the loop run. The review's sweep of cmp_en from 1.9 ns before to 1.5 ns after ref's fall (tt, ss, ss cold and ff hot at 1.71 V, slowest ref edge) found no runt on refgate and cmp_on 200 to 420 ps after ref's mid-swing, and cmpsync's load moved path skew by at most 0.6 ps.
+     - minor
+     - A short bench of its own, ``bench/cmpsync.sp``: a 600 ps reference fall, cmp_en rising from 1.9 ns before to 1.5 ns after it, both gates loaded as at the top. At tt it prints a 0.47 mV peak on refgate, and 1828 mV with cmpsync replaced by a wire.
+     - Rows ``enable_runt`` and ``enable_edges`` at tt, ss and ff, and ``enable_runt_cold`` and ``enable_runt_hot`` at the crossings.
+   * - Y3
+     - The documents and the logic bench's model still described the race that cmpsync removes: cmp_en rising "while ref and sel are low", smooth-source controls in the settling run, and cmp_en straight into the gates in the block diagram.
+     - minor
+     - The README, the logic's README and the model's comment now describe cmpsync and the co-simulated run.
+     - No test; the texts were rewritten.
+   * - Y4
+     - The ring's lag changes the predicted step errors by at most 3.6 % of the step at G = 0.11 and 15 % at G = 0.61, so it can't close the 54 % miss at ss. The deck that measures the lag drives vctrl through about 10 kOhm and reads 5.66 ns at tt, against 5.34 ns with vctrl on 5 pF kicked by a pump-sized pulse.
+     - minor
+     - Not fixed. Measure the lag with a pump-sized kick at the lock point, and carry the pump's delivered charge into the model.
+     - Row ``model_agreement``, pending.

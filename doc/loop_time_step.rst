@@ -96,3 +96,24 @@ before the loop took it out. The 0.59 mV above is about 6 ps of first error at 3
 well inside that. The settling run therefore takes the 4 ps step, which keeps make check under
 its CPU budget, and the transistor run keeps the 2 ps step. The comparison that argued against
 it is kept above as it was measured.
+
+Divider bench
+-------------
+
+The divider bench's band scan takes steps of up to 20 ps and its duty run steps of up to
+a hundredth of a 600 MHz period (17 ps), where they were 10 ps and 8 ps. One nominal run at
+each of tt, ss and -40 C, and ff at 1.71 V and 125 C moved the 200 MHz duty by at most
+0.015 % and the 600 MHz duty by at most 0.020 % (50.4306 to 50.4239 % and 50.4876 to
+50.4680 % at tt), under a tenth of the 0.3 to 0.4 % sigma of the mismatch samples, and cut the
+run from 17.9 s to 11.8 s at tt. These runs were copies of the bench's deck from ``signoff sim`` on the schematic
+before the tap buffer and the output buffer were widened.
+
+Capture bench
+-------------
+
+The capture bench takes the same steps as the divider bench. One nominal run at tt moved the
+early window from 344.8 to 347.1 ps, the late window from 1014.39 to 1014.20 ps and the restart
+margin from 250.1 to 250.0 ps. The early window's own resolution is the spacing of the bench's
+early steps, 7 to 15 ps at tt, so no figure moved by more than its resolution, and the run
+took 128 s of CPU time against 204 s. The runs were copies of the bench's deck from
+``signoff sim`` at tt on the schematic, with the widened tap buffer.

@@ -381,10 +381,23 @@ module thalm_ctrl #(
     else
       {bias_q, ring_q, inj_q, rst_q, cmp_q, pump_q, hold_q, preset_q} <= controls;
 
+  // Launch the restart's release from the falling edge of ref_in
+  // The divider retimes rst_n on the clk edge that follows the next rising edge of ref_in by
+  // about 1 ns, and a release launched from that rising edge would race it. PARK's last
+  // cycle always leads to a state with the divider running, so release_q only brings rst_n
+  // up half a period early and never makes a pulse.
+  logic release_q;
+
+  always_ff @(negedge ref_in or negedge por_n)
+    if (!por_n)
+      release_q <= 1'b0;
+    else
+      release_q <= state == PARK && timer == 0;
+
   assign bias_en = bias_q;
   assign ring_en = ring_q;
   assign inj_en = inj_q;
-  assign rst_n = rst_q;
+  assign rst_n = rst_q || release_q;
   assign preset_en = preset_q;
   assign cmp_en = cmp_q && !lost_flag;
   assign pump_en = pump_q && !lost_flag;

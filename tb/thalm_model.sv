@@ -264,14 +264,14 @@ module thalm_model (
       $display("model: rst_n released %0.1f ns after ring_en", $realtime - ring_on_time);
     end
 
-  // rst_n must rise half a period ahead of the injected edge, while ref_in is high
+  // A restart must release rst_n in the low half of ref_in, clear of the clk edge that retimes it
   always @(posedge rst_n)
-    if (!ref_in && params_ready) begin
+    if (ref_in && inj_en && params_ready) begin
       protocol_errors++;
-      $display("model: rst_n released on the injected edge at %0.1f ns", $realtime);
+      $display("model: rst_n released in the high half of ref_in at %0.1f ns", $realtime);
     end
 
-  // cmp_en must rise while ref is low, that is while ref_in is high
+  // cmp_en must rise in the high half of ref_in, where cmpsync passes it once ref has fallen
   always @(posedge cmp_en)
     if (!ref_in && !ref_lost) begin
       protocol_errors++;

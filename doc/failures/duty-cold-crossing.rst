@@ -19,6 +19,12 @@ averages 48.95 % slow and cold and 51.40 % fast and hot, and spans 47.68 to 50.2
 and cold and 50.53 to 52.26 % fast and hot, and 49.98 to 52.11 % at ss, all
 as mean -/+ 3 sigma. The larger output stages add switched capacitance to both outputs.
 
+The wider tapbuf costs the early capture window about 40 ps at tt (344.8 ps against 386.1 ps
+with the old tapbuf and the new output buffer, capture bench at tt). A fix in the output
+buffer alone, with its last stage at p/n 2.1, met the row by 0.37 % slow and cold and 0.14 %
+fast and hot, which the extracted ring would likely undo. The wider tapbuf was kept for the
+margin, and the capture row, which was already missed, carries the cost.
+
 The failing run was ``signoff sim signoff/thalm.toml divider --corner ss --at temp=-40`` on
 the schematic. The stage shares came from copies of that deck with the duty timed at each
 node, and the runs after the fix were the same command at that crossing, at ``--corner ff

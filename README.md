@@ -78,7 +78,7 @@ The top subcircuit `thalm` (`circuit/thalm.spice`) only wires the blocks. Codes 
 
 ## Restart and reference loss
 
-The loop is closed by a restart. The logic makes it in the order below, and the closed-loop bench's settling run co-simulates the logic to make the same restart. With rst_n low and inj_en high, sel is held high and the ring waits at the mux with its output following the reference. The logic raises rst_n and pump_en on a rising edge of ref_in, half a reference period before the injected edge, and the divider retimes the release on clk's rising edge, so a release on either reference edge starts the count on the same ring edge. The injected edge starts the ring. cmp_en and hold_n rise on the next rising edge of ref_in, so that the first pair the detector sees is the next reference edge and the first natural edge. ref is still high for refbuf's delay at that moment, so cmpsync passes cmp_en to both gates only once ref has fallen. Raise ring_en at least one reference period before the release, because the ring runs slow for its first few nanoseconds.
+The loop is closed by a restart. The logic makes it in the order below, and the closed-loop bench's settling run co-simulates the logic to make the same restart. With rst_n low and inj_en high, sel is held high and the ring waits at the mux with its output following the reference. The logic raises rst_n on a falling edge of ref_in and pump_en on the rising edge after it, half a reference period before the injected edge. The divider retimes the release on clk's rising edge, which follows that rising edge of ref_in by about 1 ns, so rst_n must reach the divider in the low half of ref_in. A release on either reference edge still starts the count on the same ring edge. The injected edge starts the ring. cmp_en and hold_n rise on the next rising edge of ref_in, so that the first pair the detector sees is the next reference edge and the first natural edge. ref is still high for refbuf's delay at that moment, so cmpsync passes cmp_en to both gates only once ref has fallen. Raise ring_en at least one reference period before the release, because the ring runs slow for its first few nanoseconds.
 
 Every detector pulse ends at a bound timed from the bias (about 540 ps after it starts at tt, never under 300 ps at any corner or crossing), whatever the reference, the ring and sel do. When the bound ends a DN pulse with no reference edge, the missed-reference latch sets ref_lost. ref_lost opens the hold switch, stops the pump and takes injection off without a clock, so the ring runs free on the held vctrl and both outputs keep clocking. When the reference is back, the logic wakes through the same restart with its codes kept, and the calibration preset is not applied again.
 
@@ -100,6 +100,7 @@ Both commands install the Python packages that the scripts import on first use. 
 | `make relock STANDBY=100us CORNER=tt` | replays the wake on the fit of `make model` after any standby time |
 | `make logic` | the logic's testbench around the model, the reset test and the d_cosim check |
 | `make long CORNER=tt` | runs too long for sign-off (the reference stop), recorded in `doc/long_runs.rst` |
+| `make crossings` | the ring, divider, capture, paths and arbiter benches with passives against transistors, recorded in `doc/crossings.rst` |
 | `make dev-loop TRANSISTOR=ring,divider` | the loop with the named blocks on transistors and the rest behavioural |
 | `python3 bench/crossings.py ring --process ss --res low --cap low --vdd 1.71 --temp 125` | a bench at a crossing that the corners can't express |
 

@@ -48,7 +48,7 @@ An override skips its search and drives the written code. All registers clear on
 | BIAS | 1 | bias | 50 cycles (1 us) have passed and the reference is present |
 | CALIBRATE | 2 | bias, ring, rst_n, preset | the search is done; to FAILED if it failed |
 | PRESET | 14 | bias, ring, rst_n, preset | 50 cycles, for the string to settle on the final code |
-| PARK | 3 | bias, ring, inj | 2 cycles; the ring waits at the mux with sel held high |
+| PARK | 3 | bias, ring, inj; rst_n from the last falling edge of ref_in | 2 cycles; the ring waits at the mux with sel held high |
 | RELEASE | 4 | bias, ring, inj, rst_n, pump | next cycle; the injected edge in this cycle starts the ring |
 | CLOSE | 5 | as RUN | next cycle; the first comparison falls in this cycle |
 | SETTLE | 6 | as RUN | 50 cycles (cold start only) |
@@ -62,7 +62,7 @@ An override skips its search and drives the written code. All registers clear on
 
 A cold start runs OFF, BIAS, CALIBRATE, PRESET, PARK, RELEASE, CLOSE, SETTLE, TRIM and RUN. A wake from standby, a restart after lost lock and the return of a lost reference all run PARK, RELEASE, CLOSE and WAKE with the codes kept. The preset is never applied again after calibration.
 
-The restart follows the order of the top level's restart. The ring waits at the mux with `rst_n` low for at least one reference period after `ring_en` rises. `rst_n` and `pump_en` rise on a rising edge of `ref_in`, half a period before the injected edge that starts the ring, and the divider retimes the release on its own clock. `cmp_en` and `hold_n` rise on the next rising edge of `ref_in`, while `ref` and `sel` are low, so that the first pair the detector sees is the next reference edge and the first natural edge. When the loop opens, `cmp_en` and `hold_n` fall first and `pump_en` one cycle later, so the hold switch is never closed while the pump's tie switch is on.
+The restart follows the order of the top level's restart. The ring waits at the mux with `rst_n` low for at least one reference period after `ring_en` rises. `pump_en` rises on a rising edge of `ref_in`, half a period before the injected edge that starts the ring. `rst_n` rises half a period earlier, on the falling edge of `ref_in` at the end of PARK, because the divider retimes the release on the clk edge that follows the rising edge of `ref_in` by about 1 ns, and a release launched from that rising edge would race it. `cmp_en` and `hold_n` rise on the next rising edge of `ref_in`, and the top level passes `cmp_en` to the detector once `ref` has fallen, so that the first pair the detector sees is the next reference edge and the first natural edge. When the loop opens, `cmp_en` and `hold_n` fall first and `pump_en` one cycle later, so the hold switch is never closed while the pump's tie switch is on.
 
 ## Calibration
 

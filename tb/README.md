@@ -23,7 +23,7 @@ Time error e at the detector is positive when feedback is late. Each reference p
 | `preset_low_v`, `preset_high_v`, `preset_taps` | 0.5, 1.2, 32 | preset string |
 | `vctrl_low_v`, `vctrl_high_v` | 0.5, 1.2 | vctrl window |
 
-The model also plays the reference detector. Its timer raises `ref_lost` 2.5 periods after the last reference edge and drops it 0.1 ns after the first returning edge. Its missed-reference latch sets when a natural edge meets no reference edge within the pulse bound, drains one bounded pulse from vctrl, and clears while `rst_n` is low. The model counts an error of the restart order (`rst_n` released on the injected edge or less than a period after `ring_en`, `cmp_en` high at the starting edge or rising while `ref` is high, the hold switch closed with the pump disabled), and every case must end with none.
+The model also plays the reference detector. Its timer raises `ref_lost` 2.5 periods after the last reference edge and drops it 0.1 ns after the first returning edge. Its missed-reference latch sets when a natural edge meets no reference edge within the pulse bound, drains one bounded pulse from vctrl, and clears while `rst_n` is low. The model counts an error of the restart order (`rst_n` released in the high half of `ref_in` or less than a period after `ring_en`, `cmp_en` high at the starting edge or rising while `ref` is high, the hold switch closed with the pump disabled), and every case must end with none.
 
 ## Parameter files
 
