@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import edges  # noqa: E402
 from model import spice  # noqa: E402
-from model.spice import CORNERS, RunFailed, TOP, level_source  # noqa: E402
+from model.spice import CORNERS, RunFailed, TOP, level_source, wrdata_control  # noqa: E402
 
 BLOCKS = ["refbuf", "starve", "ring", "tapbuf", "divider", "buffer", "cmpsync", "gate", "pfd", "arbiter", "lockwin",
           "refdet", "pump", "hold", "preset", "bias", "cloop"]
@@ -349,12 +349,7 @@ def loop_deck(setup, name, title, band, timeline, code=0, preset=True, start_vol
     body += [
         f".save {vectors}",
         f".tran {time_step:.3e} {timeline.stop:.6e} 0 {time_step * MAX_STEP_RATIO:.3e}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "run",
-        f"wrdata {name}.txt {vectors}",
-        ".endc",
+        *wrdata_control(f"{name}.txt", vectors),
     ]
     return setup.deck(name, title, "\n".join(body))
 
@@ -454,12 +449,7 @@ def logic_times(setup, vvp, band, code):
         *logic_lines(vvp, band, code, {"ref_in": "ref_in", "por_n": "por_n", "div3": "div3_src",
                                        "early": "early_src", "in_window": "window_src", "ref_lost": "lost_src"}),
         ".tran 1n 2u",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "run",
-        "wrdata logic_times.txt v(inj_en_reg) v(rst_n_reg) v(cmp_en_reg)",
-        ".endc",
+        *wrdata_control("logic_times.txt", "v(inj_en_reg) v(rst_n_reg) v(cmp_en_reg)"),
     ])
     setup.run(setup.deck("logic_times", "* Thalm logic sequence alone", body, top=False))
     time_axis, table = edges.read_wrdata(setup.workdir / "logic_times.txt", singlescale=True)
@@ -780,12 +770,7 @@ def divider_delays(setup, band, vctrl):
         *ring_deck_lines(setup, band, vctrl, divider=True),
         ".save v(clk) v(divsel) v(div3)",
         f".tran 2p {stop:.4e} 0 5p",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "run",
-        "wrdata divider_delays.txt v(clk) v(divsel) v(div3)",
-        ".endc",
+        *wrdata_control("divider_delays.txt", "v(clk) v(divsel) v(div3)"),
     ])
     setup.run(setup.deck("divider_delays", "* Divider delays for the loop's fit", body, top=False))
     time_axis, table = edges.read_wrdata(setup.workdir / "divider_delays.txt", singlescale=True)

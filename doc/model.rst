@@ -6,7 +6,8 @@ error e at the detector (feedback late is positive) is the natural error of the 
 twelve cycles, ``ratio / f(b, v) - tref``, plus whatever an early reference could not inject.
 Each injection resets the ring's phase, so no error lives longer than one period except that
 carry. The pump moves vctrl by ``icp (e + reset (mismatch + trim step)) / cloop`` each period,
-so small errors shrink as ``e[k+1] = (1 - G) e[k]``. The model and the logic's SystemVerilog
+so small errors shrink as ``e[k+1] = (1 - G) e[k]``. The ring follows vctrl with a first-order
+lag, so part of each move reaches the ring only in the periods after it. The model and the logic's SystemVerilog
 bench implement the same equations with the same parameter names, and the parameters travel
 as a ``.params`` file of ``name value`` lines.
 
@@ -65,6 +66,13 @@ Every measurement is a short ngspice run through ``$SIGNOFF_HEADER`` and ``$SIGN
        sel rises. At tt the capture testbench's sweep (band 11, 0.85 V) gave 210.9 ps
        against its own sel lead of 206.1 ps, so the advance stands in for the sweep to within
        about 5 ps.
+   * - ring_lag_s
+     - Free-running ring in the fitted band at v600, vctrl stepped by 30 mV at 45 ns through
+       the same 10 kOhm, period of every cycle after the step.
+     - The ring's starving bias follows vctrl with a first-order lag, fitted to the periods
+       (5.6, 6.9 and 4.7 ns at tt, ss and ff). The model spreads each period's vctrl move
+       over the following periods with it. The drive through 10 kOhm reads about 6 % longer
+       than vctrl on 5 pF kicked by a pump-sized pulse.
    * - leak_a
      - Pump, hold, preset and cloop in standby (pump and preset disabled, hold open), vctrl
        held at v600 in an operating point.

@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 from measure import edges, phasenoise
-from .spice import RunFailed, code_sources, figures, level_source
+from .spice import RunFailed, code_sources, figures, level_source, wrdata_control
 
 TARGET_HZ = 600e6
 VMID = 0.85
@@ -35,6 +35,19 @@ def alter_band(band):
 
 # Ring tuning
 
+def ring_core_lines():
+    """Bias, refbuf, ring and tap buffer, with vctrl through about 10 kOhm from vctl_src."""
+    return [
+        "xrctl vctl_src vctrl 0 sky130_fd_pr__res_xhigh_po_0p35 l=1.8",
+        "ven en_in 0 pwl(0 0 1n 0 1.05n {vdd})",
+        "xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
+        "xbias vdd 0 bias_en ibias vbias bias",
+        "xrefbuf vdd 0 ref_in vctrl vbias band3 band2 band1 band0 ref refbuf",
+        "xring vdd 0 ref sel vctrl vbias band3 band2 band1 band0 en n0 n4 ring",
+        "xtap vdd 0 n0 clk tapbuf",
+    ]
+
+
 def ring_lines(control):
     """Free-running ring with its loads; control is the line of the source vctl_src."""
     return [
@@ -46,13 +59,7 @@ def ring_lines(control):
         level_source("inj_en", "inj_en", 0),
         "vrefin ref_in 0 0",
         control,
-        "xrctl vctl_src vctrl 0 sky130_fd_pr__res_xhigh_po_0p35 l=1.8",
-        "ven en_in 0 pwl(0 0 1n 0 1.05n {vdd})",
-        "xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
-        "xbias vdd 0 bias_en ibias vbias bias",
-        "xrefbuf vdd 0 ref_in vctrl vbias band3 band2 band1 band0 ref refbuf",
-        "xring vdd 0 ref sel vctrl vbias band3 band2 band1 band0 en n0 n4 ring",
-        "xtap vdd 0 n0 clk tapbuf",
+        *ring_core_lines(),
         "xfbgate vdd 0 n4 sel vdd fbg gate",
         "xdiv vdd 0 clk n4 rst_n inj_en div3 fb divsel divider",
         "xbuf600 vdd 0 clk clk600 buffer",
@@ -113,12 +120,7 @@ def ring_lag_body(band, vctrl):
         *ring_lines(control),
         ".save v(clk)",
         f".tran 5p {LAG_STOP:.4e} 0 {step(10e-12):.3e}",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "run",
-        "wrdata ring_lag.txt v(clk)",
-        ".endc",
+        *wrdata_control("ring_lag.txt", "v(clk)"),
     ])
 
 
@@ -383,13 +385,7 @@ def capture_body(band, vctrl):
         f"bref ref_src 0 v = {{vdd}} * 0.5 * (1 - tanh({sharpness:.1f} * sin(2 * pi * (time - {first_rise:.4e}) / {period:.4e})))",
         "rref ref_src ref_in 100",
         f"vctl vctl_src 0 {vctrl:.4f}",
-        "xrctl vctl_src vctrl 0 sky130_fd_pr__res_xhigh_po_0p35 l=1.8",
-        "ven en_in 0 pwl(0 0 1n 0 1.05n {vdd})",
-        "xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
-        "xbias vdd 0 bias_en ibias vbias bias",
-        "xrefbuf vdd 0 ref_in vctrl vbias band3 band2 band1 band0 ref refbuf",
-        "xring vdd 0 ref sel vctrl vbias band3 band2 band1 band0 en n0 n4 ring",
-        "xtap vdd 0 n0 clk tapbuf",
+        *ring_core_lines(),
         "xdiv vdd 0 clk n4 rst_n inj_en div3 fb sel divider",
         "xrefgate vdd 0 ref cmp_en vdd refg gate",
         "xfbgate vdd 0 n4 sel cmp_en fbg gate",

@@ -120,6 +120,11 @@ def level_source(name, node, volts):
     return f"v{name} {node}_in 0 dc {volts}\nx{name} {node}_in 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2"
 
 
+def wrdata_control(path, vectors):
+    """Control block that runs the deck's transient on one thread and writes the vectors."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "run", f"wrdata {path} {vectors}", ".endc"]
+
+
 def code_sources(prefix, value, bits, vdd):
     """Register stand-ins for a code, most significant bit first."""
     return [level_source(f"{prefix}{bit}", f"{prefix}{bit}", vdd * ((value >> bit) & 1))

@@ -69,7 +69,7 @@ The top subcircuit `thalm` (`circuit/thalm.spice`) only wires the blocks. Codes 
 | trim4..trim0 | in | two's complement trim of the UP current, 1.2% of Icp a step |
 | bias_en, ring_en | in | bias and ring enables; ring_en low holds the mux output low |
 | inj_en | in | injection enable; low lets the ring run free for counting |
-| rst_n | in | divider reset, retimed on clk's rising edge; low holds sel high so the ring waits for the next reference edge, and clears the missed-reference latch |
+| rst_n | in | divider reset, retimed on clk's rising edge about 1 ns after ref_in rises, so it must rise in ref_in's low half; low holds sel high so the ring waits for the next reference edge, and clears the missed-reference latch |
 | cmp_en | in | gates both detector inputs; it takes effect once ref is low (cmpsync), so a rise while ref is still high passes no false edge |
 | pump_en, hold_n | in | pump enable and hold switch (high closes it) |
 | preset_en | in | connects the preset DAC to vctrl |
