@@ -423,12 +423,15 @@ def logic_lines(vvp, band, code, inputs=None):
                         "in_window": "in_window_q", "ref_lost": "ref_lost_q"}
     digital_in = [f"{name}_d" for name in LOGIC_INPUTS]
     digital_out = [f"{name}_d" for name in LOGIC_OUTPUTS]
+    # Keep d_cosim's output delay at 1 ps. With 10 ps and 100 ps the co-simulation at ff ran ahead
+    # of XSPICE at a control edge ("XSPICE time is behind vtime"), the behavioural divider's sel
+    # fell while its reset was held, and the settling run lost its count.
     lines = [
         f"bpor por_n 0 v = {{vdd}} * 0.5 * (1 + tanh((time - {POWER_ON:.3e}) / {EDGE / 3:.3e}))",
         f"alogic_in [{' '.join(inputs[name] for name in LOGIC_INPUTS)}] [{' '.join(digital_in)}] logic_adc",
         f"alogic [{' '.join(digital_in)}]",
         f"+ [{' '.join(digital_out)}] null logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+band={band}" "+code={code}" "+trim=0"] delay=10p',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+band={band}" "+code={code}" "+trim=0"] delay=1p',
         ".model logic_adc adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 1e-12 fall_delay = 1e-12)",
         ".model logic_dac dac_bridge(out_low = 0 out_high = {vdd} t_rise = 50e-12 t_fall = 50e-12)",
     ]

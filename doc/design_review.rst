@@ -393,6 +393,11 @@ Findings while building the second loop
      - minor
      - inj_en rises in ref's low half one period earlier and rst_n 1 ns ahead of ref's falling edge, as the logic does (design failure note "Loop run released the divider after the edge it retimes onto"). First error -31.3 ps at tt.
      - ``loop`` bench: the errors of every period of both runs are printed.
+   * - X11
+     - With d_cosim's output delay at 10 ps, the co-simulated settling run at ff printed "XSPICE time is behind vtime" at a control edge, the behavioural divider's sel fell while its reset was held, and the run saw one gated reference edge where 15 were expected. The deck locked under ngspice's default start-up file and failed under the sign-off's (ngbehavior=hsa).
+     - serious
+     - The loop bench gives d_cosim an output delay of 1 ps; 100 ps failed the same way (design failure note "Co-simulated logic ran ahead of XSPICE at ff"). The cause inside ngspice was not found.
+     - ``signoff sim signoff/thalm.toml loop --corner ff``, and the same at tt and ss.
 
 Review of the changes made while building the second loop
 ----------------------------------------------------------
@@ -409,7 +414,7 @@ Review of the changes made while building the second loop
    * - Y1
      - The logic launched rst_n from the rising edge of ref_in, and the divider retimes it on the clk edge that follows that edge by 0.94 to 1.04 ns. A kit flop and buffer leave 0.32 to 0.58 ns of that, before any clock tree. With rst_n 0.88 ns late at tt (0.90 ns at ss, 0.86 ns at ff) the count starts a period late, cmp_en still rises one period after the release, fbgate passes n4 while the ring is still slaved, and the pulse bound ends a lone DN pulse: ref_lost sets and vctrl drops 24 to 29 mV, on every wake. No bench showed it, because the co-simulated logic reaches the top 0.28 ns after ref_in, the behavioural divider releases at once, and the transistor run releases 1 ns ahead of ref_in's rising edge.
      - serious
-     - rst_n now rises on the falling edge of ref_in at the end of PARK, half a period before pump_en, so it has about 9 ns before the retiming edge. Its fall is unchanged.
+     - rst_n now rises on the falling edge of ref_in at the end of PARK, half a period before pump_en, so it has about 9 ns before the retiming edge. Its fall is unchanged. The settling run's behavioural divider now also retimes its release on clk's rising edge (design failure note "Behavioural divider released at once").
      - The model in the logic bench counts a restart whose release comes in the high half of ref_in as an error of the restart order (row ``logic_bench``); ``loop`` bench with the logic co-simulated. The review's transistor runs with rst_n delayed were made outside the project; the transistor wake run is listed in ``signoff/pending``.
    * - Y2
      - No bench or fault holds cmpsync by itself: the block benches drive cmp_en straight into the gates, so a swapped ref input or a broken keeper would show only in the loop run. The review's sweep of cmp_en from 1.9 ns before to 1.5 ns after ref's fall (tt, ss, ss cold and ff hot at 1.71 V, slowest ref edge) found no runt on refgate and cmp_on 200 to 420 ps after ref's mid-swing, and cmpsync's load moved path skew by at most 0.6 ps.

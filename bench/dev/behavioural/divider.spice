@@ -3,7 +3,13 @@
 * n4 is a port as on the transistor divider, but this model times sel from clk alone.
 ain [clk rst_n inj_en] [dclk drst dinj] tobit
 ainv dclk dclkb inverter
-arst drst rst inverter
+
+* Reset at once, release on the next rising clk edge as the transistor divider does
+* A release in the low half of ref_in would otherwise count the falling clk edge that the
+* same reference edge makes, a period before the injection.
+ahold drst hold inverter
+arelease drst dclk NULL hold released NULL flop
+arst released rst inverter
 
 * Count falling clk edges, one-hot
 * Reset leaves the state just after the rising edge that precedes an injection.

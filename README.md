@@ -122,9 +122,9 @@ Both commands install the Python packages that the scripts import on first use. 
 
 Every item below stands in `signoff/pending` with its figure and reason.
 
-- The loop locks at tt, ss and ff with the logic co-simulated (spur -42.2, -54.9 and -37.7 dBc, power 3.96 mW at tt); the model misses its agreement with the transistors at ss and ff (see signoff/pending).
-- The reference spur missed -35 dBc in the last loop runs, and the model missed its agreement with the transistors on the phase step: the model has neither the injection delay that moves with the error nor the ring's slow answer to a vctrl step.
-- The early capture window is 379 to 394 ps against the project's own 400 ps, and a natural edge 400 ps late is not injected cleanly (slow_start).
+- The model misses its agreement with the transistors on the phase step at ss and ff (54.9 % at ss against 20 %), after three recorded attempts. The ring's slow drift after a restart and a step, and the pump's delivered charge, are not in the model.
+- The early capture window is 345 to 390 ps against the project's own 400 ps, so a natural edge 400 ps late is not injected cleanly (slow_start). The wider tap buffer that the 600 MHz duty needs slow and cold cost about 40 ps of it at tt.
+- The path skew reads 8.13 ps in the top band at ff with high passives, against the project's own 8 ps, in `make crossings`. The sign-off tool can't set passives against transistors, so those crossings run outside CI.
 - A lost reference moves vctrl 31 to 33 mV against the project's own 5 mV; one bounded pulse is the floor.
 - make check takes more than the 150 CPU-minutes that a 2-core machine allows, most of it in the loop.
-- Not built yet: the logic's stock flow and its rows, the ring's layout and its fault, the transistor wake run, the datasheet, and the crossings of the divider, capture and paths benches as rows.
+- Not built yet: the logic's stock flow and its rows, the ring's layout and its fault, the transistor wake run and the datasheet.
