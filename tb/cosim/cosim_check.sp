@@ -12,7 +12,7 @@ abridge_in [ref_a por_a low_a low_a low_a low_a] [ref_d por_d div3_d early_d win
 alogic [ref_d por_d div3_d early_d window_d lost_d]
 + [b3 b2 b1 b0 c4 c3 c2 c1 c0 t4 t3 t2 t1 t0 bias_d ring_d inj_d rstn_d cmp_d pump_d hold_d preset_d locked_d]
 + null thalm
-.model thalm d_cosim simulation="ivlng" sim_args=["build/logic/cosim.vvp" "+band=10" "+code=16" "+trim=0"] delay=10p
+.model thalm d_cosim simulation="ivlng" sim_args=["build/logic/cosim.vvp" "+band=10" "+code=16" "+trim=0"] delay=1p
 
 abridge_out [bias_d ring_d preset_d b3 b2 b1 b0] [bias_en ring_en preset_en band3 band2 band1 band0] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.8 t_rise=50p t_fall=50p
