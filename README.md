@@ -28,32 +28,34 @@ Each figure names the run that made it and whether it comes from the schematic (
 | Row | Specification | Figure (worst corner) | Source and run |
 |---|---|---|---|
 | Range, lowest band | at most 450 MHz | 360.8 MHz (ff) | schematic, ring bench at tt, ss and ff (CI) |
-| Range, highest band | at least 660 MHz | 787.0 MHz (ss) | schematic, ring bench (CI) |
+| Range, highest band | at least 660 MHz | 787.2 MHz (ss) | schematic, ring bench (CI) |
 | Adjacent band overlap | at least 10 % | 74.4 % (ss) | schematic, ring bench (CI) |
-| Band and preset kept over temperature (own row) | lock point 50 mV inside the window | 105.9 mV to spare (ss) | schematic, frozen bench (CI) |
-| Range at the crossings (own rows) | 450 and 660 MHz | 177.7 to 796.1 MHz slow and cold, 333.8 to 1074 MHz fast and hot at 1.71 V | schematic, frozen bench (CI) |
-| Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 49.95 to 51.12 % (ss) | schematic, divider bench, 20 mismatch samples a corner (CI) |
-| 600 MHz duty, mean +/- 3 sigma (own row) | 47 to 53 % | 49.48 to 51.36 % (tt) | schematic, divider bench, 20 samples (CI) |
-| Static phase error after trim | at most 20 ps | 11.4 ps (ss); 2.4 ps (tt), 2.4 ps (ff) | schematic, pfd_pump bench, 10 mismatch samples a corner, `signoff sim signoff/thalm.toml pfd_pump --corner C --samples 10` after the bench's fix |
-| Lock on transistors | locked | no figure on this tree: the settling run loses its first feedback edge and opens on the missed-reference latch (design review X8) | loop bench, schematic; before the pulse bound and the new refbuf were merged it locked at tt, ss and ff with 12 cycles every period |
-| Reference spur | at most -35 dBc | no figure on this tree; -28.0 dBc (tt), -24.6 dBc (ss), -38.7 dBc (ff) before the mux's handover was mended | loop bench, schematic, transistor run from lock |
-| Power at typical | at most 8 mW | no figure on this tree; 3.09 mW at tt with both outputs into 0.2 pF before the merges | loop bench, schematic |
-| Model against transistors, phase step | at most 20 % | no figure on this tree; 30.6 % at tt before the merges | loop bench, model against the schematic |
-| Relock after 100 us of standby | at most 12 cycles | 2 cycles (ff), 0 at tt and ss | model fitted at each corner (CI) |
-| Cold start with band search | at most 20 us | 17.05 us (ss) | model, through the logic's own bench (CI) |
+| Band and preset kept over temperature (own row) | lock point 50 mV inside the window | 105.5 mV to spare (ss) | schematic, frozen bench (CI) |
+| Range at the crossings (own rows) | 450 and 660 MHz | 177.7 to 796.4 MHz slow and cold, 333.9 to 1074 MHz fast and hot at 1.71 V | schematic, frozen bench (CI) |
+| Range with passives against transistors | 450 and 660 MHz | 302.8 to 883.7 MHz (ss, low passives), 215.2 to 1098.4 MHz (ff, high passives) | schematic, `make crossings`, outside CI (`doc/crossings.rst`) |
+| Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 50.08 to 51.06 % (ss); 49.41 to 50.97 % at the crossings | schematic, divider bench, 20 mismatch samples a corner (CI) |
+| 600 MHz duty, mean +/- 3 sigma (own row) | 47 to 53 % | 50.03 to 51.87 % (tt); 47.67 % slow and cold, 52.26 % fast and hot | schematic, divider bench, 20 samples (CI) |
+| Static phase error after trim | at most 20 ps | 11.4 ps (ss, sample 7) | schematic, pfd_pump bench, 10 mismatch samples a corner (CI) |
+| Lock on transistors | locked | locked at tt, ss and ff, twelve cycles in every period | schematic with the logic co-simulated in the settling run, loop bench (CI) |
+| Reference spur | at most -35 dBc | -37.1 dBc (ff); -40.6 (tt), -55.2 (ss) | schematic, loop bench, last ten periods of the transistor run (CI) |
+| Power at typical | at most 8 mW | 4.12 mW with both outputs into 0.2 pF | schematic, loop bench at tt (CI) |
+| Model against transistors, phase step | at most 20 % | 54.9 % (ss), missed; 19.1 % (tt), 35.2 % (ff) | model against the schematic, loop bench (CI) |
+| Relock after 100 us of standby | at most 12 cycles | 2 cycles (ff) | model fitted at each corner (CI) |
+| Cold start with band search | at most 20 us | 15.43 us | model, through the logic's own bench (CI) |
 | Integrated jitter, 10 kHz to 25 MHz | at most 10 ps | 1.83 ps (ss), an estimate | model (CI) |
 | Logic bench failures, reset test | 0, 0 | 0, 0 | RTL against the model in Icarus (CI) |
-| Mux path skew (own row) | at most 8 ps | 6.2 ps (ss) | schematic, paths bench (CI) |
-| Early capture window (own row) | at least 400 ps | 378.8 ps (ff), missed | schematic, capture bench (CI) |
+| Mux path skew (own row) | at most 8 ps | 6.2 ps (ss); 7.5 ps fast and hot at 1.71 V; 8.13 ps at ff with high passives, missed | schematic, paths bench (CI); `make crossings` |
+| Early capture window (own row) | at least 400 ps | 347.1 ps (tt), missed | schematic, capture bench (CI) |
+| Detector enable, runt on refgate (own row) | at most 100 mV | 0.76 mV fast and hot at 1.71 V | schematic, cmpsync bench (CI) |
 | Routing, slack at slow and fast corners | no violation, no negative slack | not built | |
 
-Figures marked CI come from a clean-clone run of `.ci/run`, made before the last two fixes to the pump bench and the loop's settling run (both are named in the table where they changed a figure). The sign-off run is `signoff run signoff/thalm.toml` (make check), which runs every bench at tt (1.80 V, 25 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), with 20 fixed-seed mismatch samples for the duty rows and 10 for the static error. Its report is `build/signoff/thalm/spec/table.md`. The reference-stop run is recorded in `doc/long_runs.rst`, the ring's temperature design in `doc/ring_bias.rst`, the model in `doc/model.rst`, the time-step checks of the loop in `doc/loop_time_step.rst`, and each design failure with its cause and fix under `doc/failures/`.
+CI means a clean-clone run of `.ci/run` on this tree, in which `signoff run signoff/thalm.toml` (make check) ended SIGNOFF OPEN. It runs every bench at tt (1.80 V, 25 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), the crossing rows slow and cold (ss, 1.71 V, -40 C) and fast and hot at low supply (ff, 1.71 V, 125 C), with 20 fixed-seed mismatch samples for the duty rows and 10 for the static error. Its report is `build/signoff/thalm/spec/table.md`. The reference-stop run is recorded in `doc/long_runs.rst`, the passive crossings in `doc/crossings.rst`, the ring's temperature design in `doc/ring_bias.rst`, the model in `doc/model.rst`, the time-step checks in `doc/loop_time_step.rst`, and each design failure with its cause and fix under `doc/failures/`.
 
 ![Ring tuning by band at tt, schematic, ring bench of the CI run](doc/tuning_tt.png)
 
-![Phase noise by source at tt, model fitted to the schematic (estimate)](doc/model_phase_noise_tt.png)
+![Phase noise by source at tt, model fitted to the schematic (estimate, CI)](doc/model_phase_noise_tt.png)
 
-![Model against transistors on the reference step at tt](doc/model_step_tt.png)
+![Model against transistors on the reference step at tt, loop bench on the schematic (CI)](doc/model_step_tt.png)
 
 ## Ports
 
@@ -123,7 +125,7 @@ Both commands install the Python packages that the scripts import on first use. 
 Every item below stands in `signoff/pending` with its figure and reason.
 
 - The model misses its agreement with the transistors on the phase step at ss and ff (54.9 % at ss against 20 %), after three recorded attempts. The ring's slow drift after a restart and a step, and the pump's delivered charge, are not in the model.
-- The early capture window is 345 to 390 ps against the project's own 400 ps, so a natural edge 400 ps late is not injected cleanly (slow_start). The wider tap buffer that the 600 MHz duty needs slow and cold cost about 40 ps of it at tt.
+- The early capture window is 347 to 391 ps against the project's own 400 ps, so a natural edge 400 ps late is not injected cleanly (slow_start). The wider tap buffer that the 600 MHz duty needs slow and cold cost about 40 ps of it at tt.
 - The path skew reads 8.13 ps in the top band at ff with high passives, against the project's own 8 ps, in `make crossings`. The sign-off tool can't set passives against transistors, so those crossings run outside CI.
 - A lost reference moves vctrl 31 to 33 mV against the project's own 5 mV; one bounded pulse is the floor.
 - make check takes more than the 150 CPU-minutes that a 2-core machine allows, most of it in the loop.
