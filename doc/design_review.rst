@@ -391,7 +391,7 @@ Findings while building the second loop
    * - X10
      - The loop bench released rst_n 3 ns after ref's falling edge, while clk was high and static, so the divider's retimed release waited a whole reference period and the detector's first pair closed a short period: the transistor run's first error was -228.6 ps at tt.
      - minor
-     - inj_en rises in ref's low half one period earlier and rst_n 1 ns ahead of ref's falling edge, as the logic does (design failure note "Loop run released the divider after the edge it retimes onto"). First error -31.3 ps at tt.
+     - inj_en rises in ref's low half one period earlier and rst_n 1 ns ahead of ref's falling edge, while clk is low and static ahead of the retiming edge, where the logic's release also lands (design failure note "Loop run released the divider after the edge it retimes onto"). First error -31.3 ps at tt.
      - ``loop`` bench: the errors of every period of both runs are printed.
    * - X11
      - With d_cosim's output delay at 10 ps, the co-simulated settling run at ff printed "XSPICE time is behind vtime" at a control edge, the behavioural divider's sel fell while its reset was held, and the run saw one gated reference edge where 15 were expected. The deck locked under ngspice's default start-up file and failed under the sign-off's (ngbehavior=hsa).

@@ -14,8 +14,10 @@ bench assumed. The detector's first pair then closed the ring's first period aft
 wait at the mux, which is short.
 
 The bench now raises inj_en in the low half of ref one period earlier, and rst_n 1 ns ahead
-of the falling edge of ref, while clk is low and static. The logic raises rst_n on the
-rising edge of ref_in, ahead of the same falling edge of ref by refbuf's delay. At tt the
+of the falling edge of ref, while clk is low and static. The logic then raised rst_n on the
+rising edge of ref_in, ahead of the same falling edge of ref by refbuf's delay. It now raises
+it half a period earlier, on the falling edge of ref_in (design review Y1), which lands in the
+same static stretch of clk. At tt the
 first error of the transistor run is now -31.3 ps, the difference between the behavioural
 and the transistor ring at the handed-on vctrl, and it decays before the step.
 
