@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ring frozen starve divider capture pfd_pump pump_range arbiter paths preset
-LONG_BENCHES := refstop
+LONG_BENCHES := refstop enable_kick
 LONG_CORNERS := tt ss ff
 JOBS ?= $(shell nproc)
 SETUP := build/setup.stamp
@@ -76,8 +76,10 @@ dev-loop: $(SETUP)
 	$(PYTHON) bench/loop.py dev --corner $(CORNER) --transistor "$(TRANSISTOR)" --workdir build/dev_loop
 
 # Tuning plot from the ring bench at tt (run make benches first)
+# and the lock transient from a loop run at tt, make loop's unless LOOP_RUN names another (the sign-off run's is build/signoff/thalm/spec/loop/tt)
+LOOP_RUN ?= build/loop/tt/spec/loop/tt
 plots: $(SETUP)
-	$(PYTHON) doc/plots.py --ring-log build/benches/ring/tt/spec/ring/tt/run.log
+	$(PYTHON) doc/plots.py --ring-log build/benches/ring/tt/spec/ring/tt/run.log --loop-folder $(LOOP_RUN)
 
 # Tests of the measurement code, then sign-off on every configuration
 check: test signoff

@@ -70,7 +70,10 @@ xmselrn vss sel vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 
 .control
 shell python3 -c "import time; open('wall.start', 'w').write(repr(time.time()))"
-let settle = 20e-9
+
+* Time the duty from 30 ns, once the starving bias has settled
+* Timed from 20 ns, both duties read 0.1 to 0.16 % high at the slow and cold crossing.
+let settle = 30e-9
 let nper = 1
 let target = 1 / 600e6
 
@@ -80,7 +83,7 @@ let target = 1 / 600e6
 * 600 MHz lie close to it.
 let p0 = -1
 let p15 = -1
-tran 5p 23n 0 20p
+tran 5p 23n 0 40p
 let ta = -1
 let tb = -1
 meas tran ta when v(n4)=0.9 rise=1 td=6n
@@ -124,11 +127,39 @@ alterparam bit0 = $&x0
 reset
 echo "ring_band = $&band"
 
-* Run the chosen band past the bias settling and measure two 200 MHz periods
+* Run the chosen band past the bias settling and measure one 200 MHz period
 let tstop = settle + (nper + 1) * 3 * target * 1.2
 let tmax = target / 100
+stop when time > $&settle
 tran 2p $&tstop 0 $&tmax
-echo "divider bench: transient done to $&tstop s"
+
+* Stop the run just after the last edge that the duty needs
+* The run pauses at the first rise of clk200 after settle. The measuring window then ends
+* one clk200 period after it, or four clk600 periods after settle if that is later.
+let half = v(vdd)[0] / 2
+let tfrom = settle - 4.5e-9
+meas tran early_rise when v(clk600)=$&half rise=1 td=$&tfrom
+meas tran next_rise when v(clk600)=$&half rise=2 td=$&tfrom
+let period = next_rise - early_rise
+let level = v(clk200)[length(v(clk200)) - 1]
+if level > half
+ delete all
+ stop when v(clk200) < $&half
+ resume
+end
+delete all
+stop when v(clk200) > $&half
+resume
+let rise200 = time[length(time) - 1]
+let tend = rise200 + 3 * nper * period
+if settle + (3 * nper + 1) * period > tend
+ let tend = settle + (3 * nper + 1) * period
+end
+let tend = tend + period / 4
+delete all
+stop when time > $&tend
+resume
+echo "divider bench: transient done to $&tend s"
 
 * Measure each duty from edge times, rising edge to rising edge
 let half = v(vdd)[0] / 2

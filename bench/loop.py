@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import edges  # noqa: E402
 from model import spice  # noqa: E402
-from model.spice import CORNERS, RunFailed, TOP, level_source, wrdata_control  # noqa: E402
+from model.spice import CORNERS, RunFailed, TOP, level_source, subcircuit_ports, wrdata_control  # noqa: E402
 
 BLOCKS = ["refbuf", "starve", "ring", "tapbuf", "divider", "buffer", "cmpsync", "gate", "pfd", "arbiter", "lockwin",
           "refdet", "pump", "hold", "preset", "bias", "cloop"]
@@ -46,10 +46,17 @@ RESTART_ALLOWANCE = 320e-12
 GAIN_ALLOWANCE = 0.75
 
 # Transistor run
-LOCKED_PERIODS = 10
-STEP_INDEX = 5
+# The run closes the loop for SETTLE_LEAD periods from the settling run's vctrl, since the two
+# rings' lock points differ by tens of ps, then measures WINDOW_PERIODS settled periods for lock,
+# spur and power, then steps the reference late and follows AFTER_STEP periods.
+SETTLE_LEAD = 6
+WINDOW_PERIODS = 10
+AFTER_STEP = 5
+STEP_INDEX = SETTLE_LEAD + WINDOW_PERIODS
+LOCKED_PERIODS = STEP_INDEX + AFTER_STEP
 STEP_DELAY = 60e-12
 LOCK_LIMIT = 50e-12
+SETTLED_LIMIT = 3e-12
 
 # Ring measurements start after the starving bias has settled (more than 25 ns after en)
 RING_START = 30e-9
@@ -66,7 +73,7 @@ MAX_STEP_RATIO = 4
 EDGE = 100e-12
 
 # Nets of the top that the runs probe, besides its ports
-PROBES = ["refg", "fbg", "clk", "sel"]
+PROBES = ["refg", "fbg", "clk", "sel", "ref", "n0"]
 
 FIT_KEYS = ["band", "v600_v", "kvco_hz_per_v", "band_step", "icp_a", "cloop_f",
             "divider_sel_rise_s", "divider_sel_fall_s", "divider_div3_s"]
@@ -100,15 +107,6 @@ class Setup(spice.Setup):
         mixed = Setup(self.workdir, self.corner, self.vdd, self.temp, self.header_lines, netlist)
         mixed.parameters = dict(self.parameters)
         return mixed
-
-
-def subcircuit_ports(text, name):
-    """Port names of subcircuit name in a netlist, continuation lines included."""
-    match = re.search(rf"(?mi)^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", text)
-    if not match:
-        return None
-    words = match[1].replace("\n+", " ").split()
-    return [word for word in words if "=" not in word and word.lower() != "params:"]
 
 
 def strip_subcircuits(netlist_lines, blocks, workdir, name):
@@ -320,7 +318,7 @@ def reference_source(timeline, step_at=None, step_delay=STEP_DELAY):
 
 
 def loop_deck(setup, name, title, band, timeline, code=0, preset=True, start_volts=None, step_at=None,
-              time_step=TIME_STEP, logic=None):
+              time_step=TIME_STEP, logic=None, trim=0, handover=None):
     """The whole loop from the restart.
 
     With preset, the preset DAC holds vctrl until the loop closes, and the pump and hold switch close
@@ -331,9 +329,9 @@ def loop_deck(setup, name, title, band, timeline, code=0, preset=True, start_vol
     vdd = setup.vdd
     body = ["vsup vdd 0 {vdd}", reference_source(timeline, step_at)]
     if logic is not None:
-        body += logic_lines(logic, band, code)
+        body += logic_lines(logic, band, code, trim=trim, handover=handover)
     else:
-        body += control_sources(vdd, band, code, timeline, preset)
+        body += control_sources(vdd, band, code, timeline, preset, trim)
     body += [
         f"xdut {top_connections()} thalm",
         "* outputs into their specified load, status outputs into logic inputs",
@@ -345,7 +343,7 @@ def loop_deck(setup, name, title, band, timeline, code=0, preset=True, start_vol
     ]
     if start_volts is not None:
         body.append(f".ic v(vctrl)={start_volts:.5f}")
-    vectors = "v(xdut.refg) v(xdut.fbg) v(xdut.clk) v(clk600) v(clk200) v(vctrl) i(vsup) v(xdut.sel)"
+    vectors = VECTORS
     body += [
         f".save {vectors}",
         f".tran {time_step:.3e} {timeline.stop:.6e} 0 {time_step * MAX_STEP_RATIO:.3e}",
@@ -354,11 +352,16 @@ def loop_deck(setup, name, title, band, timeline, code=0, preset=True, start_vol
     return setup.deck(name, title, "\n".join(body))
 
 
-def control_sources(vdd, band, code, timeline, preset):
+VECTORS = "v(xdut.refg) v(xdut.fbg) v(xdut.clk) v(clk600) v(clk200) v(vctrl) i(vsup) v(xdut.sel) v(xdut.ref) v(xdut.n0)"
+
+
+def control_sources(vdd, band, code, timeline, preset, trim=0):
+    if not -16 <= trim <= 15:
+        raise RunFailed(f"trim code {trim} is outside -16 to 15")
     body = [
         *(level_source(f"band{3 - index}", f"band{3 - index}", vdd * bit) for index, bit in enumerate(bits(band, 4))),
         *(level_source(f"code{4 - index}", f"code{4 - index}", vdd * bit) for index, bit in enumerate(bits(code, 5))),
-        *(level_source(f"trim{bit}", f"trim{bit}", 0) for bit in (4, 3, 2, 1, 0)),
+        *(level_source(f"trim{4 - index}", f"trim{4 - index}", vdd * bit) for index, bit in enumerate(bits(trim & 31, 5))),
         level_source("bias_en", "bias_en", vdd),
         level_source("ring_en", "ring_en", vdd),
         smooth_step("inj_en", "inj_en", timeline.injection_enable),
@@ -382,8 +385,12 @@ LOGIC_OUTPUTS = ["band3", "band2", "band1", "band0", "code4", "code3", "code2", 
                  "trim4", "trim3", "trim2", "trim1", "trim0", "bias_en", "ring_en", "inj_en", "rst_n",
                  "cmp_en", "pump_en", "hold_n", "preset_en", "locked"]
 LOGIC_INPUTS = ["ref_in", "por_n", "div3", "early", "in_window", "ref_lost"]
-LOGIC_BIAS_CYCLES = 4
-LOGIC_PRESET_CYCLES = 4
+LOGIC_BIAS_CYCLES = 2
+LOGIC_PRESET_CYCLES = 2
+# The bench holds the bias on from the operating point until the logic has raised its own. The
+# preset is not held, because its code is 0 until the logic writes it; vctrl starts on the tap.
+HELD_FROM_START = ["bias_en"]
+HANDOVER_DELAY = 5e-9
 # por_n must stay low over a rising edge of ref_in, which clears the logic's lost-reference flag
 POWER_ON = 25e-9
 
@@ -398,9 +405,10 @@ def logic_sources(root=ROOT):
 def compile_logic(workdir, sources):
     """Icarus build of the co-simulation top.
 
-    The bias wait and the preset string's wait are cut to a few reference periods, because each
-    1 us wait would cost more than the settling itself. The settling run starts vctrl at the
-    code's tap, so the string has nothing left to settle.
+    The bias wait and the preset string's wait are cut to two reference periods, because each
+    1 us wait would cost more than the settling itself. The settling run starts in the calibrated
+    state, with the bias on and vctrl on the code's tap from the operating point, so neither has
+    anything left to settle.
     """
     output = pathlib.Path(workdir) / "logic" / "cosim.vvp"
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -414,10 +422,12 @@ def compile_logic(workdir, sources):
     return output
 
 
-def logic_lines(vvp, band, code, inputs=None):
+def logic_lines(vvp, band, code, inputs=None, trim=0, handover=None):
     """The logic behind bridges, its outputs into the top through kit buffers.
 
-    div3 reaches the logic from clk200, the only copy of it at the top's ports.
+    div3 reaches the logic from clk200, the only copy of it at the top's ports. With handover,
+    the bench holds bias_en high from the operating point and lets go at that time, once the
+    logic drives it itself, so the run starts as after the logic's calibration.
     """
     inputs = inputs or {"ref_in": "ref_in", "por_n": "por_n", "div3": "clk200", "early": "early_q",
                         "in_window": "in_window_q", "ref_lost": "ref_lost_q"}
@@ -431,19 +441,25 @@ def logic_lines(vvp, band, code, inputs=None):
         f"alogic_in [{' '.join(inputs[name] for name in LOGIC_INPUTS)}] [{' '.join(digital_in)}] logic_adc",
         f"alogic [{' '.join(digital_in)}]",
         f"+ [{' '.join(digital_out)}] null logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+band={band}" "+code={code}" "+trim=0"] delay=1p',
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+band={band}" "+code={code}" "+trim={trim}"] delay=1p',
         ".model logic_adc adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 1e-12 fall_delay = 1e-12)",
         ".model logic_dac dac_bridge(out_low = 0 out_high = {vdd} t_rise = 50e-12 t_fall = 50e-12)",
     ]
+    if handover is not None:
+        lines.append(f"bheld held 0 v = {{vdd}} * 0.5 * (1 - tanh((time - {handover:.4e}) / {EDGE / 3:.3e}))")
     for name in LOGIC_OUTPUTS[:-1]:
         lines.append(f"alogic_{name} [{name}_d] [{name}_reg] logic_dac")
-        lines.append(f"xlogic_{name} {name}_reg 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        if handover is not None and name in HELD_FROM_START:
+            lines.append(f"xlogic_{name} {name}_reg held 0 0 vdd vdd {name} sky130_fd_sc_hd__or2_2")
+        else:
+            lines.append(f"xlogic_{name} {name}_reg 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
     lines += ["alogic_locked [locked_d] [locked] logic_dac", "clocked locked 0 5f"]
     return lines
 
 
 def logic_times(setup, vvp, band, code):
-    """Release and detector enable of the logic alone, from a run without transistors."""
+    """Release and detector enable of the logic alone, from a run without transistors, and the
+    time by which it drives bias_en itself."""
     timeline = Timeline(0)
     body = "\n".join([
         "vsup vdd 0 {vdd}",
@@ -452,11 +468,11 @@ def logic_times(setup, vvp, band, code):
         *logic_lines(vvp, band, code, {"ref_in": "ref_in", "por_n": "por_n", "div3": "div3_src",
                                        "early": "early_src", "in_window": "window_src", "ref_lost": "lost_src"}),
         ".tran 1n 2u",
-        *wrdata_control("logic_times.txt", "v(inj_en_reg) v(rst_n_reg) v(cmp_en_reg)"),
+        *wrdata_control("logic_times.txt", "v(inj_en_reg) v(rst_n_reg) v(cmp_en_reg) v(bias_en_reg)"),
     ])
     setup.run(setup.deck("logic_times", "* Thalm logic sequence alone", body, top=False))
     time_axis, table = edges.read_wrdata(setup.workdir / "logic_times.txt", singlescale=True)
-    rises = [edges.crossings(time_axis, table[:, index], setup.vdd / 2, "rising") for index in range(3)]
+    rises = [edges.crossings(time_axis, table[:, index], setup.vdd / 2, "rising") for index in range(4)]
     found = {}
     for name, crossings, after in (("inject", rises[0], 0.0), ("release", rises[1], None), ("enable", rises[2], None)):
         after = after if after is not None else found[list(found)[-1]]
@@ -464,6 +480,10 @@ def logic_times(setup, vvp, band, code):
         if later.size == 0:
             raise RunFailed(f"the logic alone gave no {name} edge within 2 us")
         found[name] = float(later[0])
+    for name, crossings in (("bias", rises[3]),):
+        if crossings.size == 0 or crossings[0] > found["release"]:
+            raise RunFailed(f"the logic alone did not raise {name}_en before the release")
+        found[name] = float(crossings[0])
     say("logic alone: " + ", ".join(f"{name} at {value * 1e9:.1f} ns" for name, value in found.items()))
     return found
 
@@ -471,12 +491,45 @@ def logic_times(setup, vvp, band, code):
 # Measurements of a loop run
 
 def lock_verdict(counts, errors, ratio=RATIO, limit=LOCK_LIMIT):
-    """Locked: every whole period holds exactly ratio ring cycles and the last |error| is under limit."""
+    """Locked: every whole period holds exactly ratio ring cycles and every |error| of the measured
+    window is under limit."""
     counts = np.asarray(counts)
     errors = np.asarray(errors, dtype=float)
     if counts.size == 0 or errors.size == 0:
         raise edges.MeasurementError("no periods to judge lock on")
-    return bool(np.all(counts == ratio) and abs(errors[-1]) < limit)
+    return bool(np.all(counts == ratio) and np.all(np.abs(errors) < limit))
+
+
+def settled_offset(window):
+    """How far the first error of a window lies from the static error it settles to.
+
+    The static error comes from settle_residual over the window. Returns (offset, static).
+    """
+    window = np.asarray(window, dtype=float)
+    _, static = settle_residual(window)
+    return float(abs(window[0] - static)), float(static)
+
+
+def natural_intervals(ref, n0_falls, feedback_edges, pairs):
+    """Time from each period's injected edge to its natural edge at the detector.
+
+    The injected edge is the fall of n0 that the rising ref edge one period ahead of the pair
+    forces, and the natural edge the feedback edge of the pair; both carry constant delays,
+    which a comparison of changes leaves out.
+    """
+    ref = edges.checked_edges(ref, "ref", 2)
+    n0_falls = edges.checked_edges(n0_falls, "n0", 2)
+    feedback_edges = np.asarray(feedback_edges, dtype=float)
+    intervals = []
+    for pair, feedback in zip(pairs, feedback_edges):
+        earlier = ref[ref < pair - 0.5 * REFERENCE_PERIOD]
+        if earlier.size == 0 or pair - earlier[-1] > 1.5 * REFERENCE_PERIOD:
+            raise edges.MeasurementError(f"no ref edge a period ahead of the pair at {pair:.4e} s")
+        forced = n0_falls[(n0_falls > earlier[-1]) & (n0_falls < earlier[-1] + 2e-9)]
+        if forced.size == 0:
+            raise edges.MeasurementError(f"n0 did not fall within 2 ns of the ref edge at {earlier[-1]:.4e} s")
+        intervals.append(feedback - forced[0])
+    return np.array(intervals)
 
 
 def step_response(errors, index, vctrl_before, vctrl_after, delay=STEP_DELAY):
@@ -509,12 +562,15 @@ def cycle_counts(reference, ring, ratio=RATIO):
     return edges.edges_between(reference + 0.5 * REFERENCE_PERIOD / ratio, ring)
 
 
-def analyse(path, vdd, timeline, settled_from=1, spur_periods=None):
-    """Errors, counts, vctrl and, over spur_periods (first, last pair index), spur and power."""
+def analyse(path, vdd, timeline, spur_periods=None, naturals=False):
+    """Errors, counts, vctrl and, over spur_periods (first, last pair index), spur and power.
+
+    With naturals, also each period's natural interval (natural_intervals).
+    """
     time_axis, table = edges.read_wrdata(path, singlescale=True)
-    if table.shape[1] != 8:
-        raise edges.MeasurementError(f"{path}: {table.shape[1]} vectors, expected 8")
-    refg, fbg, clk, clk600, clk200, vctrl, supply, sel = (table[:, index] for index in range(8))
+    if table.shape[1] != 10:
+        raise edges.MeasurementError(f"{path}: {table.shape[1]} vectors, expected 10")
+    refg, fbg, clk, clk600, clk200, vctrl, supply, sel, ref, n0 = (table[:, index] for index in range(10))
     threshold = vdd / 2
     ref_edges = edges.crossings(time_axis, refg, threshold, "rising")
     fb_edges = edges.crossings(time_axis, fbg, threshold, "rising")
@@ -529,6 +585,10 @@ def analyse(path, vdd, timeline, settled_from=1, spur_periods=None):
     result = {"errors_s": errors, "counts": counts, "ref_edges": ref_edges,
               "vctrl_end_v": float(vctrl[-1]),
               "vctrl_at": lambda at: float(np.interp(at, time_axis, vctrl))}
+    if naturals:
+        matched = ref_edges + errors
+        result["naturals_s"] = natural_intervals(edges.crossings(time_axis, ref, threshold, "rising"),
+                                                 edges.crossings(time_axis, n0, threshold, "falling"), matched, ref_edges)
     if spur_periods is not None:
         first, last = spur_periods
         start, stop = ref_edges[first], ref_edges[last]
@@ -604,12 +664,13 @@ def ring_parameters(fit):
 
 # The two runs
 
-def settling_run(setup, fit, time_step=TIME_STEP, name="settling", behavioural=SETTLING_BEHAVIOURAL, logic_root=ROOT):
+def settling_run(setup, fit, time_step=TIME_STEP, name="settling", behavioural=SETTLING_BEHAVIOURAL, logic_root=ROOT,
+                 trim=0, start_error=START_ERROR):
     """Behavioural ring, tapbuf and divider, the rest on transistors, from the preset code.
 
     Where the tree holds the logic, the logic co-simulated through d_cosim drives every control
-    and performs the restart, and vctrl starts on the preset's tap as after a calibration.
-    Otherwise smooth sources make the same restart.
+    and performs the restart from the calibrated state: the bias on and vctrl on the preset's tap
+    from the operating point. Otherwise smooth sources make the same restart.
     """
     band = int(parameter(fit, "band"))
     mixed = setup.with_behavioural(behavioural, name)
@@ -619,7 +680,7 @@ def settling_run(setup, fit, time_step=TIME_STEP, name="settling", behavioural=S
         calibrate_ring(mixed, fit, time_step)
     calibration_cpu = children_cpu() - calibration_cpu
 
-    code, volts = preset_code(fit, setup.vdd)
+    code, volts = preset_code(fit, setup.vdd, start_error)
     gain = loop_gain(fit)
     predicted = RATIO / ring_hz(fit, volts) - REFERENCE_PERIOD
     periods = settle_periods(abs(predicted) + RESTART_ALLOWANCE, GAIN_ALLOWANCE * gain)
@@ -629,16 +690,18 @@ def settling_run(setup, fit, time_step=TIME_STEP, name="settling", behavioural=S
     if sources:
         vvp = compile_logic(setup.workdir, sources)
         times = logic_times(mixed, vvp, band, code)
+        handover = times["bias"] + HANDOVER_DELAY
         timeline = Timeline(periods, release=times["release"])
         timeline.enable = times["enable"]
         if not timeline.injection < timeline.enable < timeline.first_pair:
             raise RunFailed("the logic's detector enable is not between the injection and the first pair")
     else:
-        vvp = None
+        vvp, handover = None, None
         say("smooth sources drive the controls")
         timeline = Timeline(periods)
     deck = loop_deck(mixed, name, f"* Thalm settling run, behavioural {', '.join(behavioural) or 'none'}", band, timeline,
-                     code=code, preset=True, time_step=time_step, logic=vvp, start_volts=volts if vvp else None)
+                     code=code, preset=True, time_step=time_step, logic=vvp, start_volts=volts if vvp else None,
+                     trim=trim, handover=handover)
     _, wall = mixed.run(deck)
     cpu = mixed.last_cpu_s
     result = analyse(setup.workdir / f"{name}.txt", setup.vdd, timeline)
@@ -649,53 +712,65 @@ def settling_run(setup, fit, time_step=TIME_STEP, name="settling", behavioural=S
         raise RunFailed("the settling run lost the count of 12, so it gives no settled state")
     residual, static = settle_residual(errors)
     kick = result["vctrl_at"](timeline.enable + 2e-9) - result["vctrl_at"](timeline.enable - 0.5e-9)
+    at_release = result["vctrl_at"](timeline.release)
+    say(f"vctrl at the release {at_release:.5f} V, {(at_release - volts) * 1e3:+.2f} mV from the tap")
     return {"band": band, "code": code, "preset_v": volts, "gain": gain, "periods": periods,
+            "release_offset_v": at_release - volts,
             "predicted_first_s": predicted, "errors_s": errors, "counts": result["counts"],
             "vctrl_v": result["vctrl_end_v"], "residual_s": residual, "static_s": static, "reconnect_v": kick,
             "wall_s": wall, "cpu_s": cpu, "cosim": vvp is not None,
             "calibration_cpu_s": calibration_cpu}
 
 
-def transistor_run(setup, band, vctrl, time_step=TIME_STEP, name="transistor"):
+def transistor_run(setup, band, vctrl, time_step=TIME_STEP, name="transistor", trim=0):
     """Every block on transistors, from the settled vctrl, with a late reference step inside.
 
     The detector is enabled one period after the restart's first natural edge. On transistors the
-    first period after the wait at the mux is about 140 ps short of the settled one (tt), and its
-    pump pulse would move vctrl off the settled value before the compared periods begin.
+    first period after the wait at the mux is about 190 ps short of the settled one (tt), and its
+    pump pulse would move vctrl off the settled value before the compared periods begin. The loop
+    then runs SETTLE_LEAD periods before the measured window.
     """
     timeline = Timeline(LOCKED_PERIODS, idle_periods=1, lead_periods=1)
     step_at = timeline.step_time(STEP_INDEX)
-    say(f"transistor run: band {band}, vctrl {vctrl:.4f} V, {LOCKED_PERIODS} periods, "
-        f"reference {STEP_DELAY * 1e12:.0f} ps late from pair {STEP_INDEX}")
+    window = slice(SETTLE_LEAD, STEP_INDEX)
+    say(f"transistor run: band {band}, vctrl {vctrl:.4f} V, trim {trim:+d}, {SETTLE_LEAD} periods to settle, "
+        f"{WINDOW_PERIODS} measured, reference {STEP_DELAY * 1e12:.0f} ps late from pair {STEP_INDEX}")
     deck = loop_deck(setup, name, "* Thalm transistor run from lock with a reference step", band, timeline,
-                     preset=False, start_volts=vctrl, step_at=step_at, time_step=time_step)
+                     preset=False, start_volts=vctrl, step_at=step_at, time_step=time_step, trim=trim)
     _, wall = setup.run(deck)
     cpu = setup.last_cpu_s
-    result = analyse(setup.workdir / f"{name}.txt", setup.vdd, timeline, spur_periods=(1, STEP_INDEX))
+    result = analyse(setup.workdir / f"{name}.txt", setup.vdd, timeline, spur_periods=(window.start, window.stop),
+                     naturals=True)
     errors, counts = result["errors_s"], result["counts"]
+    offset, static = settled_offset(errors[window])
     probe = 0.5 * REFERENCE_PERIOD
     jump, correction, move, right = step_response(
         errors, STEP_INDEX, result["vctrl_at"](step_at - probe), result["vctrl_at"](step_at + probe))
-    return {"errors_s": errors, "counts": counts, "locked": lock_verdict(counts, errors),
+    return {"errors_s": errors, "naturals_s": result["naturals_s"], "counts": counts,
+            "window_errors_s": errors[window], "window_offset_s": offset, "window_static_s": static,
+            "locked": lock_verdict(counts, errors[window]),
             "spur_dbc": result["spur_dbc"], "power_mw": result["power_mw"], "step_jump_s": jump,
             "step_correction_s": correction, "step_vctrl_v": move, "step_sign_ok": right,
             "vctrl_end_v": result["vctrl_end_v"], "wall_s": wall, "cpu_s": cpu}
 
 
-def run_loop(setup, fit, time_step=TIME_STEP, logic_root=None, settle_time_step=SETTLE_TIME_STEP):
-    """Settling run on the fit, then the transistor run from its settled vctrl.
+def run_loop(setup, fit, time_step=TIME_STEP, logic_root=None, settle_time_step=SETTLE_TIME_STEP, trim=0):
+    """Settling run on the fit, then the transistor run from its settled vctrl, both with trim.
 
     The settling run takes its controls from the logic of the tree logic_root, co-simulated,
     or from smooth sources where no tree is named.
     """
     check_fit(fit)
-    settle = settling_run(setup, fit, settle_time_step, logic_root=logic_root)
+    settle = settling_run(setup, fit, settle_time_step, logic_root=logic_root, trim=trim)
     say(f"settled vctrl {settle['vctrl_v']:.5f} V, last error {settle['errors_s'][-1] * 1e12:.1f} ps, "
         f"{settle['residual_s'] * 1e12:.2f} ps still to come, static error {settle['static_s'] * 1e12:.1f} ps, "
         f"vctrl step {settle['reconnect_v'] * 1e3:+.2f} mV as the loop closed")
-    locked = transistor_run(setup, settle["band"], settle["vctrl_v"], time_step)
+    locked = transistor_run(setup, settle["band"], settle["vctrl_v"], time_step, trim=trim)
     return {
-        "errors_s": locked["errors_s"], "counts": locked["counts"], "step_s": STEP_DELAY,
+        "errors_s": locked["errors_s"], "naturals_s": locked["naturals_s"], "counts": locked["counts"],
+        "window_errors_s": locked["window_errors_s"], "window_offset_s": locked["window_offset_s"],
+        "window_static_s": locked["window_static_s"], "window": (SETTLE_LEAD, STEP_INDEX), "trim": trim,
+        "release_offset_v": settle.get("release_offset_v", math.nan), "step_s": STEP_DELAY,
         "step_period": STEP_INDEX, "locked": locked["locked"], "spur_dbc": locked["spur_dbc"],
         "power_mw": locked["power_mw"], "step_jump_s": locked["step_jump_s"],
         "step_correction_s": locked["step_correction_s"], "step_vctrl_v": locked["step_vctrl_v"],
@@ -750,7 +825,7 @@ def ring_frequency(setup, band, vctrl, cache):
     key = (band, round(vctrl, 5))
     if key in cache:
         return cache[key]
-    stop = RING_START + (RING_CYCLES + 2) / 300e6
+    stop = RING_START + (RING_CYCLES + 2) / 170e6
     body = "\n".join([
         *ring_deck_lines(setup, band, vctrl),
         f".tran 5p {stop:.4e} 0 10p",
@@ -876,6 +951,10 @@ def read_parameters(path):
 def print_figures(result, started, cpu_started):
     errors = result["errors_s"]
     say(f"errors per period (ps): {[round(float(value) * 1e12, 1) for value in errors]}")
+    first, last = result["window"]
+    say(f"measured window, pairs {first} to {last - 1} (ps): "
+        f"{[round(float(value) * 1e12, 1) for value in result['window_errors_s']]}; first "
+        f"{result['window_offset_s'] * 1e12:.2f} ps from the settled {result['window_static_s'] * 1e12:.2f} ps")
     say(f"ring cycles per period: {result['counts'].tolist()}")
     say(f"reference {result['step_s'] * 1e12:.0f} ps late at pair {result['step_period']}: error moved "
         f"{result['step_jump_s'] * 1e12:.1f} ps, next error {result['step_correction_s'] * 1e12:+.1f} ps from before, "
@@ -886,6 +965,9 @@ def print_figures(result, started, cpu_started):
         ("spur_dbc", f"{result['spur_dbc']:.2f}"),
         ("power_mw", f"{result['power_mw']:.3f}"),
         ("first_error_ps", f"{errors[0] * 1e12:.1f}"),
+        ("window_offset_ps", f"{result['window_offset_s'] * 1e12:.2f}"),
+        ("window_static_ps", f"{result['window_static_s'] * 1e12:.2f}"),
+        ("trim", result["trim"]),
         ("last_error_ps", f"{errors[-1] * 1e12:.1f}"),
         ("step_jump_ps", f"{result['step_jump_s'] * 1e12:.1f}"),
         ("step_correction_ps", f"{result['step_correction_s'] * 1e12:.2f}"),
@@ -922,6 +1004,11 @@ def main():
     parser.add_argument("--transistor-from", type=float, default=None,
                         help="loop: skip the settling run and start the transistor run at this vctrl")
     parser.add_argument("--fit", default=None, help="read the fit from this parameter file instead of measuring it")
+    parser.add_argument("--trim", type=int, default=0, help="trim code of both runs, -16 to 15")
+    parser.add_argument("--start-error", type=float, default=START_ERROR,
+                        help="error a period that the preset code aims for, negative when the ring is fast (s)")
+    parser.add_argument("--vdd", type=float, default=None, help="outside signoff: supply in place of the corner's")
+    parser.add_argument("--temp", type=float, default=None, help="outside signoff: temperature in place of the corner's")
     arguments = parser.parse_args()
 
     started, cpu_started = time.time(), children_cpu()
@@ -929,6 +1016,7 @@ def main():
         setup = Setup.from_signoff()
     else:
         setup = Setup.development(ROOT / arguments.workdir / (arguments.corner or "tt"), arguments.corner or "tt")
+        setup.at(arguments.vdd, arguments.temp)
     say(f"corner {setup.corner}, {setup.vdd} V, {setup.temp} C, in {setup.workdir}")
     if arguments.fit:
         fit = read_parameters(arguments.fit)
@@ -945,18 +1033,20 @@ def main():
             raise RunFailed(f"unknown blocks: {', '.join(unknown)}")
         behavioural = [block for block in BLOCKS if block not in chosen and (BEHAVIOURAL / (block + ".spice")).exists()]
         check_fit(fit)
-        settle = settling_run(setup, fit, arguments.time_step, "dev", behavioural, arguments.logic)
+        settle = settling_run(setup, fit, arguments.time_step, "dev", behavioural, arguments.logic, arguments.trim,
+                              arguments.start_error)
         say(f"settled vctrl {settle['vctrl_v']:.5f} V in {settle['wall_s']:.0f} s, {settle['cpu_s']:.0f} s of CPU")
         return
 
     if arguments.transistor_from is not None:
-        locked = transistor_run(setup, int(parameter(fit, "band")), arguments.transistor_from, arguments.time_step)
+        locked = transistor_run(setup, int(parameter(fit, "band")), arguments.transistor_from, arguments.time_step,
+                                trim=arguments.trim)
         say(f"errors per period (ps): {[round(float(value) * 1e12, 1) for value in locked['errors_s']]}")
-        for name in ("locked", "spur_dbc", "power_mw", "step_jump_s", "step_correction_s", "step_vctrl_v", "step_sign_ok",
-                     "wall_s", "cpu_s"):
+        for name in ("locked", "spur_dbc", "power_mw", "window_offset_s", "window_static_s", "step_jump_s",
+                     "step_correction_s", "step_vctrl_v", "step_sign_ok", "wall_s", "cpu_s"):
             print(f"transistor_{name} = {float(locked[name]):.6g}")
         return
-    result = run_loop(setup, fit, arguments.time_step, arguments.logic)
+    result = run_loop(setup, fit, arguments.time_step, arguments.logic, trim=arguments.trim)
     print_figures(result, started, cpu_started)
 
 

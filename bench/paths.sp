@@ -48,7 +48,7 @@ vrefin refsrc 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0 {tinj-10n} 0 {tinj-10n+100p} {vdd}
 + {tinj} {vdd} {tinj+100p} {vdd*(1-inject)})
 xrefin refsrc vss vss vdd vdd refin sky130_fd_sc_hd__buf_2
 xrefbuf vdd vss refin vctrl vbias band3 band2 band1 band0 ref refbuf
-xrefdet vdd vss ref ibias miss vdd ref_lost ref_ok refdet
+xrefdet vdd vss ref refg fbg ibias miss vdd ref_lost ref_ok refdet
 cl_lost ref_lost vss 5f
 
 * Raise sel before one natural edge as the divider does before an injection
@@ -88,6 +88,9 @@ let selfromn4 = 0
 let fband = vector(16)*0 - 1
 let lo = 0
 let hi = 15
+let below = -1
+let above = 16
+let walk = 11
 let stage = 1
 let band = 0
 let vrun = vmid
@@ -124,7 +127,7 @@ while stage > 0
   let tmax = 20p
   let tstop = 30n
   if stage eq 1
-    let band = floor((lo + hi)/2)
+    let band = walk
     let vrun = vmid
   end
   if stage eq 2
@@ -180,14 +183,35 @@ while stage > 0
     let fring = 1/period
     echo "paths: band $&band runs at $&fring Hz at $&vrun V"
   end
+  * Walk towards the lowest band that reaches 600 MHz, from a guess made with the first run
+  * Each band is about 8.5 % faster than the one below it.
   if now eq 1
     let fband[band] = fring
     if fring < target
-      let lo = band + 1
+      let below = band
+      let walk = below + 1
     else
-      let hi = band
+      let above = band
+      let walk = above - 1
     end
-    if lo >= hi
+    if runs eq 1
+      let walk = ceil(band + ln(target/fring)/ln(1.085))
+      if fring >= target
+        let walk = walk - 1
+      end
+      if walk < below + 1
+        let walk = below + 1
+      end
+      if walk > above - 1
+        let walk = above - 1
+      end
+    end
+    if above eq below + 1 or below eq 15 or above eq 0
+      let lo = above
+      if below eq 15
+        let lo = 15
+      end
+      let hi = lo
       let stage = 2
     end
   end
@@ -304,6 +328,10 @@ while stage > 0
       let tinj = tinj + early_ps*1e-12
       let aligned = aligned + 1
     else
+      if abs(early_ps) > 5
+        echo "paths: band $&band reference still $&early_ps ps off n4 after two repeats, no figures"
+        quit
+      end
       echo "$&band $&vrun $&err_ps $&mux_diff $&gate_diff $&stage_diff" >> paths.txt
       let skew[caseno] = err_ps
       let caseno = caseno + 1

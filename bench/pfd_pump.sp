@@ -9,7 +9,7 @@ Detector and pump static phase error
 .include ../circuit/ring.spice
 .include ../circuit/tapbuf.spice
 
-.param vc=0.85 vlo=0.85 vhi=0.85 amp=0 ringen=0 dta=0 dtb=0 dtc=0
+.param vc=0.85 amp=0 ringen=0 dta=0 dtb=0 dtc=0
 .param tr4=0 tr3=0 tr2=0 tr1=0 tr0=0
 .param bit3=0 bit2=0 bit1=0 bit0=0
 
@@ -84,8 +84,8 @@ vren renin 0 pwl(0 0 1n 0 1.05n {ringen*vdd})
 xbren renin vss vss vdd vdd ring_en sky130_fd_sc_hd__buf_2
 xbrref vss vss vss vdd vdd ring_ref sky130_fd_sc_hd__buf_2
 xbrsel vss vss vss vdd vdd ring_sel sky130_fd_sc_hd__buf_2
-* vctrl of the ring steps from vlo to vhi at 36 ns, so one run gives both ends of a band
-vring vring 0 pwl(0 {vlo} 36n {vlo} 36.2n {vhi})
+* The ring search moves vctrl and the band bits while its run is paused
+vring vring 0 pwl(0 0.85 1n 0.85)
 xring vdd vss ring_ref ring_sel vring vbias band3 band2 band1 band0 ring_en n0 n4 ring
 xtap vdd vss n0 clk tapbuf
 xgload vdd vss n4 vss vss nc_gate gate
@@ -100,47 +100,79 @@ xgload vdd vss n4 vss vss nc_gate gate
 * Keep state in control variables, since each run's vectors go with its plot
 set nfail = 0
 
-* Estimate the band from the ring's two end bands at mid window
-* The bands step by a near-constant ratio, so two short runs give the highest band that
-* stays at or below 600 MHz at mid window, which the logic's band search picks. Each run
-* measures one period from 30 ns, once the starving bias has settled: measured from 5 ns,
-* the slow bottom band gave no second edge in 4 of 10 samples at ss.
-echo "pfd_pump: band estimate"
+* Time the ring in one run, paused at each change of band or vctrl
+* The bands step by a near-constant ratio, so band 0 and band 15 at mid window give the
+* highest band that stays at or below 600 MHz there, which the logic's band search picks.
+* Band 0 is timed from 30 ns, once the starving bias has settled, and band 15 from 3 ns
+* after its switch, which moves the bias far less than the start does. The bias takes 25 ns to
+* follow a step of vctrl (time constant near 7 ns at ss), so each end of the chosen band is
+* timed 25 ns after its step.
+* Each period is looked for at a first pause and, for a slow band, again at a later one.
+* Only ta, tb, t3 and t4 may fail a measure, so every ring timing uses those names.
+echo "pfd_pump: ring search"
 alterparam amp = 0
 alterparam ringen = 1
-alterparam vlo = 0.85
-alterparam vhi = 0.85
-set fbottom = 0
-set ftop = 0
-foreach trial 0 15
-  alterparam bit3 = $trial/15
-  alterparam bit2 = $trial/15
-  alterparam bit1 = $trial/15
-  alterparam bit0 = $trial/15
-  reset
-  tran 20p 41n 0 20p
-  let ta = 0
-  let tb = 0
-  meas tran ta when v(n4)=v(half) rise=1 td=30n
-  meas tran tb when v(n4)=v(half) rise=2 td=30n
-  let f = 0
-  if tb > ta
-    let f = 1/(tb - ta)
-  else
-    let nf = $nfail + 1
-    set nfail = $&nf
-  end
-  echo "pfd_pump: band" $trial "f_hz at 0.85 V" $&f
-  if $trial = 0
-    set fbottom = $&f
-  else
-    set ftop = $&f
-  end
-  destroy all
+reset
+stop when time > 36n
+tran 20p 200n 0 40p
+let rail = v(vdd)[0]
+let fbottom = 0
+let ftop = 0
+let tnow = 36n
+let tfrom = 30n
+let ta = 0
+let tb = 0
+meas tran ta when v(n4)=v(half) rise=1 td=$&tfrom
+meas tran tb when v(n4)=v(half) rise=2 td=$&tfrom
+if tb <= ta
+  let tnow = 40n
+  delete all
+  stop when time > $&tnow
+  resume
+  meas tran ta when v(n4)=v(half) rise=1 td=$&tfrom
+  meas tran tb when v(n4)=v(half) rise=2 td=$&tfrom
 end
+if tb > ta
+  let fbottom = 1/(tb - ta)
+else
+  let nf = $nfail + 1
+  set nfail = $&nf
+end
+echo "pfd_pump: band 0 f_hz at 0.85 V" $&fbottom
+
+* Switch to band 15
+alter vb3 dc = $&rail
+alter vb2 dc = $&rail
+alter vb1 dc = $&rail
+alter vb0 dc = $&rail
+let tfrom = tnow + 3n
+let tlast = tnow + 7n
+let tnow = tnow + 5n
+delete all
+stop when time > $&tnow
+resume
+let ta = 0
+let tb = 0
+meas tran ta when v(n4)=v(half) rise=1 td=$&tfrom
+meas tran tb when v(n4)=v(half) rise=2 td=$&tfrom
+if tb <= ta
+  let tnow = tlast
+  delete all
+  stop when time > $&tnow
+  resume
+  meas tran ta when v(n4)=v(half) rise=1 td=$&tfrom
+  meas tran tb when v(n4)=v(half) rise=2 td=$&tfrom
+end
+if tb > ta
+  let ftop = 1/(tb - ta)
+else
+  let nf = $nfail + 1
+  set nfail = $&nf
+end
+echo "pfd_pump: band 15 f_hz at 0.85 V" $&ftop
 let band = 0
-if $fbottom > 0 and $ftop > $fbottom
-  let band = floor(15*ln(600e6/$fbottom)/ln($ftop/$fbottom))
+if fbottom > 0 and ftop > fbottom
+  let band = floor(15*ln(600e6/fbottom)/ln(ftop/fbottom))
 end
 if band < 0
   let band = 0
@@ -150,31 +182,73 @@ if band > 15
 end
 set band = $&band
 
-* Measure the band at both ends of the window in one run, and move one band if needed
+* Time the band at both ends of the window, and move one band if needed
+* Each change of vctrl ramps over 200 ps from just after the pause. A v600 that the
+* second band does not reach either is a failed search, not a clamp to the window's end.
+let vnow = 0.85
 set v600 = 0
-set tries = 0
 foreach attempt 1 2
   if $v600 = 0
     let x3 = floor($band/8)
     let x2 = floor(($band - 8*x3)/4)
     let x1 = floor(($band - 8*x3 - 4*x2)/2)
     let x0 = $band - 8*x3 - 4*x2 - 2*x1
-    alterparam bit3 = $&x3
-    alterparam bit2 = $&x2
-    alterparam bit1 = $&x1
-    alterparam bit0 = $&x0
-    alterparam vlo = 0.5
-    alterparam vhi = 1.2
-    reset
-    tran 20p 46n 0 20p
+    let b3 = x3*rail
+    let b2 = x2*rail
+    let b1 = x1*rail
+    let b0 = x0*rail
+    alter vb3 dc = $&b3
+    alter vb2 dc = $&b2
+    alter vb1 dc = $&b1
+    alter vb0 dc = $&b0
+
+    * Time the low end at 0.5 V
+    let tr0 = tnow + 50p
+    let tr1 = tnow + 250p
+    alter @vring[pwl] = [ 0 $&vnow $&tr0 $&vnow $&tr1 0.5 ]
+    let tfrom = tnow + 25n
+    let tlast = tfrom + 6n
+    let tnow = tfrom + 4.5n
+    delete all
+    stop when time > $&tnow
+    resume
     let ta = 0
     let tb = 0
+    meas tran ta when v(n4)=v(half) rise=1 td=$&tfrom
+    meas tran tb when v(n4)=v(half) rise=2 td=$&tfrom
+    if tb <= ta
+      let tnow = tlast
+      delete all
+      stop when time > $&tnow
+      resume
+      meas tran ta when v(n4)=v(half) rise=1 td=$&tfrom
+      meas tran tb when v(n4)=v(half) rise=2 td=$&tfrom
+    end
+
+    * Time the high end at 1.2 V
+    let tr0 = tnow + 50p
+    let tr1 = tnow + 250p
+    alter @vring[pwl] = [ 0 0.5 $&tr0 0.5 $&tr1 1.2 ]
+    let vnow = 1.2
+    let tfrom = tnow + 25n
+    let tlast = tfrom + 5n
+    let tnow = tfrom + 3.5n
+    delete all
+    stop when time > $&tnow
+    resume
     let t3 = 0
     let t4 = 0
-    meas tran ta when v(n4)=v(half) rise=1 td=30n
-    meas tran tb when v(n4)=v(half) rise=2 td=30n
-    meas tran t3 when v(n4)=v(half) rise=1 td=39n
-    meas tran t4 when v(n4)=v(half) rise=2 td=39n
+    meas tran t3 when v(n4)=v(half) rise=1 td=$&tfrom
+    meas tran t4 when v(n4)=v(half) rise=2 td=$&tfrom
+    if t4 <= t3
+      let tnow = tlast
+      delete all
+      stop when time > $&tnow
+      resume
+      meas tran t3 when v(n4)=v(half) rise=1 td=$&tfrom
+      meas tran t4 when v(n4)=v(half) rise=2 td=$&tfrom
+    end
+
     let flo = 0
     let fhi = 0
     if tb > ta and t4 > t3
@@ -193,6 +267,11 @@ foreach attempt 1 2
       let next = $band - 1
     end
     if next = $band or $attempt = 2
+      if fhi < 600e6 or flo > 600e6
+        echo "pfd_pump: 600 MHz lies outside band" $band
+        let nf = $nfail + 1
+        set nfail = $&nf
+      end
       let v600 = 0.85
       if fhi > flo
         let v600 = 0.5 + (600e6 - flo)*0.7/(fhi - flo)
@@ -207,17 +286,23 @@ foreach attempt 1 2
     else
       set band = $&next
     end
-    destroy all
   end
 end
+destroy all
 echo "band600 =" $band
 echo "v600 =" $v600
 
-* Run the detector and pump at v600 with the ring stopped
+* Run the detector and pump at v600 with the ring stopped, in the chosen band
+let x3 = floor($band/8)
+let x2 = floor(($band - 8*x3)/4)
+let x1 = floor(($band - 8*x3 - 4*x2)/2)
+let x0 = $band - 8*x3 - 4*x2 - 2*x1
+alterparam bit3 = $&x3
+alterparam bit2 = $&x2
+alterparam bit1 = $&x1
+alterparam bit0 = $&x0
 alterparam ringen = 0
 alterparam amp = 1
-alterparam vlo = 0.85
-alterparam vhi = 0.85
 alterparam vc = $v600
 
 * Measure code 0 at zero offset, with feedback 250 ps late and 250 ps early
@@ -244,9 +329,13 @@ echo "pfd_pump: code 0 charge" $q0 "untrimmed error" $untrimmed
 * Search the trim, sign bit first, on the sign of the error at zero offset
 * The product waits 24 reference cycles and votes over 16 at each step. One settled
 * pair stands in for that here, since the bench holds vctrl and has no loop to settle.
+* The charge is a straight line in the code to within half a step, so once the second
+* step has given its slope, a trial more than one step from the zero crossing takes its
+* sign from the line and is not simulated.
 alterparam dtb = 0
 alterparam dtc = 0
 set offset = 0
+set slope = 0
 foreach w 16 8 4 2 1
   let trial = $offset + $w
   let code = trial - 16
@@ -266,16 +355,29 @@ foreach w 16 8 4 2 1
   alterparam tr0 = $&y0
   set trialcode = $&trial
   set signed = $&code
+  let qline = $q0 + code*$slope
   if code = 0
     set qtrial = $q0
+    echo "pfd_pump: trim" $signed "charge" $qtrial
   else
-    reset
-    tran 16p 10.1n 0 16p
-    meas tran q integ i(vhold) from=4.5n to=10n
-    set qtrial = $&q
-    destroy all
+    if $slope > 0 and abs(qline) > $slope
+      set qtrial = $&qline
+      echo "pfd_pump: trim" $signed "charge" $qtrial "from the line"
+    else
+      reset
+      tran 16p 10.1n 0 16p
+      meas tran q integ i(vhold) from=4.5n to=10n
+      set qtrial = $&q
+      if $slope = 0
+        let qstep = (q - $q0)/$signed
+        if qstep > 0
+          set slope = $&qstep
+        end
+      end
+      destroy all
+      echo "pfd_pump: trim" $signed "charge" $qtrial
+    end
   end
-  echo "pfd_pump: trim" $signed "charge" $qtrial
   * Net DN charge means feedback settles late, so the UP current must grow
   if $qtrial < 0
     set offset = $trialcode
@@ -312,7 +414,7 @@ destroy all
 
 * Report the figures
 if $nfail > 0
-  echo "pfd_pump: ring did not oscillate in" $nfail "runs, no figures"
+  echo "pfd_pump: the ring search failed" $nfail "times, no figures"
   quit 1
 end
 let err = -20e-12 - $qm*40e-12/($qp - $qm)

@@ -47,7 +47,7 @@ xpump vdd 0 up dn upb dnb pump_on hold_on off off off off off ibias pumpout vctr
 xhold vdd 0 pumpout vctrl hold_on vguard hold
 xcap vctrl 0 cloop
 xpreset vdd 0 off codehigh codehigh codehigh codehigh preset_en vctrl preset
-xrefdet vdd 0 ref ibias miss rst_n ref_lost ref_ok refdet
+xrefdet vdd 0 ref refg fbg ibias miss rst_n ref_lost ref_ok refdet
 xlarb1 refg 0 0 vdd vdd nc_arb1 sky130_fd_sc_hd__inv_1
 xlarb2 fbg 0 0 vdd vdd nc_arb2 sky130_fd_sc_hd__inv_1
 

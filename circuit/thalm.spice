@@ -7,7 +7,7 @@
 * bias and reference path
 xbias vdd vss bias_en ibias vbias bias
 xrefbuf vdd vss ref_in vctrl vbias band3 band2 band1 band0 ref refbuf
-xrefdet vdd vss ref ibias miss rst_n ref_lost ref_ok refdet
+xrefdet vdd vss ref refg fbg ibias miss rst_n ref_lost ref_ok refdet
 
 * oscillator, taps and divider
 xring vdd vss ref sel vctrl vbias band3 band2 band1 band0 ring_en n0 n4 ring

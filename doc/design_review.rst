@@ -1,7 +1,7 @@
 Design review
 =============
 
-Thalm's plan was reviewed four times before and during the first build: the plan itself (R1 to R13), a second read of the plan (Q1 to Q5), the changes made before the blocks were built (S1 to S6), and the divider's select as built (T1 to T3). The first loop as built was then reviewed (U1 to U7), the repairs planned for it were reviewed (V1 to V5), and the changes chosen for the second loop were reviewed once more before they were built (W1 to W8). The X rows are faults that the second loop's own benches found while it was built. The changes made while building it (the detector enable's retimer, the ring's lag in the model, the preset's supply scaling and the co-simulated settling run) were then given to a fresh reviewer after they were built (Y1 to Y4). Each finding was worked as a concrete case by reading the plan and the specification. The table gives the case, its severity, the fix, and the run or test that covers it with its state. A run named as "planned" has not been built yet and its item stands in ``signoff/pending``.
+Thalm's plan was reviewed four times before and during the first build: the plan itself (R1 to R13), a second read of the plan (Q1 to Q5), the changes made before the blocks were built (S1 to S6), and the divider's select as built (T1 to T3). The first loop as built was then reviewed (U1 to U7), the repairs planned for it were reviewed (V1 to V5), and the changes chosen for the second loop were reviewed once more before they were built (W1 to W8). The X rows are faults that the second loop's own benches found while it was built. The changes made while building it (the detector enable's retimer, the ring's lag in the model, the preset's supply scaling and the co-simulated settling run) were then given to a fresh reviewer after they were built (Y1 to Y4). The logic, the model and the corners as built were reviewed with the loop's waveforms (Z1 to Z7), and the changes planned from that review were given to a fresh reviewer before they were built (AA1 to AA7). Each finding was worked as a concrete case by reading the plan and the specification. The table gives the case, its severity, the fix, and the run or test that covers it with its state. A run named as "planned" has not been built yet and its item stands in ``signoff/pending``.
 
 Findings on the plan
 --------------------
@@ -372,7 +372,7 @@ Findings while building the second loop
      - An early reference is injected with more correction than the model assumes: the injected edge comes 100 to 150 ps sooner after it than after a reference that the ring waits for (about 30 % more correction at 300 ps early at tt, 45 % at ss).
      - minor
      - Not fixed. The model carries only the capture limit, one cause of the model_agreement miss. The model now also carries the ring's lag behind a vctrl step, measured at each corner (5.6, 6.9 and 4.7 ns at tt, ss and ff), which brought tt from 30.6 % to 17.8 % and left ss at 49.7 %.
-     - Row ``model_agreement`` of the loop bench at tt, ss and ff, pending with three attempts; ``tests/test_ring_lag.py`` tests the lag's measurement.
+     - Row ``model_agreement`` of the loop bench at tt, ss and ff, met since the injection term and the capacitance on vctrl were added (Z2); ``tests/test_ring_lag.py`` tests the lag's measurement.
    * - X7
      - With the logic co-simulated in the settling run, cmp_en rises a clock-to-output delay after ref_in's rising edge, while ref falls only after refbuf's input inverter and four starved stage copies. refgate passes a false edge, the detector's bound ends a lone UP and then a lone DN pulse, the missed-reference latch sets, and the loop opens on a lost reference (CI run at tt, ss and ff: two gated reference edges where 21 were expected).
      - serious
@@ -430,4 +430,104 @@ Review of the changes made while building the second loop
      - The ring's lag changes the predicted step errors by at most 3.6 % of the step at G = 0.11 and 15 % at G = 0.61, so it can't close the 54 % miss at ss. The deck that measures the lag drives vctrl through about 10 kOhm and reads 5.66 ns at tt, against 5.34 ns with vctrl on 5 pF kicked by a pump-sized pulse.
      - minor
      - Not fixed. Measure the lag with a pump-sized kick at the lock point, and carry the pump's delivered charge into the model.
-     - Row ``model_agreement``, pending.
+     - Row ``model_agreement``, met without these (Z2). The lag is still measured through about 10 kOhm, and the pump's charge in the loop is still 7 to 14 % short of the pump bench's (design failure note "Model's loop capacitance left out the blocks on vctrl").
+
+Review of the logic, the model and the corners
+----------------------------------------------
+
+The loop as built after the logic, the model and the corners was read block by block with its loop waveforms at tt, ss and ff, and the loop bench was run at the two crossings. These are its findings and what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Z1
+     - The spur and the power were taken over pairs 1 to 5 of the ten-period transistor run, with the trim at 0, where the errors still carried the restart (-140.5 ps at ff). The spur estimated from the same edges moved by 7 to 17 dB with the window.
+     - serious
+     - The transistor run takes the trim code that the logic's trim search reaches on the model fitted at the corner (-2, +4 and -4 at tt, ss and ff), closes the loop for six periods from the settling run's vctrl, and takes lock, spur and power over the ten periods after them, ahead of the step. The loop bench prints that window's errors and how far its first error lies from the error the window settles to.
+     - Row ``settled_window`` (first window error within 3 ps of the settled error) at tt, ss and ff; rows ``lock``, ``reference_spur`` and ``power`` over the window. Met at ff (0.59 ps in the clean-clone CI run); missed at tt (6.16 ps) and ss (12.16 ps), where the errors still creep by 0.4 to 1.6 ps a period (see the note "Transistor ring creeps for hundreds of nanoseconds"), pending.
+   * - Z2
+     - The step comparison started the model from a drifting transistor error, the model had no term for the injected edge's dependence on how early the natural edge came, and its W was the time by which sel rose ahead of the natural edge (568.7 ps at tt) rather than the capture bench's 347.1 ps.
+     - serious
+     - Both responses are taken from lock against their own mean over the three periods before the step, the model starting in its own lock. The figure is the worse of two sequences: the errors, and the natural intervals (injected edge to the next natural edge), which carry the pump, the lag and the ring alone. The model carries ``injection_slope`` in ``model/equations.py`` and ``tb/thalm_model.sv`` with one equation, measured per corner by stepping the reference period by up to 150 ps either way against the open-loop injected ring. It reads 0.031, 0.051 and 0.036 ps per ps at tt, ss and ff, not the 0.2 estimated from the earlier transistor run, and the closed transistor run shows the injection delay moving by about 0.02 ps per ps. W and the late window now come from the capture testbench's own deck run inside the model bench.
+     - Row ``model_agreement``: 8.1 % at tt, 12.5 % at ss and 15.9 % at ff in the clean-clone CI run, met. With the loop capacitor alone as the model's capacitance the same comparison read 11.6, 13.6 and 20.9 %; the model now takes every capacitance on vctrl, measured on the whole top (design failure note "Model's loop capacitance left out the blocks on vctrl"). Tests in ``tests/test_model.py``: a model with half the true G reads over 40 % in both orders and with or without the injection term, a model without the term or with its sign swapped reads over 20 %.
+   * - Z3
+     - A first pair after a release more than the bound's window fast ended DN at the bound, set the missed-reference latch and parked the loop in standby with the reference still running (690 ps fast in a co-simulated settling run at ff, 1.71 V, 125 C).
+     - serious
+     - refdet arms the latch at the end of the first gated reference pulse after rst_n rises (design failure note "Fast first pair after a restart reads as a lost reference"). The bound still ends the first pulse, and the timer still sees a real loss. A cold start that loses the reference twice in CLOSE or SETTLE reports a failed calibration (note "Cold start that keeps losing the reference searches the band without end"). The model's latch and pair charge use the bound's window, measured per corner, and a pair beyond it delivers one whole bounded pulse, as the pulse bound testbench shows.
+     - Rows ``ref_missed_first_pair`` and ``ref_missed_second_pair`` at every corner and both crossings (``pfd_bound``); logic bench cases ``restart_residue_*`` and ``beyond_bound_*`` with the fit of tt, ss, ff and both crossings, ``lost_twice``, ``lost_twice_fast`` and ``first_pair_loss`` (row ``logic_bench``). Co-simulated settling runs at ff, 1.71 V, 125 C with the preset aimed 350 and 480 ps fast, recorded in ``doc/long_runs.rst``.
+   * - Z4
+     - The settling run set vctrl on the tap with the bias off, so the hold switch's guard sat near the supply and leaked about 2.8 uA into the loop capacitor fast and hot, leaving vctrl 55 mV high at the release.
+     - serious
+     - The bench holds bias_en high from the operating point until the co-simulated logic raises its own, so the run starts in the calibrated state with vctrl on its tap. With the bias on, ring_en moves vctrl by 0.03 mV and preset_en by 0.42 mV at tt (the latter the approach to the string's own tap), so neither enable kicks a wake. Standby keeps the bias on.
+     - The settling run prints vctrl at the release against the tap (-3.96, -4.09 and -4.76 mV at tt, ss and ff: the code changes from 0 in the same cycle as preset_en rises, and the settling run cuts the logic's preset wait to two periods). Rows ``ring_enable_kick`` and ``preset_enable_kick`` of ``make long`` (``bench/enable_kick.sp``). The transistor wake run, which prints vctrl from standby to the first pair, is not built yet and is listed in ``signoff/pending``.
+   * - Z5
+     - The model's ring search measured five cycles in a 16.7 ns window, too short for the slow bands at ss, 1.71 V, -40 C, so the loop bench stopped there before it started.
+     - serious
+     - The search window holds six rising edges of a 170 MHz ring; the sweep, which stays near 600 MHz, holds those of a 300 MHz ring.
+     - ``tests/test_model_fit.py``: the search on a ring whose band 8 is too slow for the old window finds the band nearest 600 MHz, and a window too short for the ring fails. Loop bench at ss, 1.71 V, -40 C outside CI.
+   * - Z6
+     - The range rows will not survive extraction: the top band is 787.2 MHz at ss and 796.4 MHz slow and cold, so at 0.8 of the schematic no band holds 600 MHz at ss.
+     - serious
+     - For the ring's layout: extract one stage with its bank first to measure the ratio, then size the ring for 660 MHz over that ratio at ss and slow and cold.
+     - Planned with the ring's layout (``ring_layout`` in ``signoff/pending``).
+   * - Z7
+     - refbuf's copy stages keep their estimated loads while the extracted ring's nodes grow, so the path skew returns (7.46 ps fast and hot against 8, 8.13 ps with high passives).
+     - serious
+     - For the ring's layout: give refbuf's copy stages the extracted ring's node loads.
+     - Planned with the ring's layout: ``paths`` and the spur on the extracted ring at every corner.
+
+Review of the changes for the logic, the model and the corners
+---------------------------------------------------------------
+
+The plan's section on these changes, with the way each was to be built, was given to a fresh reviewer before it was built, with the specification and nothing else of the project. The reviewer worked the cases by the plan's own numbers and simulated nothing of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - AA1
+     - A comparison that divides by the largest transistor response would divide by the stepped period itself, which the step fixes in both sequences, so a model with no pump (11 %), half G (5.5 %) or no injection term (20 %) would pass at G = 0.11.
+     - serious
+     - The stepped period is left out of both sides, as before, and the figure is the worse of the errors and the natural intervals (injected edge to the next natural edge), which carry the pump, the lag and the ring without the injection term.
+     - ``tests/test_model.py``: half G reads over 40 % in both orders at G = 0.11, 0.3 and 0.61, with and without the injection term; no injection term or its sign swapped reads over 20 %; the true model under 2 %.
+   * - AA2
+     - Lock judged on the last ten periods would take in the 60 ps step and its first correction (63.6 ps at ff with the static error), so a working loop would read unlocked.
+     - serious
+     - Lock is judged on the ten settled periods ahead of the step, with twelve ring cycles in every period of the run.
+     - ``tests/test_loop.py`` (every error of the window under 50 ps, every count 12); rows ``lock_typical`` and ``lock``.
+   * - AA3
+     - A transistor run started from the behavioural ring's lock point carries tens of ps of offset and settles at G = 0.11 only after 8 to 19 periods; settling it costs about a full run at ss.
+     - serious
+     - Partly. Six closed-loop periods ahead of the window; the trim of the logic's search in both runs; each run's CPU time printed. Closing the pump on the second pair only was not taken, because it changes the restart of the product and the relock for every wake. The transistor ring's own creep (note "Transistor ring creeps for hundreds of nanoseconds") is what is left at tt and ss.
+     - Row ``settled_window``, met at ff, pending at tt and ss; ``ci_cpu`` in ``signoff/pending``.
+   * - AA4
+     - If cmp_en were launched on ref's rising edge, refgate would pass a runt at once, the arm would be set by its end and the first real pair would be armed.
+     - serious
+     - Not a fault as built: the logic raises cmp_en on the rising edge of ref_in, where ref falls, and cmpsync passes it to both gates only once ref is low, so no runt reaches refg.
+     - Rows ``enable_runt`` and ``enable_edges`` at every corner and both crossings; the logic bench's model counts a cmp_en rise while ref is high as an error of the restart order.
+   * - AA5
+     - A ratio of extracted to bare ring taken in a middle band would size the top band for too little, since the bank's spread makes the ratio 0.45 in the top band and 0.82 in the bottom one.
+     - serious
+     - For the ring's layout: take the ratio in the top band, on the mux stage and a plain stage, with the n4 return wire.
+     - Planned with the ring's layout (row ``range_high`` at ss and ss_cold on the extracted ring).
+   * - AA6
+     - With steps of only up to 100 ps the fit can't tell where the injection term stops growing.
+     - minor
+     - The steps now reach 150 ps either way and the slope is fitted within 150 ps. The measured slope is 0.03 to 0.05 ps per ps, so the range at which the model holds the shift (100 ps) moves no figure by more than about 2 ps. Not measured further.
+     - ``tests/test_model_fit.py`` (slope and delay of known lines, points outside the span left out, one-sided or non-finite input fails).
+   * - AA7
+     - If "injected in full" allowed the injected edge less than s times the error off its delay, W would read the tolerance over s.
+     - minor
+     - Not a fault as built: the capture testbench counts an injection as short only when the injected edge comes more than 10 ps late against its delay in a late period, and an early reference moves it earlier.
+     - Row ``capture_early``.

@@ -3,13 +3,17 @@ Phase-domain model
 
 Thalm's phase-domain model describes the loop one reference period at a time. The time
 error e at the detector (feedback late is positive) is the natural error of the ring over
-twelve cycles, ``ratio / f(b, v) - tref``, plus whatever an early reference could not inject.
-Each injection resets the ring's phase, so no error lives longer than one period except that
-carry. The pump moves vctrl by ``icp (e + reset (mismatch + trim step)) / cloop`` each period,
-so small errors shrink as ``e[k+1] = (1 - G) e[k]``. The ring follows vctrl with a first-order
-lag, so part of each move reaches the ring only in the periods after it. The model and the logic's SystemVerilog
-bench implement the same equations with the same parameter names, and the parameters travel
-as a ``.params`` file of ``name value`` lines.
+twelve cycles, ``ratio / f(b, v) - tref``, plus whatever an early reference could not inject,
+plus the shift that the last injection left. Each injection resets the ring's phase, but its
+delay moves with the natural edge's lead, so the next period starts
+``shift = -injection_slope x e`` later (e held within ``injection_range_s``). The pump moves
+vctrl by ``icp (e + reset (mismatch + trim step)) / cloop`` each period, so small errors
+shrink as ``e[k+1] = (1 - G - s) e[k] + s e[k-1]`` with s the injection slope. A feedback
+edge that leads by more than the bound's window delivers one whole bounded pulse instead. The
+ring follows vctrl with a first-order lag, so part of each move reaches the ring only in the
+periods after it. The model and the logic's SystemVerilog bench implement the same equations
+with the same parameter names, and the parameters travel as a ``.params`` file of
+``name value`` lines.
 
 The model is fitted at each corner to short simulations of the blocks through the sign-off
 netlists (the schematic with estimated wire loads), so every figure it prints is a model
@@ -51,21 +55,35 @@ Every measurement is a short ngspice run through ``$SIGNOFF_HEADER`` and ``$SIGN
      - The ring's bias drifts for about 25 ns after enable, so nothing is measured earlier.
        v600 and the slope come from a quadratic through the band's points. The model's band
        is placed on that tangent, and band_step is the mean ratio of the neighbours.
-   * - icp_a, pump_mismatch, reset_s, trim_step, bound_s
+   * - icp_a, pump_mismatch, reset_s, trim_step, bound_s, bound_window_s
      - Gates, detector, arbiter, lock window, pump and hold with vctrl held at v600. The
        charge of one detector pair is integrated over 20 ns with feedback on time, 50 ps
        late and 50 ps early, with trim +8, and with the feedback edge left out.
      - UP and DN currents from the late and early runs, mismatch from the on-time charge
        over icp times the reset pulse, widths from the integral of v(up). The charge per ps
        of a short pulse is about 13 % above that of a 200 ps pulse at tt, so the gain is
-       taken at the size of the loop's own errors.
-   * - capture_early_s (W)
-     - Ring, refbuf, tapbuf, divider, gates and buffers at v600 after a restart, lead of
-       sel's rising edge over the natural n4 edge in the second and third injected periods.
-     - A reference earlier than this reaches the mux before sel and is injected only when
-       sel rises. At tt the capture testbench's sweep (band 11, 0.85 V) gave 210.9 ps
-       against its own sel lead of 206.1 ps, so the advance stands in for the sweep to within
-       about 5 ps.
+       taken at the size of the loop's own errors. bound_window_s runs from the set of the
+       lone pulse's latch to the bound's expiry: a feedback edge that leads its reference by
+       more than that ends DN alone, which from the second pair after a release sets the
+       missed-reference latch. Such a pair delivers the whole bounded pulse, because a
+       reference edge during the bound's reset is lost.
+   * - capture_early_s, capture_late_s (W)
+     - The capture testbench's own deck (``bench/capture.sp``) through the corner's netlists,
+       with its control voltage at v600: the reference stepped early in 25 ps steps against
+       the injected ring, and late by 300, 700 and 1100 ps.
+     - The largest early and late steps still injected in full, as the rows
+       ``capture_early`` and ``capture_late`` judge them. The time by which sel rose ahead of
+       the natural edge, which the model took before, was 568.7 ps at tt against the testbench's
+       347.1 ps. Only the model bench measures the windows. The loop bench keeps the plan's
+       values, since its step comparison stays far inside them.
+   * - injection_slope, injection_range_s
+     - Ring, refbuf, tapbuf, divider, gates and buffers in the fitted band, vctrl held at v600
+       with the loop open, injection on from a restart, and the reference period lengthened
+       by 150, -150, 100, -100, 50, -50, 25, -25, 0, 75 and -75 ps in turn.
+     - Each pair gives its error at the gates and the injection delay (ref rising to the n0
+       fall it forces). The slope of the delay against the error is fitted over errors within
+       150 ps, and the model holds the shift beyond 100 ps. An early natural edge delays the
+       injected edge, and the next period carries that delay.
    * - ring_lag_s
      - Free-running ring in the fitted band at v600, vctrl stepped by 30 mV at 45 ns through
        the same 10 kOhm, period of every cycle after the step.
@@ -77,11 +95,20 @@ Every measurement is a short ngspice run through ``$SIGNOFF_HEADER`` and ``$SIGN
      - Pump, hold, preset and cloop in standby (pump and preset disabled, hold open), vctrl
        held at v600 in an operating point.
      - The current drawn off vctrl. Positive lowers vctrl.
-   * - reconnect_v, cloop_f
+   * - reconnect_v
      - The same blocks in a transient: vctrl on cloop, pump_en and hold_n rise together as in
        the restart, vctrl 1 ns before and 24 ns after. A second cloop on a 1 V/ns ramp gives
-       its capacitance.
+       the loop capacitor's own value, which the log prints beside cloop_f.
      - The step carries the charge the pump and the hold switch put on vctrl as they turn on.
+   * - cloop_f
+     - The whole top at its operating point in the fitted band, ring stopped, pump and hold
+       switch on, vctrl driven by a source with a 1 V AC part at 1 MHz.
+     - Every capacitance on vctrl: the loop capacitor, the starving bias of the ring and of
+       refbuf's copy stages, the preset's switch and the pump's output through the hold
+       switch, from the source's reactive current. It is 3.4 to 4.2 % above the loop
+       capacitor alone (5.250, 5.877 and 4.658 pF against 5.060, 5.685 and 4.470 pF at tt,
+       ss and ff). The logic bench's cases fitted at a corner hold the loop capacitor alone,
+       from fits made before this measurement; the other cases hold the plan's 5 pF.
    * - wake drift
      - The ring's twelve cycles starting 31 ns after enable (en one reference period ahead of
        the release, the injection half a period later) against the settled cycle, from the
@@ -140,69 +167,93 @@ the divider are not in the estimate.
 Model against transistors
 -------------------------
 
-The loop bench compares the model with the transistor run on a reference phase step
-(``step_s``, positive when the reference edge comes later, from period ``step_period``). The
-model starts from the transistor run's own error in the period before the step. The first
-periods of a transistor run carry its restart rather than the state of the loop: in the tt
-run below the first error was -272.5 ps and the next -42.4 ps, a recovery that no loop gain
-of 0.31 makes. Both sequences are taken against that starting error, so a difference in
-static error, which its own rows judge, does not count. The period that ends on the stepped
-edge is left out, because in an injection-locked loop the step enters that period one for
-one whatever the loop gain. ``step_error_pct`` is the largest difference of the two
-responses in the later periods, over the largest transistor response. A model with half the
-true G reads about 50 % at every G from 0.11 to 0.61, and one with twice the true G about
-100 %.
+The loop bench compares the model with its transistor run on a reference phase step. The
+transistor run starts from the settling run's vctrl with the trim code that the logic's search
+reaches on the fit, closes the loop for six periods, measures ten, and then moves the
+reference 60 ps late (``step_s``) at ``step_period``. The model starts in its own lock point and
+settles for 40 periods before the same step. Each sequence is taken against its own mean over
+the three periods before the step, so a difference in static error, which its own rows judge,
+does not count. The period that ends on the stepped edge is left out, because the step enters
+its error one for one whatever the loop does.
 
-The loop bench was run at tt with ``bench/loop.py``'s two-run form (a settling run with a
-behavioural ring, tapbuf and divider, then ten periods on transistors alone with the
-reference 60 ps late from period 5), followed by ``python3 model/run.py compare`` on its run
-folder. It locked (12 ring cycles every period), with a spur of -31.6 dBc and 3.095 mW.
+Two sequences are compared after the step: the errors at the detector, and the natural
+intervals, from each injected edge (the fall of n0 that the reference forces) to the next
+natural edge at fbgate. The natural intervals hold the pump's charge, the ring's lag and its
+gain, but not the injection term, so a model whose G is wrong can't hide behind it.
+``step_error_pct`` is the worse of the two: the largest difference of the responses over the
+largest transistor response of that sequence. In ``tests/test_model.py`` a model with half the
+true G reads over 40 % at G = 0.11, 0.3 and 0.61 in both orders, with or without the injection
+term, and a model without the term or with its sign swapped reads over 20 %.
+``python3 model/run.py compare --fit FOLDER`` repeats the comparison on a loop run's folder.
+
+The table gives the responses at tt from the loop bench of the clean-clone CI run (schematic),
+against their means before the step, in ps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 12 12 12 12 12 12 12
+   :widths: 28 12 12 12 12 12 12
 
-   * - Period
+   * - Period after the step
+     - 0 (step)
+     - 1
+     - 2
+     - 3
      - 4
-     - 5 (step)
-     - 6
-     - 7
-     - 8
-     - 9
-     - 10
-   * - Transistors, ps
-     - -3.3
-     - -61.8
-     - 22.7
-     - 1.5
+     - 5
+   * - Errors, transistors
+     - -60.7
+     - 17.9
+     - 18.8
+     - 11.9
+     - 6.7
      - 4.0
-     - -1.3
-     - -0.5
-   * - Model, ps
-     - -3.3
-     - -63.7
-     - 14.7
-     - 8.8
-     - 4.7
-     - 1.9
-     - -0.1
+   * - Errors, model
+     - -60.0
+     - 19.4
+     - 17.7
+     - 10.7
+     - 5.8
+     - 3.1
+   * - Natural intervals, transistors
+     - 0.4
+     - 16.0
+     - 19.1
+     - 12.3
+     - 7.0
+     - 4.1
+   * - Natural intervals, model
+     - 0.0
+     - 17.6
+     - 18.3
+     - 11.2
+     - 6.2
+     - 3.3
 
-``step_error_pct`` is 30.6 %, against the 20 % of the specification. The transistors correct
-by 26.0 ps in the first period after the step and by a further 21 ps in the next, while the
-model follows e[k+1] = (1 - G) e[k] with G = 0.31 and corrects by 18.0 ps and then 5.9 ps.
-Taking the pump's gain at 50 ps instead of 200 ps raises the model's first correction to
-20.3 ps and leaves the figure at 30.8 %, so the difference is not the pump's gain alone.
+The figure is 8.1 % at tt, 12.5 % at ss and 15.9 % at ff in that run, met at every corner.
+The attempts that led there, each on the loop bench's own transistor run:
 
-The transistor run's waveforms show two effects that the shared equations leave out. The
-injection delay (reference to the first falling clk edge) is 277 ps in lock, 290 ps in the
-period whose natural edge came 58.5 ps early, and 269 ps in the next, where it came 26 ps
-late. An early natural edge thus delays the injected edge by about 0.2 ps per ps, which
-carries into the next period with the opposite sign of the error and makes the response
-alternate. The ring also answers a vctrl step slowly: the 2.1 mV that the step's DN pulse
-took off vctrl (the model's pump predicts 2.2 mV) lengthened the next twelve cycles by
-10.7 ps, where the ring's Kvco gives 21 ps, and the rest arrives in later periods. A first
-order model with an injection term of 0.21 and G = 0.31 reads 20.0 % on this run, so both
-effects must be measured before the model can meet the row.
+1. No lag: 30.6 % at tt.
+2. The ring's lag behind a vctrl step, measured at each corner: 17.8, 49.7 and 26.8 % at tt,
+   ss and ff.
+3. The model held at the transistor's error as its own static error: 19.5, 40.0 and 45.7 %.
+4. The comparison from each side's own lock, with the worse of the errors and the natural
+   intervals, the measured injection term, the capture testbench's W and the trim of the
+   logic's search: 11.6, 13.6 and 20.9 %. At ff the model's first correction after the step was
+   24.6 ps against the transistors' 20.0 ps.
+5. ``cloop_f`` as every capacitance on vctrl rather than the loop capacitor alone (design
+   failure note "Model's loop capacitance left out the blocks on vctrl"): the figures above.
+
+The comparison's sensitivity is worth knowing: the 4 % of extra capacitance moved the figure by
+3.5 to 5 points, and the transistor run's own time step (4 ps against 2 ps) moved it by 4.8
+points at ff ("Time step of the closed-loop runs"). The transistors' natural interval at ff still
+answers a little later than the model's (19.5 then 20.8 ps against 21.2 then 19.3 ps). The
+injection term reads 0.031, 0.051 and 0.036 ps per ps at tt, ss and ff in the open-loop
+measurement. In the closed transistor run the error of the period after the step lies 1.9, 3.8
+and 0.6 ps above its natural interval at tt, ss and ff, against the model's 1.8, 3.1 and 2.2 ps,
+so the term holds at tt and ss and is too large at ff. At ss the transistor errors after the step
+fall more slowly than the model's (18.4, 12.8, 8.6 and 6.1 ps against 16.2, 10.6, 6.4 and 3.7 ps):
+the measured window before the step still creeps by 0.5 to 1.7 ps a period (design failure note
+"Transistor ring creeps for hundreds of nanoseconds"), and the errors after it carry the creep.
 
 .. image:: model_step_tt.png
 
@@ -306,8 +357,9 @@ in the table.
 Results
 -------
 
-These are model figures fitted to the schematic, from ``make model CORNER=tt``, ``ss`` and
-``ff`` (tt and ss side by side, then ff). Jitter is an estimate.
+These are model figures fitted to the schematic, from the model bench of the clean-clone CI
+run (``signoff sim signoff/thalm.toml model --corner tt`` repeats one). Jitter is an estimate.
+The CPU times come from that run, with eight benches sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -318,62 +370,82 @@ These are model figures fitted to the schematic, from ``make model CORNER=tt``, 
      - ss
      - ff
    * - loop band, v600
-     - 10, 0.844 V
-     - 12, 0.842 V
-     - 7, 0.825 V
+     - 11, 0.913 V
+     - 14, 0.856 V
+     - 7, 0.838 V
    * - Kvco, MHz/V
-     - 299.0
-     - 191.4
-     - 406.4
+     - 343.4
+     - 310.5
+     - 380.3
    * - icp at 50 ps pulses, uA
-     - 177.5
-     - 201.7
-     - 165.0
+     - 184.2
+     - 207.0
+     - 169.5
+   * - capacitance on vctrl (cloop_f), pF
+     - 5.250
+     - 5.877
+     - 4.658
    * - loop gain G
-     - 0.350
-     - 0.226
-     - 0.500
-   * - W (early capture), ps
-     - 250.6
-     - 137.8
-     - 337.3
+     - 0.402
+     - 0.365
+     - 0.461
+   * - ring lag of a vctrl step, ns
+     - 5.59
+     - 6.91
+     - 4.74
+   * - injection delay at zero error, ps; slope
+     - 253.3; 0.031
+     - 296.2; 0.051
+     - 228.2; 0.036
+   * - W (early capture, capture testbench), ps
+     - 342.4 (band 12)
+     - 394.2 (band 14)
+     - 349.4 (band 9)
+   * - bound window, ps
+     - 543
+     - 583
+     - 496
    * - standby droop over 100 us, mV
-     - -0.0065
-     - 1.896
-     - -0.016
+     - 0.002
+     - 1.835
+     - -0.014
    * - reconnection step, mV
-     - 5.87
-     - 2.34
-     - 9.83
+     - 2.47
+     - 1.44
+     - 9.06
    * - wake drift of the first period, ps
-     - 16.8
-     - 32.3
-     - 9.0
-   * - first error after 100 us, ps
-     - -42.0
-     - 29.8
-     - -123.7
+     - 18.3
+     - 55.8
+     - 5.3
    * - relock_cycles (limit 12)
      - 0
-     - 0
+     - 1
      - 2
+   * - cold_lock_us through the logic's bench (limit 20)
+     - 15.43
+     - 15.43
+     - 15.43
    * - ring L(f) at 1 MHz, dBc/Hz (estimate)
-     - -101.6
-     - -107.0
-     - -91.3
+     - -96.4
+     - -98.8
+     - -95.9
    * - jitter_ps, 10 kHz to 25 MHz (estimate, limit 10)
-     - 1.295
-     - 1.170
-     - 2.267
+     - 1.762
+     - 1.824
+     - 1.739
    * - CPU time of the bench, s
-     - 185
-     - 172
-     - 242
+     - 482
+     - 470
+     - 560
 
-A negative droop is a rise of vctrl. The reconnection step raises vctrl at every corner,
-so the wake starts with the ring fast, and at ff it is the largest term of the first error.
-No pulse bound was seen in the detector at any corner (UP stayed on for the rest of the
-20 ns window with the feedback edge left out), so ``bound_s`` holds that window.
+A negative droop is a rise of vctrl. The reconnection step raises vctrl at every corner, so the
+wake starts with the ring fast, and at ff it is the largest term of the first error.
 
-``cold_lock_us`` is not computed in this tree, because the logic's bench is not in it. The
-row ``cold_start`` stays open until it is.
+The capture testbench picks its own band, the one nearest 600 MHz by an estimate linear in period
+between bands 0 and 15, at the fit's v600. At tt and ff that is one and two bands above the loop's band,
+so W is measured in a band near, but not at, the one the loop runs in.
+
+``cold_lock_us`` comes from the logic's own bench around the model fitted at the corner. It reads
+15.43 us at all three corners: in each run the logic reached lock after the same number of
+reference periods, as its band search, trim search and waits count periods.
+

@@ -41,39 +41,60 @@ def tuning_curves(log, output, title):
     print(f"plots: wrote {output}")
 
 
-def lock_transient(data, output, title, vdd=1.8):
-    """vctrl and the per-period phase error of a closed-loop run."""
-    time_axis, table = edges.read_wrdata(data, singlescale=True)
+def run_errors(path, vdd):
+    """Time axis, vctrl, and the detector's pairs and errors of one loop run's wrdata file."""
+    time_axis, table = edges.read_wrdata(path, singlescale=True)
     ref_edges = edges.crossings(time_axis, table[:, 0], vdd / 2, "rising")
     fb_edges = edges.crossings(time_axis, table[:, 1], vdd / 2, "rising")
-    reference_times, errors = edges.phase_errors(ref_edges, fb_edges)
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    upper.plot(time_axis * 1e9, table[:, 5], linewidth=0.8)
-    upper.set_ylabel("vctrl (V)")
-    upper.set_title(title)
-    upper.grid(alpha=0.3)
-    lower.plot(reference_times * 1e9, errors * 1e12, marker="o", markersize=3)
-    lower.axhline(0, color="black", linewidth=0.8)
-    lower.set_xlabel("time (ns)")
-    lower.set_ylabel("phase error (ps)")
-    lower.grid(alpha=0.3)
+    pairs, errors = edges.phase_errors(ref_edges, fb_edges)
+    return time_axis, table[:, 5], pairs, errors
+
+
+def lock_transient(folder, output, title, window, vdd=1.8):
+    """The settling run from the preset to lock, and the transistor run with its measured window."""
+    folder = pathlib.Path(folder)
+    figure, axes = plt.subplots(2, 2, figsize=(9, 5), sharex="col")
+    for column, (name, label) in enumerate((("settling", "settling run, logic co-simulated"),
+                                            ("transistor", "transistor run"))):
+        path = folder / f"{name}.txt"
+        if not path.is_file():
+            raise SystemExit(f"plots: {path} not found; run make loop CORNER=tt first")
+        time_axis, vctrl, pairs, errors = run_errors(path, vdd)
+        upper, lower = axes[0, column], axes[1, column]
+        upper.plot(time_axis * 1e9, vctrl, linewidth=0.8)
+        upper.set_title(label, fontsize=9)
+        upper.grid(alpha=0.3)
+        lower.plot(pairs * 1e9, errors * 1e12, marker="o", markersize=3)
+        if name == "transistor":
+            first, last = window
+            lower.axvspan(pairs[first] * 1e9 - 5, pairs[last - 1] * 1e9 + 5, color="tab:green", alpha=0.15,
+                          label="measured window")
+            lower.legend(fontsize=7)
+        lower.axhline(0, color="black", linewidth=0.8)
+        lower.set_xlabel("time (ns)")
+        lower.grid(alpha=0.3)
+    axes[0, 0].set_ylabel("vctrl (V)")
+    axes[1, 0].set_ylabel("phase error (ps)")
+    figure.suptitle(title, fontsize=10)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=80)
     print(f"plots: wrote {output}")
 
 
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from testbench results")
     parser.add_argument("--ring-log", help="run.log of the ring testbench")
-    parser.add_argument("--loop-data", help="loop.txt of a closed-loop run")
+    parser.add_argument("--loop-folder", help="run folder of the loop bench, holding settling.txt and transistor.txt")
+    parser.add_argument("--window", default="6,16", help="first and last pair of the transistor run's measured window")
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
     if arguments.ring_log:
         tuning_curves(arguments.ring_log, ROOT / "doc/tuning_tt.png",
                       f"Ring tuning by band, schematic, {arguments.corner}")
-    if arguments.loop_data:
-        lock_transient(arguments.loop_data, ROOT / "doc/lock_tt.png",
-                       f"Lock from preset, transistors, {arguments.corner}")
+    if arguments.loop_folder:
+        first, last = (int(value) for value in arguments.window.split(","))
+        lock_transient(arguments.loop_folder, ROOT / "doc/lock_tt.png",
+                       f"Lock from the preset at {arguments.corner}, loop bench on the schematic", (first, last))
 
 
 if __name__ == "__main__":

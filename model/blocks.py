@@ -1,18 +1,26 @@
 """Block measurements at the corner for the model fit"""
 
 import math
+import pathlib
 import re
 
 import numpy as np
 
 from measure import edges, phasenoise
-from .spice import RunFailed, code_sources, figures, level_source, wrdata_control
+from measure.edges import MeasurementError
+from .spice import TOP, RunFailed, bench_config, code_sources, figures, level_source, subcircuit_ports, wrdata_control
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 TARGET_HZ = 600e6
 VMID = 0.85
 WINDOW = (0.5, 1.2)
 SETTLE_S = 30e-9
 TIMESTEP_SCALE = [1.0]
+
+# The band search meets the slowest band, under 180 MHz at ss, 1.71 V, -40 C, while the sweep
+# stays in the bands around 600 MHz, whose bottom ends are over 400 MHz.
+SEARCH_SLOWEST_HZ = 170e6
+SWEEP_SLOWEST_HZ = 300e6
 
 
 def step(seconds):
@@ -67,9 +75,12 @@ def ring_lines(control):
     ]
 
 
-def ring_body(points, cycles=5):
-    """Free-running ring with its loads, one transient a point, from the operating point."""
-    stop = SETTLE_S + (cycles + 2) / 420e6
+def ring_body(points, cycles=5, slowest_hz=SWEEP_SLOWEST_HZ):
+    """Free-running ring with its loads, one transient a point, from the operating point.
+
+    Each transient holds cycles + 2 cycles of a ring at slowest_hz after the settling time.
+    """
+    stop = SETTLE_S + (cycles + 2) / slowest_hz
     lines = [f".param vctl={VMID} {band_bits()}", *ring_lines("vctl vctl_src 0 {vctl}"), ".control"]
     for index, (band, vctrl) in enumerate(points):
         lines += alter_band(band) + [
@@ -90,9 +101,9 @@ def ring_body(points, cycles=5):
     return "\n".join(lines)
 
 
-def ring_frequencies(setup, points, name):
+def ring_frequencies(setup, points, name, slowest_hz=SWEEP_SLOWEST_HZ):
     """Frequency of the transistor ring at each (band, vctrl), from 30 ns after enable."""
-    text, _ = setup.run(setup.deck(name, "* Ring tuning for the model", ring_body(points)))
+    text, _ = setup.run(setup.deck(name, "* Ring tuning for the model", ring_body(points, slowest_hz=slowest_hz)))
     result = []
     for index, (band, vctrl) in enumerate(points):
         match = re.findall(rf"(?m)^ring_{index} = ([-+0-9.eE]+)\s*$", text)
@@ -199,7 +210,7 @@ def measure_tuning(setup, say, neighbour_ends=True):
     while low < high:
         band = (low + high + 1) // 2
         point = [(band, VMID)]
-        (frequency,) = ring_frequencies(setup, point, f"ring_search_b{band}")
+        (frequency,) = ring_frequencies(setup, point, f"ring_search_b{band}", SEARCH_SLOWEST_HZ)
         tuning.add(point, [frequency])
         say(f"ring band {band} at {VMID} V: {frequency / 1e6:.1f} MHz")
         if frequency <= TARGET_HZ:
@@ -212,7 +223,7 @@ def measure_tuning(setup, say, neighbour_ends=True):
     candidates = [band for band in (below, below + 1) if 0 <= band <= 15]
     missing = [(band, VMID) for band in candidates if (band, VMID) not in tuning.table]
     if missing:
-        tuning.add(missing, ring_frequencies(setup, missing, "ring_candidates"))
+        tuning.add(missing, ring_frequencies(setup, missing, "ring_candidates", SEARCH_SLOWEST_HZ))
     band = min(candidates, key=lambda item: abs(math.log(tuning.at(item, VMID) / TARGET_HZ)))
 
     # sweep the band and its neighbours
@@ -295,7 +306,10 @@ def pump_body(vctrl):
                       "let width = uptime / v(vdd)[0]", "echo \"reset_width = $&width\""]
         if name == "nofb":
             lines += ["meas tran uptime integ v(up) from=5n to=25n",
-                      "let width = uptime / v(vdd)[0]", "echo \"bound_width = $&width\""]
+                      "let width = uptime / v(vdd)[0]", "echo \"bound_width = $&width\"",
+                      "meas tran tset when v(xpfd.r4)={vdd/2} fall=1 from=5n",
+                      "meas tran texpire when v(xpfd.expire)={vdd/2} rise=1 from=5n",
+                      "let window = texpire - tset", "echo \"bound_window = $&window\""]
         lines += ["destroy all"]
     lines += [".endc"]
     return "\n".join(lines)
@@ -304,7 +318,8 @@ def pump_body(vctrl):
 def measure_pump(setup, vctrl):
     """Pump current, UP/DN mismatch, trim step, reset pulse and pulse bound at vctrl."""
     text, _ = setup.run(setup.deck("pump", "* Detector and pump charge for the model", pump_body(vctrl)))
-    values = figures(text, ["q_zero", "q_late", "q_early", "q_trim", "q_nofb", "reset_width", "bound_width"])
+    values = figures(text, ["q_zero", "q_late", "q_early", "q_trim", "q_nofb", "reset_width", "bound_width",
+                            "bound_window"])
 
     return fit_pump(values)
 
@@ -323,6 +338,9 @@ def fit_pump(values):
     reset = values["reset_width"]
     if not 20e-12 < reset < 2e-9:
         raise RunFailed(f"reset pulse of {reset:.3g} s is out of range")
+    if not 50e-12 < values["bound_window"] < values["bound_width"]:
+        raise RunFailed(f"bound window of {values['bound_window']:.3g} s is not within the bounded pulse "
+                        f"of {values['bound_width']:.3g} s")
     return {
         "icp_a": icp,
         "up_a": up,
@@ -331,6 +349,7 @@ def fit_pump(values):
         "pump_mismatch": values["q_zero"] / (icp * reset),
         "trim_step": (values["q_trim"] - values["q_zero"]) / (8 * icp * reset),
         "bound_s": values["bound_width"],
+        "bound_window_s": values["bound_window"],
         "offset_charge_c": values["q_zero"],
     }
 
@@ -366,14 +385,33 @@ def measure_pump_noise(setup, vctrl):
     return phasenoise.fit_noise_density(frequency, density)
 
 
-# Early capture window
+# Injection delay against the natural edge's lead
 
-def capture_body(band, vctrl):
-    period = 20e-9
-    first_rise = 5e-9
-    release = first_rise + 0.5 * period + 3e-9
-    sharpness = 0.8 / (2 * math.pi / period * 50e-12)
-    lines = [
+INJECTION_PERIOD = 20e-9
+INJECTION_FIRST_RISE = 5e-9
+# Each step lengthens one reference period against the ring, which runs on at v600 with the loop
+# open, so every period's lead differs. The ring's own error at v600 can be 100 ps either way,
+# so the steps reach 150 ps on both sides, and they alternate in sign so that the reference
+# returns to its grid.
+INJECTION_STEPS = (150e-12, -150e-12, 100e-12, -100e-12, 50e-12, -50e-12, 25e-12, -25e-12, 0.0, 75e-12, -75e-12)
+INJECTION_FIRST_STEP = 4
+INJECTION_RANGE_S = 100e-12
+INJECTION_FIT_SPAN = 150e-12
+
+
+def stepped_reference(first_rise, period, moves, sharpness):
+    """ref_in as a smooth square wave whose rising ref edges (falling ref_in) move by the given
+    (edge index, delay) steps; each step is made a quarter period ahead of its edge, where
+    ref_in is flat."""
+    delay = " + ".join(f"{shift:.4e} * 0.5 * (1 + tanh((time - {first_rise + (index - 0.25) * period:.6e}) / {period / 40:.4e}))"
+                       for index, shift in moves) or "0"
+    return (f"bref ref_src 0 v = {{vdd}} * 0.5 * (1 - tanh({sharpness:.1f} * sin(2 * pi * (time - {first_rise:.4e}"
+            f" - ({delay})) / {period:.4e})))")
+
+
+def injected_ring_lines(band, vctrl, reference, release):
+    """Ring, refbuf, tapbuf, divider, gates and output buffers with injection on, as after a restart."""
+    return [
         f".param {band_bits()}",
         "vsup vdd 0 {vdd}",
         *band_sources(),
@@ -382,7 +420,7 @@ def capture_body(band, vctrl):
         level_source("cmp_en", "cmp_en", "{vdd}"),
         f"vrst rst_src 0 pwl(0 0 {release:.4e} 0 {release + 100e-12:.4e} {{vdd}})",
         "xrst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2",
-        f"bref ref_src 0 v = {{vdd}} * 0.5 * (1 - tanh({sharpness:.1f} * sin(2 * pi * (time - {first_rise:.4e}) / {period:.4e})))",
+        reference,
         "rref ref_src ref_in 100",
         f"vctl vctl_src 0 {vctrl:.4f}",
         *ring_core_lines(),
@@ -393,33 +431,134 @@ def capture_body(band, vctrl):
         "xbuf200 vdd 0 div3 clk200 buffer",
         "cl600 clk600 0 0.2p",
         "cl200 clk200 0 0.2p",
+    ]
+
+
+def injection_body(band, vctrl, steps=INJECTION_STEPS):
+    """The injected ring with each step lengthening one period in turn.
+
+    rst_n rises 1 ns ahead of a falling ref edge, as in the logic's restart, so the next rising
+    ref edge is injected.
+    """
+    period, first_rise = INJECTION_PERIOD, INJECTION_FIRST_RISE
+    moves = [(INJECTION_FIRST_STEP + index, shift) for index, shift in enumerate(steps) if shift]
+    last = INJECTION_FIRST_STEP + len(steps) + 1
+    sharpness = 0.8 / (2 * math.pi / period * 50e-12)
+    release = first_rise + 1.5 * period - 1e-9
+    lines = injected_ring_lines(band, vctrl, stepped_reference(first_rise, period, moves, sharpness), release)
+    stop = first_rise + last * period + 2e-9
+    return "\n".join([
+        *lines,
+        ".save v(ref) v(refg) v(fbg) v(n0)",
+        f".tran 2p {stop:.4e} 0 {step(10e-12):.3e}",
         ".control",
         *alter_band(band),
         "reset",
-        f"tran 5p {first_rise + 3 * period + 1e-9:.4e} 0 {step(10e-12):.3e}",
-    ]
-    for index in (1, 2):
-        start = first_rise + (index + 0.5) * period
-        lines += [f"meas tran tsel{index} when v(sel)={{vdd/2}} rise=1 td={start:.4e}",
-                  f"meas tran tn4{index} when v(n4)={{vdd/2}} rise=1 td=$&tsel{index}",
-                  f"let w = tn4{index} - tsel{index}",
-                  f"echo \"sel_lead_{index} = $&w\""]
-    lines += [".endc"]
-    return "\n".join(lines)
+        "set wr_singlescale",
+        "run",
+        "wrdata injection.txt v(ref) v(refg) v(fbg) v(n0)",
+        ".endc",
+    ])
 
 
-def measure_capture(setup, band, vctrl):
-    """Early capture window W, taken as the advance of sel's rise over the natural n4 edge.
+def injection_delays(ref, refg, fbg, n0, start):
+    """Error and injection delay of every compared pair from start on.
 
-    The select must be high before a reference edge can pass the mux, so a reference earlier
-    than this is injected only when sel rises.
+    The error is the feedback edge less the reference edge at the gates (late feedback is
+    positive), and the injection delay runs from the rising ref edge to the fall of n0 that
+    it forces.
     """
-    text, _ = setup.run(setup.deck("capture", "* Early capture window for the model", capture_body(band, vctrl)))
-    values = figures(text, ["sel_lead_1", "sel_lead_2"])
-    leads = [values["sel_lead_1"], values["sel_lead_2"]]
-    if not all(0 < lead < 1e-9 for lead in leads):
-        raise RunFailed(f"sel leads the natural edge by {leads} s, outside 0 to 1 ns")
-    return leads[1], leads
+    ref = edges.checked_edges(ref, "ref", 2)
+    n0 = edges.checked_edges(n0, "n0", 2)
+    pairs, errors = edges.phase_errors(refg, fbg, start=start, minimum_periods=4)
+    delays = []
+    for edge in pairs:
+        own = ref[np.argmin(np.abs(ref - edge))]
+        if abs(own - edge) > 1e-9:
+            raise MeasurementError(f"no ref edge within 1 ns of the gated reference edge at {edge:.4e} s")
+        after = n0[n0 > own]
+        if after.size == 0 or after[0] - own > 2e-9:
+            raise MeasurementError(f"n0 did not fall within 2 ns of the ref edge at {own:.4e} s")
+        delays.append(after[0] - own)
+    return errors, np.array(delays)
+
+
+def fit_injection(errors, delays, span=INJECTION_FIT_SPAN, least_points=4, least_spread=100e-12):
+    """Slope of the injection delay against the error, and the delay at zero error.
+
+    Returns (slope, delay at zero) with delay = delay0 - slope * error, fitted to the pairs
+    whose error lies within span, which must hold errors of both signs least_spread apart.
+    """
+    errors, delays = np.asarray(errors, dtype=float), np.asarray(delays, dtype=float)
+    if errors.shape != delays.shape or errors.ndim != 1 or not np.all(np.isfinite(errors) & np.isfinite(delays)):
+        raise RunFailed("injection fit: errors and delays must be finite and of one length")
+    inside = np.abs(errors) <= span
+    low = errors[inside].min() if inside.any() else 0.0
+    high = errors[inside].max() if inside.any() else 0.0
+    if inside.sum() < least_points or low >= 0 or high <= 0 or high - low < least_spread:
+        raise RunFailed(f"injection fit: {inside.sum()} pairs within {span * 1e12:.0f} ps, spanning "
+                        f"{low * 1e12:.1f} to {high * 1e12:.1f} ps; both signs {least_spread * 1e12:.0f} ps apart needed")
+    slope, intercept = np.polyfit(errors[inside], delays[inside], 1)
+    return float(-slope), float(intercept)
+
+
+def measure_injection(setup, band, vctrl):
+    """Injection slope and the delay at zero error, with every pair's error and delay."""
+    setup.run(setup.deck("injection", "* Injection delay against the natural edge's lead for the model",
+                         injection_body(band, vctrl)))
+    time_axis, table = edges.read_wrdata(setup.workdir / "injection.txt", singlescale=True)
+    half = setup.vdd / 2
+    ref, refg, fbg = (edges.crossings(time_axis, table[:, index], half, "rising") for index in range(3))
+    n0 = edges.crossings(time_axis, table[:, 3], half, "falling")
+    start = INJECTION_FIRST_RISE + (INJECTION_FIRST_STEP - 0.5) * INJECTION_PERIOD
+    errors, delays = injection_delays(ref, refg, fbg, n0, start)
+    slope, delay0 = fit_injection(errors, delays)
+    return slope, delay0, errors, delays
+
+
+# Early capture window
+
+CAPTURE_DECK = ROOT / "bench/capture.sp"
+# The testbench's guarded measures, which end out of their interval where a step is not injected,
+# as the capture bench's sign-off entry lists them
+CAPTURE_MAY_FAIL = tuple(bench_config("capture").get("may_fail", ()))
+
+
+def capture_deck_body(path=CAPTURE_DECK, vctrl=None):
+    """The capture testbench's own deck without its title, includes and end, for the corner's netlist.
+
+    vctrl sets the deck's control voltage, at which it picks the band nearest 600 MHz.
+    """
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines:
+        raise RunFailed(f"{path} is empty")
+    body = []
+    for line in lines[1:]:
+        if re.match(r"(?i)^\s*\.include\s", line):
+            continue
+        if re.match(r"(?i)^\s*\.end\s*$", line):
+            break
+        body.append(line)
+    text = "\n".join(body)
+    if vctrl is not None:
+        text, count = re.subn(r"(?m)^(\.param vctl=)[0-9.]+", lambda match: f"{match[1]}{vctrl:.4f}", text)
+        if count != 1:
+            raise RunFailed(f"{path}: no .param vctl line to set")
+    return text
+
+
+def measure_capture(setup, vctrl):
+    """Early and late capture windows W, as the capture testbench measures them.
+
+    The testbench steps the reference early in 25 ps steps against the injected ring and takes
+    the largest step still injected in full.
+    """
+    text, _ = setup.run(setup.deck("capture", "* Capture window for the model", capture_deck_body(vctrl=vctrl), top=False),
+                        may_fail=CAPTURE_MAY_FAIL)
+    values = figures(text, ["w_early_ps", "w_late_ps", "ring_band"])
+    if not 0 < values["w_early_ps"] < 1500 or not 0 < values["w_late_ps"] < 3000:
+        raise RunFailed(f"capture windows of {values['w_early_ps']} and {values['w_late_ps']} ps are out of range")
+    return values["w_early_ps"] * 1e-12, values["w_late_ps"] * 1e-12, int(values["ring_band"])
 
 
 # Standby droop and reconnection
@@ -506,6 +645,65 @@ def measure_hold(setup, vctrl):
     if not 1e-12 < values["cloop_value"] < 20e-12:
         raise RunFailed(f"loop capacitor reads {values['cloop_value']:.3g} F")
     return leak, values["reconnect_step"], values["cloop_value"]
+
+
+# Capacitance on vctrl
+
+LOAD_FREQUENCY = 1e6
+
+
+def vctrl_load_body(band, vctrl, frequency=LOAD_FREQUENCY):
+    """The whole top at its operating point, ring stopped, pump and hold switch on, with vctrl
+    driven by a source that carries a 1 V AC part.
+
+    The pump's charge lands on the loop capacitor and on every block that hangs on vctrl: the
+    starving bias of the ring and of refbuf's copy stages, the preset's switch, and the pump's own
+    output through the hold switch. At 1 MHz the starving bias has followed, so the source's
+    reactive current gives all of that capacitance as the loop's slow moves see it.
+    """
+    controls = {"bias_en": "{vdd}", "ring_en": 0, "inj_en": 0, "rst_n": 0, "cmp_en": 0,
+                "pump_en": "{vdd}", "hold_n": "{vdd}", "preset_en": 0}
+    ports = subcircuit_ports(TOP.read_text(), "thalm")
+    if not ports:
+        raise RunFailed(f"no subcircuit thalm in {TOP}")
+    ports = " ".join({"vss": "0"}.get(port, port) for port in ports)
+    lines = [
+        "vsup vdd 0 {vdd}",
+        *(level_source(name, name, volts) for name, volts in controls.items()),
+        *(level_source(f"{name}{bit}", f"{name}{bit}", "{vdd}" if (value >> bit) & 1 else 0)
+          for name, value, width in (("band", band, 4), ("code", 16, 5), ("trim", 0, 5))
+          for bit in reversed(range(width))),
+        "vref ref_in 0 0",
+        f"xdut {ports} thalm",
+        "cl600 clk600 0 0.2p",
+        "cl200 clk200 0 0.2p",
+        f"vforce vctrl 0 dc {vctrl:.4f} ac 1",
+        ".nodeset v(xdut.xpump.dump)=0.9 v(xdut.xpump.cz)=0.9 v(xdut.vguard)=0.9 v(xdut.xpump.ob)=0.75 v(xdut.xpump.oa)=0.75",
+        ".control",
+        f"ac lin 1 {frequency:.4e} {frequency:.4e}",
+        "let reactive = imag(i(vforce))",
+        "echo \"reactive_current = $&reactive\"",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def capacitance_from_ac(reactive_current, frequency=LOAD_FREQUENCY, volts=1.0):
+    """Capacitance that a source of volts AC at frequency drives, from the imaginary part of
+    its branch current. ngspice counts a source's current from its + node through it, so a
+    capacitive load draws a negative imaginary current."""
+    if not (math.isfinite(reactive_current) and frequency > 0 and volts > 0):
+        raise RunFailed(f"vctrl load: no capacitance from a reactive current of {reactive_current!r} A")
+    capacitance = -reactive_current / (2 * math.pi * frequency * volts)
+    if not 1e-12 < capacitance < 20e-12:
+        raise RunFailed(f"vctrl load reads {capacitance:.3g} F")
+    return capacitance
+
+
+def measure_vctrl_load(setup, band, vctrl):
+    """Every capacitance on vctrl, the loop capacitor's included, in farads."""
+    text, _ = setup.run(setup.deck("vctrl_load", "* Capacitance on vctrl for the model", vctrl_load_body(band, vctrl)))
+    return capacitance_from_ac(figures(text, ["reactive_current"])["reactive_current"])
 
 
 # Ring phase noise

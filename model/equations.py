@@ -47,6 +47,12 @@ def lag_shares(p, period):
     return lag / period * (1 - left), left
 
 
+def injection_shift(p, e):
+    """Move of the next natural edge from the delay of the injected edge, which grows with the
+    natural edge's lead (an early natural edge, e < 0, delays the injection)."""
+    return -p["injection_slope"] * float(np.clip(e, -p["injection_range_s"], p["injection_range_s"]))
+
+
 def free_count(p, band, v, periods):
     """div3 rising edges in periods reference periods, injection off."""
     return int(np.floor(periods * p["tref_s"] * ring_frequency(p, band, v) / 3))
@@ -55,6 +61,7 @@ def free_count(p, band, v, periods):
 @dataclass
 class LockedRun:
     errors: np.ndarray
+    natural: np.ndarray
     control: np.ndarray
     escaped: np.ndarray
     early: np.ndarray
@@ -73,11 +80,13 @@ def locked_run(p, band, v0, periods, trim=0, reference_periods=None, first_extra
     if reference_periods.size != periods:
         raise ValueError("one reference period a period needed")
     errors = np.zeros(periods)
+    natural = np.zeros(periods)
     control = np.zeros(periods + 1)
     escaped = np.zeros(periods, dtype=bool)
     control[0] = v0
     ring = v0
     carry = first_extra_s
+    shift = 0.0
     for k in range(periods):
         # follow vctrl through the ring's starving bias
         missed, left = lag_shares(p, reference_periods[k])
@@ -85,20 +94,30 @@ def locked_run(p, band, v0, periods, trim=0, reference_periods=None, first_extra
         ring = control[k] + (ring - control[k]) * left
 
         # take the natural error
-        e = p["ratio"] / ring_frequency(p, band, mean) - reference_periods[k] + carry
+        natural[k] = p["ratio"] / ring_frequency(p, band, mean) - p["tref_s"]
+        e = natural[k] + p["tref_s"] - reference_periods[k] + carry + shift
         errors[k] = e
+        shift = injection_shift(p, e)
 
         # limit the injection to the capture window
         carry = e - p["capture_early_s"] if e > p["capture_early_s"] else 0.0
         escaped[k] = e < -p["capture_late_s"]
 
         # charge the loop capacitor
-        q = p["icp_a"] * (np.clip(e, -p["bound_s"], p["bound_s"])
-                          + p["reset_s"] * (p["pump_mismatch"] + trim * p["trim_step"]))
-        control[k + 1] = control[k] + q / p["cloop_f"]
+        control[k + 1] = control[k] + pair_charge(p, e, trim) / p["cloop_f"]
     early = errors + p["arbiter_offset_s"] > 0
     in_window = np.abs(errors) < p["window_s"]
-    return LockedRun(errors, control, escaped, early, in_window)
+    return LockedRun(errors, natural, control, escaped, early, in_window)
+
+
+def pair_charge(p, e, trim=0):
+    """Charge of one compared pair. A natural edge that leads by more than the bound's window
+    meets the bound alone, and a reference edge during its reset is lost, so the pair delivers
+    one whole bounded DN pulse."""
+    if e < -p["bound_window_s"]:
+        return -p["icp_a"] * p["bound_s"]
+    return p["icp_a"] * (float(np.clip(e, -p["bound_s"], p["bound_s"]))
+                         + p["reset_s"] * (p["pump_mismatch"] + trim * p["trim_step"]))
 
 
 def best_trim(p):
@@ -107,8 +126,12 @@ def best_trim(p):
 
 
 def lock_point(p, band, trim=0):
-    """vctrl at which the loop settles, where the error is the static error."""
-    return control_for(p, band, p["ratio"] / (p["tref_s"] + static_error(p, trim)))
+    """vctrl at which the loop settles, where the error is the static error.
+
+    In lock the injected edge holds the shift of the static error, so the ring's twelve cycles
+    make up the rest."""
+    settled = static_error(p, trim)
+    return control_for(p, band, p["ratio"] / (p["tref_s"] + settled - injection_shift(p, settled)))
 
 
 def standby(p, v, seconds):

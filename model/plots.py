@@ -3,6 +3,7 @@
 
 import argparse
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -39,22 +40,32 @@ def phase_noise(fit_folder, output):
 
 
 def step_response(loop_folder, output):
-    """Transistor and model errors per period around the reference step, from a loop run."""
+    """Transistor and model responses around the reference step, from a loop run."""
     path = pathlib.Path(loop_folder) / "step_compare.txt"
     if not path.is_file():
         print(f"plots: no loop run at {loop_folder}, so the step plot is left out")
         return
     table = np.loadtxt(path)
-    figure, axes = plt.subplots(figsize=(6, 4))
-    axes.plot(table[:, 0], table[:, 1] * 1e12, marker="o", label="transistors (schematic)")
-    axes.plot(table[:, 0], table[:, 2] * 1e12, marker="x", label="model")
-    axes.set_xlabel("reference period")
-    axes.set_ylabel("error at the detector (ps, feedback late positive)")
-    axes.set_title("Phase step, model against transistors at tt")
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
+    if table.ndim != 2 or table.shape[1] != 5:
+        raise SystemExit(f"plots: {path} does not hold the errors and natural intervals of both")
+    step = int(re.search(r"at period (\d+)", path.read_text().splitlines()[0])[1])
+    shown = slice(max(0, step - 4), None)
+    period = table[shown, 0]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for axes, columns, label in ((upper, (1, 3), "error at the detector (ps)"),
+                                 (lower, (2, 4), "natural interval change (ps)")):
+        for column, name, marker in zip(columns, ("transistors (schematic)", "model"), ("o", "x")):
+            values = table[:, column]
+            before = values[step - 3:step].mean()
+            axes.plot(period, (values[shown] - before) * 1e12, marker=marker, label=name)
+        axes.axvline(step, color="black", linewidth=0.8, linestyle="--")
+        axes.set_ylabel(label, fontsize=8)
+        axes.grid(alpha=0.3)
+    upper.set_title("Reference 60 ps late, model against transistors at tt")
+    upper.legend(fontsize=8)
+    lower.set_xlabel("reference period")
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=80)
     print(f"plots: wrote {output}")
 
 

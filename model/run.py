@@ -34,8 +34,8 @@ def say(text):
 def characterise(setup, noise=True):
     """Measure the blocks at the corner and fit the model's parameters.
 
-    Without noise the ring, pump and detector noise runs and the neighbouring bands' window ends
-    are left out, since the loop run's step comparison needs none of them.
+    Without noise the ring, pump and detector noise runs, the neighbouring bands' window ends and
+    the capture windows are left out, since the loop run's step comparison needs none of them.
     """
     fit = dict(params.TYPICAL)
     notes = [f"fitted at corner {setup.corner}, {setup.vdd} V, {setup.temp} C, from the schematic"]
@@ -65,26 +65,41 @@ def characterise(setup, noise=True):
     # measure the detector and pump
     pump = blocks.measure_pump(setup, v600)
     fit.update(icp_a=pump["icp_a"], reset_s=pump["reset_s"], pump_mismatch=pump["pump_mismatch"],
-               trim_step=pump["trim_step"], bound_s=pump["bound_s"])
+               trim_step=pump["trim_step"], bound_s=pump["bound_s"], bound_window_s=pump["bound_window_s"])
     say(f"pump up {pump['up_a'] * 1e6:.1f} uA, down {pump['down_a'] * 1e6:.1f} uA, reset {pump['reset_s'] * 1e12:.0f} ps, "
-        f"mismatch {pump['pump_mismatch'] * 100:.2f} %, trim step {pump['trim_step'] * 100:.3f} %")
+        f"mismatch {pump['pump_mismatch'] * 100:.2f} %, trim step {pump['trim_step'] * 100:.3f} %, "
+        f"bound {pump['bound_s'] * 1e12:.0f} ps, its window {pump['bound_window_s'] * 1e12:.0f} ps")
     if pump["bound_s"] > 15e-9:
         notes.append("bound_s is the rest of the 20 ns window: no pulse bound was seen")
         say(f"no pump pulse bound within the window, UP stayed on {pump['bound_s'] * 1e9:.1f} ns")
 
-    # measure the capture window
-    window, leads = blocks.measure_capture(setup, band, v600)
-    fit["capture_early_s"] = window
-    say(f"sel leads the natural edge by {leads[0] * 1e12:.1f} and {leads[1] * 1e12:.1f} ps")
+    # measure how the injected edge moves with the natural edge's lead
+    injection, delay0, errors, delays = blocks.measure_injection(setup, band, v600)
+    fit.update(injection_slope=injection, injection_range_s=blocks.INJECTION_RANGE_S)
+    say(f"injection delay {delay0 * 1e12:.1f} ps at zero error, slope {injection:.3f} ps per ps of lead "
+        f"over +/-{blocks.INJECTION_RANGE_S * 1e12:.0f} ps")
+    say("  error, delay (ps): " + ", ".join(f"{e * 1e12:.1f} {d * 1e12:.1f}" for e, d in zip(errors, delays)))
+
+    # measure the capture windows as the capture testbench does
+    if noise:
+        early, late, capture_band = blocks.measure_capture(setup, v600)
+        fit.update(capture_early_s=early, capture_late_s=late)
+        say(f"capture windows in band {capture_band}: early {early * 1e12:.1f} ps, late {late * 1e12:.1f} ps")
+    else:
+        notes.append("capture_early_s and capture_late_s are the plan's values: the step comparison stays inside them")
 
     # measure standby leakage and the wake step
     leak, reconnect, capacitance = blocks.measure_hold(setup, v600)
-    fit.update(leak_a=leak, reconnect_v=reconnect, cloop_f=capacitance)
-    say(f"standby leakage {leak * 1e12:.2f} pA, reconnection step {reconnect * 1e3:.2f} mV, cloop {capacitance * 1e12:.3f} pF")
+    # the pump's charge moves vctrl over the loop capacitor and every block that hangs on it
+    load = blocks.measure_vctrl_load(setup, band, v600)
+    fit.update(leak_a=leak, reconnect_v=reconnect, cloop_f=load)
+    say(f"standby leakage {leak * 1e12:.2f} pA, reconnection step {reconnect * 1e3:.2f} mV, cloop {capacitance * 1e12:.3f} pF "
+        f"alone, {load * 1e12:.3f} pF on vctrl with the blocks' loads")
 
     extra = {
         "band": band, "v600_v": v600, "kvco_measured_hz_per_v": slope, "tuning": {f"{b} {v}": f for (b, v), f in tuning.table.items()},
-        "sel_leads_s": leads, "pump_up_a": pump["up_a"], "pump_down_a": pump["down_a"],
+        "injection_errors_s": errors.tolist(), "injection_delays_s": delays.tolist(), "injection_delay0_s": delay0,
+        "pump_up_a": pump["up_a"], "pump_down_a": pump["down_a"], "cloop_alone_f": capacitance,
     }
     if not noise:
         notes.append("no noise runs: fitted for the loop run's step comparison")
@@ -115,20 +130,36 @@ def noise_sources(fit, extra, coefficient, corner):
         gain=equations.band_loop_gain(fit, extra["band"]), ratio=fit["ratio"], tref_s=fit["tref_s"])
 
 
-def cold_start(params_path):
-    """Cold start through the logic's own bench."""
+def logic_bench(params_path, names):
+    """Run the logic's own bench on a fitted set in its cold start, and read the named figures."""
     if not LOGIC_BENCH.is_file():
         raise RunFailed(f"{LOGIC_BENCH}: no such file, so the cold start can't run")
     done = subprocess.run([sys.executable, str(LOGIC_BENCH), "--params", str(params_path), "--case", "cold_start"],
                           cwd=ROOT, capture_output=True, text=True)
     for line in done.stdout.splitlines():
         say(f"logic: {line}")
-    found = re.findall(r"(?m)^cold_lock_us\s*=\s*([-+0-9.eE]+)\s*$", done.stdout)
-    if not found:
-        raise RunFailed(f"the logic bench printed no cold_lock_us ({done.returncode}): {done.stderr.strip()[-300:]}")
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", done.stdout)
+        if not values:
+            raise RunFailed(f"the logic bench printed no {name} ({done.returncode}): {done.stderr.strip()[-300:]}")
+        found[name] = float(values[-1])
     if done.returncode != 0:
-        say(f"the logic bench ended with {done.returncode} after printing cold_lock_us: {done.stderr.strip()[-300:]}")
-    return float(found[-1])
+        say(f"the logic bench ended with {done.returncode} after printing its figures: {done.stderr.strip()[-300:]}")
+    return found
+
+
+def cold_start(params_path):
+    """Cold start through the logic's own bench."""
+    return logic_bench(params_path, ["cold_lock_us"])["cold_lock_us"]
+
+
+def trim_search(params_path):
+    """Trim code that the logic's trim search reaches in a cold start on the fitted set."""
+    code = logic_bench(params_path, ["trim"])["trim"]
+    if code != int(code) or not -16 <= code <= 15:
+        raise RunFailed(f"the logic bench gave trim code {code}, not a code from -16 to 15")
+    return int(code)
 
 
 def save_fit(folder, fit, extra, notes):
@@ -214,34 +245,46 @@ def loop_module():
 def loop_figures(setup, fit, extra):
     """Transistor loop with a reference step, and the model's prediction of the same run."""
     module = loop_module()
+    trim = trim_search(setup.workdir / "model.params")
+    say(f"the logic's trim search on the fit ends at code {trim:+d}")
     # hand the loop the measured slope, since its ring is linear about v600
     loop_setup = module.Setup.from_signoff()
     handed = dict(fit, band=extra["band"], v600_v=extra["v600_v"], start_v=extra["v600_v"],
                   kvco_hz_per_v=extra["kvco_measured_hz_per_v"])
     try:
         handed.update(module.divider_delays(loop_setup, extra["band"], extra["v600_v"]))
-        result = module.run_loop(loop_setup, handed, logic_root=ROOT)
+        result = module.run_loop(loop_setup, handed, logic_root=ROOT, trim=trim)
     except module.RunFailed as error:
         raise RunFailed(str(error)) from None
-    for key in ("errors_s", "step_s", "step_period", "locked", "spur_dbc", "power_mw"):
+    for key in ("errors_s", "naturals_s", "step_s", "step_period", "locked", "spur_dbc", "power_mw", "window",
+                "window_errors_s", "window_offset_s", "window_static_s"):
         if key not in result:
             raise RunFailed(f"the loop run returned no {key}")
     errors = compare.checked_errors(result["errors_s"], "transistor errors")
-    step_period = int(result["step_period"])
-    save_step(setup.workdir, errors, float(result["step_s"]), step_period)
+    save_step(setup.workdir, errors, result["naturals_s"], float(result["step_s"]), int(result["step_period"]), trim)
     value = step_figures(setup.workdir, fit, extra["band"])
+    first, last = result["window"]
+    say(f"settling run errors (ps): {np.round(np.asarray(result['settle_errors_s']) * 1e12, 1).tolist()}")
+    say(f"vctrl at the settling run's release {result['release_offset_v'] * 1e3:+.2f} mV from the preset tap")
+    say(f"transistor errors of the measured window, pairs {first} to {last - 1} (ps): "
+        f"{np.round(np.asarray(result['window_errors_s']) * 1e12, 1).tolist()}")
+    say(f"first window error {result['window_offset_s'] * 1e12:.2f} ps from the settled "
+        f"{result['window_static_s'] * 1e12:.2f} ps; spur and power over the same window")
     print(f"locked = {int(bool(result['locked']))}")
     print(f"spur_dbc = {float(result['spur_dbc']):.2f}")
     print(f"power_mw = {float(result['power_mw']):.3f}")
     print(f"step_error_pct = {value:.2f}")
+    print(f"window_offset_ps = {result['window_offset_s'] * 1e12:.2f}")
+    print(f"window_static_ps = {result['window_static_s'] * 1e12:.2f}")
+    print(f"trim_code = {trim}")
     for key in ("settle_wall_s", "settle_cpu_s", "calibration_cpu_s", "transistor_wall_s", "transistor_cpu_s"):
         if key in result:
             print(f"{key} = {float(result[key]):.0f}")
 
 
-def save_step(folder, errors, step_s, step_period):
-    np.savetxt(folder / "step_compare.txt", np.column_stack([np.arange(errors.size), errors]),
-               header=f"period transistor_s, step {step_s:.6g} s at period {step_period}")
+def save_step(folder, errors, naturals, step_s, step_period, trim):
+    np.savetxt(folder / "step_compare.txt", np.column_stack([np.arange(errors.size), errors, naturals]),
+               header=f"period transistor_s natural_s, step {step_s:.6g} s at period {step_period}, trim {trim}")
 
 
 def step_figures(folder, fit, band):
@@ -250,18 +293,28 @@ def step_figures(folder, fit, band):
     if not path.is_file():
         raise RunFailed(f"{path}: no such file")
     header = path.read_text().splitlines()[0]
-    match = re.search(r"step ([-+0-9.eE]+) s at period (\d+)", header)
+    match = re.search(r"step ([-+0-9.eE]+) s at period (\d+), trim (-?\d+)", header)
     if not match:
-        raise RunFailed(f"{path}: no step in the header {header!r}")
-    step_s, step_period = float(match[1]), int(match[2])
+        raise RunFailed(f"{path}: no step and trim in the header {header!r}")
+    step_s, step_period, trim = float(match[1]), int(match[2]), int(match[3])
     table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] < 3:
+        raise RunFailed(f"{path}: {table.shape[1]} columns, expected the errors and the natural intervals")
     errors = compare.checked_errors(table[:, 1], "transistor errors")
-    predicted, value = compare.compare_step(fit, band, errors, step_s, step_period)
-    np.savetxt(path, np.column_stack([np.arange(errors.size), errors, predicted]),
-               header=f"period transistor_s model_s, step {step_s:.6g} s at period {step_period}")
-    say(f"transistor errors (ps): {np.round(errors * 1e12, 1).tolist()}")
-    say(f"model errors (ps):      {np.round(predicted * 1e12, 1).tolist()}")
-    say(f"model started from the transistor error before the step, step {step_s * 1e12:.1f} ps at period {step_period}")
+    naturals = table[:, 2]
+    model_errors, model_naturals, value, on_errors, on_naturals = compare.compare_step(
+        fit, band, errors, naturals, step_s, step_period, trim=trim)
+    np.savetxt(path, np.column_stack([np.arange(errors.size), errors, naturals, model_errors, model_naturals]),
+               header=f"period transistor_s natural_s model_s model_natural_s, step {step_s:.6g} s at period "
+                      f"{step_period}, trim {trim}")
+    around = slice(max(0, step_period - 3), None)
+    say(f"step {step_s * 1e12:.1f} ps at period {step_period}, each sequence against its mean over the three "
+        f"periods before it; the model starts in its own lock")
+    say(f"transistor errors (ps):         {np.round(errors[around] * 1e12, 1).tolist()}")
+    say(f"model errors (ps):              {np.round(model_errors[around] * 1e12, 1).tolist()}")
+    say(f"transistor natural change (ps): {np.round((naturals[around] - naturals[around][:3].mean()) * 1e12, 1).tolist()}")
+    say(f"model natural change (ps):      {np.round((model_naturals[around] - model_naturals[around][:3].mean()) * 1e12, 1).tolist()}")
+    say(f"agreement: {on_errors:.1f} % on the errors, {on_naturals:.1f} % on the natural intervals")
     return value
 
 

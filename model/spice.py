@@ -5,10 +5,35 @@ import pathlib
 import re
 import subprocess
 import time
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TOP = ROOT / "circuit/thalm.spice"
-KIT_CELLS = ["sky130_fd_sc_hd__buf_2"]
+CONFIG = ROOT / "signoff/thalm.toml"
+
+
+def bench_config(name, config=CONFIG):
+    """One [[bench]] table of the sign-off configuration, by name."""
+    with open(config, "rb") as stream:
+        benches = [bench for bench in tomllib.load(stream).get("bench", []) if bench.get("name") == name]
+    if len(benches) != 1:
+        raise RunFailed(f"{config}: {len(benches)} benches named {name}, one expected")
+    return benches[0]
+
+
+def kit_cells(config=CONFIG):
+    """Kit cells that the model and loop benches name, for a run outside signoff."""
+    names = [cell for bench in ("model", "loop") for cell in bench_config(bench, config).get("cell", [])]
+    return list(dict.fromkeys(cell for cell in names if cell.startswith("sky130_fd_sc_")))
+
+
+def subcircuit_ports(text, name):
+    """Port names of subcircuit name in a netlist, continuation lines included."""
+    match = re.search(rf"(?mi)^\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", text)
+    if not match:
+        return None
+    words = match[1].replace("\n+", " ").split()
+    return [word for word in words if "=" not in word and word.lower() != "params:"]
 CORNERS = {"tt": (1.80, 25.0, "tt"), "ss": (1.71, 125.0, "ss"), "ff": (1.89, -40.0, "ff")}
 
 
@@ -63,7 +88,7 @@ class Setup:
         workdir = pathlib.Path(workdir).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         kit_cells = workdir / "kit_cells.spice"
-        kit_cells.write_text(kit_subcircuits(pdk / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", KIT_CELLS))
+        kit_cells.write_text(kit_subcircuits(pdk / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", kit_cells()))
         rescap = f"res_{passives[1]}__cap_{passives[1]}"
         header = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
         header += [f".include {combined}/continuous/{name}.spice" for name in (
@@ -75,6 +100,17 @@ class Setup:
         netlist = [f'.include "{kit_cells}"'] + [f'.include "{ROOT / "circuit" / (block + ".spice")}"' for block in blocks]
         return cls(workdir, corner, vdd, temp, header, netlist)
 
+    def at(self, vdd=None, temp=None):
+        """Move a development setup to another supply or temperature, for a crossing of the corners."""
+        if vdd is not None:
+            self.vdd = vdd
+            self.header_lines = [line for line in self.header_lines if not line.startswith(".param vdd=")]
+            self.header_lines.append(f".param vdd={vdd}")
+        if temp is not None:
+            self.temp = temp
+            self.header_lines = [line for line in self.header_lines if not line.startswith(".temp ")]
+            self.header_lines.append(f".temp {temp}")
+
     def deck(self, name, title, body, top=True):
         path = self.workdir / f"{name}.sp"
         parameters = [f".param {key}={value:.9g}" for key, value in sorted(self.parameters.items())]
@@ -85,8 +121,12 @@ class Setup:
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def run(self, deck):
-        """Run one deck in batch mode and return its log, counting its CPU time."""
+    def run(self, deck, may_fail=()):
+        """Run one deck in batch mode and return its log, counting its CPU time.
+
+        A meas named in may_fail may end out of its interval, as a testbench that guards its
+        measures allows, and that line alone does not void the run.
+        """
         log = deck.with_suffix(".log")
         before = os.times()
         started = time.time()
@@ -98,7 +138,8 @@ class Setup:
         self.cpu_seconds += self.last_cpu_s
         self.runs += 1
         text = log.read_text(errors="replace")
-        bad = [line for line in text.split("\n") if FAILURE.search(line)]
+        tolerated = re.compile(rf"^\s*Error: measure\s+({'|'.join(map(re.escape, may_fail))})\s.*out of interval")
+        bad = [line for line in text.split("\n") if FAILURE.search(line) and not (may_fail and tolerated.search(line))]
         if done.returncode != 0 or bad:
             raise RunFailed(f"ngspice failed on {deck.name} ({done.returncode}): {'; '.join(bad[:2])}; see {log}")
         return text, time.time() - started

@@ -5,7 +5,8 @@ module thalm_ctrl #(
   parameter int PARK_CYCLES    = 2,
   parameter int SETTLE_CYCLES  = 50,
   parameter int REF_OK_CYCLES  = 4,
-  parameter int RESTART_LIMIT  = 2
+  parameter int RESTART_LIMIT  = 2,
+  parameter int LOSS_LIMIT     = 2
 ) (
   input  logic       ref_in,
   input  logic       por_n,
@@ -53,15 +54,17 @@ module thalm_ctrl #(
     PRESET    = 4'd14
   } state_t;
 
-  typedef enum logic [1:0] {TO_STANDBY, TO_RESTART, TO_CALIBRATE} target_t;
+  typedef enum logic [1:0] {TO_STANDBY, TO_RESTART, TO_CALIBRATE, TO_FAILED} target_t;
 
   localparam int TIMER_BITS = 8;
   localparam int RESTART_BITS = $clog2(RESTART_LIMIT + 1);
+  localparam int LOSS_BITS = $clog2(LOSS_LIMIT + 1);
 
   state_t state, state_next;
   target_t target, target_next;
   logic [TIMER_BITS-1:0] timer, timer_next;
   logic [RESTART_BITS-1:0] restarts, restarts_next;
+  logic [LOSS_BITS-1:0] losses, losses_next;
   logic calibrated, calibrated_next;
   logic cal_failed, cal_failed_next;
 
@@ -150,6 +153,7 @@ module thalm_ctrl #(
     target_next = target;
     timer_next = (timer != 0) ? timer - 1'b1 : timer;
     restarts_next = restarts;
+    losses_next = losses;
     calibrated_next = calibrated;
     cal_failed_next = cal_failed;
     lost_clear = 1'b0;
@@ -178,6 +182,7 @@ module thalm_ctrl #(
           search_start = 1'b1;
           cal_failed_next = 1'b0;
           lock_clear = 1'b1;
+          losses_next = '0;
         end
       end
 
@@ -229,6 +234,7 @@ module thalm_ctrl #(
           cal_failed_next = trim_rail;
           calibrated_next = 1'b1;
           restarts_next = '0;
+          losses_next = '0;
           state_next = RUN;
         end
 
@@ -266,13 +272,15 @@ module thalm_ctrl #(
             state_next = PARK;
             timer_next = PARK_CYCLES[TIMER_BITS-1:0] - 1'b1;
           end
-          default: begin
+          TO_CALIBRATE: begin
             state_next = CALIBRATE;
             calibrated_next = 1'b0;
             search_start = 1'b1;
             cal_failed_next = 1'b0;
             lock_clear = 1'b1;
+            losses_next = '0;
           end
+          default:      state_next = FAILED;
         endcase
 
       // Wake through the restart once the reference is back
@@ -290,13 +298,16 @@ module thalm_ctrl #(
           end
         end
 
-      FAILED:
+      FAILED: begin
+        lost_clear = !ref_lost_sync && ref_ok == REF_OK_CYCLES[2:0];
         if (recalibrate) begin
           state_next = CALIBRATE;
           search_start = 1'b1;
           cal_failed_next = 1'b0;
           lock_clear = 1'b1;
+          losses_next = '0;
         end
+      end
 
       default:
         state_next = OFF;
@@ -312,13 +323,24 @@ module thalm_ctrl #(
       search_start = 1'b0;
       trim_start = 1'b0;
       // A reference lost again inside the wake counts as a failed wake
-      if (state == CLOSE || state == WAKE) begin
+      if ((state == CLOSE && calibrated) || state == WAKE) begin
         restarts_next = restarts + 1'b1;
         if (restarts + 1'b1 >= RESTART_LIMIT)
           calibrated_next = 1'b0;
       end
+
+      // Fail a cold start that loses the reference again while the loop closes
+      // Each loss leads through standby to a new band search, so a calibration that leaves
+      // the ring fast enough to set the missed-reference latch would repeat it without end.
+      if ((state == CLOSE && !calibrated) || state == SETTLE) begin
+        losses_next = losses + 1'b1;
+        if (losses + 1'b1 >= LOSS_LIMIT) begin
+          target_next = TO_FAILED;
+          cal_failed_next = 1'b1;
+        end
+      end
     end
-    if (lost_sync && (state == OPEN || state == DISABLE))
+    if (lost_sync && (state == OPEN || state == DISABLE) && target != TO_FAILED)
       target_next = TO_STANDBY;
 
     // Switch off at once when disabled
@@ -330,6 +352,7 @@ module thalm_ctrl #(
       trim_start = 1'b0;
       lock_clear = 1'b1;
       calibrated_next = 1'b0;
+      losses_next = '0;
     end
   end
 
@@ -339,6 +362,7 @@ module thalm_ctrl #(
       target <= TO_STANDBY;
       timer <= '0;
       restarts <= '0;
+      losses <= '0;
       calibrated <= 1'b0;
       cal_failed <= 1'b0;
     end else begin
@@ -346,6 +370,7 @@ module thalm_ctrl #(
       target <= target_next;
       timer <= timer_next;
       restarts <= restarts_next;
+      losses <= losses_next;
       calibrated <= calibrated_next;
       cal_failed <= cal_failed_next;
     end
@@ -394,9 +419,13 @@ module thalm_ctrl #(
     else
       release_q <= state == PARK && timer == 0;
 
+  // Gate the loop's controls with the lost-reference flag
+  // Injection is gated too, because the detector's timer drops ref_lost as soon as the
+  // reference is back, and with the divider still running the mux would inject again before
+  // the sequencer has parked the loop for its restart.
   assign bias_en = bias_q;
   assign ring_en = ring_q;
-  assign inj_en = inj_q;
+  assign inj_en = inj_q && !lost_flag;
   assign rst_n = rst_q || release_q;
   assign preset_en = preset_q;
   assign cmp_en = cmp_q && !lost_flag;

@@ -11,6 +11,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import run  # noqa: E402
 
+sys.path.insert(0, str(run.ROOT))
+from model import equations, params  # noqa: E402
+
 MEASURE = run.CASES / "measure"
 
 
@@ -46,7 +49,7 @@ def test_parse_rejects_garbled_lines(text):
 
 
 # Parameter files
-@pytest.mark.parametrize("name", ["garbled", "missing", "unknown"])
+@pytest.mark.parametrize("name", ["garbled", "missing", "unknown", "no_injection"])
 def test_bad_parameter_file_stops_the_run(bench, name):
     build, vvp = bench
     with pytest.raises(run.BenchError):
@@ -73,6 +76,26 @@ def test_relock_cycles_after_a_known_step(bench, side, sign):
     figures, _ = run.run_case(vvp, MEASURE / f"wake_step_{side}.params", build)
     assert figures["relock_cycles"] == 7
     assert 370 < sign * figures["wake_first_error_ps"] < 420
+
+
+# Injection term: after a wake 80 ps slow, the second error follows the Python model, about 40 ps,
+# against 56 ps without the term and 72 ps with its sign swapped.
+def test_wake_follows_the_injection_term(bench, tmp_path):
+    build, vvp = bench
+    source = MEASURE / "wake_injection.params"
+    figures, _ = run.run_case(vvp, source, build)
+    lines = [line for line in source.read_text().splitlines() if not line.startswith("bench_")]
+    (tmp_path / "model.params").write_text("\n".join(lines) + "\n")
+    p = params.read(tmp_path / "model.params")
+    band, trim = int(figures["band"]), int(figures["trim"])
+    first = figures["wake_first_error_ps"] * 1e-12
+    start = equations.control_for(p, band, p["ratio"] / (p["tref_s"] + first))
+    errors = equations.locked_run(p, band, start, 2, trim).errors * 1e12
+    plain = equations.locked_run(dict(p, injection_slope=0.0), band, start, 2, trim).errors * 1e12
+    assert 60 < figures["wake_first_error_ps"] < 100
+    assert abs(errors[0] - figures["wake_first_error_ps"]) < 0.05
+    assert abs(errors[1] - figures["wake_second_error_ps"]) < 0.1
+    assert abs(errors[1] - plain[1]) > 10
 
 
 # Reset test: a register left without reset must show as unknown outputs

@@ -31,16 +31,21 @@ module thalm_model (
   real icp_a, cloop_f, capture_early_s, capture_late_s, bound_s, reset_s;
   real pump_mismatch, trim_step, arbiter_offset_s, window_s, leak_a, reconnect_v;
   real preset_low_v, preset_high_v, preset_taps, vctrl_low_v, vctrl_high_v, ring_lag_s;
+  real injection_slope, injection_range_s, bound_window_s;
 
   // Scenario settings for the testbench
   reg [8*24-1:0] bench_case;
   real bench_sleep_s, bench_stuck_s, bench_ref_level, bench_expect_lost;
   real bench_sweep_step, bench_sweep_points, bench_speed_step, bench_start_error_s;
+  real bench_beyond_s;
 
   bit params_ready = 0;
 
   // Read the parameter file
-  localparam int NAMES = 34;
+  // Names below MODEL_NAMES are required, and bench_case is the only one that is not a number.
+  localparam int NAMES = 38;
+  localparam int MODEL_NAMES = 28;
+  localparam int CASE_NAME = 28;
   reg [8*24-1:0] names [NAMES];
   bit seen [NAMES];
   bit numeric [NAMES];
@@ -59,11 +64,14 @@ module thalm_model (
       18: reconnect_v = value;       19: preset_low_v = value;
       20: preset_high_v = value;     21: preset_taps = value;
       22: vctrl_low_v = value;       23: vctrl_high_v = value;
-      24: ring_lag_s = value;        25: bench_case = text;
-      26: bench_sleep_s = value;     27: bench_stuck_s = value;
-      28: bench_ref_level = value;   29: bench_expect_lost = value;
-      30: bench_sweep_step = value;  31: bench_sweep_points = value;
-      32: bench_speed_step = value;  33: bench_start_error_s = value;
+      24: ring_lag_s = value;        25: injection_slope = value;
+      26: injection_range_s = value; 27: bound_window_s = value;
+      28: bench_case = text;
+      29: bench_sleep_s = value;     30: bench_stuck_s = value;
+      31: bench_ref_level = value;   32: bench_expect_lost = value;
+      33: bench_sweep_step = value;  34: bench_sweep_points = value;
+      35: bench_speed_step = value;  36: bench_start_error_s = value;
+      37: bench_beyond_s = value;
     endcase
   endfunction
 
@@ -86,14 +94,17 @@ module thalm_model (
     names[18] = "reconnect_v";     names[19] = "preset_low_v";
     names[20] = "preset_high_v";   names[21] = "preset_taps";
     names[22] = "vctrl_low_v";     names[23] = "vctrl_high_v";
-    names[24] = "ring_lag_s";      names[25] = "bench_case";
-    names[26] = "bench_sleep_s";   names[27] = "bench_stuck_s";
-    names[28] = "bench_ref_level"; names[29] = "bench_expect_lost";
-    names[30] = "bench_sweep_step"; names[31] = "bench_sweep_points";
-    names[32] = "bench_speed_step"; names[33] = "bench_start_error_s";
+    names[24] = "ring_lag_s";      names[25] = "injection_slope";
+    names[26] = "injection_range_s"; names[27] = "bound_window_s";
+    names[28] = "bench_case";
+    names[29] = "bench_sleep_s";   names[30] = "bench_stuck_s";
+    names[31] = "bench_ref_level"; names[32] = "bench_expect_lost";
+    names[33] = "bench_sweep_step"; names[34] = "bench_sweep_points";
+    names[35] = "bench_speed_step"; names[36] = "bench_start_error_s";
+    names[37] = "bench_beyond_s";
     for (int i = 0; i < NAMES; i++) begin
       seen[i] = 0;
-      numeric[i] = (i != 25);
+      numeric[i] = (i != CASE_NAME);
     end
 
     // Scenario defaults: a plain cold start
@@ -106,6 +117,7 @@ module thalm_model (
     bench_sweep_points = 1.0;
     bench_speed_step = 1.0;
     bench_start_error_s = 0.0;
+    bench_beyond_s = 0.0;
 
     if (!$value$plusargs("params=%s", path))
       $fatal(1, "model: no +params=FILE given");
@@ -153,16 +165,17 @@ module thalm_model (
 
     // A case named on the command line must agree with the file
     if ($value$plusargs("case=%s", text)) begin
-      if (seen[25] && text != bench_case)
+      if (seen[CASE_NAME] && text != bench_case)
         $fatal(1, "model: +case=%0s but %0s names %0s", text, path, bench_case);
       bench_case = text;
     end
 
-    for (int i = 0; i < 25; i++)
+    for (int i = 0; i < MODEL_NAMES; i++)
       if (!seen[i])
         $fatal(1, "model: %0s gives no %0s", path, names[i]);
     if (ratio <= 0 || tref_s <= 0 || fmid_band0_hz <= 0 || band_step <= 0 || speed <= 0 ||
-        cloop_f <= 0 || preset_taps < 2 || vctrl_high_v <= vctrl_low_v || ring_lag_s < 0)
+        cloop_f <= 0 || preset_taps < 2 || vctrl_high_v <= vctrl_low_v || ring_lag_s < 0 ||
+        injection_range_s < 0 || bound_window_s <= 0 || bound_window_s > bound_s)
       $fatal(1, "model: %0s holds a parameter out of its range", path);
     params_ready = 1;
   end
@@ -185,10 +198,39 @@ module thalm_model (
     trim_code = t[4] ? int'(t) - 32 : int'(t);
   endfunction
 
+  // Share of a vctrl step that the ring's mean frequency misses over the next period
+  function automatic real lag_missed();
+    if (ring_lag_s > 0.0)
+      lag_missed = ring_lag_s / tref_s * (1.0 - $exp(-tref_s / ring_lag_s));
+    else
+      lag_missed = 0.0;
+  endfunction
+
+  // Move of the next natural edge from the delay of the injected edge
+  // An early natural edge (e < 0) delays the injected edge, and the delay carries into the
+  // next period.
+  function automatic real injection_shift(input real e);
+    injection_shift = -injection_slope * clamp(e, -injection_range_s, injection_range_s);
+  endfunction
+
+  // Pump charge of one compared pair
+  // A natural edge that leads the reference by more than the bound's window has its DN pulse
+  // ended by the bound, and a reference edge during the bound's reset is lost, so the pair
+  // delivers one whole bounded pulse.
+  function automatic real pair_charge(input real e);
+    if (e < -bound_window_s)
+      pair_charge = -icp_a * bound_s;
+    else
+      pair_charge = icp_a * (clamp(e, -bound_s, bound_s) +
+                             reset_s * (pump_mismatch + trim_code(trim) * trim_step));
+  endfunction
+
   // Loop state
   real v = 0.0;
   real ring_v = 0.0;
   real carry = 0.0;
+  real shift = 0.0;
+  real drained = 0.0;
   real e_last = 0.0;
   real t_v = 0.0;
   real last_ref_fall = -1.0;
@@ -200,13 +242,15 @@ module thalm_model (
   bit armed = 0;
   bit latch = 0;
   bit timer_lost = 1;
-  bit stale = 0;
+  bit bounded = 0;
 
   // Observations for the testbench
   int comparisons = 0;
   int escapes = 0;
   int protocol_errors = 0;
   int restarts = 0;
+  int latches = 0;
+  int bounded_first = 0;
   real history [HISTORY];
   event compared;
 
@@ -219,6 +263,44 @@ module thalm_model (
   assign ref_lost = latch | timer_lost;
 
   wire hold_closed = hold_n && !ref_lost;
+
+  // Natural error of the pair that the next reference edge closes
+  // The ring's starving bias follows vctrl with ring_lag_s. With follow set, the ring's state
+  // moves on to the end of the period.
+  function automatic real natural_error(input bit follow);
+    real f;
+    f = ring_hz(band, v + (ring_v - v) * lag_missed());
+    if (follow)
+      ring_v = v + (ring_v - v) * ((ring_lag_s > 0.0) ? $exp(-tref_s / ring_lag_s) : 0.0);
+    natural_error = ratio / f - tref_s + carry + shift;
+  endfunction
+
+  // End DN at the bound for a compared natural edge that meets no reference edge
+  // The latch is armed from the second compared pair after a release only, because the first
+  // pair carries the whole error of the restart. An armed latch opens the hold switch at once,
+  // so the bounded pulse is all that reaches vctrl. Otherwise its charge is held until the
+  // pair's reference edge, which charges the whole pair as every pair is charged at its end in
+  // this model, or until the timer fires when no reference edge comes.
+  function automatic void end_at_bound();
+    bounded = 1;
+    if (pump_en && hold_closed)
+      drained = -icp_a * bound_s;
+    if (comparisons > 0) begin
+      latch = 1;
+      latches++;
+      $display("model: missed reference latched at %0.1f ns", $realtime);
+      drain();
+    end else begin
+      bounded_first++;
+      $display("model: first pair ended by the bound at %0.1f ns", $realtime);
+    end
+  endfunction
+
+  function automatic void drain();
+    advance();
+    v = v + drained / cloop_f;
+    drained = 0.0;
+  endfunction
 
   // Droop of the held capacitor and the preset drive, up to now
   function automatic void advance();
@@ -287,23 +369,23 @@ module thalm_model (
 
   // Injected edge: the reference rises inside the ring when ref_in falls
   always @(negedge ref_in) begin
-    real f, e, charge, clipped, left, missed;
+    real e;
+    bit lost;
     last_ref_fall = $realtime;
     advance();
-    if (injecting && !ref_lost) begin
-      last_injection = $realtime;
 
-      // The ring's starving bias follows vctrl with ring_lag_s
-      if (ring_lag_s > 0.0) begin
-        left = $exp(-tref_s / ring_lag_s);
-        missed = ring_lag_s / tref_s * (1.0 - left);
-      end else begin
-        left = 0.0;
-        missed = 0.0;
-      end
-      f = ring_hz(band, v + (ring_v - v) * missed);
-      ring_v = v + (ring_v - v) * left;
-      e = ratio / f - tref_s + carry;
+    // Catch a bound that ended inside the poll's last step
+    if (injecting && !ref_lost && cmp_en && !bounded && natural_error(0) < -bound_window_s)
+      end_at_bound();
+    lost = ref_lost || latch;
+
+    if (injecting && !lost) begin
+      last_injection = $realtime;
+      bounded = 0;
+      drained = 0.0;
+
+      e = natural_error(1);
+      shift = injection_shift(e);
       if (e > capture_early_s)
         carry = e - capture_early_s;
       else
@@ -320,14 +402,11 @@ module thalm_model (
         comparisons++;
         if (comparisons <= HISTORY)
           history[comparisons - 1] = e;
-        if (pump_en && hold_closed) begin
-          clipped = clamp(e, -bound_s, bound_s);
-          charge = icp_a * (clipped + reset_s * (pump_mismatch + trim_code(trim) * trim_step));
-          v = v + charge / cloop_f;
-        end
+        if (pump_en && hold_closed)
+          v = v + pair_charge(e) / cloop_f;
         -> compared;
       end
-    end else if (ring_en && inj_en && rst_n && !ref_lost && params_ready) begin
+    end else if (ring_en && inj_en && rst_n && !lost && params_ready) begin
       // The first reference edge after the release starts the ring
       if (!armed) begin
         protocol_errors++;
@@ -341,6 +420,9 @@ module thalm_model (
       armed = 0;
       ring_v = v;
       carry = 0.0;
+      shift = 0.0;
+      drained = 0.0;
+      bounded = 0;
       comparisons = 0;
       restarts++;
       last_injection = $realtime;
@@ -348,6 +430,10 @@ module thalm_model (
   end
 
   // Reference detector: retriggerable timer and missed-reference latch
+  always @(posedge timer_lost)
+    if (drained != 0.0)
+      drain();
+
   always @(negedge ref_in)
     if (timer_lost) begin
       #(REF_DET_CLEAR_NS);
@@ -357,20 +443,15 @@ module thalm_model (
   always begin
     #(POLL_NS);
     if (params_ready) begin
-      real expected;
+      real bound_end;
       if (last_ref_fall >= 0 && ($realtime - last_ref_fall) > TIMER_PERIODS * tref_s * 1e9)
         timer_lost = 1;
 
-      // A natural edge with no reference within the bound drains one bounded pulse
-      if (injecting && !latch) begin
-        expected = last_injection + (ratio / ring_hz(band, v) + bound_s) * 1e9;
-        if ($realtime > expected && last_ref_fall < expected - bound_s * 1e9) begin
-          advance();
-          if (cmp_en && pump_en && hold_closed)
-            v = v - icp_a * bound_s / cloop_f;
-          latch = 1;
-          $display("model: missed reference latched at %0.1f ns", $realtime);
-        end
+      // Watch the bound of a compared natural edge
+      if (injecting && cmp_en && !latch && !bounded) begin
+        bound_end = last_injection + (tref_s + natural_error(0) + bound_window_s) * 1e9;
+        if ($realtime > bound_end && last_ref_fall <= last_injection)
+          end_at_bound();
       end
     end
   end

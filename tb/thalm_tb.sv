@@ -17,6 +17,7 @@ module thalm_tb;
   localparam logic [3:0] CTRL = 4'd0, STATUS = 4'd1, BAND = 4'd2, PRESET = 4'd3, TRIM = 4'd4;
   localparam logic [3:0] COUNT = 4'd5;
   localparam logic [7:0] ENABLE = 8'h01, SLEEP = 8'h02, RECALIBRATE = 8'h04;
+  localparam logic [3:0] PARK = 4'd3, CLOSE = 4'd5, SETTLE = 4'd6, STANDBY = 4'd12, FAILED = 4'd13;
 
   // Reference source
   logic ref_in = 1'b0;
@@ -93,6 +94,12 @@ module thalm_tb;
   always @(posedge preset_en)
     preset_rises++;
 
+  // Reference losses seen by the logic
+  int ref_lost_rises = 0;
+  always @(posedge ref_lost)
+    if (por_n)
+      ref_lost_rises++;
+
   // Register access on the reference clock
   task automatic write_reg(input logic [3:0] where, input logic [7:0] value);
     @(negedge ref_in);
@@ -153,6 +160,19 @@ module thalm_tb;
     relock_cycles = (count == 0 || last >= count) ? count + 1 : last + 1;
   endfunction
 
+  // Wait for the sequencer to enter a state, with a time limit in microseconds
+  task automatic wait_state(input logic [3:0] wanted, input real limit_us, output bit seen);
+    real start = $realtime;
+    seen = 0;
+    while (!seen && ($realtime - start) < limit_us * 1000.0) begin
+      @(posedge ref_in or posedge ref_lost);
+      if (ref_stopped)
+        #10;
+      #1;
+      seen = dut.state == wanted;
+    end
+  endtask
+
   task automatic wait_comparisons(input int count);
     int guard = 0;
     while (model.comparisons < count && guard < 100 * count) begin
@@ -188,6 +208,7 @@ module thalm_tb;
   // Cold start from enable to lock, with the checks every calibration must meet
   real cold_lock_us = -1.0;
   bit cold_locked = 0;
+  bit first_error_forced = 0;
 
   task automatic cold_start(input string label);
     real start;
@@ -201,9 +222,10 @@ module thalm_tb;
     check(seen && cold_lock_us < COLD_LIMIT_US,
           $sformatf("%s: locked within %0.0f us (%0.2f us)", label, COLD_LIMIT_US, cold_lock_us));
     check(!dut.cal_failed, $sformatf("%s: no calibration failure", label));
-    check(model.comparisons > 0 && abs_ps(model.history[0]) < FIRST_ERROR_PS,
-          $sformatf("%s: first error under %0.0f ps (%0.1f ps)", label, FIRST_ERROR_PS,
-                    abs_ps(model.history[0])));
+    if (!first_error_forced)
+      check(model.comparisons > 0 && abs_ps(model.history[0]) < FIRST_ERROR_PS,
+            $sformatf("%s: first error under %0.0f ps (%0.1f ps)", label, FIRST_ERROR_PS,
+                      abs_ps(model.history[0])));
     repeat (SETTLED_CYCLES) @(posedge ref_in);
     check(abs_ps(model.e_last) < STATIC_ERROR_PS,
           $sformatf("%s: static error under %0.1f ps (%0.2f ps)", label, STATIC_ERROR_PS,
@@ -218,20 +240,10 @@ module thalm_tb;
     $display("static_error_ps = %0.3f", model.e_last * 1e12);
   endtask
 
-  // Sleep and wake through the restart
-  task automatic sleep_case();
-    int lost_before, restarts_before;
-    real wake_error;
-    bit held, lost_seen, woke;
-    cold_start("cold start");
-    lost_before = lost_events;
-    write_reg(CTRL, ENABLE | SLEEP);
-    held = 1;
-    repeat (int'(model.bench_sleep_s / model.tref_s)) begin
-      @(posedge ref_in);
-      held &= locked;
-    end
-    check(held, "locked held through standby");
+  // Clear sleep, then follow the restart through the wake's first twelve comparisons
+  task automatic wake_through_restart(output real wake_error);
+    int restarts_before;
+    bit woke;
     restarts_before = model.restarts;
     write_reg(CTRL, ENABLE);
     wait_restart(restarts_before, RECOVER_LIMIT_US, woke);
@@ -241,6 +253,23 @@ module thalm_tb;
     wait_comparisons(RELOCK_CYCLES);
     @(posedge ref_in);
     @(posedge ref_in);
+  endtask
+
+  // Sleep and wake through the restart
+  task automatic sleep_case();
+    int lost_before;
+    real wake_error;
+    bit held, lost_seen;
+    cold_start("cold start");
+    lost_before = lost_events;
+    write_reg(CTRL, ENABLE | SLEEP);
+    held = 1;
+    repeat (int'(model.bench_sleep_s / model.tref_s)) begin
+      @(posedge ref_in);
+      held &= locked;
+    end
+    check(held, "locked held through standby");
+    wake_through_restart(wake_error);
     lost_seen = lost_events > lost_before;
     if (model.bench_expect_lost != 0.0) begin
       check(lost_seen && lost_cycle <= RELOCK_CYCLES,
@@ -257,6 +286,18 @@ module thalm_tb;
       $display("relock_cycles = %0d", relock_cycles());
     end
     $display("wake_first_error_ps = %0.2f", wake_error * 1e12);
+    $display("wake_second_error_ps = %0.2f", model.history[1] * 1e12);
+  endtask
+
+  // Stop the reference just after an edge to the stuck level, so no edge is cut short
+  task automatic stop_reference();
+    ref_level = model.bench_ref_level != 0.0;
+    if (ref_level)
+      @(posedge ref_in);
+    else
+      @(negedge ref_in);
+    #2;
+    ref_stopped = 1;
   endtask
 
   // Reference stuck, then back
@@ -273,14 +314,7 @@ module thalm_tb;
     trim_before = trim;
     presets = preset_rises;
     restarts_before = model.restarts;
-    // Stop just after an edge to the stuck level, so no edge is cut short
-    ref_level = model.bench_ref_level != 0.0;
-    if (ref_level)
-      @(posedge ref_in);
-    else
-      @(negedge ref_in);
-    #2;
-    ref_stopped = 1;
+    stop_reference();
     stop_time = $realtime;
     while (!ref_lost && ($realtime - stop_time) < 3.0 * model.tref_s * 1e9)
       #0.1;
@@ -435,6 +469,187 @@ module thalm_tb;
     $display("recovery_band = %0d", band);
   endtask
 
+  // Ring arithmetic of the model, for setting the error of a restart's first pair
+  function automatic real band_middle_hz(input int b);
+    band_middle_hz = model.speed * model.fmid_band0_hz * (model.band_step ** b);
+  endfunction
+
+  function automatic real control_for(input int b, input real hz);
+    control_for = model.vmid_v + (hz / band_middle_hz(b) - 1.0) * 600e6 / model.kvco_hz_per_v;
+  endfunction
+
+  // Worst residue that the calibration accepts, on the fast side
+  // The preset search keeps a code up to half a tap plus one count of the fine window away from
+  // the target.
+  function automatic real residue_v(input int b);
+    real tap, count_v;
+    tap = (model.preset_high_v - model.preset_low_v) / (model.preset_taps - 1.0);
+    count_v = 3.0 / (dut.search.FINE_WINDOW * model.tref_s) / band_middle_hz(b) * 600e6 /
+              model.kvco_hz_per_v;
+    residue_v = tap / 2.0 + count_v;
+  endfunction
+
+  // vctrl ahead of a restart whose first pair has the given error
+  // The hold switch adds the reconnection step half a period after the starting edge, and the
+  // ring's bias passes all of it but the lag's share to the first pair.
+  function automatic real start_for_error(input int b, input real error);
+    start_for_error = control_for(b, model.ratio / (model.tref_s + error)) -
+                      model.reconnect_v * (1.0 - model.lag_missed());
+  endfunction
+
+  // Set vctrl while the loop is open, so the next restart starts from it
+  task automatic set_vctrl(input real volts);
+    model.advance();
+    model.v = volts;
+    check(volts > model.vctrl_low_v && volts < model.vctrl_high_v,
+          $sformatf("vctrl set inside its window (%0.4f V)", volts));
+  endtask
+
+  // Set vctrl in PARK, after the preset has let go, before the next closing restart
+  task automatic set_at_park(input real error, input bit residue);
+    bit seen;
+    wait_state(PARK, FAIL_LIMIT_US, seen);
+    check(seen && !preset_en, "closing restart parked after the preset");
+    if (residue)
+      set_vctrl(control_for(band, model.ratio / model.tref_s) + residue_v(band));
+    else
+      set_vctrl(start_for_error(band, error));
+  endtask
+
+  function automatic bit no_reference_loss();
+    no_reference_loss = ref_lost_rises == 0 && model.latches == 0;
+  endfunction
+
+  // Restart fast by the calibration's worst residue and the reconnection step, cold and at a wake
+  task automatic restart_residue_case();
+    real residue_ps, wake_error;
+    int lost_before;
+    first_error_forced = 1;
+    fork
+      cold_start("cold start");
+      set_at_park(0.0, 1);
+    join
+    residue_ps = (model.ratio / model.ring_hz(band, control_for(band, model.ratio / model.tref_s) +
+                  residue_v(band)) - model.tref_s) * 1e12;
+    check(no_reference_loss(), $sformatf("cold start: no reference loss (%0d)", ref_lost_rises));
+
+    // Sleep, then wake from the same start
+    lost_before = lost_events;
+    write_reg(CTRL, ENABLE | SLEEP);
+    repeat (int'(model.bench_sleep_s / model.tref_s)) @(posedge ref_in);
+    set_vctrl(control_for(band, model.ratio / model.tref_s) + residue_v(band));
+    wake_through_restart(wake_error);
+    check(lost_events == lost_before, "wake: no lost lock");
+    check(locked, "wake: locked by cycle 12");
+    check(no_reference_loss(), $sformatf("wake: no reference loss (%0d)", ref_lost_rises));
+    wait_comparisons(model.HISTORY);
+    check(relock_cycles() <= RELOCK_CYCLES,
+          $sformatf("wake: error under %0.0f ps within %0d cycles (%0d)", RELOCK_ERROR_PS,
+                    RELOCK_CYCLES, relock_cycles()));
+    $display("residue_ps = %0.2f", residue_ps);
+    $display("bound_ps = %0.2f", model.bound_s * 1e12);
+    $display("wake_first_error_ps = %0.2f", wake_error * 1e12);
+    $display("wake_relock_cycles = %0d", relock_cycles());
+  endtask
+
+  // First pair fast beyond the bound's window, second pair inside it
+  task automatic beyond_bound_case();
+    real first, second;
+    first_error_forced = 1;
+    fork
+      cold_start("cold start");
+      set_at_park(-(model.bound_window_s + model.bench_beyond_s), 0);
+    join
+    first = model.history[0];
+    second = model.history[1];
+    check(first < -model.bound_window_s && model.bounded_first == 1,
+          $sformatf("first pair %0.1f ps, beyond the bound's window of %0.1f ps", first * 1e12,
+                    model.bound_window_s * 1e12));
+    check(second > -model.bound_window_s,
+          $sformatf("second pair %0.1f ps, inside the bound's window", second * 1e12));
+    check(no_reference_loss(), $sformatf("no reference loss (%0d)", ref_lost_rises));
+    $display("bound_ps = %0.2f", model.bound_s * 1e12);
+    $display("bound_window_ps = %0.2f", model.bound_window_s * 1e12);
+    $display("second_error_ps = %0.2f", second * 1e12);
+  endtask
+
+  // A cold start that loses the reference twice while the loop closes
+  task automatic lost_twice_case();
+    int restarts_before;
+    bit seen, ever_locked, stayed;
+    logic [7:0] status;
+    write_reg(CTRL, ENABLE);
+    for (int loss = 1; loss <= 2; loss++) begin
+      if (model.bench_start_error_s != 0.0) begin
+        // Start each closing restart so fast that the second pair is beyond the bound's window too
+        set_at_park(model.bench_start_error_s, 0);
+        while (ref_lost_rises < loss && dut.state != FAILED && !locked)
+          @(posedge ref_in);
+      end else begin
+        wait_state(SETTLE, FAIL_LIMIT_US, seen);
+        check(seen, $sformatf("loss %0d: loop closing", loss));
+        repeat (4) @(posedge ref_in);
+        stop_reference();
+        #(model.bench_stuck_s * 1e9);
+        ref_stopped = 0;
+        if (loss == 1) begin
+          wait_state(STANDBY, RECOVER_LIMIT_US, seen);
+          check(seen, "loss 1: parked in standby");
+        end
+      end
+    end
+    wait_state(FAILED, FAIL_LIMIT_US, seen);
+    check(seen && dut.cal_failed, "calibration failure flagged after the second loss");
+    restarts_before = model.restarts;
+    ever_locked = 0;
+    stayed = 1;
+    repeat (1000) begin
+      @(posedge ref_in);
+      ever_locked |= locked;
+      stayed &= dut.state == FAILED;
+    end
+    check(stayed && model.restarts == restarts_before, "state stays FAILED with no new restart");
+    check(!ever_locked, "lock never reported");
+    read_reg(STATUS, status);
+    check(status[3] && status[7:4] == FAILED,
+          $sformatf("STATUS reads calibration failed in state FAILED (%02h)", status));
+    check(ref_lost_rises == 2, $sformatf("two reference losses (%0d)", ref_lost_rises));
+    $display("reference_losses = %0d", ref_lost_rises);
+    $display("latches = %0d", model.latches);
+    $display("restarts = %0d", model.restarts);
+  endtask
+
+  // The reference stops just after the release, before the first compared pair
+  task automatic first_pair_loss_case();
+    real stop_time;
+    bit seen;
+    logic [7:0] status;
+    write_reg(CTRL, ENABLE);
+    wait_state(CLOSE, FAIL_LIMIT_US, seen);
+    check(seen, "closing restart reached");
+
+    // Hold ref_in high from the rising edge that enabled the detector
+    stop_time = model.last_ref_fall;
+    ref_level = 1;
+    ref_stopped = 1;
+    while (!ref_lost && ($realtime - stop_time) < 3.0 * model.tref_s * 1e9)
+      #0.1;
+    check(ref_lost, $sformatf("reference loss detected within 3 periods (%0.1f ns)",
+                              $realtime - stop_time));
+    check(model.latches == 0 && model.bounded_first == 1,
+          "first pair ended by the bound, loss caught by the timer, not the latch");
+    #(model.bench_stuck_s * 1e9 - ($realtime - stop_time));
+    ref_stopped = 0;
+    wait_locked(RECOVER_LIMIT_US, seen);
+    check(seen, "locked after the reference returns");
+    check(!dut.cal_failed, "no calibration failure");
+    check(model.restarts == 2, $sformatf("closed again after a new calibration (%0d restarts)",
+                                         model.restarts));
+    read_reg(STATUS, status);
+    check(status[2], "reference loss reported in STATUS");
+    $display("restarts = %0d", model.restarts);
+  endtask
+
   // Run the case named in the parameter file
   initial begin
     wait (model.params_ready);
@@ -450,6 +665,10 @@ module thalm_tb;
       "speed_step":  speed_step_case();
       "override":    override_case();
       "trim_start":  trim_start_case();
+      "restart_residue": restart_residue_case();
+      "beyond_bound": beyond_bound_case();
+      "lost_twice":  lost_twice_case();
+      "first_pair_loss": first_pair_loss_case();
       default:       $fatal(1, "bench: unknown case %0s", model.bench_case);
     endcase
     if (model.bench_case != "speed_step")

@@ -19,17 +19,18 @@ FIT = {"band": 10, "v600_v": 0.85, "kvco_hz_per_v": 300e6, "band_step": 1.065, "
 # Lock verdict
 
 def test_lock_needs_every_count():
-    print("lock: counts of 12 with a last error of 10 ps")
-    assert loop.lock_verdict([12] * 10, [-60e-12, 30e-12, 10e-12])
+    print("lock: counts of 12 with errors of 30 and 10 ps")
+    assert loop.lock_verdict([12] * 10, [-30e-12, 30e-12, 10e-12])
     assert not loop.lock_verdict([12] * 9 + [13], [10e-12])
     assert not loop.lock_verdict([11] + [12] * 9, [10e-12])
 
 
-def test_lock_needs_small_last_error():
-    print("lock: last error at 60 ps either sign")
+def test_lock_needs_every_error_small():
+    print("lock: one error at 60 ps, either sign and either place")
     assert not loop.lock_verdict([12] * 10, [0.0, 60e-12])
     assert not loop.lock_verdict([12] * 10, [0.0, -60e-12])
-    assert loop.lock_verdict([12] * 10, [60e-12, 0.0])
+    assert not loop.lock_verdict([12] * 10, [60e-12, 0.0])
+    assert loop.lock_verdict([12] * 10, [49e-12, -49e-12])
 
 
 def test_lock_without_periods_fails():
@@ -259,3 +260,61 @@ def test_counts_see_a_missing_and_an_extra_cycle():
 def test_counts_garbled_reference_fails():
     with pytest.raises(MeasurementError):
         loop.cycle_counts(np.array([1e-9]), np.arange(10) * 1e-9)
+
+
+# Settled window
+
+def test_settled_offset_of_a_decay():
+    # errors settling geometrically onto -4 ps from 20 ps away
+    window = -4e-12 + 20e-12 * 0.6 ** np.arange(10)
+    offset, static = loop.settled_offset(window)
+    print(f"offset {offset * 1e12:.2f} ps, static {static * 1e12:.2f} ps")
+    assert static == pytest.approx(-4e-12, abs=0.05e-12)
+    assert offset == pytest.approx(20e-12, abs=0.1e-12)
+
+
+def test_settled_offset_of_a_flat_window():
+    window = np.array([2.1, 1.9, 2.0, 2.05, 1.95, 2.0, 2.0, 1.98, 2.02, 2.0]) * 1e-12
+    offset, static = loop.settled_offset(window)
+    assert offset < 0.2e-12
+    assert static == pytest.approx(2e-12, abs=0.1e-12)
+
+
+def test_settled_offset_short_window_fails():
+    with pytest.raises(MeasurementError):
+        loop.settled_offset([1e-12, 2e-12])
+
+
+# Natural intervals
+
+def injected_edges(naturals, delay=250e-12, period=loop.REFERENCE_PERIOD, start=30e-9):
+    """ref edges, n0 falls and the natural edge of each pair, for natural intervals given."""
+    ref = start + period * np.arange(len(naturals) + 1)
+    n0 = np.sort(np.concatenate([ref + delay, ref + delay + 800e-12]))
+    pairs = ref[1:]
+    feedback = ref[:-1] + delay + np.asarray(naturals)
+    return ref, n0, feedback, pairs
+
+
+def test_natural_intervals_known_answer():
+    naturals = 19.75e-9 + np.array([0.0, 10e-12, -25e-12, 3e-12])
+    ref, n0, feedback, pairs = injected_edges(naturals)
+    found = loop.natural_intervals(ref, n0, feedback, pairs)
+    print(f"natural intervals (ps): {np.round(found * 1e12, 2)}")
+    assert found == pytest.approx(naturals, abs=1e-15)
+
+
+def test_natural_intervals_follow_the_injected_edge_not_the_reference():
+    # an injection 40 ps later shortens the next interval by 40 ps
+    naturals = np.full(3, 19.75e-9)
+    ref, n0, feedback, pairs = injected_edges(naturals)
+    n0 = n0.copy()
+    n0[2] += 40e-12
+    found = loop.natural_intervals(ref, n0, feedback, pairs)
+    assert found[1] - found[0] == pytest.approx(-40e-12, abs=1e-15)
+
+
+def test_natural_intervals_missing_n0_edge_fails():
+    ref, n0, feedback, pairs = injected_edges(np.full(3, 19.75e-9))
+    with pytest.raises(MeasurementError):
+        loop.natural_intervals(ref, n0[n0 > ref[1] + 1e-9], feedback, pairs)

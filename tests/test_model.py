@@ -10,7 +10,7 @@ from model import compare, equations, params
 
 def with_gain(gain, **changes):
     """A model whose loop is first order with gain G: the ring follows vctrl at once."""
-    p = dict(params.TYPICAL, ring_lag_s=0.0)
+    p = dict(params.TYPICAL, ring_lag_s=0.0, injection_slope=0.0)
     p.update(changes)
     p["fmid_band0_hz"] = 600e6 / p["band_step"] ** 5
     f0 = p["ratio"] / p["tref_s"]
@@ -18,15 +18,22 @@ def with_gain(gain, **changes):
     return p
 
 
-def synthetic_loop(gain, first_error, periods, step_s, step_period):
-    """Errors of a linear loop e = c - step, c[k+1] = c[k] - G e[k], written apart from the model."""
-    correction = first_error
-    errors = []
+def synthetic_loop(gain, periods, step_s, step_period, slope=0.0, static=0.0):
+    """Errors and natural-interval changes of a linear loop in lock, written apart from the model.
+
+    The ring's interval change c moves by G times the error less the static error each period,
+    the injected edge moves the next period by -slope times the error, and the step lengthens
+    one reference period.
+    """
+    correction, shift = static * (1 + slope), -slope * static
+    errors, naturals = [], []
     for k in range(periods):
-        error = correction - (step_s if k == step_period else 0.0)
+        error = correction + shift - (step_s if k == step_period else 0.0)
         errors.append(error)
-        correction -= gain * error
-    return np.array(errors)
+        naturals.append(correction)
+        shift = -slope * error
+        correction -= gain * (error - static)
+    return np.array(errors), np.array(naturals)
 
 
 # Loop equations
@@ -154,54 +161,109 @@ def test_cycles_to_stay(errors, expected):
     assert equations.cycles_to_stay(np.array(errors) * 1e-12) == expected
 
 
+# Injection term
+
+def test_injection_shift_known_answer():
+    p = dict(params.TYPICAL, injection_slope=0.2, injection_range_s=100e-12)
+    assert equations.injection_shift(p, -50e-12) == pytest.approx(10e-12)
+    assert equations.injection_shift(p, 30e-12) == pytest.approx(-6e-12)
+    assert equations.injection_shift(p, -400e-12) == pytest.approx(20e-12)
+    assert equations.injection_shift(p, 400e-12) == pytest.approx(-20e-12)
+
+
+@pytest.mark.parametrize("gain, slope", [(0.11, 0.2), (0.3, 0.1), (0.61, 0.3)])
+def test_injection_adds_to_the_gain(gain, slope):
+    p = with_gain(gain, injection_slope=slope)
+    start = equations.control_for(p, 5, p["ratio"] / (p["tref_s"] + 40e-12))
+    errors = equations.locked_run(p, 5, start, 8).errors
+    print(f"G {gain}, slope {slope}: errors {np.round(errors * 1e12, 2)} ps")
+    # e[1] = (1 - G - s) e[0], then e[k + 1] = (1 - G - s) e[k] + s e[k - 1]
+    assert errors[1] == pytest.approx((1 - gain - slope) * errors[0], rel=1e-2)
+    expected = (1 - gain - slope) * errors[1:-1] + slope * errors[:-2]
+    assert errors[2:] == pytest.approx(expected, abs=0.02e-12)
+
+
+def test_lock_point_holds_the_static_error_with_injection():
+    p = dict(params.TYPICAL, pump_mismatch=0.05, trim_step=0.01, injection_slope=0.25, ring_lag_s=0.0)
+    run = equations.locked_run(p, 5, equations.lock_point(p, 5), 60)
+    print(f"static error {run.errors[-1] * 1e12:.3f} ps, expected {equations.static_error(p) * 1e12:.3f} ps")
+    assert run.errors[-1] == pytest.approx(equations.static_error(p), rel=1e-3)
+
+
 # Model agreement on a phase step
 
-@pytest.mark.parametrize("gain", [0.11, 0.3, 0.61])
-def test_true_gain_agrees(gain):
-    p = with_gain(gain)
-    transistor = synthetic_loop(gain, 3e-12, 14, 60e-12, 4)
-    model = compare.predict(p, 5, transistor[0], 14, 60e-12, 4)
-    value = compare.step_error_pct(transistor, model, 4)
-    print(f"G {gain}: step error {value:.2f} %")
-    assert value < 2
+def agreement(model, transistor_gain, slope=0.0, static=0.0, step_s=60e-12, periods=14, step_period=8):
+    errors, naturals = synthetic_loop(transistor_gain, periods, step_s, step_period, slope, static)
+    _, _, value, on_errors, on_naturals = compare.compare_step(model, 5, errors, naturals, 60e-12, step_period)
+    print(f"step error {value:.1f} % ({on_errors:.1f} % on errors, {on_naturals:.1f} % on natural intervals)")
+    return value
 
 
 @pytest.mark.parametrize("gain", [0.11, 0.3, 0.61])
+@pytest.mark.parametrize("slope", [0.0, 0.2])
+def test_true_model_agrees(gain, slope):
+    assert agreement(with_gain(gain, injection_slope=slope), gain, slope) < 2
+
+
+@pytest.mark.parametrize("gain", [0.11, 0.3, 0.61])
+@pytest.mark.parametrize("slope", [0.0, 0.2])
 @pytest.mark.parametrize("order", ["model half", "transistor half"])
-def test_half_gain_disagrees(gain, order):
+def test_half_gain_disagrees(gain, slope, order):
     model_gain, transistor_gain = (gain / 2, gain) if order == "model half" else (gain, gain / 2)
-    transistor = synthetic_loop(transistor_gain, 3e-12, 14, 60e-12, 4)
-    model = compare.predict(with_gain(model_gain), 5, transistor[0], 14, 60e-12, 4)
-    value = compare.step_error_pct(transistor, model, 4)
-    print(f"G {gain}, {order}: step error {value:.1f} %")
-    assert value > 40
+    assert agreement(with_gain(model_gain, injection_slope=slope), transistor_gain, slope) > 40
+
+
+@pytest.mark.parametrize("gain", [0.11, 0.3, 0.61])
+def test_missing_injection_term_disagrees(gain):
+    assert agreement(with_gain(gain, injection_slope=0.0), gain, slope=0.2) > 20
+
+
+@pytest.mark.parametrize("gain", [0.11, 0.3])
+def test_wrong_sign_of_injection_disagrees(gain):
+    assert agreement(with_gain(gain, injection_slope=-0.2), gain, slope=0.2) > 20
 
 
 def test_static_offset_does_not_count():
-    transistor = synthetic_loop(0.3, 0.0, 14, 60e-12, 4) + 5e-12
-    model = compare.predict(with_gain(0.3), 5, 0.0, 14, 60e-12, 4)
-    assert compare.step_error_pct(transistor, model, 4) < 2
+    assert agreement(with_gain(0.3, injection_slope=0.2), 0.3, slope=0.2, static=5e-12) < 2
 
 
 def test_step_sign_matters():
-    transistor = synthetic_loop(0.3, 0.0, 14, 60e-12, 4)
-    model = compare.predict(with_gain(0.3), 5, 0.0, 14, -60e-12, 4)
-    assert compare.step_error_pct(transistor, model, 4) > 100
+    assert agreement(with_gain(0.3), 0.3, step_s=-60e-12) > 100
 
 
 @pytest.mark.parametrize("transistor, model, step_period", [
-    ([], [], 1),
-    ([0.0, math.nan, 1e-12, 0.0], [0.0] * 4, 1),
-    ([0.0] * 5, [0.0] * 4, 1),
-    ([0.0, 1e-12, 2e-12, 0.0], [0.0] * 4, 0),
-    ([0.0, 1e-12, 2e-12, 0.0], [0.0] * 4, 3),
-    ([0.0, 1e-12, 2e-12, 0.0], [0.0] * 4, 1.5),
-    ([0.0, -60.0, 18.0, 12.0], [0.0] * 4, 1),
-    ([0.0, 0.0, 0.0, 0.0], [0.0] * 4, 1),
+    ([], [], 3),
+    ([0.0, 0.0, 0.0, math.nan, 1e-12, 0.0], [0.0] * 6, 3),
+    ([0.0] * 7, [0.0] * 6, 3),
+    ([0.0, 0.0, 0.0, 1e-12, 2e-12, 0.0], [0.0] * 6, 2),
+    ([0.0, 0.0, 0.0, 1e-12, 2e-12, 0.0], [0.0] * 6, 5),
+    ([0.0, 0.0, 0.0, 1e-12, 2e-12, 0.0], [0.0] * 6, 3.5),
+    ([0.0, 0.0, 0.0, -60.0, 18.0, 12.0], [0.0] * 6, 3),
+    ([0.0] * 6, [0.0] * 6, 3),
 ])
 def test_bad_sequences_fail(transistor, model, step_period):
     with pytest.raises(compare.CompareError):
         compare.step_error_pct(transistor, model, step_period)
+
+
+@pytest.mark.parametrize("step_period", [2, 13, 8.0])
+def test_compare_step_needs_periods_around_the_step(step_period):
+    errors, naturals = synthetic_loop(0.3, 14, 60e-12, 8)
+    with pytest.raises(compare.CompareError):
+        compare.compare_step(with_gain(0.3), 5, errors, naturals, 60e-12, step_period)
+
+
+@pytest.mark.parametrize("garble", ["error", "natural", "short"])
+def test_compare_step_garbled_input_fails(garble):
+    errors, naturals = synthetic_loop(0.3, 14, 60e-12, 8)
+    if garble == "error":
+        errors[10] = math.inf
+    elif garble == "natural":
+        naturals[10] = math.nan
+    else:
+        naturals = naturals[:-1]
+    with pytest.raises(compare.CompareError):
+        compare.compare_step(with_gain(0.3), 5, errors, naturals, 60e-12, 8)
 
 
 # Parameter files
@@ -229,40 +291,10 @@ def test_missing_params_file_fails(tmp_path):
         params.read(tmp_path / "none.params")
 
 
-def with_restart(errors, first=-272e-12):
-    errors = errors.copy()
-    errors[0] = first
-    return errors
+# Pairs beyond the bound
 
-
-@pytest.mark.parametrize("gain", [0.11, 0.3, 0.61])
-def test_compare_step_ignores_the_restart(gain):
-    transistor = with_restart(synthetic_loop(gain, -4e-12, 11, 60e-12, 5))
-    model, value = compare.compare_step(with_gain(gain), 5, transistor, 60e-12, 5)
-    print(f"G {gain}: step error {value:.2f} % from the period before the step")
-    assert np.all(np.isnan(model[:4]))
-    assert value < 2
-
-
-@pytest.mark.parametrize("gain", [0.11, 0.3, 0.61])
-@pytest.mark.parametrize("order", ["model half", "transistor half"])
-def test_compare_step_half_gain_disagrees(gain, order):
-    model_gain, transistor_gain = (gain / 2, gain) if order == "model half" else (gain, gain / 2)
-    transistor = with_restart(synthetic_loop(transistor_gain, -4e-12, 11, 60e-12, 5))
-    _, value = compare.compare_step(with_gain(model_gain), 5, transistor, 60e-12, 5)
-    print(f"G {gain}, {order}: step error {value:.1f} %")
-    assert value > 40
-
-
-@pytest.mark.parametrize("step_period", [0, 10, 2.0])
-def test_compare_step_needs_periods_around_the_step(step_period):
-    transistor = synthetic_loop(0.3, 0.0, 11, 60e-12, 5)
-    with pytest.raises(compare.CompareError):
-        compare.compare_step(with_gain(0.3), 5, transistor, 60e-12, step_period)
-
-
-def test_compare_step_garbled_errors_fail():
-    transistor = synthetic_loop(0.3, 0.0, 11, 60e-12, 5)
-    transistor[7] = math.inf
-    with pytest.raises(compare.CompareError):
-        compare.compare_step(with_gain(0.3), 5, transistor, 60e-12, 5)
+def test_pair_beyond_the_window_delivers_one_bound():
+    p = dict(params.TYPICAL, bound_s=780e-12, bound_window_s=540e-12, icp_a=180e-6, pump_mismatch=0.0)
+    assert equations.pair_charge(p, -500e-12) == pytest.approx(-180e-6 * 500e-12)
+    assert equations.pair_charge(p, -600e-12) == pytest.approx(-180e-6 * 780e-12)
+    assert equations.pair_charge(p, 900e-12) == pytest.approx(180e-6 * 780e-12)

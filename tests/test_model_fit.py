@@ -1,12 +1,14 @@
 """Tests of the model's block fits and noise arithmetic."""
 
 import math
+import re
 
 import numpy as np
 import pytest
 
 from measure import phasenoise
 from model import blocks, noise
+from measure.edges import MeasurementError
 from model.spice import RunFailed, figures
 
 # Ring tuning
@@ -50,7 +52,8 @@ def test_bad_tuning_fails(volts, hertz):
 def pump_charges(up, down, reset, step=blocks.PUMP_STEP, trim_change=0.0):
     zero = (up - down) * reset
     return {"q_zero": zero, "q_late": zero + up * step, "q_early": zero - down * step,
-            "q_trim": zero + trim_change * reset, "q_nofb": 0.0, "reset_width": reset, "bound_width": 5e-10}
+            "q_trim": zero + trim_change * reset, "q_nofb": 0.0, "reset_width": reset, "bound_width": 5e-10,
+            "bound_window": 3.5e-10}
 
 
 def test_pump_fit_known_currents():
@@ -203,3 +206,195 @@ def test_ring_noise_is_gathered_over_one_period():
 def test_log_lines_that_void_a_run(line, fails):
     from model.spice import FAILURE
     assert bool(FAILURE.search(line)) == fails
+
+
+# Band search on a slow ring
+
+class WindowedRing:
+    """Stands in for ngspice on the ring decks: a point prints its frequency only when the
+    transient holds cycles + 1 rising edges of n4 after the settling time, as the deck's meas does."""
+
+    def __init__(self, bottom_hz, step=1.105, kvco_share=0.55):
+        self.bottom_hz, self.step, self.kvco_share = bottom_hz, step, kvco_share
+        self.decks = []
+
+    def hertz(self, band, volts):
+        return self.bottom_hz * self.step ** band * (1 + self.kvco_share * (volts - blocks.VMID))
+
+    def deck(self, name, title, body, top=True):
+        self.decks.append(body)
+        return body
+
+    def run(self, body):
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)", body)[1])
+        bands = [int(value) for value in re.findall(r"alterparam bit3 = (\d)", body)]
+        lines = []
+        for index, (bit3, bit2, bit1, bit0, volts) in enumerate(zip(
+                bands, *[re.findall(rf"alterparam bit{bit} = (\d)", body) for bit in (2, 1, 0)],
+                re.findall(r"alterparam vctl = (\S+)", body))):
+            band = 8 * bit3 + 4 * int(bit2) + 2 * int(bit1) + int(bit0)
+            frequency = self.hertz(band, float(volts))
+            if blocks.SETTLE_S + 6 / frequency < stop:
+                lines.append(f"ring_{index} = {frequency:.6e}")
+        return "\n".join(lines), 0.0
+
+
+def test_band_search_reaches_a_slow_ring():
+    # band 8 at mid-window under 360 MHz, too slow for six rising edges in the old 16.7 ns window
+    ring = WindowedRing(150e6)
+    assert 6 / ring.hertz(8, blocks.VMID) > 16.7e-9
+    band, v600, slope, _ = blocks.measure_tuning(ring, print, neighbour_ends=False)
+    nearest = min(range(16), key=lambda item: abs(math.log(ring.hertz(item, blocks.VMID) / 600e6)))
+    print(f"band {band}, v600 {v600:.4f} V, slope {slope / 1e6:.1f} MHz/V")
+    assert band == nearest
+    assert ring.hertz(band, v600) == pytest.approx(600e6, rel=2e-3)
+
+
+def test_search_window_holds_the_slowest_band():
+    # the bottom band reached 178 MHz at ss, 1.71 V, -40 C
+    body = blocks.ring_body([(0, blocks.VMID)], slowest_hz=blocks.SEARCH_SLOWEST_HZ)
+    stop = float(re.search(r"(?m)^tran \S+ (\S+)", body)[1])
+    assert stop > blocks.SETTLE_S + 6 / 178e6
+
+
+def test_band_search_window_too_short_fails():
+    # a ring slower than the search window holds gives no frequency, which must fail
+    ring = WindowedRing(100e6, step=1.0)
+    with pytest.raises(RunFailed):
+        blocks.measure_tuning(ring, print, neighbour_ends=False)
+
+
+# Injection delay against the lead
+
+@pytest.mark.parametrize("slope", [0.2, -0.1, 0.35])
+def test_injection_fit_known_slope(slope):
+    errors = np.array([-100, -50, -25, 0, 25, 50, 100, -130, 300]) * 1e-12
+    delays = 256e-12 - slope * errors
+    found, delay0 = blocks.fit_injection(errors, delays)
+    print(f"slope {found:.4f}, delay at zero {delay0 * 1e12:.2f} ps")
+    assert found == pytest.approx(slope, abs=1e-6)
+    assert delay0 == pytest.approx(256e-12, abs=1e-16)
+
+
+def test_injection_fit_ignores_pairs_out_of_range():
+    errors = np.array([-100, -50, 0, 50, 100, -600, 500]) * 1e-12
+    delays = 250e-12 - 0.2 * errors
+    delays[-2:] += 80e-12
+    assert blocks.fit_injection(errors, delays)[0] == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("errors", [
+    [-100e-12, -50e-12, -25e-12, -10e-12],
+    [20e-12, 50e-12],
+    [-100e-12, 0.0, 100e-12, math.nan],
+])
+def test_injection_fit_needs_both_signs_and_finite_values(errors):
+    errors = np.array(errors)
+    with pytest.raises(RunFailed):
+        blocks.fit_injection(errors, 250e-12 - 0.2 * np.nan_to_num(errors) + 0 * errors)
+
+
+def test_injection_delays_known_answer():
+    period = 20e-9
+    ref = 5e-9 + period * np.arange(8)
+    refg = ref + 120e-12
+    errors = np.array([0, -40, 10, 25, -100, 60, 0, 5]) * 1e-12
+    fbg = refg + errors
+    delays = 256e-12 - 0.2 * errors
+    n0 = np.sort(np.concatenate([ref + delays, ref + delays + 830e-12]))
+    found_errors, found_delays = blocks.injection_delays(ref, refg, fbg, n0, 0.0)
+    assert found_errors == pytest.approx(errors, abs=1e-16)
+    assert found_delays == pytest.approx(delays, abs=1e-16)
+
+
+def test_injection_delays_missing_n0_edge_fails():
+    period = 20e-9
+    ref = 5e-9 + period * np.arange(6)
+    n0 = ref[:-1] + 256e-12
+    with pytest.raises(MeasurementError):
+        blocks.injection_delays(ref, ref + 120e-12, ref + 100e-12, n0, 0.0)
+
+
+# Capture testbench for the model
+
+def test_capture_deck_body_takes_the_netlist_and_vctrl():
+    body = blocks.capture_deck_body(vctrl=0.9123)
+    assert ".include" not in body
+    assert ".param vctl=0.9123 " in body
+    assert "w_early_ps" in body
+    assert not body.rstrip().endswith(".end")
+
+
+def test_capture_deck_body_without_vctl_fails(tmp_path):
+    deck = tmp_path / "capture.sp"
+    deck.write_text("Title\n.include ../circuit/ring.spice\n.param other=1\n.end\n")
+    with pytest.raises(RunFailed):
+        blocks.capture_deck_body(deck, vctrl=0.9)
+
+
+@pytest.mark.parametrize("window", [0.0, 6e-10])
+def test_pump_fit_bound_window_outside_the_pulse_fails(window):
+    values = pump_charges(150e-6, 140e-6, 200e-12)
+    values["bound_window"] = window
+    with pytest.raises(RunFailed):
+        blocks.fit_pump(values)
+
+
+# A guarded measure that ends out of its interval
+
+def out_of_interval_deck(setup):
+    body = "\n".join(["v1 a 0 pwl(0 0 1n 1)", "r1 a 0 1k", ".control", "tran 10p 2n",
+                      "meas tran late when v(a)=0.5 rise=2", "echo \"done = 1\"", ".endc"])
+    return setup.deck("guarded", "* guarded measure", body, top=False)
+
+
+def test_guarded_measure_may_end_out_of_interval(tmp_path):
+    from model.spice import Setup
+    setup = Setup(tmp_path, "tt", 1.8, 25.0, [], [])
+    text, _ = setup.run(out_of_interval_deck(setup), may_fail=("late",))
+    assert "done = 1" in text
+
+
+@pytest.mark.parametrize("may_fail", [(), ("other",)])
+def test_unguarded_measure_out_of_interval_fails(tmp_path, may_fail):
+    from model.spice import Setup
+    setup = Setup(tmp_path, "tt", 1.8, 25.0, [], [])
+    with pytest.raises(RunFailed):
+        setup.run(out_of_interval_deck(setup), may_fail=may_fail)
+
+
+def test_vctrl_load_known_capacitance():
+    # 5 pF driven with 1 V at 1 MHz draws -j 31.4 uA through the source
+    current = -2 * math.pi * 1e6 * 5e-12
+    assert blocks.capacitance_from_ac(current) == pytest.approx(5e-12, rel=1e-9)
+    assert blocks.capacitance_from_ac(2 * current) == pytest.approx(10e-12, rel=1e-9)
+
+
+def test_vctrl_load_sign_and_scale():
+    current = -2 * math.pi * 1e6 * 5e-12
+    with pytest.raises(RunFailed):
+        blocks.capacitance_from_ac(-current)  # an inductive or swapped sign
+    assert blocks.capacitance_from_ac(current, frequency=2e6) == pytest.approx(2.5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("current", [math.nan, math.inf, 0.0, -1.0])
+def test_vctrl_load_garbled_fails(current):
+    with pytest.raises(RunFailed):
+        blocks.capacitance_from_ac(current)
+
+
+def test_kit_cells_come_from_the_model_and_loop_benches(tmp_path):
+    from model.spice import kit_cells
+    config = tmp_path / "c.toml"
+    config.write_text('[[bench]]\nname = "model"\ncell = ["ring", "sky130_fd_sc_hd__buf_2"]\n'
+                      '[[bench]]\nname = "loop"\ncell = ["sky130_fd_sc_hd__or2_2", "sky130_fd_sc_hd__buf_2"]\n')
+    assert kit_cells(config) == ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__or2_2"]
+
+
+@pytest.mark.parametrize("text", ['[[bench]]\nname = "loop"\n', '[[bench]]\nname = "model"\n[[bench]]\nname = "model"\n'])
+def test_bench_config_missing_or_doubled_fails(tmp_path, text):
+    from model.spice import bench_config
+    config = tmp_path / "c.toml"
+    config.write_text(text)
+    with pytest.raises(RunFailed):
+        bench_config("model", config)

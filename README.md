@@ -33,20 +33,22 @@ Each figure names the run that made it and whether it comes from the schematic (
 | Band and preset kept over temperature (own row) | lock point 50 mV inside the window | 105.5 mV to spare (ss) | schematic, frozen bench (CI) |
 | Range at the crossings (own rows) | 450 and 660 MHz | 177.7 to 796.4 MHz slow and cold, 333.9 to 1074 MHz fast and hot at 1.71 V | schematic, frozen bench (CI) |
 | Range with passives against transistors | 450 and 660 MHz | 302.8 to 883.7 MHz (ss, low passives), 215.2 to 1098.4 MHz (ff, high passives) | schematic, `make crossings`, outside CI (`doc/crossings.rst`) |
-| Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 50.08 to 51.06 % (ss); 49.41 to 50.97 % at the crossings | schematic, divider bench, 20 mismatch samples a corner (CI) |
-| 600 MHz duty, mean +/- 3 sigma (own row) | 47 to 53 % | 50.03 to 51.87 % (tt); 47.67 % slow and cold, 52.26 % fast and hot | schematic, divider bench, 20 samples (CI) |
-| Static phase error after trim | at most 20 ps | 11.4 ps (ss, sample 7) | schematic, pfd_pump bench, 10 mismatch samples a corner (CI) |
-| Lock on transistors | locked | locked at tt, ss and ff, twelve cycles in every period | schematic with the logic co-simulated in the settling run, loop bench (CI) |
-| Reference spur | at most -35 dBc | -37.1 dBc (ff); -40.6 (tt), -55.2 (ss) | schematic, loop bench, last ten periods of the transistor run (CI) |
-| Power at typical | at most 8 mW | 4.12 mW with both outputs into 0.2 pF | schematic, loop bench at tt (CI) |
-| Model against transistors, phase step | at most 20 % | 54.9 % (ss), missed; 19.1 % (tt), 35.2 % (ff) | model against the schematic, loop bench (CI) |
+| Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 50.03 to 50.93 % (ss); 49.25 to 50.90 % at the crossings | schematic, divider bench, 20 mismatch samples a corner (CI) |
+| 600 MHz duty, mean +/- 3 sigma (own row) | 47 to 53 % | 49.99 to 51.84 % (tt); 47.57 % slow and cold, 52.22 % fast and hot | schematic, divider bench, 20 samples (CI) |
+| Static phase error after trim | at most 20 ps | 10.40 ps (ss, sample 7) | schematic, pfd_pump bench, 10 mismatch samples a corner (CI) |
+| Lock on transistors | locked | locked at tt, ss and ff: twelve cycles in every period, every error of the measured window under 50 ps | schematic, loop bench: co-simulated settling run, then the transistor run with the trim of the logic's search, window of pairs 6 to 15 (CI) |
+| Settled window (own row) | first window error within 3 ps of its settled error | 0.59 ps (ff); 6.16 ps (tt) and 12.16 ps (ss), missed | schematic, loop bench, pairs 6 to 15 of the transistor run (CI) |
+| Reference spur | at most -35 dBc | -47.1 dBc (ff); -51.1 (tt), -55.7 (ss) | schematic, loop bench, the ten settled periods of the transistor run ahead of the step, pairs 6 to 15 (CI) |
+| Power at typical | at most 8 mW | 4.12 mW with both outputs into 0.2 pF | schematic, loop bench at tt, pairs 6 to 15 (CI) |
+| Model against transistors, phase step | at most 20 % | 15.9 % (ff); 8.1 % (tt), 12.5 % (ss) | model against the schematic, loop bench, errors and natural intervals after a 60 ps step from lock (CI) |
 | Relock after 100 us of standby | at most 12 cycles | 2 cycles (ff) | model fitted at each corner (CI) |
 | Cold start with band search | at most 20 us | 15.43 us | model, through the logic's own bench (CI) |
-| Integrated jitter, 10 kHz to 25 MHz | at most 10 ps | 1.83 ps (ss), an estimate | model (CI) |
+| Integrated jitter, 10 kHz to 25 MHz | at most 10 ps | 1.82 ps (ss), an estimate | model (CI) |
 | Logic bench failures, reset test | 0, 0 | 0, 0 | RTL against the model in Icarus (CI) |
 | Mux path skew (own row) | at most 8 ps | 6.2 ps (ss); 7.5 ps fast and hot at 1.71 V; 8.13 ps at ff with high passives, missed | schematic, paths bench (CI); `make crossings` |
 | Early capture window (own row) | at least 400 ps | 347.1 ps (tt), missed | schematic, capture bench (CI) |
 | Detector enable, runt on refgate (own row) | at most 100 mV | 0.76 mV fast and hot at 1.71 V | schematic, cmpsync bench (CI) |
+| Fast first pair after a release (own rows) | no flag on the first pair, a flag on the second | met at tt, ss, ff and both crossings, 450 to 1200 ps fast | schematic, pfd_bound bench (CI) |
 | Routing, slack at slow and fast corners | no violation, no negative slack | not built | |
 
 CI means a clean-clone run of `.ci/run` on this tree, in which `signoff run signoff/thalm.toml` (make check) ended SIGNOFF OPEN. It runs every bench at tt (1.80 V, 25 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), the crossing rows slow and cold (ss, 1.71 V, -40 C) and fast and hot at low supply (ff, 1.71 V, 125 C), with 20 fixed-seed mismatch samples for the duty rows and 10 for the static error. Its report is `build/signoff/thalm/spec/table.md`. The reference-stop run is recorded in `doc/long_runs.rst`, the passive crossings in `doc/crossings.rst`, the ring's temperature design in `doc/ring_bias.rst`, the model in `doc/model.rst`, the time-step checks in `doc/loop_time_step.rst`, and each design failure with its cause and fix under `doc/failures/`.
@@ -56,6 +58,8 @@ CI means a clean-clone run of `.ci/run` on this tree, in which `signoff run sign
 ![Phase noise by source at tt, model fitted to the schematic (estimate, CI)](doc/model_phase_noise_tt.png)
 
 ![Model against transistors on the reference step at tt, loop bench on the schematic (CI)](doc/model_step_tt.png)
+
+![Lock from the preset at tt: the co-simulated settling run and the transistor run with its measured window, loop bench on the schematic (CI)](doc/lock_tt.png)
 
 ## Ports
 
@@ -82,14 +86,16 @@ The top subcircuit `thalm` (`circuit/thalm.spice`) only wires the blocks. Codes 
 
 The loop is closed by a restart. The logic makes it in the order below, and the closed-loop bench's settling run co-simulates the logic to make the same restart. With rst_n low and inj_en high, sel is held high and the ring waits at the mux with its output following the reference. The logic raises rst_n on a falling edge of ref_in and pump_en on the rising edge after it, half a reference period before the injected edge. The divider retimes the release on clk's rising edge, which follows that rising edge of ref_in by about 1 ns, so rst_n must reach the divider in the low half of ref_in. A release on either reference edge still starts the count on the same ring edge. The injected edge starts the ring. cmp_en and hold_n rise on the next rising edge of ref_in, so that the first pair the detector sees is the next reference edge and the first natural edge. ref is still high for refbuf's delay at that moment, so cmpsync passes cmp_en to both gates only once ref has fallen. Raise ring_en at least one reference period before the release, because the ring runs slow for its first few nanoseconds.
 
-Every detector pulse ends at a bound timed from the bias (about 540 ps after it starts at tt, never under 300 ps at any corner or crossing), whatever the reference, the ring and sel do. When the bound ends a DN pulse with no reference edge, the missed-reference latch sets ref_lost. ref_lost opens the hold switch, stops the pump and takes injection off without a clock, so the ring runs free on the held vctrl and both outputs keep clocking. When the reference is back, the logic wakes through the same restart with its codes kept, and the calibration preset is not applied again.
+Every detector pulse ends at a bound timed from the bias (its window, from the detector's latch to the expiry, is about 540 ps at tt and never under 300 ps at any corner or crossing), whatever the reference, the ring and sel do. When the bound ends a DN pulse with no reference edge, the missed-reference latch sets ref_lost. The latch is armed only once the first gated reference pulse after a release has ended, because the first pair after a restart carries the calibration's residue and the reconnection step and can lead by more than the bound. The bound still ends that first pulse, and refdet's timer (2 to 3 reference periods) still flags a reference that stops before the first pair. ref_lost opens the hold switch, stops the pump and takes injection off without a clock, so the ring runs free on the held vctrl and both outputs keep clocking. When the reference is back, the logic wakes through the same restart with its codes kept, and the calibration preset is not applied again. A cold start that loses the reference twice while the loop closes reports a failed calibration instead of searching again.
+
+Standby keeps the bias on. The hold switch's guard follows the pump's buffer, which needs the bias, so with the bias off the guard drifts toward the supply and leaks into the loop capacitor (microamps at 125 C). With the bias on, neither ring_en nor preset_en moves vctrl when it rises: 0.015 mV and under 0.05 mV at tt and ff in a run of the top with vctrl held on the loop capacitor (design review, finding Z4).
 
 ## Use
 
 You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog with ngspice's d_cosim support, Yosys, Python 3 with pip, and `signoff`, the project's sign-off tool. The project writes no checks of its own for what signoff judges. Only a run that ends SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
 ```
-make loop CORNER=tt     # closed loop at one corner (tt, ss or ff): settling run, then ten periods on transistors
+make loop CORNER=tt     # closed loop at one corner (tt, ss or ff): settling run, then the trimmed transistor run with a phase step
 make check              # tests of the measurement code and the logic runner, then signoff run on each configuration
 ```
 
@@ -101,7 +107,7 @@ Both commands install the Python packages that the scripts import on first use. 
 | `make model CORNER=tt` | fits the phase-domain model at one corner and prints relock, cold start and jitter |
 | `make relock STANDBY=100us CORNER=tt` | replays the wake on the fit of `make model` after any standby time |
 | `make logic` | the logic's testbench around the model, the reset test and the d_cosim check |
-| `make long CORNER=tt` | runs too long for sign-off (the reference stop), recorded in `doc/long_runs.rst` |
+| `make long` | runs too long for sign-off (the reference stop and the enables' kick on vctrl) at tt, ss and ff, recorded in `doc/long_runs.rst` |
 | `make crossings` | the ring, divider, capture, paths and arbiter benches with passives against transistors, recorded in `doc/crossings.rst` |
 | `make dev-loop TRANSISTOR=ring,divider` | the loop with the named blocks on transistors and the rest behavioural |
 | `python3 bench/crossings.py ring --process ss --res low --cap low --vdd 1.71 --temp 125` | a bench at a crossing that the corners can't express |
@@ -124,9 +130,13 @@ Both commands install the Python packages that the scripts import on first use. 
 
 Every item below stands in `signoff/pending` with its figure and reason.
 
-- The model misses its agreement with the transistors on the phase step at ss and ff (54.9 % at ss against 20 %), after three recorded attempts. The ring's slow drift after a restart and a step, and the pump's delivered charge, are not in the model.
-- The early capture window is 347 to 391 ps against the project's own 400 ps, so a natural edge 400 ps late is not injected cleanly (slow_start). The wider tap buffer that the 600 MHz duty needs slow and cold cost about 40 ps of it at tt.
+- The transistor run's measured window is settled at ff but not at tt and ss (first error 6.2 and 12.2 ps from the settled error, against 3 ps): the transistor ring's cycle creeps by about 1.5 ps over its first 400 ns from the operating point, and the node that carries it has not been found.
+- The early capture window is 347 to 391 ps against the project's own 400 ps, so a natural edge 400 ps late is not injected cleanly (slow_start).
 - The path skew reads 8.13 ps in the top band at ff with high passives, against the project's own 8 ps, in `make crossings`. The sign-off tool can't set passives against transistors, so those crossings run outside CI.
 - A lost reference moves vctrl 31 to 33 mV against the project's own 5 mV; one bounded pulse is the floor.
 - make check takes more than the 150 CPU-minutes that a 2-core machine allows, most of it in the loop.
 - Not built yet: the logic's stock flow and its rows, the ring's layout and its fault, the transistor wake run and the datasheet.
+
+Limits of the benches, under which no row fails:
+
+- The pump bench (pfd_pump) and the capture testbench pick their own band by interpolating between bands 0 and 15 (geometrically in the pump bench, linearly in period in the capture testbench), and the bank follows neither exactly. At tt the pump bench measures the static error in band 9 where the logic's search picks band 11, and the capture testbench inside the model bench measures W one band (tt) and two bands (ff) above the loop's band (design failure note "Pump bench timed its band's high end before the bias settled", and the model's results in `doc/model.rst`).

@@ -25,7 +25,7 @@ The logic calibrates the loop, closes it through a restart, trims the pump offse
 | `bias_en`, `ring_en`, `inj_en`, `rst_n`, `cmp_en`, `pump_en`, `hold_n`, `preset_en` | out | analog controls, each from a register |
 | `locked` | out | lock, as in STATUS |
 
-Every output comes from a register clocked on the rising edge of `ref_in`, half a period away from the injected edge (the falling edge of `ref_in`, because refbuf inverts). `cmp_en`, `pump_en` and `hold_n` are also gated low by the lost-reference flag.
+Every output comes from a register clocked on the rising edge of `ref_in`, half a period away from the injected edge (the falling edge of `ref_in`, because refbuf inverts). `inj_en`, `cmp_en`, `pump_en` and `hold_n` are also gated low by the lost-reference flag.
 
 ## Registers
 
@@ -56,7 +56,7 @@ An override skips its search and drives the written code. All registers clear on
 | RUN | 8 | bias, ring, inj, rst_n, cmp, pump, hold | sleep, recalibrate or loss of lock |
 | WAKE | 9 | as RUN | the wake rule confirms lock, or reports it lost |
 | OPEN | 10 | bias, ring, inj, rst_n, pump | next cycle |
-| DISABLE | 11 | bias, ring, inj, rst_n | next cycle, to STANDBY, PARK or CALIBRATE |
+| DISABLE | 11 | bias, ring, inj, rst_n | next cycle, to STANDBY, PARK, CALIBRATE or FAILED |
 | STANDBY | 12 | bias, inj | sleep is cleared and the reference has been back for 4 cycles |
 | FAILED | 13 | bias, ring, rst_n, preset | recalibrate |
 
@@ -68,7 +68,7 @@ The restart follows the order of the top level's restart. The ring waits at the 
 
 The band search sets the preset to code 16 and decides the band bit by bit, starting at band 8, from counts of div3 over 16-cycle windows after 4 cycles of settling. A bit is kept unless the ring counts fast (more than 4 edges a cycle). It then takes the nearer of the last band kept and the band above it, both of which it has counted. The preset search does the same for code[4:0] with 32-cycle windows for the top three bits and 64-cycle windows for the last two, after 16 cycles of settling each. The preset string settles with a time constant of about 130 ns on 5 pF, so 4 cycles would leave a step of several taps unsettled. The search ends with the pair of adjacent codes around the target, counted over 64 cycles (one or two more windows when the search has not counted them at that length), and keeps the nearer.
 
-The calibration fails when the better code of the pair is further from the target than half the count difference between the two codes (one tap) plus one count, or when the trim search ends at a rail. A failed preset search parks the logic in FAILED with the ring running free and STATUS bit 3 set. A trim at a rail sets the bit and lets the loop run.
+The calibration fails when the better code of the pair is further from the target than half the count difference between the two codes (one tap) plus one count, when the trim search ends at a rail, or when the reference is lost twice while the loop closes. A failed preset search parks the logic in FAILED with the ring running free and STATUS bit 3 set. A trim at a rail sets the bit and lets the loop run. The third case is described under the lost reference below.
 
 The trim search runs after 50 cycles of settling on the offset-binary code, top bit first. Each step waits 24 cycles and counts `early` over 16 cycles, and keeps the bit while most decisions say that feedback is late. A search that ends at the bottom code takes one more vote there, which tells a crossing between the two lowest codes from a trim that runs out of range.
 
@@ -76,7 +76,11 @@ The trim search runs after 50 cycles of settling on the offset-binary code, top 
 
 Lock is asserted after 16 successive cycles in the window and dropped after 4 successive cycles out of it, or when the reference is lost. Through standby the detector is frozen and `locked` holds its value. After a restart, lock is confirmed by 4 successive in-window cycles within the first 12 comparisons, or lost lock is reported at the twelfth. A loss of lock in RUN restarts the loop with its codes. After two failed wakes in a row the logic recalibrates from the band search.
 
-`ref_lost` sets a flag without a clock, because the clock is what has gone. The flag holds `cmp_en`, `pump_en` and `hold_n` low until the sequencer has parked the loop in STANDBY and seen the reference present for 4 cycles (`ref_lost` low after a two-flop synchronizer). The wake then runs the restart with the kept codes. A reference loss inside the first cycles of a wake counts as a failed wake, because the detector's missed-reference latch also fires on a ring that is more than the pump pulse bound fast.
+`ref_lost` sets a flag without a clock, because the clock is what has gone. The flag holds `inj_en`, `cmp_en`, `pump_en` and `hold_n` low until the sequencer has parked the loop in STANDBY and seen the reference present for 4 cycles (`ref_lost` low after a two-flop synchronizer). The wake then runs the restart with the kept codes. Injection is held off too, because the detector's timer drops `ref_lost` on the first returning edge, and with the divider running free the mux would otherwise inject again before the restart.
+
+The detector's missed-reference latch is armed from the second compared pair after a release. The first pair carries the whole error of the restart (the calibration's residue plus the reconnection step), so a ring more than the pump pulse bound fast only has its DN pulse ended by the bound there. From the second pair on, the latch also fires on a ring that is still more than the bound fast, as it does on a stopped reference, and the logic can't tell the two apart. A real loss at the first pair is caught by the detector's timer (about 2.5 reference periods without an edge).
+
+A reference loss in the CLOSE or WAKE state of a wake counts as a failed wake, so two in a row lead to a recalibration. A cold start that loses the reference in CLOSE or SETTLE parks in STANDBY and, once the reference is back, starts again from the band search. The second such loss (`LOSS_LIMIT`) ends the cold start in FAILED with STATUS bit 3 set, because a calibration that leaves the ring beyond the bound would otherwise repeat the band search without end. The count clears when the trim search finishes, on a recalibration requested from the host or by the failed-wake rule, and when enable is cleared. In FAILED the flag clears once the reference has been present for 4 cycles. The missed-reference latch itself clears only while `rst_n` is low, so after a loss that the latch caught, a recalibration passes through STANDBY first.
 
 ## Timing constants
 
@@ -88,6 +92,7 @@ Lock is asserted after 16 successive cycles in the window and dropped after 4 su
 | `SETTLE_CYCLES` | thalm_ctrl | 50 | ref_in |
 | `REF_OK_CYCLES` | thalm_ctrl | 4 | ref_in |
 | `RESTART_LIMIT` | thalm_ctrl | 2 | failed wakes |
+| `LOSS_LIMIT` | thalm_ctrl | 2 | reference losses in a cold start |
 | `BAND_SETTLE`, `BAND_WINDOW` | band_search | 4, 16 | ref_in |
 | `PRESET_SETTLE`, `PRESET_WINDOW`, `FINE_WINDOW` | band_search | 16, 32, 64 | ref_in |
 | `EDGES_PER_CYCLE` | band_search | 4 | div3 edges at 600 MHz |
@@ -97,4 +102,4 @@ Lock is asserted after 16 successive cycles in the window and dropped after 4 su
 
 ## Synthesis
 
-Yosys reads the RTL with read_slang and synthesizes `thalm_ctrl` without warnings. A generic `synth -top thalm_ctrl` gives 2184 cells. Mapped to sky130_fd_sc_hd at tt (dfflibmap and abc), it gives 1968 cells of 18232 um2, 337 of them flip-flops. The lost-reference flag is the only register with an asynchronous set from a signal other than `por_n`. The div3 counter runs at the ring rate over three, which is about 300 MHz in the top band of the drawn ring, so the flow needs it as a clock of its own.
+Yosys reads the RTL with read_slang and synthesizes `thalm_ctrl` without warnings. A generic `synth -top thalm_ctrl` gives 2218 cells. Mapped to sky130_fd_sc_hd at tt (dfflibmap and abc), it gives 2020 cells of 18458 um2, 341 of them flip-flops. The lost-reference flag is the only register with an asynchronous set from a signal other than `por_n`. The div3 counter runs at the ring rate over three, which is about 300 MHz in the top band of the drawn ring, so the flow needs it as a clock of its own.

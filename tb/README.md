@@ -6,7 +6,14 @@ You run everything with `make logic`, which runs the runner's tests, loads the l
 
 ## Model
 
-Time error e at the detector is positive when feedback is late. Each reference period the model computes the natural error from the ring frequency, applies the mux capture, lets the pump move vctrl by the clipped error plus the reset-overlap term, and sets `early` and `in_window`. In standby the held vctrl droops by the leakage, and the hold switch adds `reconnect_v` when it closes. The ring runs free, with div3 at a third of its frequency, whenever injection is off or the reference is lost.
+Time error e at the detector is positive when feedback is late. Each reference period the model computes the natural error from the ring frequency, applies the mux capture, lets the pump move vctrl by the clipped error plus the reset-overlap term, and sets `early` and `in_window`. The injected edge is delayed by `injection_slope` times the natural edge's lead, clamped at `injection_range_s`, and the delay moves the next period's natural edge:
+
+```
+e[k]       = ratio / f(mean vctrl) - tref[k] + carry[k] + shift[k]
+shift[k+1] = -injection_slope * clamp(e[k], -injection_range_s, +injection_range_s)
+```
+
+The shift is zero in the first period after a restart, and carry is the excess of a reference earlier than `capture_early_s`. In standby the held vctrl droops by the leakage, and the hold switch adds `reconnect_v` when it closes. The ring runs free, with div3 at a third of its frequency, whenever injection is off or the reference is lost.
 
 | Name | Typical | Meaning |
 |---|---|---|
@@ -16,6 +23,7 @@ Time error e at the detector is positive when feedback is late. Each reference p
 | `vmid_v`, `kvco_hz_per_v`, `speed` | 0.85, 300e6, 1.0 | ring tuning, and a scale on every ring frequency |
 | `icp_a`, `cloop_f` | 150e-6, 5e-12 | pump current and loop capacitor |
 | `capture_early_s`, `capture_late_s` | 450e-12, 700e-12 | mux capture window |
+| `injection_slope`, `injection_range_s` | 0.2, 100e-12 | move of the next natural edge per second by which the natural edge comes early, and the error at which it stops growing; the plan's 0.2, where the model bench measures 0.031 to 0.051 |
 | `bound_s`, `reset_s` | 500e-12, 200e-12 | pump pulse bound and detector reset overlap |
 | `pump_mismatch`, `trim_step` | 0.0, 0.012 | untrimmed offset and trim step, as fractions of Icp |
 | `arbiter_offset_s`, `window_s` | 0.0, 100e-12 | arbiter offset and lock window half-width |
@@ -23,7 +31,7 @@ Time error e at the detector is positive when feedback is late. Each reference p
 | `preset_low_v`, `preset_high_v`, `preset_taps` | 0.5, 1.2, 32 | preset string |
 | `vctrl_low_v`, `vctrl_high_v` | 0.5, 1.2 | vctrl window |
 
-The model also plays the reference detector. Its timer raises `ref_lost` 2.5 periods after the last reference edge and drops it 0.1 ns after the first returning edge. Its missed-reference latch sets when a natural edge meets no reference edge within the pulse bound, drains one bounded pulse from vctrl, and clears while `rst_n` is low. The model counts an error of the restart order (`rst_n` released in the high half of `ref_in` or less than a period after `ring_en`, `cmp_en` high at the starting edge or rising while `ref` is high, the hold switch closed with the pump disabled), and every case must end with none.
+The model also plays the reference detector. Its timer raises `ref_lost` 2.5 periods after the last reference edge and drops it 0.1 ns after the first returning edge. When a compared natural edge meets no reference edge within the pulse bound, the bound ends its DN pulse. From the second compared pair after a release on, this sets the missed-reference latch, which drains that one bounded pulse from vctrl and clears while `rst_n` is low. At the first pair it sets nothing, and the pair's charge is taken as -`icp_a` x `bound_s` when its reference edge comes, or when the timer fires if none comes. The model counts an error of the restart order (`rst_n` released in the high half of `ref_in` or less than a period after `ring_en`, `cmp_en` high at the starting edge or rising while `ref` is high, the hold switch closed with the pump disabled), and every case must end with none.
 
 ## Parameter files
 
@@ -31,12 +39,13 @@ A parameter file holds one `name value` pair a line, in SI units, and `#` starts
 
 | Name | Meaning |
 |---|---|
-| `bench_case` | `cold_start` (default), `sleep`, `ref_stuck`, `trim_sweep`, `trim_start`, `speed_step`, `override` or `cal_fail` |
+| `bench_case` | `cold_start` (default), `sleep`, `ref_stuck`, `trim_sweep`, `trim_start`, `speed_step`, `override`, `cal_fail`, `restart_residue`, `beyond_bound`, `lost_twice` or `first_pair_loss` |
 | `bench_sleep_s` | standby time |
 | `bench_expect_lost` | 1 when the wake must report lost lock |
 | `bench_stuck_s`, `bench_ref_level` | time and level of a stuck reference |
 | `bench_sweep_step`, `bench_sweep_points` | change of `pump_mismatch` between recalibrations, and the number of points |
-| `bench_start_error_s` | first error forced at the closing restart |
+| `bench_start_error_s` | first error forced at the closing restart (`trim_start`), or the first pair of every closing restart (`lost_twice`) |
+| `bench_beyond_s` | lead of the first pair beyond the pulse bound (`beyond_bound`) |
 | `bench_speed_step` | factor on `speed` once the loop is locked |
 
 To run one file, for example a fitted parameter set, use `python3 tb/run.py --params FILE --case cold_start`. It compiles once into `build/logic/` and prints the case's figures, among them `cold_lock_us` (enable to lock, in microseconds) and `relock_cycles` (comparisons after the closing restart until the error stays under 50 ps). `cold_lock_us` is not printed when the case never locks.
@@ -53,6 +62,10 @@ To run one file, for example a fitted parameter set, use `python3 tb/run.py --pa
 | `speed_step` | lost lock within 8 comparisons; then either relocked with error under 2.5 ps, or a calibration failure flagged in band 0 |
 | `override` | locked with the written codes driven, error under 2.5 ps |
 | `cal_fail` | calibration failure flagged within 40 us and in STATUS, lock never reported |
+| `restart_residue` | vctrl is set in PARK so that the ring runs fast by half a preset tap plus one count of the 64-cycle window, the worst residue the calibration accepts, and the model adds the reconnection step: every cold-start check but the first error, no reference loss. After `bench_sleep_s` of standby the wake starts the same way: no lost lock, locked by the twelfth comparison, no reference loss, error under 50 ps within 12 |
+| `beyond_bound` | the first pair after the closing restart is `bench_beyond_s` beyond the bound: every cold-start check but the first error, first pair ended by the bound, second pair inside it, no reference loss |
+| `lost_twice` | the reference stops for `bench_stuck_s` in SETTLE, twice, or every closing restart starts at `bench_start_error_s`: calibration failure flagged, STATUS reads bit 3 in state 13, state and restart count unchanged over 1000 cycles, lock never reported, two reference losses |
+| `first_pair_loss` | the reference stops high just after the rising edge that enables the detector: loss within 3 periods, caught by the timer with the latch clear and the first DN pulse ended by the bound. After `bench_stuck_s`, locked within 60 us through a new calibration (two restarts in all), no calibration failure, reference loss in STATUS |
 | every case | no escape from the capture (except `speed_step`), no restart-order error |
 
 ## Results
@@ -62,31 +75,46 @@ The figures come from `python3 tb/run.py`, the RTL against the model with the pa
 | Case | Scenario | Lock (us) | Relock cycles | First error (ps) | Static error (ps) | Missed checks |
 |---|---|---|---|---|---|---|
 | `typical` | typical loop | 15.43 | 2 | 67.3 | 0.0 | 0 of 10 |
-| `gain_low` | G = 0.11 | 15.43 | 4 | 67.3 | 0.0 | 0 of 10 |
-| `gain_high` | G = 0.61 | 15.43 | 2 | 67.3 | 2.0 | 0 of 10 |
-| `kvco_low` | 180 MHz/V, 600 MHz midway between taps | 17.05 | 3 | 67.6 | 0.0 | 0 of 10 |
-| `kvco_high` | 420 MHz/V, midway between taps | 17.05 | 4 | 156.9 | 2.0 | 0 of 10 |
-| `preset_midway` | 300 MHz/V, midway between taps | 17.05 | 4 | -111.0 | 2.0 | 0 of 10 |
-| `code_low_end` | lock at code 0.3 of band 0 | 17.05 | 3 | 82.1 | 2.0 | 0 of 10 |
-| `code_high_end` | lock at code 30.7 of band 15 | 15.43 | 2 | -57.6 | 2.0 | 0 of 10 |
-| `speed_fast` | ring 5 % fast | 15.43 | 1 | -10.3 | 2.0 | 0 of 10 |
-| `speed_slow` | ring 5 % slow | 15.43 | 1 | -44.1 | 2.0 | 0 of 10 |
+| `gain_low` | G = 0.11 | 15.43 | 2 | 67.3 | 0.0 | 0 of 10 |
+| `gain_high` | G = 0.61 | 15.43 | 2 | 67.3 | 2.4 | 0 of 10 |
+| `kvco_low` | 180 MHz/V, 600 MHz midway between taps | 17.05 | 2 | 67.6 | 0.0 | 0 of 10 |
+| `kvco_high` | 420 MHz/V, midway between taps | 17.05 | 3 | 156.9 | 2.4 | 0 of 10 |
+| `preset_midway` | 300 MHz/V, midway between taps | 17.05 | 4 | -111.0 | 2.4 | 0 of 10 |
+| `code_low_end` | lock at code 0.3 of band 0 | 17.05 | 2 | 82.1 | 0.0 | 0 of 10 |
+| `code_high_end` | lock at code 30.7 of band 15 | 15.43 | 2 | -57.6 | 2.4 | 0 of 10 |
+| `speed_fast` | ring 5 % fast | 15.43 | 1 | -10.3 | 2.4 | 0 of 10 |
+| `speed_slow` | ring 5 % slow | 15.43 | 1 | -44.1 | 2.4 | 0 of 10 |
 | `sleep_plain` | 100 us standby, 0.3 nA | 15.43 | 2 after the wake | 58.4 at the wake | 0.0 | 0 of 15 |
 | `sleep_offset` | 100 us standby, 40 mV droop, G = 0.11 | 15.43 | lost lock at cycle 12 | 395.7 at the wake | 0.0 | 0 of 14 |
 | `ref_stuck_high` | reference high for 20 us | 15.43 | 5 after the return | 158.4 at the return | 0.0 | 0 of 19 |
 | `ref_stuck_low` | reference low for 20 us | 15.43 | 5 after the return | 158.4 at the return | 0.0 | 0 of 19 |
-| `trim_up` | untrimmed -30 to +30 ps | 16.23 | | | 0.0 to 2.0 | 2 of 34 |
-| `trim_down` | untrimmed +30 to -30 ps | 15.43 | | | 0.0 to 2.0 | 2 of 34 |
-| `trim_start_late` | closed 700 ps slow, +20 ps untrimmed | 16.07 | | 700 | under 2.5 | 0 of 7 |
-| `trim_start_early` | closed 700 ps fast, -20 ps untrimmed | 25.33 | | -700 | under 2.5 | 0 of 7 |
+| `trim_up` | untrimmed -30 to +30 ps | 15.43 | | | 0.0 to 2.4 | 0 of 34 |
+| `trim_down` | untrimmed +30 to -30 ps | 15.43 | | | 0.0 to 2.4 | 0 of 34 |
+| `trim_start_late` | closed 700 ps slow, +20 ps untrimmed | 16.07 | | 700 | 0.8 | 0 of 7 |
+| `trim_start_early` | closed 700 ps fast, -20 ps untrimmed | 25.35 | | -700 | 1.6 | 0 of 7 |
 | `lock_loss_step` | 2 % fast after lock, within the tuning | 15.43 | lost lock at 4, relocked in band 5 | 67.3 | 0.0 | 0 of 11 |
-| `window_end_fast` | 5 % fast after lock at the bottom of band 0 | 17.05 | lost lock at 1, failure flagged | 82.1 | 2.0 | 0 of 11 |
+| `window_end_fast` | 5 % fast after lock at the bottom of band 0 | 17.05 | reference loss at the next pair, failure flagged | 82.1 | 0.0 | 0 of 11 |
 | `override` | codes written by the host | 4.15 | | | under 2.5 | 0 of 5 |
 | `cal_fail` | ring too slow in every band | | | | | 0 of 5 |
+| `restart_residue_tt` | tt fit, residue -205.2 ps, reconnection +2.5 mV | 15.43 | 4 after the wake | -225.4, and at the wake | 1.6 | 0 of 18 |
+| `restart_residue_ss` | ss fit, residue -187.4 ps, reconnection +1.4 mV | 15.43 | 4 after the wake | -197.2, and at the wake | 0.1 | 0 of 18 |
+| `restart_residue_ff` | ff fit, residue -216.6 ps, reconnection +9.1 mV | 15.43 | 4 after the wake | -296.9, and at the wake | 0.3 | 0 of 18 |
+| `restart_residue_cold` | slow and cold fit, residue -221.2 ps, reconnection +5.4 mV | 17.05 | 7 after the wake | -273.4, and at the wake | 2.2 | 0 of 18 |
+| `restart_residue_hot` | fast and hot fit, residue -184.9 ps, reconnection -7.1 mV | 15.43 | 2 after the wake | -135.9, and at the wake | 0.8 | 0 of 18 |
+| `beyond_bound_tt` | tt fit, bound 784.9 ps | 15.43 | | -814.9, then -580.3 | 1.6 | 0 of 14 |
+| `beyond_bound_ss` | ss fit, bound 906.0 ps | 15.43 | | -936.0, then -708.9 | 0.1 | 0 of 14 |
+| `beyond_bound_ff` | ff fit, bound 687.3 ps | 15.43 | | -717.3, then -497.7 | 0.3 | 0 of 14 |
+| `beyond_bound_cold` | slow and cold fit, bound 1167.6 ps | 17.05 | | -1197.6, then -970.1 | 2.2 | 1 of 14 |
+| `beyond_bound_hot` | fast and hot fit, bound 580.5 ps | 15.43 | | -610.5, then -327.4 | 0.8 | 0 of 14 |
+| `lost_twice` | reference stopped for 2 us in SETTLE, twice | | | | | 0 of 10 |
+| `lost_twice_fast` | every closing restart 680 ps fast, bound 500 ps | | | | | 0 of 11 |
+| `first_pair_loss` | reference stopped high before the first compared pair | | | | | 0 of 9 |
 
-Two cases miss, both at the +30 ps point of the trim sweep. An untrimmed error of +30 ps needs exactly the top trim code (+15 steps of 2 ps), the arbiter's vote there is a tie, and the search ends at the rail and flags the calibration, although the static error is 0.0 ps. The trim range has to reach past 30 ps on both sides to meet this criterion. The far-start case on the fast side locks only after a fresh calibration, because a ring 700 ps fast sets the missed-reference latch at the closing restart, so its lock time (25.3 us) is over the cold-start row. The reset test reports `unknown_outputs = 0`.
+The fitted cases (`restart_residue_*` and `beyond_bound_*`) take every model parameter from the `model` bench at their corner, except the capture window, which comes from the `capture` bench at the same corner (`w_early_ps` and `w_late_ps`). The fitted `capture_early_s` is the lead of sel over the natural edge, not the measured window, and `capture_late_s` is not fitted. Each file names both runs. The residue is the frequency of half a preset tap plus one count, converted to an error at the corner's ring, and the first error adds the share of the reconnection step that the ring's lag passes. The reconnection step is negative fast and hot, so there the first pair is less fast than the residue.
 
-Not covered here: starting errors beyond 700 ps, a non-zero arbiter offset, and preset settling, which the model takes as instant.
+One case misses. In `beyond_bound_cold` the natural edge escapes the capture, because the slow and cold bound (1167.6 ps) is longer than the late capture window there (1062.3 ps), so a first pair beyond the bound is also beyond the window. The loop still locks without a reference loss. The far-start case on the fast side locks only after a fresh calibration, because a ring 700 ps fast is still more than the bound fast at the second pair, which sets the missed-reference latch, so its lock time (25.35 us) is over the cold-start row. The reset test reports `unknown_outputs = 0`.
+
+Not covered here: starting errors beyond 700 ps on the slow side, a non-zero arbiter offset, and preset settling, which the model takes as instant.
 
 ## Co-simulation
 
