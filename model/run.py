@@ -134,7 +134,9 @@ def logic_bench(params_path, names):
     """Run the logic's own bench on a fitted set in its cold start, and read the named figures."""
     if not LOGIC_BENCH.is_file():
         raise RunFailed(f"{LOGIC_BENCH}: no such file, so the cold start can't run")
-    done = subprocess.run([sys.executable, str(LOGIC_BENCH), "--params", str(params_path), "--case", "cold_start"],
+    # Compile into the run's own folder, so that runs at other corners share no build
+    done = subprocess.run([sys.executable, str(LOGIC_BENCH), "--params", str(params_path), "--case", "cold_start",
+                           "--build", str(params_path.parent / "logic")],
                           cwd=ROOT, capture_output=True, text=True)
     for line in done.stdout.splitlines():
         say(f"logic: {line}")

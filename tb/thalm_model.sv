@@ -76,7 +76,7 @@ module thalm_model (
   endfunction
 
   initial begin
-    reg [8*256-1:0] path;
+    reg [8*1024-1:0] path;
     reg [8*256-1:0] line;
     reg [8*24-1:0] name, text, extra;
     integer file, fields, index, line_number;
