@@ -88,7 +88,7 @@ The loop is closed by a restart. The logic makes it in the order below, and the 
 
 Every detector pulse ends at a bound timed from the bias (its window, from the detector's latch to the expiry, is about 540 ps at tt and never under 300 ps at any corner or crossing), whatever the reference, the ring and sel do. When the bound ends a DN pulse with no reference edge, the missed-reference latch sets ref_lost. The latch is armed only once the first gated reference pulse after a release has ended, because the first pair after a restart carries the calibration's residue and the reconnection step and can lead by more than the bound. The bound still ends that first pulse, and refdet's timer (2 to 3 reference periods) still flags a reference that stops before the first pair. ref_lost opens the hold switch, stops the pump and takes injection off without a clock, so the ring runs free on the held vctrl and both outputs keep clocking. When the reference is back, the logic wakes through the same restart with its codes kept, and the calibration preset is not applied again. A cold start that loses the reference twice while the loop closes reports a failed calibration instead of searching again.
 
-Standby keeps the bias on. The hold switch's guard follows the pump's buffer, which needs the bias, so with the bias off the guard drifts toward the supply and leaks into the loop capacitor (microamps at 125 C). With the bias on, neither ring_en nor preset_en moves vctrl when it rises: 0.015 mV and under 0.05 mV at tt and ff in a run of the top with vctrl held on the loop capacitor (design review, finding Z4).
+Standby keeps the bias on. The hold switch's guard follows the pump's buffer, which needs the bias, so with the bias off the guard drifts toward the supply and leaks into the loop capacitor (microamps at 125 C). With the bias on, neither enable kicks vctrl when it rises: ring_en moves it by at most 0.038 mV and preset_en by at most 0.54 mV at tt, ss, ff and fast and hot at 1.71 V, in a run of the top with vctrl on the loop capacitor (`make long`, bench enable_kick, schematic, recorded in `doc/long_runs.rst`; design review, finding Z4).
 
 ## Use
 
