@@ -34,6 +34,8 @@ def subcircuit_ports(text, name):
         return None
     words = match[1].replace("\n+", " ").split()
     return [word for word in words if "=" not in word and word.lower() != "params:"]
+
+
 CORNERS = {"tt": (1.80, 25.0, "tt"), "ss": (1.71, 125.0, "ss"), "ff": (1.89, -40.0, "ff")}
 
 
@@ -87,8 +89,8 @@ class Setup:
         combined = pdk / "libs.tech/combined"
         workdir = pathlib.Path(workdir).resolve()
         workdir.mkdir(parents=True, exist_ok=True)
-        kit_cells = workdir / "kit_cells.spice"
-        kit_cells.write_text(kit_subcircuits(pdk / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", kit_cells()))
+        cells_path = workdir / "kit_cells.spice"
+        cells_path.write_text(kit_subcircuits(pdk / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", kit_cells()))
         rescap = f"res_{passives[1]}__cap_{passives[1]}"
         header = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
         header += [f".include {combined}/continuous/{name}.spice" for name in (
@@ -97,7 +99,7 @@ class Setup:
         header += [f".include {combined}/corners/{process}.spice", f".include {combined}/corners/{process}/specialized_cells.spice",
                    f".include {combined}/rescap/{rescap}.spice", f".include {combined}/rescap/{rescap}__lin.spice",
                    ".option method=trap", f".temp {temp}", f".param vdd={vdd}"]
-        netlist = [f'.include "{kit_cells}"'] + [f'.include "{ROOT / "circuit" / (block + ".spice")}"' for block in blocks]
+        netlist = [f'.include "{cells_path}"'] + [f'.include "{ROOT / "circuit" / (block + ".spice")}"' for block in blocks]
         return cls(workdir, corner, vdd, temp, header, netlist)
 
     def at(self, vdd=None, temp=None):

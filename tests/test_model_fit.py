@@ -264,7 +264,7 @@ def test_band_search_window_too_short_fails():
         blocks.measure_tuning(ring, print, neighbour_ends=False)
 
 
-# Injection delay against the lead
+# Injection delay against how early the natural edge comes
 
 @pytest.mark.parametrize("slope", [0.2, -0.1, 0.35])
 def test_injection_fit_known_slope(slope):
@@ -398,3 +398,11 @@ def test_bench_config_missing_or_doubled_fails(tmp_path, text):
     config.write_text(text)
     with pytest.raises(RunFailed):
         bench_config("model", config)
+
+
+def test_development_setup_copies_the_kit_cells(tmp_path):
+    from model.spice import Setup
+    setup = Setup.development(tmp_path, "tt", ["ring"])
+    text = (tmp_path / "kit_cells.spice").read_text().lower()
+    assert ".subckt sky130_fd_sc_hd__buf_2 " in text and ".subckt sky130_fd_sc_hd__or2_2 " in text
+    assert any("kit_cells.spice" in line for line in setup.netlist_lines)
