@@ -480,10 +480,9 @@ def logic_times(setup, vvp, band, code):
         if later.size == 0:
             raise RunFailed(f"the logic alone gave no {name} edge within 2 us")
         found[name] = float(later[0])
-    for name, crossings in (("bias", rises[3]),):
-        if crossings.size == 0 or crossings[0] > found["release"]:
-            raise RunFailed(f"the logic alone did not raise {name}_en before the release")
-        found[name] = float(crossings[0])
+    if rises[3].size == 0 or rises[3][0] > found["release"]:
+        raise RunFailed("the logic alone did not raise bias_en before the release")
+    found["bias"] = float(rises[3][0])
     say("logic alone: " + ", ".join(f"{name} at {value * 1e9:.1f} ns" for name, value in found.items()))
     return found
 
@@ -568,9 +567,9 @@ def analyse(path, vdd, timeline, spur_periods=None, naturals=False):
     With naturals, also each period's natural interval (natural_intervals).
     """
     time_axis, table = edges.read_wrdata(path, singlescale=True)
-    if table.shape[1] != 10:
-        raise edges.MeasurementError(f"{path}: {table.shape[1]} vectors, expected 10")
-    refg, fbg, clk, clk600, clk200, vctrl, supply, sel, ref, n0 = (table[:, index] for index in range(10))
+    if table.shape[1] != len(VECTORS.split()):
+        raise edges.MeasurementError(f"{path}: {table.shape[1]} vectors, expected {len(VECTORS.split())}")
+    refg, fbg, clk, clk600, clk200, vctrl, supply, sel, ref, n0 = table.T
     threshold = vdd / 2
     ref_edges = edges.crossings(time_axis, refg, threshold, "rising")
     fb_edges = edges.crossings(time_axis, fbg, threshold, "rising")
@@ -770,7 +769,7 @@ def run_loop(setup, fit, time_step=TIME_STEP, logic_root=None, settle_time_step=
         "errors_s": locked["errors_s"], "naturals_s": locked["naturals_s"], "counts": locked["counts"],
         "window_errors_s": locked["window_errors_s"], "window_offset_s": locked["window_offset_s"],
         "window_static_s": locked["window_static_s"], "window": (SETTLE_LEAD, STEP_INDEX), "trim": trim,
-        "release_offset_v": settle.get("release_offset_v", math.nan), "step_s": STEP_DELAY,
+        "release_offset_v": settle["release_offset_v"], "step_s": STEP_DELAY,
         "step_period": STEP_INDEX, "locked": locked["locked"], "spur_dbc": locked["spur_dbc"],
         "power_mw": locked["power_mw"], "step_jump_s": locked["step_jump_s"],
         "step_correction_s": locked["step_correction_s"], "step_vctrl_v": locked["step_vctrl_v"],
@@ -948,13 +947,18 @@ def read_parameters(path):
     return values
 
 
+def window_message(result):
+    """The measured window's errors and how far its first error lies from the settled one."""
+    first, last = result["window"]
+    return (f"measured window, pairs {first} to {last - 1} (ps): "
+            f"{[round(float(value) * 1e12, 1) for value in result['window_errors_s']]}; first "
+            f"{result['window_offset_s'] * 1e12:.2f} ps from the settled {result['window_static_s'] * 1e12:.2f} ps")
+
+
 def print_figures(result, started, cpu_started):
     errors = result["errors_s"]
     say(f"errors per period (ps): {[round(float(value) * 1e12, 1) for value in errors]}")
-    first, last = result["window"]
-    say(f"measured window, pairs {first} to {last - 1} (ps): "
-        f"{[round(float(value) * 1e12, 1) for value in result['window_errors_s']]}; first "
-        f"{result['window_offset_s'] * 1e12:.2f} ps from the settled {result['window_static_s'] * 1e12:.2f} ps")
+    say(window_message(result))
     say(f"ring cycles per period: {result['counts'].tolist()}")
     say(f"reference {result['step_s'] * 1e12:.0f} ps late at pair {result['step_period']}: error moved "
         f"{result['step_jump_s'] * 1e12:.1f} ps, next error {result['step_correction_s'] * 1e12:+.1f} ps from before, "

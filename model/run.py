@@ -265,13 +265,9 @@ def loop_figures(setup, fit, extra):
     errors = compare.checked_errors(result["errors_s"], "transistor errors")
     save_step(setup.workdir, errors, result["naturals_s"], float(result["step_s"]), int(result["step_period"]), trim)
     value = step_figures(setup.workdir, fit, extra["band"])
-    first, last = result["window"]
     say(f"settling run errors (ps): {np.round(np.asarray(result['settle_errors_s']) * 1e12, 1).tolist()}")
     say(f"vctrl at the settling run's release {result['release_offset_v'] * 1e3:+.2f} mV from the preset tap")
-    say(f"transistor errors of the measured window, pairs {first} to {last - 1} (ps): "
-        f"{np.round(np.asarray(result['window_errors_s']) * 1e12, 1).tolist()}")
-    say(f"first window error {result['window_offset_s'] * 1e12:.2f} ps from the settled "
-        f"{result['window_static_s'] * 1e12:.2f} ps; spur and power over the same window")
+    say(module.window_message(result) + "; spur and power over the same window")
     print(f"locked = {int(bool(result['locked']))}")
     print(f"spur_dbc = {float(result['spur_dbc']):.2f}")
     print(f"power_mw = {float(result['power_mw']):.3f}")
