@@ -110,7 +110,7 @@ The figures come from `python3 tb/run.py`, the RTL against the model with the pa
 | `lost_twice_fast` | every closing restart 680 ps fast, bound 500 ps | | | | | 0 of 11 |
 | `first_pair_loss` | reference stopped high before the first compared pair | | | | | 0 of 9 |
 
-The fitted cases (`restart_residue_*` and `beyond_bound_*`) take every model parameter from the `model` bench at their corner, except the capture window, which comes from the `capture` bench at the same corner (`w_early_ps` and `w_late_ps`). The fitted `capture_early_s` is the lead of sel over the natural edge, not the measured window, and `capture_late_s` is not fitted. Each file names both runs. The residue is the frequency of half a preset tap plus one count, converted to an error at the corner's ring, and the first error adds the share of the reconnection step that the ring's lag passes. The reconnection step is negative fast and hot, so there the first pair is less fast than the residue.
+The fitted cases (`restart_residue_*` and `beyond_bound_*`) take every model parameter from the `model` bench at their corner, except the capture window, which comes from the `capture` bench at the same corner (`w_early_ps` and `w_late_ps`). The fitted `capture_early_s` is how far sel rises ahead of the natural edge, not the measured window, and `capture_late_s` is not fitted. Each file names both runs. The residue is the frequency of half a preset tap plus one count, converted to an error at the corner's ring, and the first error adds the share of the reconnection step that the ring's lag passes. The reconnection step is negative fast and hot, so there the first pair is less fast than the residue.
 
 One case misses. In `beyond_bound_cold` the natural edge escapes the capture, because the slow and cold bound (1167.6 ps) is longer than the late capture window there (1062.3 ps), so a first pair beyond the bound is also beyond the window. The loop still locks without a reference loss. The far-start case on the fast side locks only after a fresh calibration, because a ring 700 ps fast is still more than the bound fast at the second pair, which sets the missed-reference latch, so its lock time (25.35 us) is over the cold-start row. The reset test reports `unknown_outputs = 0`.
 
