@@ -2,6 +2,7 @@
 """Datasheet plots"""
 
 import argparse
+import importlib.util
 import pathlib
 import re
 import sys
@@ -41,13 +42,25 @@ def tuning_curves(log, output, title):
     print(f"plots: wrote {output}")
 
 
+def loop_vectors():
+    """Names of the loop runs' wrdata columns, in the loop bench's order."""
+    spec = importlib.util.spec_from_file_location("thalm_loop", ROOT / "bench/loop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.VECTORS.split()
+
+
 def run_errors(path, vdd):
     """Time axis, vctrl, and the detector's pairs and errors of one loop run's wrdata file."""
     time_axis, table = edges.read_wrdata(path, singlescale=True)
-    ref_edges = edges.crossings(time_axis, table[:, 0], vdd / 2, "rising")
-    fb_edges = edges.crossings(time_axis, table[:, 1], vdd / 2, "rising")
+    names = loop_vectors()
+    if table.shape[1] != len(names):
+        raise SystemExit(f"plots: {path} holds {table.shape[1]} vectors, the loop bench writes {len(names)}")
+    column = {name: table[:, index] for index, name in enumerate(names)}
+    ref_edges = edges.crossings(time_axis, column["v(xdut.refg)"], vdd / 2, "rising")
+    fb_edges = edges.crossings(time_axis, column["v(xdut.fbg)"], vdd / 2, "rising")
     pairs, errors = edges.phase_errors(ref_edges, fb_edges)
-    return time_axis, table[:, 5], pairs, errors
+    return time_axis, column["v(vctrl)"], pairs, errors
 
 
 def lock_transient(folder, output, title, window, vdd=1.8):
