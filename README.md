@@ -36,9 +36,9 @@ Each figure names the run that made it and whether it comes from the schematic (
 | Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 50.03 to 50.93 % (ss); 49.25 to 50.90 % at the crossings | schematic, divider bench, 20 mismatch samples a corner (CI) |
 | 600 MHz duty, mean +/- 3 sigma (own row) | 47 to 53 % | 49.99 to 51.84 % (tt); 47.57 % slow and cold, 52.22 % fast and hot | schematic, divider bench, 20 samples (CI) |
 | Static phase error after trim | at most 20 ps | 10.40 ps (ss, sample 7) | schematic, pfd_pump bench, 10 mismatch samples a corner (CI) |
-| Lock on transistors | locked | locked at tt, ss and ff: twelve cycles in every period, every error of the measured window under 50 ps | schematic, loop bench: co-simulated settling run, then the transistor run with the trim of the logic's search, window of pairs 6 to 15 (CI) |
+| Lock on transistors | locked | locked at tt, ss and ff: twelve cycles in every period, every error of the measured window under 50 ps. The window's errors run from -4.0 to -0.5 ps at tt and from -16.1 to -7.3 ps at ss, still creeping (row settled window), and from -0.7 to 0.0 ps at ff | schematic, loop bench: co-simulated settling run, then the transistor run with the trim of the logic's search, window of pairs 6 to 15 (CI) |
 | Settled window (own row) | first window error within 3 ps of its settled error | 0.59 ps (ff); 6.16 ps (tt) and 12.16 ps (ss), missed | schematic, loop bench, pairs 6 to 15 of the transistor run (CI) |
-| Reference spur | at most -35 dBc | -47.1 dBc (ff); -51.1 (tt), -55.7 (ss) | schematic, loop bench, the ten settled periods of the transistor run ahead of the step, pairs 6 to 15 (CI) |
+| Reference spur | at most -35 dBc | -47.1 dBc (ff); -51.1 (tt), -55.7 (ss) | schematic, loop bench, the ten periods of the transistor run ahead of the step, pairs 6 to 15, in lock and trimmed but settled only at ff (CI) |
 | Power at typical | at most 8 mW | 4.12 mW with both outputs into 0.2 pF | schematic, loop bench at tt, pairs 6 to 15 (CI) |
 | Model against transistors, phase step | at most 20 % | 15.9 % (ff); 8.1 % (tt), 12.5 % (ss) | model against the schematic, loop bench, errors and natural intervals after a 60 ps step from lock (CI) |
 | Relock after 100 us of standby | at most 12 cycles | 2 cycles (ff) | model fitted at each corner (CI) |
