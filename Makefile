@@ -9,9 +9,10 @@ BENCHES := ring frozen starve divider capture pfd_pump pump_range arbiter paths 
 LONG_BENCHES := refstop enable_kick
 LONG_CORNERS := tt ss ff
 JOBS ?= $(shell nproc)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SETUP := build/setup.stamp
 
-.PHONY: all setup loop benches long crossings check test signoff dev-loop plots model model-plots logic relock layout datasheet clean
+.PHONY: all setup loop benches long crossings check test signoff dev-loop plots model model-plots logic relock gds layout datasheet clean
 
 all: check
 
@@ -25,14 +26,14 @@ $(SETUP): requirements.txt
 # Whole loop on transistors at one corner
 # signoff sim exits non-zero when a row is missed, so the run counts as done only when
 # the loop printed its figures; missed rows are listed in signoff/pending.
-loop: $(SETUP)
+loop: $(SETUP) gds
 	@mkdir -p build/loop
 	-$(SIGNOFF) sim signoff/thalm.toml loop --corner $(CORNER) -j 1 --out build/loop/$(CORNER) | tee build/loop/$(CORNER).log
 	@grep -q "^loop $(CORNER): locked=" build/loop/$(CORNER).log || { echo "make loop: the loop run gave no figures" >&2; exit 1; }
 
 # Block benches at one corner
 # A missed row does not stop the others; a bench that printed no figures fails the target.
-benches: $(SETUP)
+benches: $(SETUP) gds
 	@mkdir -p build/benches; failed=""; \
 	for bench in $(BENCHES); do \
 	  echo "benches: $$bench at $(CORNER)"; \
@@ -43,7 +44,7 @@ benches: $(SETUP)
 
 # Runs too long for the sign-off run, at every corner, recorded in doc/long_runs.rst
 # A missed row does not stop the other corners; a run that printed no figures fails the target.
-long: $(SETUP)
+long: $(SETUP) gds
 	@mkdir -p build/long; failed=""; \
 	for bench in $(LONG_BENCHES); do \
 	  for corner in $(LONG_CORNERS); do \
@@ -57,7 +58,7 @@ long: $(SETUP)
 # Passives against transistors, which the corners and the at key can't set, recorded in doc/crossings.rst
 # Each bench runs nominal at ss with low passives (1.71 V, 125 C) and at ff with high passives (1.89 V, -40 C).
 CROSSING_BENCHES := ring:none divider:none capture:none paths:skew arbiter:walltime,arbiter
-crossings: $(SETUP)
+crossings: $(SETUP) layout
 	@mkdir -p build/crossings; failed=""; \
 	for entry in $(CROSSING_BENCHES); do \
 	  bench=$${entry%%:*}; post=$${entry##*:}; \
@@ -72,14 +73,15 @@ crossings: $(SETUP)
 	if [ -n "$$failed" ]; then echo "make crossings: no figures from$$failed" >&2; exit 1; fi
 
 # Mixed behavioural and transistor loop while integrating, for example TRANSISTOR=ring,divider
-dev-loop: $(SETUP)
+dev-loop: $(SETUP) gds
 	$(PYTHON) bench/loop.py dev --corner $(CORNER) --transistor "$(TRANSISTOR)" --workdir build/dev_loop
 
 # Tuning plot from the ring bench at tt (run make benches first)
 # and the lock transient from a loop run at tt, make loop's unless LOOP_RUN names another (the sign-off run's is build/signoff/thalm/spec/loop/tt)
 LOOP_RUN ?= build/loop/tt/spec/loop/tt
-plots: $(SETUP)
+plots: $(SETUP) gds
 	$(PYTHON) doc/plots.py --ring-log build/benches/ring/tt/spec/ring/tt/run.log --loop-folder $(LOOP_RUN)
+	$(KLAYOUT_PYTHON) layout/plot.py
 
 # Tests of the measurement code, then sign-off on every configuration
 check: test signoff
@@ -87,7 +89,7 @@ check: test signoff
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests tb
 
-signoff: $(SETUP)
+signoff: $(SETUP) gds
 	@for config in $(CONFIGS); do \
 	  echo "check: signoff run $$config"; \
 	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
@@ -103,7 +105,7 @@ logic: $(SETUP)
 
 # Phase-domain model fitted to the block benches at one corner
 # The run counts as done only when the model printed its figures; missed rows are in signoff/pending.
-model: $(SETUP)
+model: $(SETUP) gds
 	@mkdir -p build/model
 	-$(SIGNOFF) sim signoff/thalm.toml model --corner $(CORNER) -j 1 --out build/model/$(CORNER) | tee build/model/$(CORNER).log
 	@grep -q "^model $(CORNER): relock_cycles=" build/model/$(CORNER).log || { echo "make model: the model gave no figures" >&2; exit 1; }
@@ -119,7 +121,15 @@ relock: $(SETUP)
 model-plots: $(SETUP)
 	$(PYTHON) model/plots.py --fit build/model/tt/spec/model/tt --loop build/loop/tt/spec/loop/tt
 
-layout datasheet:
+# Ring layout, drawn by its script, then extracted with the wiring of each ring node
+gds:
+	$(KLAYOUT_PYTHON) layout/ring.py
+
+layout: $(SETUP) gds
+	$(SIGNOFF) extract signoff/ring.toml ring
+	$(PYTHON) -m measure.wiring
+
+datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

@@ -54,7 +54,12 @@ def deck(bench, corner):
     for line in source[1:]:
         include = re.match(r"\.include\s+\.\./(\S+)", line)
         if include:
-            line = f".include {ROOT / include.group(1)}"
+            path = ROOT / include.group(1)
+            if include.group(1) == "circuit/ring.spice":
+                path = ROOT / "build/extracted/ring.spice"
+                if not path.is_file():
+                    raise SystemExit(f"crossings: {path} is missing; run make layout first")
+            line = f".include {path}"
         body.append(line)
     control = body.index(".control")
     body.insert(control + 1, "set num_threads=1")

@@ -111,31 +111,5 @@ xms4b2 n4b2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=4.06 l=0.15 ad=1.1774 as=1.
 xc4b3 n4 n4b3 sky130_fd_pr__cap_mim_m3_1 w=22.75 l=1.2 $ 62 fF, bit 3
 xms4b3 n4b3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ scaled with its cap
 
-* Load ring nodes with estimated wiring
-cw_n0 n0 vss 3f $ wire estimate
-cw_n1 n1 vss 3f $ wire estimate
-cw_n2 n2 vss 3f $ wire estimate
-cw_n3 n3 vss 3f $ wire estimate
-cw_n4 n4 vss 3f $ wire estimate
-cw_p0r p0r vss 1f $ wire estimate
-cw_p0f p0f vss 1f $ wire estimate
-cw_q0r q0r vss 1f $ wire estimate
-cw_q0f q0f vss 1f $ wire estimate
-cw_p1 p1 vss 1f $ wire estimate
-cw_q1 q1 vss 1f $ wire estimate
-cw_p2 p2 vss 1f $ wire estimate
-cw_q2 q2 vss 1f $ wire estimate
-cw_p3 p3 vss 1f $ wire estimate
-cw_q3 q3 vss 1f $ wire estimate
-cw_p4 p4 vss 1f $ wire estimate
-cw_q4 q4 vss 1f $ wire estimate
-cw_pbias pbias vss 5f $ wire estimate, runs past five stages
-cw_nbias nbias vss 5f $ wire estimate, runs past five stages
-cw_selb selb vss 3f $ wire estimate
-cw_seld seld vss 2f $ wire estimate
-cw_bandb0 bandb0 vss 3f $ wire estimate, runs past five banks
-cw_bandb1 bandb1 vss 3f $ wire estimate, runs past five banks
-cw_bandb2 bandb2 vss 3f $ wire estimate, runs past five banks
-cw_bandb3 bandb3 vss 3f $ wire estimate, runs past five banks
 
 .ends ring
