@@ -80,10 +80,10 @@ xmdlp vdd outd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 cw_outd outd vss 2f $ wire estimate, as the divider's n4b
 
 cw_ina ina vss 2f $ wire estimate
-cw_r1 r1 vss 21f $ wiring of an extracted ring node (n1 to n4 carry 20.3 to 21.7 fF)
-cw_r2 r2 vss 21f $ wiring of an extracted ring node (n1 to n4 carry 20.3 to 21.7 fF)
-cw_r3 r3 vss 21f $ wiring of an extracted ring node (n1 to n4 carry 20.3 to 21.7 fF)
-cw_out out vss 21f $ wiring of an extracted ring node (n1 to n4 carry 20.3 to 21.7 fF)
+cw_r1 r1 vss 15f $ wiring of an extracted ring node (n1 to n4 carry 13.9 to 16.3 fF)
+cw_r2 r2 vss 15f $ wiring of an extracted ring node (n1 to n4 carry 13.9 to 16.3 fF)
+cw_r3 r3 vss 15f $ wiring of an extracted ring node (n1 to n4 carry 13.9 to 16.3 fF)
+cw_out out vss 15f $ wiring of an extracted ring node (n1 to n4 carry 13.9 to 16.3 fF)
 cw_p1 p1 vss 12f $ wiring of the extracted ring's p1 to p4
 cw_q1 q1 vss 6f $ wiring of the extracted ring's q1 to q4
 cw_p2 p2 vss 12f $ wiring of the extracted ring's p1 to p4

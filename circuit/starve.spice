@@ -31,8 +31,8 @@ xmsub pbias psub vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 
 xmfix pbias vbias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.35 units of the 10 uA mirror
 
 * Mirror into the pfet and nfet starving lines
-xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.38 ps=6.38 $ 1/16 of a stage starving pfet, so the extracted ring reaches its top band
-xmpm nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ copies the bias current
+xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 1/16 of a stage starving pfet, so the extracted ring reaches its top band
+xmpm nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.6 times the diode current, so the nfet line also starves at 16 times it
 xmnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 1/10 of a stage starving nfet
 
 

@@ -474,13 +474,13 @@ The loop as built after the logic, the model and the corners was read block by b
    * - Z6
      - The range rows will not survive extraction: the top band is 787.2 MHz at ss and 796.4 MHz slow and cold, so at 0.8 of the schematic no band holds 600 MHz at ss.
      - serious
-     - For the ring's layout: extract one stage with its bank first to measure the ratio, then size the ring for 660 MHz over that ratio at ss and slow and cold.
-     - Planned with the ring's layout (``ring_layout`` in ``signoff/pending``).
+     - Sized on the extracted ring. The first drawing reached 556 MHz at ss and 547 MHz slow and cold (0.71 and 0.69 of the schematic). The ring nodes now take spaced channel tracks and the starving mirror is 1:16, which gives 730.3 MHz at ss and 752.3 MHz slow and cold with the bottom band at 419.5 MHz at ff (design failure note "Extracted ring short of its top band", "Ring layout").
+     - Row ``range_high`` of ``signoff/ring.toml`` at tt, ss, ff and ss_cold on the extracted ring, and the range, crossing and frozen-band rows of ``signoff/thalm.toml`` on the extracted ring (CI).
    * - Z7
      - refbuf's copy stages keep their estimated loads while the extracted ring's nodes grow, so the path skew returns (7.46 ps fast and hot against 8, 8.13 ps with high passives).
      - serious
-     - For the ring's layout: give refbuf's copy stages the extracted ring's node loads.
-     - Planned with the ring's layout: ``paths`` and the spur on the extracted ring at every corner.
+     - refbuf's copy stages carry the extracted ring's loads as lumped capacitors: 15 fF on each copy node (the extracted n1 to n4 carry 13.9 to 16.3 fF of wiring), 12 fF and 6 fF on the starving drains.
+     - ``paths`` and the spur on the extracted ring at tt, ss, ff and both supply and temperature crossings (CI); the passive crossings were not run again on the extracted ring (``crossings`` in ``signoff/pending``).
 
 Review of the changes for the logic, the model and the corners
 ---------------------------------------------------------------
@@ -519,8 +519,8 @@ The plan's section on these changes, with the way each was to be built, was give
    * - AA5
      - A ratio of extracted to bare ring taken in a middle band would size the top band for too little, since the bank's spread makes the ratio 0.45 in the top band and 0.82 in the bottom one.
      - serious
-     - For the ring's layout: take the ratio in the top band, on the mux stage and a plain stage, with the n4 return wire.
-     - Planned with the ring's layout (row ``range_high`` at ss and ss_cold on the extracted ring).
+     - The ratio was taken in the top band on the whole extracted ring, mux stage, plain stages and every node's return track included: 0.71 at ss and 0.69 slow and cold for the first drawing.
+     - Row ``range_high`` of ``signoff/ring.toml`` at ss and ss_cold on the extracted ring (CI).
    * - AA6
      - With steps of only up to 100 ps the fit can't tell where the injection term stops growing.
      - minor

@@ -20,8 +20,8 @@ pbias, so the diode carries
 
 while the vctrl follower conducts. The three followers run at 5 uA/um at mid-window and
 the subtracted conductance equals the two added ones, so the followers' threshold shifts
-cancel in the sum. The diode and its nfet copy starve the stages at ten times the diode
-current, as before. The 3.5 uA share of the beta multiplier's PTAT current offsets the
+cancel in the sum. The diode and its nfet copy starve the stages at sixteen times the diode
+current, which the extracted ring needs for its top band ("Ring layout"). The 3.5 uA share of the beta multiplier's PTAT current offsets the
 rise of the poly resistors (+8.6 % from -40 to 125 C) and centres the drift between ss and
 ff.
 

@@ -57,7 +57,7 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
-        self.index = {key: self.layout.layer(*spec) for key, spec in {**LAYERS}.items()}
+        self.index = {key: self.layout.layer(*spec) for key, spec in LAYERS.items()}
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((x1, x2))
@@ -103,14 +103,14 @@ class Drawing:
             [self.via1, self.via2, self.via3][level](x, y)
 
     # Contacts in a column along a diffusion or poly strip
-    def contacts(self, x, y1, y2, pitch=0.34):
+    def contacts(self, y1, y2, pitch=0.34):
         count = max(1, int((y2 - y1 - 0.17) / pitch + 1e-6) + 1)
         span = (count - 1) * pitch + 0.17
         start = (y1 + y2 - span) / 2
         return [start + 0.085 + k * pitch for k in range(count)]
 
-    def mos(self, kind, x0, y0, fingers, height, length, gate="top", source=None, drain=None,
-            bars=(0.25, 0.75), gate_span=None):
+    def mos(self, kind, x0, y0, fingers, height, length, gate="top", source=None, bars=(0.25, 0.75),
+            gate_span=None):
         """Draw a multi-finger transistor and return its terminals.
 
         source is a rail's y to run the source strips to, "open" to leave them for the
@@ -146,10 +146,10 @@ class Drawing:
         for region in range(fingers + 1):
             centre = x0 + region * (SD + length) + SD / 2
             strips.append(centre)
-            for y in self.contacts(centre, y0 + 0.06, y1 - 0.06):
+            for y in self.contacts(y0 + 0.06, y1 - 0.06):
                 self.square("licon", centre, y, 0.17)
             self.vwire("li", centre, y0 + 0.06 - 0.08 + 0.0, y1 - 0.06 + 0.08, 0.085)
-            mcons = self.contacts(centre, y0 + 0.1, y1 - 0.1, 0.36)
+            mcons = self.contacts(y0 + 0.1, y1 - 0.1, 0.36)
             for y in mcons:
                 self.square("mcon", centre, y, 0.17)
             self.vwire("met1", centre, min(mcons) - 0.145, max(mcons) + 0.145)
@@ -190,7 +190,7 @@ class Drawing:
             x += 0.38
 
     # Metal-insulator-metal capacitor, top plate on metal 4
-    def mim(self, x1, y1, width, height, via_at="top"):
+    def mim(self, x1, y1, width, height):
         x2, y2 = x1 + width, y1 + height
         self.box("capm", x1, y1, x2, y2)
         self.box("met3", x1 - 0.14, y1 - 0.14, x2 + 0.14, y2 + 0.14)
@@ -590,7 +590,7 @@ class Ring(Drawing):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the ring oscillator's layout.")
     parser.add_argument("--out", default="build/layout/ring.gds")
     args = parser.parse_args()
     ring = Ring()
@@ -600,7 +600,8 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     ring.layout.write(str(out))
     box = ring.cell.bbox()
-    print(f"layout: wrote {out}, {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um")
+    width, height = box.width() / 1000, box.height() / 1000
+    print(f"layout: wrote {out}, {width:.2f} x {height:.2f} um, area {width * height:.1f} um2")
 
 
 if __name__ == "__main__":

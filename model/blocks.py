@@ -502,18 +502,41 @@ def fit_injection(errors, delays, span=INJECTION_FIT_SPAN, least_points=4, least
     return float(-slope), float(intercept)
 
 
+def centred_steps(steps, errors, grid=5e-12):
+    """The reference steps moved by the ring's own error, so that the pairs' errors straddle zero.
+
+    A step s lengthens its period, so a pair's error is the ring's own error less s. The steps
+    are symmetric, so the median error is the ring's own error."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise RunFailed("injection: no finite errors to centre the steps on")
+    offset = round(float(np.median(errors)) / grid) * grid
+    return tuple(step + offset for step in steps), offset
+
+
 def measure_injection(setup, band, vctrl):
-    """Injection slope and the delay at zero error, with every pair's error and delay."""
-    setup.run(setup.deck("injection", "* Injection delay against the natural edge's lead for the model",
-                         injection_body(band, vctrl)))
-    time_axis, table = edges.read_wrdata(setup.workdir / "injection.txt", singlescale=True)
-    half = setup.vdd / 2
-    ref, refg, fbg = (edges.crossings(time_axis, table[:, index], half, "rising") for index in range(3))
-    n0 = edges.crossings(time_axis, table[:, 3], half, "falling")
-    start = INJECTION_FIRST_RISE + (INJECTION_FIRST_STEP - 0.5) * INJECTION_PERIOD
-    errors, delays = injection_delays(ref, refg, fbg, n0, start)
-    slope, delay0 = fit_injection(errors, delays)
-    return slope, delay0, errors, delays
+    """Injection slope and the delay at zero error, with every pair's error and delay.
+
+    At v600 the open ring's own error can lie beyond the steps, so a run whose errors do not
+    straddle zero is run again with the steps moved by that error."""
+    steps = INJECTION_STEPS
+    for attempt in range(2):
+        setup.run(setup.deck("injection", "* Injection delay against the natural edge's lead for the model",
+                             injection_body(band, vctrl, steps)))
+        time_axis, table = edges.read_wrdata(setup.workdir / "injection.txt", singlescale=True)
+        half = setup.vdd / 2
+        ref, refg, fbg = (edges.crossings(time_axis, table[:, index], half, "rising") for index in range(3))
+        n0 = edges.crossings(time_axis, table[:, 3], half, "falling")
+        start = INJECTION_FIRST_RISE + (INJECTION_FIRST_STEP - 0.5) * INJECTION_PERIOD
+        errors, delays = injection_delays(ref, refg, fbg, n0, start)
+        try:
+            slope, delay0 = fit_injection(errors, delays)
+        except RunFailed:
+            if attempt:
+                raise
+            steps, _ = centred_steps(steps, errors)
+            continue
+        return slope, delay0, errors, delays
 
 
 # Early capture window

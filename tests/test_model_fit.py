@@ -294,6 +294,28 @@ def test_injection_fit_needs_both_signs_and_finite_values(errors):
         blocks.fit_injection(errors, 250e-12 - 0.2 * np.nan_to_num(errors) + 0 * errors)
 
 
+def test_centred_steps_move_by_the_rings_own_error():
+    steps = (150e-12, -150e-12, 100e-12, -100e-12, 0.0)
+    errors = [-235e-12 - step for step in steps]
+    moved, offset = blocks.centred_steps(steps, errors)
+    assert offset == pytest.approx(-235e-12)
+    assert [-235e-12 - step for step in moved] == pytest.approx([-step for step in steps])
+
+
+def test_centred_steps_follow_a_late_ring_too():
+    steps = (50e-12, -50e-12, 0.0)
+    moved, offset = blocks.centred_steps(steps, [140e-12, 240e-12, 190e-12])
+    assert offset == pytest.approx(190e-12)
+    assert moved == pytest.approx((240e-12, 140e-12, 190e-12))
+
+
+def test_centred_steps_need_errors():
+    with pytest.raises(RunFailed):
+        blocks.centred_steps((50e-12,), [])
+    with pytest.raises(RunFailed):
+        blocks.centred_steps((50e-12,), [np.nan])
+
+
 def test_injection_delays_known_answer():
     period = 20e-9
     ref = 5e-9 + period * np.arange(8)

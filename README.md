@@ -92,7 +92,7 @@ Standby keeps the bias on. The hold switch's guard follows the pump's buffer, wh
 
 ## Use
 
-You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog with ngspice's d_cosim support, Yosys, Python 3 with pip, and `signoff`, the project's sign-off tool. The project writes no checks of its own for what signoff judges. Only a run that ends SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
+You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog with ngspice's d_cosim support, Yosys, Python 3 with pip, a Python with KLayout's module in `$PYTHON_EXE` (the ring's layout script), Magic and Netgen (which signoff runs for DRC, LVS and extraction), and `signoff`, the project's sign-off tool. The project writes no checks of its own for what signoff judges. Only a run that ends SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
 ```
 make loop CORNER=tt     # closed loop at one corner (tt, ss or ff): settling run, then the trimmed transistor run with a phase step
@@ -103,6 +103,7 @@ Both commands install the Python packages that the scripts import on first use. 
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the ring (`build/layout/ring.gds`), extracts it and prints each ring node's wiring capacitance |
 | `make benches CORNER=ss` | every block bench at one corner |
 | `make model CORNER=tt` | fits the phase-domain model at one corner and prints relock, cold start and jitter |
 | `make relock STANDBY=100us CORNER=tt` | replays the wake on the fit of `make model` after any standby time |
@@ -118,6 +119,7 @@ Both commands install the Python packages that the scripts import on first use. 
 |---|---|
 | `circuit/` | one SPICE subcircuit a block, and the top `thalm`, which only wires them |
 | `bench/` | ngspice testbenches of the blocks, and `loop.py`, the closed-loop runs |
+| `layout/` | the ring's klayout.db drawing script and the script of its picture |
 | `bench/dev/` | behavioural stand-ins with the blocks' ports, for the settling run and the development loop |
 | `model/` | the phase-domain model, its block measurements and its plots |
 | `rtl/`, `tb/` | the SystemVerilog logic, and its testbench around the model |
@@ -135,7 +137,8 @@ Every item below stands in `signoff/pending` with its figure and reason.
 - The path skew reads 8.13 ps in the top band at ff with high passives, against the project's own 8 ps, in `make crossings`. The sign-off tool can't set passives against transistors, so those crossings run outside CI.
 - A lost reference moves vctrl 31 to 33 mV against the project's own 5 mV; one bounded pulse is the floor.
 - make check takes more than the 150 CPU-minutes that a 2-core machine allows, most of it in the loop.
-- Not built yet: the logic's stock flow and its rows, the ring's layout and its fault, the transistor wake run and the datasheet.
+- `make crossings` has not been run again on the extracted ring.
+- Not built yet: the logic's stock flow and its rows, the transistor wake run and the datasheet.
 
 Limits of the benches, under which no row fails:
 
