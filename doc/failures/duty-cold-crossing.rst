@@ -30,3 +30,12 @@ the schematic. The stage shares came from copies of that deck with the duty time
 node, and the runs after the fix were the same command at that crossing, at ``--corner ff
 --at vdd=1.71 --at temp=125`` and at tt, ss and ff. The crossings stand as rows
 ``clk600_duty_cold`` and ``clk600_duty_hot``.
+
+On the extracted ring
+---------------------
+
+The first CI run on the extracted ring, with every stage at 1.6 times its old current, gave
+clk600 46.94 to 49.62 % slow and cold (mean -/+ 3 sigma over 20 samples), again under 47 %,
+while the corners stayed at 49.3 to 52.1 %. tapbuf's second-stage pfet is now 8.1 um, a p/n
+ratio of 2.16. The divider bench then gave 47.98 to 50.56 % slow and cold and 50.58 to
+52.67 % fast and hot at 1.71 V (``signoff sim`` at those crossings, extracted ring).
