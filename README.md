@@ -23,43 +23,45 @@ ref_in -> refbuf --+-----------------------------------> ring.ref
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic (transistors with estimated wire loads) or from the model fitted to the schematic at that corner. No figure comes from an extracted layout yet. Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. Rows not yet met or not yet built are listed in `signoff/pending`.
+Each figure names the run that made it and whether it comes from the extracted layout, the schematic or the model. The ring is drawn (`doc/ring_layout.rst`), so every transistor bench and the closed loop simulate its extracted layout, capacitance only, with the other blocks as schematics with estimated wire loads; those figures are marked "extracted ring". Model figures come from the model fitted at each corner to those benches. Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. Rows not yet met or not yet built are listed in `signoff/pending`.
 
 | Row | Specification | Figure (worst corner) | Source and run |
 |---|---|---|---|
-| Range, lowest band | at most 450 MHz | 360.8 MHz (ff) | schematic, ring bench at tt, ss and ff (CI) |
-| Range, highest band | at least 660 MHz | 787.2 MHz (ss) | schematic, ring bench (CI) |
-| Adjacent band overlap | at least 10 % | 74.4 % (ss) | schematic, ring bench (CI) |
-| Band and preset kept over temperature (own row) | lock point 50 mV inside the window | 105.5 mV to spare (ss) | schematic, frozen bench (CI) |
-| Range at the crossings (own rows) | 450 and 660 MHz | 177.7 to 796.4 MHz slow and cold, 333.9 to 1074 MHz fast and hot at 1.71 V | schematic, frozen bench (CI) |
-| Range with passives against transistors | 450 and 660 MHz | 302.8 to 883.7 MHz (ss, low passives), 215.2 to 1098.4 MHz (ff, high passives) | schematic, `make crossings`, outside CI (`doc/crossings.rst`) |
-| Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 50.03 to 50.93 % (ss); 49.25 to 50.90 % at the crossings | schematic, divider bench, 20 mismatch samples a corner (CI) |
-| 600 MHz duty, mean +/- 3 sigma (own row) | 47 to 53 % | 49.99 to 51.84 % (tt); 47.57 % slow and cold, 52.22 % fast and hot | schematic, divider bench, 20 samples (CI) |
-| Static phase error after trim | at most 20 ps | 10.40 ps (ss, sample 7) | schematic, pfd_pump bench, 10 mismatch samples a corner (CI) |
-| Lock on transistors | locked | locked at tt, ss and ff: twelve cycles in every period, every error of the measured window under 50 ps. The window's errors run from -4.0 to -0.5 ps at tt and from -16.1 to -7.3 ps at ss, still creeping (row settled window), and from -0.7 to 0.0 ps at ff | schematic, loop bench: co-simulated settling run, then the transistor run with the trim of the logic's search, window of pairs 6 to 15 (CI) |
-| Settled window (own row) | first window error within 3 ps of its settled error | 0.59 ps (ff); 6.16 ps (tt) and 12.16 ps (ss), missed | schematic, loop bench, pairs 6 to 15 of the transistor run (CI) |
-| Reference spur | at most -35 dBc | -47.1 dBc (ff); -51.1 (tt), -55.7 (ss) | schematic, loop bench, the ten periods of the transistor run ahead of the step, pairs 6 to 15, in lock and trimmed but settled only at ff (CI) |
-| Power at typical | at most 8 mW | 4.12 mW with both outputs into 0.2 pF | schematic, loop bench at tt, pairs 6 to 15 (CI) |
-| Model against transistors, phase step | at most 20 % | 15.9 % (ff); 8.1 % (tt), 12.5 % (ss) | model against the schematic, loop bench, errors and natural intervals after a 60 ps step from lock (CI) |
-| Relock after 100 us of standby | at most 12 cycles | 2 cycles (ff) | model fitted at each corner (CI) |
-| Cold start with band search | at most 20 us | 15.43 us | model, through the logic's own bench (CI) |
-| Integrated jitter, 10 kHz to 25 MHz | at most 10 ps | 1.82 ps (ss), an estimate | model (CI) |
+| Range, lowest band | at most 450 MHz | 419.6 MHz (ff) | extracted ring, ring bench at tt, ss and ff (CI) |
+| Range, highest band | at least 660 MHz | 730.3 MHz (ss); 752.5 MHz at ss_cold | extracted ring, ring bench of `signoff/thalm.toml` and `signoff/ring.toml` (CI) |
+| Adjacent band overlap | at least 10 % | 70.1 % (ss) | extracted ring, ring bench (CI) |
+| Band and preset kept over temperature (own row) | lock point 50 mV inside the window | 67.3 mV to spare (ff) | extracted ring, frozen bench (CI) |
+| Range at the crossings (own rows) | 450 and 660 MHz | 206.8 to 752.4 MHz slow and cold, 386.5 to 994.7 MHz fast and hot at 1.71 V | extracted ring, frozen bench (CI) |
+| Range with passives against transistors | 450 and 660 MHz | 302.8 to 883.7 MHz (ss, low passives), 215.2 to 1098.4 MHz (ff, high passives) | schematic before the layout, `make crossings`, outside CI, not run again on the extracted ring (`doc/crossings.rst`) |
+| Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 50.32 to 51.26 % (ss); 49.29 to 51.02 % at the crossings | extracted ring, divider bench, 20 mismatch samples a corner (CI) |
+| 600 MHz duty, mean +/- 3 sigma (own row) | 47 to 53 % | 50.61 to 52.97 % (ss); 47.98 % slow and cold, 52.67 % fast and hot | extracted ring, divider bench, 20 samples (CI) |
+| Static phase error after trim | at most 20 ps | 11.34 ps (ss) | extracted ring, pfd_pump bench, 10 mismatch samples a corner (CI) |
+| Lock on transistors | locked | locked at tt, ss and ff: twelve cycles in every period, every error of the measured window under 50 ps. The window's errors run from -6.8 to -1.7 ps at tt and from -32.2 to -6.0 ps at ss, still creeping (row settled window), and from -0.7 to 0.2 ps at ff | extracted ring, loop bench: co-simulated settling run, then the transistor run with the trim of the logic's search, window of pairs 6 to 15 (CI) |
+| Settled window (own row) | first window error within 3 ps of its settled error | 1.11 ps (ff); 9.47 ps (tt) and 28.02 ps (ss), missed | extracted ring, loop bench, pairs 6 to 15 of the transistor run (CI) |
+| Reference spur | at most -35 dBc | -41.4 dBc (ss); -44.3 (tt), -47.8 (ff) | extracted ring, loop bench, the ten periods of the transistor run ahead of the step, pairs 6 to 15, in lock and trimmed but settled only at ff (CI) |
+| Power at typical | at most 8 mW | 4.34 mW with both outputs into 0.2 pF | extracted ring, loop bench at tt, pairs 6 to 15 (CI) |
+| Model against transistors, phase step | at most 20 % | 21.4 % (ss), missed; 8.8 % (tt), 9.7 % (ff) | model against the extracted ring, loop bench, errors and natural intervals after a 60 ps step from lock (CI) |
+| Relock after 100 us of standby | at most 12 cycles | 2 cycles (tt, ff) | model fitted at each corner to the benches on the extracted ring (CI) |
+| Cold start with band search | at most 20 us | 15.43 us (tt) | model, through the logic's own bench (CI) |
+| Integrated jitter, 10 kHz to 25 MHz | at most 10 ps | 1.39 ps (ff), an estimate | model fitted to the extracted ring (CI) |
 | Logic bench failures, reset test | 0, 0 | 0, 0 | RTL against the model in Icarus (CI) |
-| Mux path skew (own row) | at most 8 ps | 6.2 ps (ss); 7.5 ps fast and hot at 1.71 V; 8.13 ps at ff with high passives, missed | schematic, paths bench (CI); `make crossings` |
-| Early capture window (own row) | at least 400 ps | 347.1 ps (tt), missed | schematic, capture bench (CI) |
-| Detector enable, runt on refgate (own row) | at most 100 mV | 0.76 mV fast and hot at 1.71 V | schematic, cmpsync bench (CI) |
-| Fast first pair after a release (own rows) | no flag on the first pair, a flag on the second | met at tt, ss, ff and both crossings, 450 to 1200 ps fast | schematic, pfd_bound bench (CI) |
+| Mux path skew (own row) | at most 8 ps | 6.1 ps (ss); 7.53 ps fast and hot at 1.71 V; 9.72 ps slow and cold, missed | extracted ring, paths bench (CI) |
+| Early capture window (own row) | at least 400 ps | 337.1 ps (ff), missed; 396.9 ps (tt), 382.7 ps (ss) | extracted ring, capture bench (CI) |
+| Detector enable, runt on refgate (own row) | at most 100 mV | 0.76 mV (worst of the corners and crossings) | extracted ring, cmpsync bench (CI) |
+| Fast first pair after a release (own rows) | no flag on the first pair, a flag on the second | met at tt, ss, ff and both crossings | extracted ring, pfd_bound bench (CI) |
 | Routing, slack at slow and fast corners | no violation, no negative slack | not built | |
 
 CI means a clean-clone run of `.ci/run` on this tree, in which `signoff run signoff/thalm.toml` (make check) ended SIGNOFF OPEN. It runs every bench at tt (1.80 V, 25 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), the crossing rows slow and cold (ss, 1.71 V, -40 C) and fast and hot at low supply (ff, 1.71 V, 125 C), with 20 fixed-seed mismatch samples for the duty rows and 10 for the static error. Its report is `build/signoff/thalm/spec/table.md`. The reference-stop run is recorded in `doc/long_runs.rst`, the passive crossings in `doc/crossings.rst`, the ring's temperature design in `doc/ring_bias.rst`, the model in `doc/model.rst`, the time-step checks in `doc/loop_time_step.rst`, and each design failure with its cause and fix under `doc/failures/`.
 
-![Ring tuning by band at tt, schematic, ring bench of the CI run](doc/tuning_tt.png)
+![Ring tuning by band at tt, extracted ring, ring bench of the CI run](doc/tuning_tt.png)
 
-![Phase noise by source at tt, model fitted to the schematic (estimate, CI)](doc/model_phase_noise_tt.png)
+![Ring layout, drawn by layout/ring.py](doc/ring_layout.png)
 
-![Model against transistors on the reference step at tt, loop bench on the schematic (CI)](doc/model_step_tt.png)
+![Phase noise by source at tt, model fitted to the extracted ring (estimate, CI)](doc/model_phase_noise_tt.png)
 
-![Lock from the preset at tt: the co-simulated settling run and the transistor run with its measured window, loop bench on the schematic (CI)](doc/lock_tt.png)
+![Model against transistors on the reference step at tt, loop bench on the extracted ring (CI)](doc/model_step_tt.png)
+
+![Lock from the preset at tt: the co-simulated settling run and the transistor run with its measured window, loop bench on the extracted ring (CI)](doc/lock_tt.png)
 
 ## Ports
 
@@ -132,11 +134,12 @@ Both commands install the Python packages that the scripts import on first use. 
 
 Every item below stands in `signoff/pending` with its figure and reason.
 
-- The transistor run's measured window is settled at ff but not at tt and ss (first error 6.2 and 12.2 ps from the settled error, against 3 ps): the transistor ring's cycle creeps by about 1.5 ps over its first 400 ns from the operating point, and the node that carries it has not been found.
-- The early capture window is 347 to 391 ps against the project's own 400 ps, so a natural edge 400 ps late is not injected cleanly (slow_start).
-- The path skew reads 8.13 ps in the top band at ff with high passives, against the project's own 8 ps, in `make crossings`. The sign-off tool can't set passives against transistors, so those crossings run outside CI.
+- The transistor run's measured window is settled at ff but not at tt and ss (first error 9.5 and 28.0 ps from the settled error on the extracted ring, against 3 ps): the transistor ring's cycle creeps over its first hundreds of nanoseconds from the operating point, and the node that carries it has not been found. At ss the drift also puts the model's agreement on the step at 21.4 %, against 20 %.
+- The early capture window is 337 to 397 ps on the extracted ring against the project's own 400 ps, so a natural edge 400 ps late is not injected cleanly (slow_start).
+- The path skew reads 9.72 ps slow and cold on the extracted ring, against the project's own 8 ps, with refbuf's copy stages at the drawn ring's node loads.
 - A lost reference moves vctrl 31 to 33 mV against the project's own 5 mV; one bounded pulse is the floor.
-- make check takes more than the 150 CPU-minutes that a 2-core machine allows, most of it in the loop.
+- make check takes 359 CPU-minutes on the extracted ring, more than the 150 that a 2-core machine allows, most of it in the loop.
+- The planted fault hold_pfet_gate is no longer caught: with the faster loop the leaky hold still relocks within 12 cycles.
 - `make crossings` has not been run again on the extracted ring.
 - Not built yet: the logic's stock flow and its rows, the transistor wake run and the datasheet.
 
