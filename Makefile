@@ -122,8 +122,10 @@ model-plots: $(SETUP)
 	$(PYTHON) model/plots.py --fit build/model/tt/spec/model/tt --loop build/loop/tt/spec/loop/tt
 
 # Ring layout, drawn by its script, then extracted with the wiring of each ring node
-gds:
-	$(KLAYOUT_PYTHON) layout/ring.py
+GDS := build/layout/ring.gds
+gds: $(GDS)
+$(GDS): layout/ring.py
+	$(KLAYOUT_PYTHON) layout/ring.py --out $@
 
 layout: $(SETUP) gds
 	$(SIGNOFF) extract signoff/ring.toml ring

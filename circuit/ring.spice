@@ -111,5 +111,4 @@ xms4b2 n4b2 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=4.06 l=0.15 ad=1.1774 as=1.
 xc4b3 n4 n4b3 sky130_fd_pr__cap_mim_m3_1 w=22.75 l=1.2 $ 62 fF, bit 3
 xms4b3 n4b3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ scaled with its cap
 
-
 .ends ring

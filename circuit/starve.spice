@@ -35,5 +35,4 @@ xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.5 ad=0.812 as=0.8
 xmpm nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 1.6 times the diode current, so the nfet line also starves at 16 times it
 xmnd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2.25 l=0.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 $ 1/10 of a stage starving nfet
 
-
 .ends starve
