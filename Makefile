@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SETUP := build/setup.stamp
 
-.PHONY: all setup loop benches long crossings check test signoff dev-loop plots model model-plots logic relock gds layout datasheet clean
+.PHONY: all setup loop benches long crossings check test signoff dev-loop plots model model-plots logic flow relock gds layout datasheet clean
 
 all: check
 
@@ -103,6 +103,13 @@ logic: $(SETUP)
 	$(PYTHON) tb/run.py --cosim
 	$(PYTHON) tb/run.py
 
+# Logic through the kit's stock OpenROAD flow, timed at the slow and fast corners
+# A missed row does not fail the target once the script has printed its figures;
+# a failed stage or an unread report does.
+FLOW_CORES ?= 2
+flow: $(SETUP)
+	$(PYTHON) -m flow.run build/flow --cores $(FLOW_CORES)
+
 # Phase-domain model fitted to the block benches at one corner
 # The run counts as done only when the model printed its figures; missed rows are in signoff/pending.
 model: $(SETUP) gds
@@ -131,9 +138,9 @@ layout: $(SETUP) gds
 	$(SIGNOFF) extract signoff/ring.toml ring
 	$(PYTHON) -m measure.wiring
 
+# Datasheet from the last sign-off run (run make check first)
 datasheet:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+	$(PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+"""Thalm logic flow."""
