@@ -1,7 +1,7 @@
 Design review
 =============
 
-Thalm's plan was reviewed four times before and during the first build: the plan itself (R1 to R13), a second read of the plan (Q1 to Q5), the changes made before the blocks were built (S1 to S6), and the divider's select as built (T1 to T3). The first loop as built was then reviewed (U1 to U7), the repairs planned for it were reviewed (V1 to V5), and the changes chosen for the second loop were reviewed once more before they were built (W1 to W8). The X rows are faults that the second loop's own benches found while it was built. The changes made while building it (the detector enable's retimer, the ring's lag in the model, the preset's supply scaling and the co-simulated settling run) were then given to a fresh reviewer after they were built (Y1 to Y4). The logic, the model and the corners as built were reviewed with the loop's waveforms (Z1 to Z7), and the changes planned from that review were given to a fresh reviewer before they were built (AA1 to AA7). Each finding was worked as a concrete case by reading the plan and the specification. The table gives the case, its severity, the fix, and the run or test that covers it with its state. A run named as "planned" has not been built yet and its item stands in ``signoff/pending``.
+Thalm's plan was reviewed four times before and during the first build: the plan itself (R1 to R13), a second read of the plan (Q1 to Q5), the changes made before the blocks were built (S1 to S6), and the divider's select as built (T1 to T3). The first loop as built was then reviewed (U1 to U7), the repairs planned for it were reviewed (V1 to V5), and the changes chosen for the second loop were reviewed once more before they were built (W1 to W8). The X rows are faults that the second loop's own benches found while it was built. The changes made while building it (the detector enable's retimer, the ring's lag in the model, the preset's supply scaling and the co-simulated settling run) were then given to a fresh reviewer after they were built (Y1 to Y4). The logic, the model and the corners as built were reviewed with the loop's waveforms (Z1 to Z7), and the changes planned from that review were given to a fresh reviewer before they were built (AA1 to AA7). Each finding was worked as a concrete case by reading the plan and the specification. The table gives the case, its severity, the fix, and the bench row, logic bench case or test that covers it now, with its state. A finding that no run covers yet reads "Not built" and names its item in ``signoff/pending``. A figure marked CI comes from the last clean-clone run of ``make check``, in which every bench that holds the ring simulates its extracted layout and the other blocks are schematics. Other figures name their run, and those recorded as a fix was made come from the schematic of that time. Runs kept out of CI are make targets (``make long``, ``make crossings``). ``make datasheet`` collects every row of the specification from the last sign-off run into the datasheet.
 
 Findings on the plan
 --------------------
@@ -19,17 +19,17 @@ Findings on the plan
      - A 3-bit preset steps 0.1 V, so the best code can leave the ring 500 to 700 ps a period off, outside the mux capture, and the count reads as a failed calibration.
      - serious
      - 5-bit preset of 22.6 mV taps, 64-cycle windows for the last two bits, nearer of the last two codes, failure threshold of half a tap plus one count.
-     - Planned: logic bench with the model at 180 and 420 MHz/V, 600 MHz midway between taps and at both ends of the code range; model cold start at every corner. The preset DAC itself is checked by ``bench/preset.sp``.
+     - Logic bench cases ``kvco_low`` and ``kvco_high`` (180 and 420 MHz/V, 600 MHz midway between taps), ``preset_midway``, ``code_low_end`` and ``code_high_end`` (lock at code 0.3 of band 0 and at code 30.7 of band 15), row ``logic_bench``. Each locks in 15.43 to 17.05 us with no missed check (model). Row ``cold_start`` on the model fitted at each corner reads 15.43 us at worst, met (CI). The preset DAC itself is checked by ``bench/preset.sp`` (``preset_settling`` and its two crossing rows).
    * - R2
      - With no way to turn injection off, a fast ring waits at the mux and counts exactly 12 a period, so the band search never sees "too fast".
      - serious
      - ``inj_en`` is ANDed into sel, and the search counts with injection off.
-     - ``bench/capture.sp`` prints the count with injection on and off in band 0: 12 with injection on at tt, ss and ff (row ``injection_count``, met). Planned: logic bench with the model ring 5% fast.
+     - ``bench/capture.sp`` prints the count with injection on and off in band 0. It reads 12 with injection on at tt, ss and ff and at both crossings (rows ``injection_count``, ``injection_count_cold`` and ``injection_count_hot``, met, CI). Logic bench cases ``speed_fast`` and ``speed_slow`` (model ring 5 % fast and slow) lock with no missed check, first errors -10.3 and -44.1 ps (model, row ``logic_bench``).
    * - R3
      - The loop gain range was misstated (0.076 at the extremes) and a trim vote right after a code change sees the old error, so the search can end 21 to 23 ps off.
      - serious
      - Icp 150 uA (G 0.11 to 0.61), 50 settling cycles before the trim, 24-cycle wait before each 16-cycle vote.
-     - Planned: logic bench with the model at the lowest and highest G. ``bench/pfd_pump.sp`` runs the same binary search with one settled measurement a step.
+     - Logic bench cases ``gain_low`` (G = 0.11) and ``gain_high`` (G = 0.61), row ``logic_bench``. Both lock in 15.43 us with static errors of 0.0 and 2.4 ps and no missed check (model). ``bench/pfd_pump.sp`` runs the same binary search with one settled measurement a step: row ``static_phase_error`` reads 11.34 ps at worst (ss, 10 mismatch samples), met (CI).
    * - R4
      - A NAND mutex holds its grant only while the winning request lasts. fbgate ends with sel, so a bare mutex reads "reference first" for most of the period and the trim runs to a rail.
      - serious
@@ -39,7 +39,7 @@ Findings on the plan
      - refgate passed reference edges through standby while fbgate had none, so a stale UP met the pump at wake and cost 17 to 35 cycles.
      - serious
      - cmp_en gates both detector inputs and is low through standby. The restart pairs the first reference edge with the first natural edge.
-     - Planned: transistor wake run at tt, ss and ff. The closed-loop run (``loop``) raises cmp_en, the pump and the hold switch in the reference's low half after the first injection, and its first periods show no stale pulse.
+     - Bench ``wake`` of ``make long``, the top on transistors through standby and the wake, at tt, ss and ff. Its figures ``wake_pulse_ns`` (longest pump pulse in the first two periods after the wake, at most 1 ns) and ``relock_cycles`` (at most 12), judged by rows of its own: [[FILL]], recorded in "Long runs". The ``loop`` bench's settling run makes the same restart from the co-simulated logic, without the standby ahead of it.
    * - R6
      - A single-type follower cannot hold the dump node over 0.5 to 1.2 V, so steering nodes swing 0.5 V a pulse and the guard is 0.6 V off.
      - serious
@@ -49,37 +49,37 @@ Findings on the plan
      - The sel path through tapbuf, a flop and a driver slows at ss and leaves an early capture window of 165 to 250 ps.
      - serious
      - sel is launched by one ring-rate flop, the early window is at least 400 ps at ss, and it is measured per corner for the model.
-     - ``bench/capture.sp`` steps the reference early in 25 ps steps and prints ``w_early_ps`` at every corner: 119.8 ps at ss and 291.9 ps at ff (row ``capture_early``, missed and pending). The late window is over 2.2 ns (row ``capture_late``, met). See S3 and T2.
+     - ``bench/capture.sp`` steps the reference early against the injected ring and prints ``w_early_ps`` at every corner. It reads 396.9, 382.7 and 337.1 ps at tt, ss and ff, 398.8 ps slow and cold and 360.8 ps fast and hot (CI). Rows ``capture_early``, ``capture_early_cold`` and ``capture_early_hot`` are missed and stand in ``signoff/pending``. The late window meets its 700 ps at every corner and crossing (``capture_late`` and its crossing rows, CI). See S3 and T2.
    * - R8
      - With the reference stopped the detector latches DN and the pump drains vctrl through the closed hold switch.
      - serious
      - refdet (retriggerable timer of 2 to 3 periods) opens hold and disables the pump.
-     - ``bench/refstop.sp`` (``make long``) stops the reference for 2 us. With the pulse bound and the missed-reference latch vctrl moves 31.1 to 33.3 mV at tt, ss and ff against 5 mV (727 to 755 mV in the first loop), pending with the analysis in ``doc/long_runs.rst``. S1 shows that the drain is far faster than first estimated (30 mV/ns, not 20 mV/us).
+     - ``bench/refstop.sp`` (``make long``) stops the reference for 2 us. With the pulse bound and the missed-reference latch vctrl moves 31.1 to 33.3 mV at tt, ss and ff against 5 mV (727 to 755 mV in the first loop), schematic. Row ``ref_loss`` is missed and stands in ``signoff/pending`` as ``ref_loss``, with the analysis in "Long runs". S1 shows that the drain is far faster than first estimated (30 mV/ns, not 20 mV/us).
    * - R9
      - A count-based lock detector fires on every sleep and needs 65 to 96 cycles to confirm relock.
      - serious
      - Phase-based lock from lockwin, frozen through standby, relock confirmed in 4 in-window cycles by cycle 12.
-     - Planned: logic bench (sleep 100 us and wake; wake 40 mV off).
+     - Logic bench cases ``sleep_plain`` (100 us of standby at 0.3 nA, relock 2 cycles after the wake) and ``sleep_offset`` (100 us that leave vctrl 40 mV low at G = 0.11, lost lock reported at the twelfth comparison as required), no missed check (model, row ``logic_bench``). Row ``relock`` on the model fitted at each corner reads 2 cycles at worst (tt and ff), met (CI). On transistors the ``wake`` bench of ``make long`` prints ``relock_cycles`` (R5): [[FILL]].
    * - R10
      - An extracted ring runs at 0.45 to 0.8 of its schematic, so a ring sized to the range on the schematic misses it after layout.
      - serious
      - Estimated wire loads in the schematic, targets of 760 MHz at ss and 390 MHz at ff, 4-bit bank of steps no larger than 12%.
-     - ``bench/ring.sp`` at every corner on the schematic. Planned: the crossings and the extracted ring.
+     - ``bench/ring.sp`` on the extracted ring at tt, ss and ff: lowest band 419.6 MHz at ff, highest band 730.3 MHz at ss, overlap 70.1 % at ss (rows ``range_low``, ``range_high`` and ``band_overlap``, met, CI). ``signoff/ring.toml`` holds ``range_high`` on the drawn ring alone, 752.5 MHz at ss_cold. The supply and temperature crossings are rows of ``bench/frozen.sp`` on the extracted ring, 206.8 to 752.4 MHz slow and cold and 386.5 to 994.7 MHz fast and hot at 1.71 V, met (CI). The passive crossings ran on the schematic only (``make crossings``), and their run on the extracted ring is ``crossings`` in ``signoff/pending``.
    * - R11
      - The trim nulls the error at the detector, but the spur depends on where the reference lands at the mux, and the two paths differ by an amount no trim sees.
      - serious
      - refbuf ends in a ring-stage replica, and the spur budget carries the untrimmed path terms (8 ps).
-     - ``bench/paths.sp`` prints the mux and gate path differences in the loop's band, band 0 and band 15: 4.2, 6.3 and 3.9 ps at tt, ss and ff after U2 and X2 (73.7 ps at tt in the first loop). ``loop`` prints ``spur_dbc`` from its transistor run at every corner.
+     - Row ``path_skew`` (``bench/paths.sp``, the mux and gate path differences in the loop's band, band 0 and band 15). It reads 6.1 ps at worst over tt, ss and ff and 7.53 ps fast and hot at 1.71 V, met, and 9.72 ps slow and cold, missed (``path_skew_cold`` in ``signoff/pending``), all CI. It was 73.7 ps at tt in the first loop. Row ``reference_spur`` from the ``loop`` bench's transistor run reads -44.3, -41.4 and -47.8 dBc at tt, ss and ff, met (CI).
    * - R12
      - A fixed 40-period run at the lowest gain leaves 7.6 ps of settling residue, which the spur reads as static error.
      - serious
      - Run until the model's error is under 2 ps, then 10 periods, or the two-run form above 30 minutes a corner.
-     - ``loop`` runs a fixed 28 periods from preset and prints its wall time per corner (``loop_wall_s``, about 25 minutes of one core). At ss the last 10 periods still move by about 10 ps, so the spur there is not a settled figure. The model-driven length is planned with the model.
+     - The ``loop`` bench's settling run (co-simulated logic, behavioural ring, tapbuf and divider) lasts the periods that the fitted model needs to reach 2 ps, with an allowance for the restart, between 8 and 40. The transistor run then closes the loop for six periods and measures ten, and the bench prints each run's CPU and wall time. In the CI run row ``settled_window`` is met at ff (1.11 ps) and missed at tt (9.47 ps) and ss (28.02 ps), because the transistor ring still creeps (design failure note "Transistor ring creeps for hundreds of nanoseconds"), so the spur at tt and ss is not a settled figure. The loop took 123.1 of the run's 359.1 CPU-minutes. ``settled_window`` and ``ci_cpu`` stand in ``signoff/pending``.
    * - R13
      - A ring FoM of -150 dBc/Hz at 0.7 mW gives -92.9 dBc/Hz at 1 MHz, not -96.
      - minor
      - Ring budget 1.2 mW, -95 dBc/Hz.
-     - Planned: model jitter with the noise by source. The phase-noise measurement and its tests are in ``measure/phasenoise.py``.
+     - The ``model`` bench's jitter estimate from the ring's ISF and simulated device noise, by source (rows ``jitter`` and ``jitter_low``): 1.39 ps at worst (ff), an estimate on the model fitted to the extracted ring, met (CI). The ring's L(f) at 1 MHz read -96.4, -98.8 and -95.9 dBc/Hz at tt, ss and ff on the model fitted to the schematic before the layout. The phase-noise measurement is ``measure/phasenoise.py``, tested in ``tests/test_phasenoise.py``.
 
 Findings of the second read
 ---------------------------
@@ -97,22 +97,22 @@ Findings of the second read
      - A slow ring whose natural n4 edge comes 400 ps after the reference loses its feedback edge when sel closes a fixed time after the injected edge. UP then stays on and vctrl runs to the top.
      - serious
      - sel falls 200 to 450 ps after the injected edge, so it stays open past a natural edge up to about 400 ps late. Recovery from a lost edge on lost lock is a logic item.
-     - ``bench/capture.sp`` prints ``slow_start_ok`` for a ring 400 ps late. It was clean at every corner in the first loop. With the second loop's capture bench it reads 0 at tt, ss and ff, because a natural edge 400 ps late lies just past the early window (379 to 394 ps), so the row ``slow_start`` is missed and pending.
+     - ``bench/capture.sp`` prints ``slow_start_ok`` for a ring 400 ps late. It was clean at every corner in the first loop. With the second loop's capture bench it reads 0 at tt, ss and ff, because a natural edge 400 ps late lies just past the early window (337.1 to 396.9 ps, CI), so the row ``slow_start`` is missed and pending.
    * - Q2
      - The guard buffer sensed the pump's own output, which floats in standby, so the guard drifted and the reconnection step reached 28 mV.
      - serious
      - The pump has a sense input on the loop capacitor side of hold, and its idle output is tied to vguard.
-     - ``bench/pump_range.sp`` (guard within 10 mV). Planned: droop and reconnection step from pump, hold and cloop together.
+     - ``bench/pump_range.sp`` (row ``guard_tracking``, guard within 10 mV). The ``model`` bench measures the standby leakage of pump, hold, preset and cloop together, and the reconnection step as pump_en and hold_n rise, at each corner. The droop over 100 us was 0.002, 1.835 and -0.014 mV and the reconnection step 2.47, 1.44 and 9.06 mV at tt, ss and ff (model fitted to the schematic before the layout). Both enter row ``relock``. No row judges the droop itself, so the planted fault ``hold_pfet_gate`` is not caught (``thalm:faults:hold_pfet_gate`` in ``signoff/pending``). The ``wake`` bench of ``make long`` prints the droop on transistors: [[FILL]].
    * - Q3
      - The divider reset could be released on the same reference edge that clocks the divider, so the first period can start one ring cycle off.
      - serious
      - The release is moved clear of both reference edges (3 ns after the idle falling edge in the loop run). S4 shows that the logic needs a retiming flop inside the divider to do this.
-     - ``loop`` counts 12 ring cycles in every period from the first. Planned: restart run with the logic's extreme output delays.
+     - ``loop`` counts 12 ring cycles in every period of both runs. Rows ``release_cycles``, ``restart_margin`` and ``release_feedback`` of ``bench/capture.sp`` release rst_n from kit flops on either reference edge at tt, ss and ff, and the first two also run at both crossings, met (CI). The ``flow`` bench times the logic's paths at its slow and fast corners (rows ``route_violations``, ``slack_slow`` and ``slack_fast``): [[FILL]].
    * - Q4
      - Codes calibrated at one temperature leave too little tuning range when the die warms from -40 to 125 C with the codes frozen.
      - serious
-     - Not fixed yet: the drift with frozen codes must be measured first.
-     - Planned: ring bench with the band frozen, swept over temperature and supply from each calibration extreme.
+     - The starving bias cancels most of the drift (U1), and the band steps, the tuning slope and the band search's choice of the nearer of two bands leave room for the rest (W4).
+     - Row ``frozen_band`` (``bench/frozen.sp``): the band and preset that the logic's search picks at one temperature end lock at the other with 67.3 mV to spare at worst (ff), met (CI). The same bench gives the crossing rows ``cross_cold_*`` (ss, 1.71 V, -40 C) and ``cross_hot_*`` (ff, 1.71 V, 125 C).
    * - Q5
      - The duty bench fed the divider from a clean source, so the ring's and tapbuf's duty error never reached the div3 figure, and nothing printed clk600's duty.
      - serious
@@ -134,13 +134,13 @@ Findings on the changes made while building
    * - S1
      - With the reference stopped low, n4's natural edge latches DN about 20 ns later and refdet trips only at 40 to 60 ns, so DN runs 20 to 40 ns and vctrl falls 0.6 to 1.2 V (150 uA into 5 pF is 30 mV/ns).
      - serious
-     - Every detector pulse ends at a bound timed from the bias, and a bound that ends DN alone sets the missed-reference latch (U5, V1). The preset is not applied again (V2).
-     - ``bench/refstop.sp`` shows the drift. Planned: the same run at every corner with the fix.
+     - Every detector pulse ends at a bound timed from the bias, and from the second compared pair after a release a bound that ends DN alone sets the missed-reference latch (U5, V1, Z3). The preset is not applied again (V2).
+     - ``bench/refstop.sp`` of ``make long`` at tt, ss and ff with the fix: vctrl moves 31.1 to 33.3 mV, mostly one bounded DN pulse, against 727 to 755 mV before the fix (schematic, row ``ref_loss``, pending). ``bench/pfd_bound.sp`` holds the bound and the latch at every corner (rows ``pulse_bound``, ``bound_window``, ``ref_missed`` and their crossing rows, met, CI).
    * - S2
      - hold_n and pump en follow ref_lost back up before the logic has taken a clock, while the divider's dynamic state may have decayed.
      - serious
-     - Planned in the logic: ref_lost sets an asynchronous-set flag that forces the standby state until the sequencer restarts.
-     - Planned: logic bench with ref_lost clearing 0.1 ns after the first returning edge.
+     - ref_lost sets a flag without a clock, which holds inj_en, cmp_en, pump_en and hold_n low until the sequencer has parked the loop in STANDBY and seen the reference back for 4 cycles.
+     - Logic bench cases ``ref_stuck_high`` and ``ref_stuck_low``, in which the model's timer drops ref_lost 0.1 ns after the first returning edge: loss flagged, one restart, relock 5 cycles after the return, no missed check (model). ``first_pair_loss`` and ``lost_twice`` cover a loss during the restart (row ``logic_bench``). Row ``ref_loss_clear`` of ``make long``: ref_lost clears at the restart at tt, ss and ff (schematic).
    * - S3
      - tapbuf's delay (145 to 236 ps at ss) comes out of both ends of the sel window if sel is timed from clk.
      - serious
@@ -154,13 +154,13 @@ Findings on the changes made while building
    * - S5
      - Raising cmp_en while n4 and sel are high makes a false feedback edge 7 ns before the injected edge.
      - minor
-     - cmp_en, pump en and hold_n rise in the reference's low half after the first injection, when sel and ref are low.
-     - ``loop`` uses this order.
+     - pump_en rises half a reference period before the injected edge, and cmp_en and hold_n on the next rising edge of ref_in. cmpsync passes cmp_en to both gates only once ref is low (X7).
+     - Rows ``enable_runt`` and ``enable_edges`` (``bench/cmpsync.sp``) at tt, ss and ff, with ``enable_runt_cold`` and ``enable_runt_hot`` at the crossings: 0.76 mV at worst, met (CI). The logic bench's model counts a cmp_en rise while ref is high as an error of the restart order (row ``logic_bench``), and the ``loop`` bench's settling run takes the order from the co-simulated logic.
    * - S6
      - With hold closed and the pump disabled, the buffer's offset drives cloop through the tie switch.
      - minor
      - The pump's tie switch closes only while its enable and hold_n are both low, and the logic's model counts a closed hold with the pump disabled as a restart-order error.
-     - Planned: logic bench assertion.
+     - The logic bench's model counts a closed hold with the pump disabled as an error of the restart order, and every case must end with none (row ``logic_bench``).
 
 Findings on the divider's select as built
 -----------------------------------------
@@ -179,18 +179,18 @@ The divider makes sel as a gated clock: a falling-edge flop arms it in the eleve
    * - T1
      - refbuf inverts, so a release of rst_n from a register on ``ref_in``'s rising edge lands while clk is still low (262 ps ahead of clk at ff and tt in a restart check). sel drops, the divider counts the next edge, and the first period holds 11 ring cycles, a DN pulse of about 1.67 ns.
      - serious
-     - Planned in the logic with S4: the divider retimes rst_n on clk's rising edge, and pump en and hold_n stay low until the first pair after the restart. The loop run releases rst_n 3 ns after the falling edge of ``ref``, while clk is high.
-     - Rows ``release_cycles`` and ``restart_margin`` at tt, ss and ff. The loop's settling run drives the restart from the co-simulated logic. Not run at the crossings.
+     - The divider retimes rst_n on clk's rising edge (W1). The logic releases rst_n on the falling edge of ref_in at the end of PARK (Y1), raises pump_en half a period later, and cmp_en and hold_n a period after that, so the first compared pair is the first reference edge and the first natural edge.
+     - Rows ``release_cycles`` and ``restart_margin`` at tt, ss, ff and both crossings, met (CI). The ``loop`` bench's settling run drives the restart from the co-simulated logic, and the logic bench's model counts a release in the high half of ref_in as an error of the restart order (row ``logic_bench``).
    * - T2
      - The early capture window is 225, 112 and 323 ps at tt, ss and ff, short of 400 ps at every corner. At ss a 300 ps early first error grows to 567 ps before it shrinks, and an error past about 730 ps is not injected cleanly.
      - serious
      - sel's rising edge is taken from n4's falling edge ahead of tapbuf, gated by the armed flop. The window is now limited by the mux stage's slow rise, not by sel.
-     - ``capture_early`` row of ``bench/capture.sp``, pending with its figure.
+     - Row ``capture_early`` of ``bench/capture.sp``: 396.9, 382.7 and 337.1 ps at tt, ss and ff (CI), missed and pending with its three attempts.
    * - T3
      - The ring runs about 13% slow for its first 5 to 7 ns after en rises, so a wake with en only 9.5 ns ahead of the injection slips 95 to 221 ps in the first period.
      - minor
      - Raise ring en at least one reference period before the release. The loop run raises it ten periods ahead.
-     - Planned: wake run at ss and ff with en one and two periods ahead.
+     - The ``model`` bench times the ring's first twelve cycles with en one period ahead of the release against the settled cycle: 18.3, 55.8 and 5.3 ps at tt, ss and ff (model fitted to the schematic before the layout). Row ``relock`` adds that drift to the first period. At a wake the logic raises ring_en 1.5 periods ahead of the release, and the logic bench's model counts a release less than a period after ring_en as an error of the restart order. The ``wake`` bench of ``make long`` runs the logic's own order on transistors (R5): [[FILL]].
 
 Findings on the first loop as built
 -----------------------------------
@@ -208,12 +208,12 @@ Findings on the first loop as built
      - The ring's frequency at fixed codes rose about 30 % from -40 to 125 C, because both of its currents rose with temperature. At ss and 1.71 V the band chosen at 125 C spanned 364 to 567 MHz at -40 C, and the bottom band missed 450 MHz fast and hot at 1.71 V (461.7 MHz).
      - serious
      - New starving bias (``starve``): vctrl less a tap of a resistor string over res_high_po through lvt followers whose threshold shifts cancel, plus a small PTAT floor. Heavier upper band bits. See the ring bias note.
-     - Row ``frozen_band`` (``bench/frozen.sp``, the logic's band search at one temperature end, lock point at the other): margin 243.1, 83.5 and 53.8 mV at tt, ss and ff, met. Crossing rows ``cross_cold_*`` and ``cross_hot_*`` met; passive crossings run outside CI with ``bench/crossings.py``.
+     - Row ``frozen_band`` (``bench/frozen.sp``, the logic's band search at one temperature end, lock point at the other): 67.3 mV to spare at worst (ff), met (CI). On the schematic the margin was 243.1, 83.5 and 53.8 mV at tt, ss and ff. Crossing rows ``cross_cold_*`` and ``cross_hot_*`` are met (CI). The passive crossings run outside CI with ``make crossings`` and have run on the schematic only (``crossings`` in ``signoff/pending``).
    * - U2
      - refbuf's replica and the paths bench were both in band 8 while the loop ran in band 10 or 12, so the detector did not see the skew of the mux's two paths (73.7 ps at tt; spur -31.0 dBc).
      - serious
      - refbuf now carries four copies of a ring stage with a bank switched by the band bits and n4's loads. The mux's select handover is make-before-break (X2).
-     - Row ``path_skew`` (``bench/paths.sp``, worst of the loop's band, band 0 and band 15). Row ``reference_spur`` from the loop's transistor run at tt, ss and ff.
+     - Row ``path_skew`` (``bench/paths.sp``, worst of the loop's band, band 0 and band 15), met at tt, ss, ff and fast and hot, and missed slow and cold at 9.72 ps (``path_skew_cold``, pending), CI. Row ``reference_spur`` from the loop's transistor run at tt, ss and ff, -41.4 dBc at worst (ss), met (CI).
    * - U3
      - The loop run's preset was chosen from ring runs inside the ring's 25 ns start-up drift, so it started 0.9 to 1.4 ns from lock, and ss had not settled in 28 periods.
      - serious
@@ -228,17 +228,17 @@ Findings on the first loop as built
      - A lost reference drained vctrl at 30 mV/ns until refdet fired 45 to 55 ns later, and the clock stopped at the mux.
      - serious
      - A self-timed bound on every pump pulse, a missed-reference latch, and ref_lost opening hold, disabling the pump and taking injection off, so the ring runs free. The logic wakes through the standby restart without the preset.
-     - ``make long`` (reference stop at tt, ss and ff) and the logic bench's stuck-reference cases.
+     - ``bench/refstop.sp`` of ``make long`` at tt, ss and ff (row ``ref_loss``, missed and pending, and ``ref_loss_clear``, met, schematic). Logic bench cases ``ref_stuck_high``, ``ref_stuck_low`` and ``first_pair_loss`` (row ``logic_bench``). Rows ``pulse_bound`` and ``ref_missed`` of ``bench/pfd_bound.sp`` (CI), and the planted fault ``pfd_miss_wrong_side``, which ``ref_missed`` catches (CI).
    * - U6
      - make check took 707 CPU-minutes on a loaded machine, so a 2-core machine would pass CI's 120 minutes.
      - serious
      - The divider and pump benches no longer search in every sample, the ring bench steps bands inside one transient, and the loop uses the two-run form.
-     - ``.ci/run`` prints the CPU time of make check and of every bench.
+     - ``.ci/run`` prints the CPU time of make check and of every bench. The last CI run, the first on the extracted ring, took 359.1 CPU-minutes against the 150 that a 2-core machine allows (``ci_cpu`` in ``signoff/pending``).
    * - U7
      - The loop run left clk600 and clk200 unloaded, so power left out the output buffers' load.
      - serious
      - Both outputs drive 0.2 pF in every run that has them.
-     - ``power_mw`` of the loop's transistor run.
+     - Row ``power`` (``power_mw`` of the loop's transistor run at tt): 4.34 mW with both outputs into 0.2 pF, met (CI).
 
 Findings on the repairs planned for the first loop
 --------------------------------------------------
@@ -256,17 +256,17 @@ Findings on the repairs planned for the first loop
      - With ref stuck, the mux holds n0 once sel rises, so a window that ends on sel never closes and DN stays on until refdet trips.
      - serious
      - One-shot bound from the bias on every pump pulse, and injection off on a missed reference.
-     - ``make long`` at tt, ss and ff; pulse bound rows of the pump bench.
+     - Rows ``pulse_bound``, ``bound_window``, ``bound_lock``, ``ref_missed`` and ``ref_missed_clear`` of ``bench/pfd_bound.sp`` at every corner, with ``pulse_bound_cold`` and ``bound_window_hot`` at the crossings, met (CI). ``bench/refstop.sp`` of ``make long`` at tt, ss and ff (row ``ref_loss``, pending).
    * - V2
      - Re-applying the calibration preset after a lost reference starts up to 1.8 ns a period from lock once the die has warmed.
      - serious
      - vctrl is kept on cloop (hold open) and the wake is the standby restart.
-     - Logic bench, stuck-reference cases: relock in 5 cycles with codes kept and the preset not applied again.
+     - Logic bench cases ``ref_stuck_high`` and ``ref_stuck_low``: relock in 5 cycles after the return with the codes kept and the preset not applied again, no missed check (model, row ``logic_bench``).
    * - V3
      - The frozen-band row leaves about 3 % for temperature at ss.
      - serious
      - Drift budgeted with the band steps and the tuning slope (see W4).
-     - Row ``frozen_band``, met.
+     - Row ``frozen_band``, 67.3 mV to spare at worst (ff), met (CI).
    * - V4
      - Copies of the mux paths ahead of fbgate would delay the feedback edge while sel still ends fbgate, so the arbiter and lockwin lose their grant.
      - serious
@@ -276,7 +276,7 @@ Findings on the repairs planned for the first loop
      - The loop run to 2 ps with a step and the repeated 48-point ring table would overrun the CPU budget.
      - serious
      - Two-run form with the step inside the transistor periods, and characterisation of the loop's band and its neighbours only.
-     - ``.ci/run`` prints the CPU time of each bench.
+     - ``.ci/run`` prints the CPU time of each bench. The loop took 123.1 of the 359.1 CPU-minutes of the last CI run (``ci_cpu`` in ``signoff/pending``).
 
 Findings on the changes of the second loop
 ------------------------------------------
@@ -299,7 +299,7 @@ Findings on the changes of the second loop
      - If sel had a fixed width, the early and late capture windows could not add up to more than about 833 ps.
      - serious
      - sel falls on the injected clk edge, so the late window is bounded by the reference period. The early window is bounded by the mux stage's slow rise, not by sel.
-     - ``bench/capture.sp`` prints ``w_early_ps``, ``w_late_ps`` and ``w_sum_ps``: early 305 to 371 ps (``capture_early`` missed, pending), late over 1 ns.
+     - ``bench/capture.sp`` prints ``w_early_ps``, ``w_late_ps`` and ``w_sum_ps``. The early window reads 337.1 to 396.9 ps at tt, ss and ff (``capture_early`` missed, pending), and the late window meets its 700 ps at every corner and crossing (CI).
    * - W3
      - A V-to-I of one poly resistor follows the resistor's temperature coefficient.
      - serious
@@ -323,13 +323,13 @@ Findings on the changes of the second loop
    * - W7
      - The transistor run's trim state was not defined.
      - serious
-     - Not fixed: the transistor run holds trim at zero, so its static error includes the untrimmed pump offset.
-     - ``loop`` bench prints the static error of the settling run.
+     - The transistor run takes the trim code that the logic's trim search reaches on the model fitted at the corner (Z1).
+     - The ``loop`` bench prints that code (``trim_code``) and the measured window's settled error (``window_static_ps``), and its log gives the settling run's static error.
    * - W8
      - One bounded pulse moves vctrl 8.4 mV at 105 uA and 400 ps, not 12 to 25 mV.
      - minor
      - The model takes the pump current and the measured bound at each corner.
-     - ``make long`` prints the move at every corner.
+     - The ``model`` bench measures the bound and its window at each corner, and a pair beyond the window delivers one whole bounded pulse in the model. One bounded pulse moves vctrl 23.9, 30.3 and 19.6 mV at tt, ss and ff (``bench/pfd_bound.sp``, schematic, recorded in "Long runs"), and ``make long`` prints the whole move of a lost reference (R8).
 
 Findings while building the second loop
 ---------------------------------------
@@ -367,17 +367,17 @@ Findings while building the second loop
      - The missed-reference latch also fires when the ring is more than the pulse bound fast, as after a restart with a 700 ps error, so the logic sees a lost reference.
      - minor
      - The logic counts a reference loss in the first cycles of a wake as a failed wake and recalibrates after two; the cold start then takes 25.3 us in that case.
-     - Logic bench, and the design failure note on the fast start.
+     - Logic bench cases ``trim_start_early`` (loop closed 700 ps fast, locked in 25.35 us through one fresh calibration), ``lost_twice_fast`` (calibration failure flagged) and ``beyond_bound_*`` (row ``logic_bench``, model), and the design failure note "Restart with the ring 700 ps fast reads as a lost reference".
    * - X6
      - An early reference is injected with more correction than the model assumes: the injected edge comes 100 to 150 ps sooner after it than after a reference that the ring waits for (about 30 % more correction at 300 ps early at tt, 45 % at ss).
      - minor
      - Not fixed. The model carries only the capture limit, one cause of the model_agreement miss. The model now also carries the ring's lag behind a vctrl step, measured at each corner (5.6, 6.9 and 4.7 ns at tt, ss and ff), which brought tt from 30.6 % to 17.8 % and left ss at 49.7 %.
-     - Row ``model_agreement`` of the loop bench at tt, ss and ff, met since the injection term and the capacitance on vctrl were added (Z2); ``tests/test_ring_lag.py`` tests the lag's measurement.
+     - Row ``model_agreement`` of the loop bench: 8.8 % at tt and 9.7 % at ff, met, and 21.37 % at ss, missed and pending, where the transistor window still drifts (CI, Z1, Z2). ``tests/test_ring_lag.py`` tests the lag's measurement.
    * - X7
      - With the logic co-simulated in the settling run, cmp_en rises a clock-to-output delay after ref_in's rising edge, while ref falls only after refbuf's input inverter and four starved stage copies. refgate passes a false edge, the detector's bound ends a lone UP and then a lone DN pulse, the missed-reference latch sets, and the loop opens on a lost reference (CI run at tt, ss and ff: two gated reference edges where 21 were expected).
      - serious
      - New block ``cmpsync`` between cmp_en and both gates: its output rises only while ref is low, holds while cmp_en is high and falls with cmp_en, so the logic's timing is unchanged (design failure note "Detector enable gave refgate a false reference edge").
-     - ``loop`` bench with the logic co-simulated: twelve ring cycles in every period of the settling run, and locked at tt, ss and ff (``signoff sim signoff/thalm.toml loop --corner C``, schematic). Rows ``lock`` and ``lock_typical``.
+     - ``loop`` bench with the logic co-simulated: twelve ring cycles in every period of the settling run, and locked at tt, ss and ff (rows ``lock`` and ``lock_typical``, met, CI). Rows ``enable_runt`` and ``enable_edges`` hold cmpsync by itself (Y2).
    * - X8
      - In the settling run with smooth-source controls at tt, sel rose 0.6 ns after the first compared reference edge, so fbgate missed the natural edge. A lone feedback edge came 10.9 ns later, the pulse bound ended its DN pulse, the missed-reference latch set, and the loop opened (one feedback edge in 23 periods). The behavioural divider raises sel a fitted delay after clk (1.54 ns at tt), while the new divider raises it from n4's fall ahead of clk, which is the likely cause (not confirmed).
      - serious
@@ -415,12 +415,12 @@ Review of the changes made while building the second loop
      - The logic launched rst_n from the rising edge of ref_in, and the divider retimes it on the clk edge that follows that edge by 0.94 to 1.04 ns. A kit flop and buffer leave 0.32 to 0.58 ns of that, before any clock tree. With rst_n 0.88 ns late at tt (0.90 ns at ss, 0.86 ns at ff) the count starts a period late, cmp_en still rises one period after the release, fbgate passes n4 while the ring is still slaved, and the pulse bound ends a lone DN pulse: ref_lost sets and vctrl drops 24 to 29 mV, on every wake. No bench showed it, because the co-simulated logic reaches the top 0.28 ns after ref_in, the behavioural divider releases at once, and the transistor run releases 1 ns ahead of ref_in's rising edge.
      - serious
      - rst_n now rises on the falling edge of ref_in at the end of PARK, half a period before pump_en, so it has about 9 ns before the retiming edge. Its fall is unchanged. The settling run's behavioural divider now also retimes its release on clk's rising edge (design failure note "Behavioural divider released at once").
-     - The model in the logic bench counts a restart whose release comes in the high half of ref_in as an error of the restart order (row ``logic_bench``); ``loop`` bench with the logic co-simulated. The review's transistor runs with rst_n delayed were made outside the project; the transistor wake run is listed in ``signoff/pending``.
+     - The model in the logic bench counts a restart whose release comes in the high half of ref_in as an error of the restart order (row ``logic_bench``), and the ``loop`` bench takes its restart from the co-simulated logic. The review's transistor runs with rst_n delayed were made outside the project. The ``wake`` bench of ``make long`` makes the wake on transistors (R5), [[FILL]]. The ``flow`` bench times the logic's paths at its slow and fast corners (rows ``route_violations``, ``slack_slow`` and ``slack_fast``): [[FILL]].
    * - Y2
      - No bench or fault holds cmpsync by itself: the block benches drive cmp_en straight into the gates, so a swapped ref input or a broken keeper would show only in the loop run. The review's sweep of cmp_en from 1.9 ns before to 1.5 ns after ref's fall (tt, ss, ss cold and ff hot at 1.71 V, slowest ref edge) found no runt on refgate and cmp_on 200 to 420 ps after ref's mid-swing, and cmpsync's load moved path skew by at most 0.6 ps.
      - minor
      - A short bench of its own, ``bench/cmpsync.sp``: a 600 ps reference fall, cmp_en rising from 1.9 ns before to 1.5 ns after it, both gates loaded as at the top. At tt it prints a 0.47 mV peak on refgate, and 1828 mV with cmpsync replaced by a wire.
-     - Rows ``enable_runt`` and ``enable_edges`` at tt, ss and ff, and ``enable_runt_cold`` and ``enable_runt_hot`` at the crossings.
+     - Rows ``enable_runt`` and ``enable_edges`` at tt, ss and ff, and ``enable_runt_cold`` and ``enable_runt_hot`` at the crossings: 0.76 mV at worst, met (CI).
    * - Y3
      - The documents and the logic bench's model still described the race that cmpsync removes: cmp_en rising "while ref and sel are low", smooth-source controls in the settling run, and cmp_en straight into the gates in the block diagram.
      - minor
@@ -430,7 +430,7 @@ Review of the changes made while building the second loop
      - The ring's lag changes the predicted step errors by at most 3.6 % of the step at G = 0.11 and 15 % at G = 0.61, so it can't close the 54 % miss at ss. The deck that measures the lag drives vctrl through about 10 kOhm and reads 5.66 ns at tt, against 5.34 ns with vctrl on 5 pF kicked by a pump-sized pulse.
      - minor
      - Not fixed. Measure the lag with a pump-sized kick at the lock point, and carry the pump's delivered charge into the model.
-     - Row ``model_agreement``, met without these (Z2). The lag is still measured through about 10 kOhm, and the pump's charge in the loop is still 7 to 14 % short of the pump bench's (design failure note "Model's loop capacitance left out the blocks on vctrl").
+     - Row ``model_agreement`` is met at tt and ff without these and missed at ss (21.37 %, pending, CI), where the transistor window still drifts (Z1). The lag is still measured through about 10 kOhm, and the pump's charge in the loop is still 7 to 14 % short of the pump bench's (design failure note "Model's loop capacitance left out the blocks on vctrl").
 
 Review of the logic, the model and the corners
 ----------------------------------------------
@@ -450,22 +450,22 @@ The loop as built after the logic, the model and the corners was read block by b
      - The spur and the power were taken over pairs 1 to 5 of the ten-period transistor run, with the trim at 0, where the errors still carried the restart (-140.5 ps at ff). The spur estimated from the same edges moved by 7 to 17 dB with the window.
      - serious
      - The transistor run takes the trim code that the logic's trim search reaches on the model fitted at the corner (-2, +4 and -4 at tt, ss and ff), closes the loop for six periods from the settling run's vctrl, and takes lock, spur and power over the ten periods after them, ahead of the step. The loop bench prints that window's errors and how far its first error lies from the error the window settles to.
-     - Row ``settled_window`` (first window error within 3 ps of the settled error) at tt, ss and ff; rows ``lock``, ``reference_spur`` and ``power`` over the window. Met at ff (0.59 ps in the clean-clone CI run); missed at tt (6.16 ps) and ss (12.16 ps), where the errors still creep by 0.4 to 1.6 ps a period (see the note "Transistor ring creeps for hundreds of nanoseconds"), pending.
+     - Row ``settled_window`` (first window error within 3 ps of the settled error) at tt, ss and ff; rows ``lock``, ``reference_spur`` and ``power`` over the window. ``settled_window`` is met at ff (1.11 ps) and missed at tt (9.47 ps) and ss (28.02 ps), where the errors still creep and the ss window runs from -32.2 to -6.0 ps (CI, design failure note "Transistor ring creeps for hundreds of nanoseconds"), pending. ``lock``, ``reference_spur`` (-41.4 dBc at worst) and ``power`` (4.34 mW) are met (CI).
    * - Z2
      - The step comparison started the model from a drifting transistor error, the model had no term for the injected edge's dependence on how early the natural edge came, and its W was the time by which sel rose ahead of the natural edge (568.7 ps at tt) rather than the capture bench's 347.1 ps.
      - serious
      - Both responses are taken from lock against their own mean over the three periods before the step, the model starting in its own lock. The figure is the worse of two sequences: the errors, and the natural intervals (injected edge to the next natural edge), which carry the pump, the lag and the ring alone. The model carries ``injection_slope`` in ``model/equations.py`` and ``tb/thalm_model.sv`` with one equation, measured per corner by stepping the reference period by up to 150 ps either way against the open-loop injected ring. It reads 0.031, 0.051 and 0.036 ps per ps at tt, ss and ff, not the 0.2 estimated from the earlier transistor run, and the closed transistor run shows the injection delay moving by about 0.02 ps per ps. W and the late window now come from the capture testbench's own deck run inside the model bench.
-     - Row ``model_agreement``: 8.1 % at tt, 12.5 % at ss and 15.9 % at ff in the clean-clone CI run, met. With the loop capacitor alone as the model's capacitance the same comparison read 11.6, 13.6 and 20.9 %; the model now takes every capacitance on vctrl, measured on the whole top (design failure note "Model's loop capacitance left out the blocks on vctrl"). Tests in ``tests/test_model.py``: a model with half the true G reads over 40 % in both orders and with or without the injection term, a model without the term or with its sign swapped reads over 20 %.
+     - Row ``model_agreement``: 8.8 % at tt and 9.7 % at ff, met, and 21.37 % at ss, missed and pending, where the transistor window still drifts toward its settled error (CI, Z1). On the schematic it read 8.1, 12.5 and 15.9 %, and 11.6, 13.6 and 20.9 % with the loop capacitor alone as the model's capacitance. The model now takes every capacitance on vctrl, measured on the whole top (design failure note "Model's loop capacitance left out the blocks on vctrl"). Tests in ``tests/test_model.py``: a model with half the true G reads over 40 % in both orders and with or without the injection term, a model without the term or with its sign swapped reads over 20 %.
    * - Z3
      - A first pair after a release more than the bound's window fast ended DN at the bound, set the missed-reference latch and parked the loop in standby with the reference still running (690 ps fast in a co-simulated settling run at ff, 1.71 V, 125 C).
      - serious
      - refdet arms the latch at the end of the first gated reference pulse after rst_n rises (design failure note "Fast first pair after a restart reads as a lost reference"). The bound still ends the first pulse, and the timer still sees a real loss. A cold start that loses the reference twice in CLOSE or SETTLE reports a failed calibration (note "Cold start that keeps losing the reference searches the band without end"). The model's latch and pair charge use the bound's window, measured per corner, and a pair beyond it delivers one whole bounded pulse, as the pulse bound testbench shows.
-     - Rows ``ref_missed_first_pair`` and ``ref_missed_second_pair`` at every corner and both crossings (``pfd_bound``); logic bench cases ``restart_residue_*`` and ``beyond_bound_*`` with the fit of tt, ss, ff and both crossings, ``lost_twice``, ``lost_twice_fast`` and ``first_pair_loss`` (row ``logic_bench``). Co-simulated settling runs at ff, 1.71 V, 125 C with the preset aimed 350 and 480 ps fast, recorded in ``doc/long_runs.rst``.
+     - Rows ``ref_missed_first_pair`` and ``ref_missed_second_pair`` at every corner and both crossings (``pfd_bound``); logic bench cases ``restart_residue_*`` and ``beyond_bound_*`` with the fit of tt, ss, ff and both crossings, ``lost_twice``, ``lost_twice_fast`` and ``first_pair_loss`` (row ``logic_bench``). The logic bench's results record one missed check in ``beyond_bound_cold`` (an escape from the capture), because the slow and cold bound (1167.6 ps) outlasts the late window there (1062.3 ps). Co-simulated settling runs at ff, 1.71 V, 125 C with the preset aimed 350 and 480 ps fast lock with no reference loss, recorded in "Long runs", section "Fast first pair after a restart".
    * - Z4
      - The settling run set vctrl on the tap with the bias off, so the hold switch's guard sat near the supply and leaked about 2.8 uA into the loop capacitor fast and hot, leaving vctrl 55 mV high at the release.
      - serious
      - The bench holds bias_en high from the operating point until the co-simulated logic raises its own, so the run starts in the calibrated state with vctrl on its tap. With the bias on, ring_en moves vctrl by 0.03 mV and preset_en by 0.42 mV at tt (the latter the approach to the string's own tap), so neither enable kicks a wake. Standby keeps the bias on.
-     - The settling run prints vctrl at the release against the tap (-3.96, -4.09 and -4.76 mV at tt, ss and ff: the code changes from 0 in the same cycle as preset_en rises, and the settling run cuts the logic's preset wait to two periods). Rows ``ring_enable_kick`` and ``preset_enable_kick`` of ``make long`` (``bench/enable_kick.sp``). The transistor wake run, which prints vctrl from standby to the first pair, is not built yet and is listed in ``signoff/pending``.
+     - The settling run prints vctrl at the release against the tap (-3.96, -4.09 and -4.76 mV at tt, ss and ff: the code changes from 0 in the same cycle as preset_en rises, and the settling run cuts the logic's preset wait to two periods). Rows ``ring_enable_kick`` and ``preset_enable_kick`` of ``make long`` (``bench/enable_kick.sp``): at most 0.038 and 0.540 mV at tt, ss, ff and fast and hot, met (schematic). The ``wake`` bench of ``make long`` follows vctrl through standby and the wake on transistors (R5): [[FILL]].
    * - Z5
      - The model's ring search measured five cycles in a 16.7 ns window, too short for the slow bands at ss, 1.71 V, -40 C, so the loop bench stopped there before it started.
      - serious
@@ -475,12 +475,12 @@ The loop as built after the logic, the model and the corners was read block by b
      - The range rows will not survive extraction: the top band is 787.2 MHz at ss and 796.4 MHz slow and cold, so at 0.8 of the schematic no band holds 600 MHz at ss.
      - serious
      - Sized on the extracted ring. The first drawing reached 556 MHz at ss and 547 MHz slow and cold (0.71 and 0.69 of the schematic). The ring nodes now take spaced channel tracks and the starving mirror is 1:16, which gives 730.3 MHz at ss and 752.3 MHz slow and cold with the bottom band at 419.5 MHz at ff (design failure note "Extracted ring short of its top band", "Ring layout").
-     - Row ``range_high`` of ``signoff/ring.toml`` at tt, ss, ff and ss_cold on the extracted ring, and the range, crossing and frozen-band rows of ``signoff/thalm.toml`` on the extracted ring (CI).
+     - Row ``range_high`` of ``signoff/ring.toml`` at tt, ss, ff and ss_cold on the extracted ring (752.5 MHz at ss_cold), and the range, crossing and frozen-band rows of ``signoff/thalm.toml`` on the extracted ring (730.3 MHz at ss), met (CI).
    * - Z7
      - refbuf's copy stages keep their estimated loads while the extracted ring's nodes grow, so the path skew returns (7.46 ps fast and hot against 8, 8.13 ps with high passives).
      - serious
      - refbuf's copy stages carry the extracted ring's loads as lumped capacitors: 15 fF on each copy node (the extracted n1 to n4 carry 13.9 to 16.3 fF of wiring), 12 fF and 6 fF on the starving drains.
-     - ``paths`` and the spur on the extracted ring at tt, ss, ff and both supply and temperature crossings (CI); the passive crossings were not run again on the extracted ring (``crossings`` in ``signoff/pending``).
+     - ``paths`` and the spur on the extracted ring at tt, ss, ff and both supply and temperature crossings (CI). The skew reads 6.1 ps at worst over the corners and 7.53 ps fast and hot, met, and 9.72 ps slow and cold, missed (``path_skew_cold`` in ``signoff/pending``). ``make crossings`` on the extracted ring reads 6.71 ps at ss with low passives and 3.63 ps at ff with high passives. Slow and cold the excess is in the mux, where the reference path's q0rd is charged only after sel rises, not in refbuf's copy (design failure note "Path skew slow and cold comes from the mux, not from refbuf").
 
 Review of the changes for the logic, the model and the corners
 ---------------------------------------------------------------
@@ -510,7 +510,7 @@ The plan's section on these changes, with the way each was to be built, was give
      - A transistor run started from the behavioural ring's lock point carries tens of ps of offset and settles at G = 0.11 only after 8 to 19 periods; settling it costs about a full run at ss.
      - serious
      - Partly. Six closed-loop periods ahead of the window; the trim of the logic's search in both runs; each run's CPU time printed. Closing the pump on the second pair only was not taken, because it changes the restart of the product and the relock for every wake. The transistor ring's own creep (note "Transistor ring creeps for hundreds of nanoseconds") is what is left at tt and ss.
-     - Row ``settled_window``, met at ff, pending at tt and ss; ``ci_cpu`` in ``signoff/pending``.
+     - Row ``settled_window``, met at ff (1.11 ps), missed at tt (9.47 ps) and ss (28.02 ps) and pending (CI). The loop bench prints each run's CPU time, and the loop took 123.1 of the 359.1 CPU-minutes of the CI run (``ci_cpu`` in ``signoff/pending``).
    * - AA4
      - If cmp_en were launched on ref's rising edge, refgate would pass a runt at once, the arm would be set by its end and the first real pair would be armed.
      - serious
@@ -520,7 +520,7 @@ The plan's section on these changes, with the way each was to be built, was give
      - A ratio of extracted to bare ring taken in a middle band would size the top band for too little, since the bank's spread makes the ratio 0.45 in the top band and 0.82 in the bottom one.
      - serious
      - The ratio was taken in the top band on the whole extracted ring, mux stage, plain stages and every node's return track included: 0.71 at ss and 0.69 slow and cold for the first drawing.
-     - Row ``range_high`` of ``signoff/ring.toml`` at ss and ss_cold on the extracted ring (CI).
+     - Row ``range_high`` of ``signoff/ring.toml`` at ss and ss_cold on the extracted ring, met (CI).
    * - AA6
      - With steps of only up to 100 ps the fit can't tell where the injection term stops growing.
      - minor

@@ -103,11 +103,11 @@ def main():
     arguments = parser.parse_args()
     if arguments.ring_log:
         tuning_curves(arguments.ring_log, ROOT / "doc/tuning_tt.png",
-                      f"Ring tuning by band, schematic, {arguments.corner}")
+                      f"Ring tuning by band, extracted ring, {arguments.corner}")
     if arguments.loop_folder:
         first, last = (int(value) for value in arguments.window.split(","))
         lock_transient(arguments.loop_folder, ROOT / "doc/lock_tt.png",
-                       f"Lock from the preset at {arguments.corner}, loop bench on the schematic", (first, last))
+                       f"Lock from the preset at {arguments.corner}, loop bench on the extracted ring", (first, last))
 
 
 if __name__ == "__main__":
