@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 
 from measure import edges  # noqa: E402
 from model import spice  # noqa: E402
-from model.spice import CORNERS, RunFailed, TOP, level_source, subcircuit_ports, wrdata_control  # noqa: E402
+from model.spice import (CORNERS, RunFailed, TOP, level_source, plate_conditions, subcircuit_ports,  # noqa: E402
+                         wrdata_control)
 
 BLOCKS = ["refbuf", "starve", "ring", "tapbuf", "divider", "buffer", "cmpsync", "gate", "pfd", "arbiter", "lockwin",
           "refdet", "pump", "hold", "preset", "bias", "cloop"]
@@ -46,10 +47,12 @@ RESTART_ALLOWANCE = 320e-12
 GAIN_ALLOWANCE = 0.75
 
 # Transistor run
-# The run closes the loop for SETTLE_LEAD periods from the settling run's vctrl, since the two
-# rings' lock points differ by tens of ps, then measures WINDOW_PERIODS settled periods for lock,
-# spur and power, then steps the reference late and follows AFTER_STEP periods.
-SETTLE_LEAD = 6
+# The run closes the loop for SETTLE_LEAD periods from the settling run's vctrl, then measures
+# WINDOW_PERIODS settled periods for lock, spur and power, then steps the reference late and
+# follows AFTER_STEP periods. The run's own restart leaves a first error of -224 ps at tt and
+# -324 ps at ss, which falls by about 0.55 a period at ss, so eleven periods bring it within
+# 3 ps of the settled error there.
+SETTLE_LEAD = 11
 WINDOW_PERIODS = 10
 AFTER_STEP = 5
 STEP_INDEX = SETTLE_LEAD + WINDOW_PERIODS
@@ -318,7 +321,7 @@ def reference_source(timeline, step_at=None, step_delay=STEP_DELAY):
 
 
 def loop_deck(setup, name, title, band, timeline, code=0, preset=True, start_volts=None, step_at=None,
-              time_step=TIME_STEP, logic=None, trim=0, handover=None):
+              time_step=TIME_STEP, logic=None, trim=0, handover=None, behavioural=()):
     """The whole loop from the restart.
 
     With preset, the preset DAC holds vctrl until the loop closes, and the pump and hold switch close
@@ -343,6 +346,10 @@ def loop_deck(setup, name, title, band, timeline, code=0, preset=True, start_vol
     ]
     if start_volts is not None:
         body.append(f".ic v(vctrl)={start_volts:.5f}")
+    ring = None if "ring" in behavioural else "xdut.xring"
+    refbuf = None if "refbuf" in behavioural else "xdut.xrefbuf"
+    if ring or refbuf:
+        body.append(plate_conditions(ring, refbuf))
     vectors = VECTORS
     body += [
         f".save {vectors}",
@@ -700,7 +707,7 @@ def settling_run(setup, fit, time_step=TIME_STEP, name="settling", behavioural=S
         timeline = Timeline(periods)
     deck = loop_deck(mixed, name, f"* Thalm settling run, behavioural {', '.join(behavioural) or 'none'}", band, timeline,
                      code=code, preset=True, time_step=time_step, logic=vvp, start_volts=volts if vvp else None,
-                     trim=trim, handover=handover)
+                     trim=trim, handover=handover, behavioural=behavioural)
     _, wall = mixed.run(deck)
     cpu = mixed.last_cpu_s
     result = analyse(setup.workdir / f"{name}.txt", setup.vdd, timeline)
@@ -800,6 +807,7 @@ def ring_deck_lines(setup, band, vctrl, divider=False):
         "ven en_in 0 pwl(0 0 1n 0 1.1n {vdd})",
         "xen en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
         "xring vdd 0 0 sel vctrl vbias band3 band2 band1 band0 en n0 n4 ring",
+        plate_conditions(refbuf=None),
         "xtap vdd 0 n0 clk tapbuf",
         "xbuf600 vdd 0 clk clk600 buffer",
         "cl600 clk600 0 0.2p",

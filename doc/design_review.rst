@@ -102,12 +102,12 @@ Findings of the second read
      - The guard buffer sensed the pump's own output, which floats in standby, so the guard drifted and the reconnection step reached 28 mV.
      - serious
      - The pump has a sense input on the loop capacitor side of hold, and its idle output is tied to vguard.
-     - ``bench/pump_range.sp`` (row ``guard_tracking``, guard within 10 mV). The ``model`` bench measures the standby leakage of pump, hold, preset and cloop together, and the reconnection step as pump_en and hold_n rise, at each corner. The droop over 100 us was 0.002, 1.835 and -0.014 mV and the reconnection step 2.47, 1.44 and 9.06 mV at tt, ss and ff (model fitted to the schematic before the layout). Both enter row ``relock``. No row judges the droop itself, so the planted fault ``hold_pfet_gate`` is not caught (``thalm:faults:hold_pfet_gate`` in ``signoff/pending``). The ``wake`` bench of ``make long`` prints the droop on transistors: [[FILL]].
+     - ``bench/pump_range.sp`` (row ``guard_tracking``, guard within 10 mV). The ``model`` bench measures the standby leakage of pump, hold, preset and cloop together, and the reconnection step as pump_en and hold_n rise, at each corner. The droop over 100 us was 0.002, 1.835 and -0.014 mV and the reconnection step 2.47, 1.44 and 9.06 mV at tt, ss and ff (model fitted to the schematic before the layout). Both enter row ``relock``. Row ``standby_droop`` holds the droop within the hold's 0.3 nA budget (6 mV over 100 us), and the planted fault ``hold_pfet_gate_droop`` (the hold's capacitor-side pfet on hold_n) is judged on it. The same fault judged on ``relock`` is not caught, because the loop still relocks within 12 cycles (``thalm:faults:hold_pfet_gate`` in ``signoff/pending``). The ``wake`` bench of ``make long`` prints the droop on transistors: [[FILL]].
    * - Q3
      - The divider reset could be released on the same reference edge that clocks the divider, so the first period can start one ring cycle off.
      - serious
      - The release is moved clear of both reference edges (3 ns after the idle falling edge in the loop run). S4 shows that the logic needs a retiming flop inside the divider to do this.
-     - ``loop`` counts 12 ring cycles in every period of both runs. Rows ``release_cycles``, ``restart_margin`` and ``release_feedback`` of ``bench/capture.sp`` release rst_n from kit flops on either reference edge at tt, ss and ff, and the first two also run at both crossings, met (CI). The ``flow`` bench times the logic's paths at its slow and fast corners (rows ``route_violations``, ``slack_slow`` and ``slack_fast``): [[FILL]].
+     - ``loop`` counts 12 ring cycles in every period of both runs. Rows ``release_cycles``, ``restart_margin`` and ``release_feedback`` of ``bench/capture.sp`` release rst_n from kit flops on either reference edge at tt, ss and ff, and the first two also run at both crossings, met (CI). The ``flow`` bench times the logic's paths at its slow and fast corners (rows ``route_violations``, ``slack_slow`` and ``slack_fast``): 0 violations, slack 0.618 ns at the slow corner and 0.158 ns at the fast corner, met (``signoff sim`` of the bench, 23 December 2026; ``doc/logic_flow.rst``).
    * - Q4
      - Codes calibrated at one temperature leave too little tuning range when the die warms from -40 to 125 C with the codes frozen.
      - serious
@@ -415,7 +415,7 @@ Review of the changes made while building the second loop
      - The logic launched rst_n from the rising edge of ref_in, and the divider retimes it on the clk edge that follows that edge by 0.94 to 1.04 ns. A kit flop and buffer leave 0.32 to 0.58 ns of that, before any clock tree. With rst_n 0.88 ns late at tt (0.90 ns at ss, 0.86 ns at ff) the count starts a period late, cmp_en still rises one period after the release, fbgate passes n4 while the ring is still slaved, and the pulse bound ends a lone DN pulse: ref_lost sets and vctrl drops 24 to 29 mV, on every wake. No bench showed it, because the co-simulated logic reaches the top 0.28 ns after ref_in, the behavioural divider releases at once, and the transistor run releases 1 ns ahead of ref_in's rising edge.
      - serious
      - rst_n now rises on the falling edge of ref_in at the end of PARK, half a period before pump_en, so it has about 9 ns before the retiming edge. Its fall is unchanged. The settling run's behavioural divider now also retimes its release on clk's rising edge (design failure note "Behavioural divider released at once").
-     - The model in the logic bench counts a restart whose release comes in the high half of ref_in as an error of the restart order (row ``logic_bench``), and the ``loop`` bench takes its restart from the co-simulated logic. The review's transistor runs with rst_n delayed were made outside the project. The ``wake`` bench of ``make long`` makes the wake on transistors (R5), [[FILL]]. The ``flow`` bench times the logic's paths at its slow and fast corners (rows ``route_violations``, ``slack_slow`` and ``slack_fast``): [[FILL]].
+     - The model in the logic bench counts a restart whose release comes in the high half of ref_in as an error of the restart order (row ``logic_bench``), and the ``loop`` bench takes its restart from the co-simulated logic. The review's transistor runs with rst_n delayed were made outside the project. The ``wake`` bench of ``make long`` makes the wake on transistors (R5), [[FILL]]. The ``flow`` bench times the logic's paths at its slow and fast corners (rows ``route_violations``, ``slack_slow`` and ``slack_fast``): 0 violations, slack 0.618 ns at the slow corner and 0.158 ns at the fast corner, met (``signoff sim`` of the bench, 23 December 2026; ``doc/logic_flow.rst``).
    * - Y2
      - No bench or fault holds cmpsync by itself: the block benches drive cmp_en straight into the gates, so a swapped ref input or a broken keeper would show only in the loop run. The review's sweep of cmp_en from 1.9 ns before to 1.5 ns after ref's fall (tt, ss, ss cold and ff hot at 1.71 V, slowest ref edge) found no runt on refgate and cmp_on 200 to 420 ps after ref's mid-swing, and cmpsync's load moved path skew by at most 0.6 ps.
      - minor

@@ -98,7 +98,7 @@ def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from testbench results")
     parser.add_argument("--ring-log", help="run.log of the ring testbench")
     parser.add_argument("--loop-folder", help="run folder of the loop bench, holding settling.txt and transistor.txt")
-    parser.add_argument("--window", default="6,16", help="first and last pair of the transistor run's measured window")
+    parser.add_argument("--window", default="11,21", help="first and last pair of the transistor run's measured window")
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
     if arguments.ring_log:

@@ -8,7 +8,8 @@ import numpy as np
 
 from measure import edges, phasenoise
 from measure.edges import MeasurementError
-from .spice import TOP, RunFailed, bench_config, code_sources, figures, level_source, subcircuit_ports, wrdata_control
+from .spice import (TOP, RunFailed, bench_config, code_sources, figures, level_source, plate_conditions, subcircuit_ports,
+                    wrdata_control)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TARGET_HZ = 600e6
@@ -53,6 +54,7 @@ def ring_core_lines():
         "xrefbuf vdd 0 ref_in vctrl vbias band3 band2 band1 band0 ref refbuf",
         "xring vdd 0 ref sel vctrl vbias band3 band2 band1 band0 en n0 n4 ring",
         "xtap vdd 0 n0 clk tapbuf",
+        plate_conditions(),
     ]
 
 
@@ -762,6 +764,11 @@ def kick_times(frequency):
 
 
 def isf_body(band, vctrl, kicks):
+    """Free and kicked rings from enable, for the ISF and the wake's drift.
+
+    The band plates start at ground here, as a long standby at a hot corner leaves the plates of
+    the stages held high, so the drift of the first period carries their clamp.
+    """
     peak = 2 * KICK_CHARGE / KICK_WIDTH
     shape = ["0 0"]
     for time in kicks:

@@ -158,6 +158,25 @@ def kit_subcircuits(path, names):
     return "\n".join(found) + "\n"
 
 
+# Band plates of the ring and of refbuf's copies of a ring stage
+RING_PLATES = [f"n{stage}b{bit}" for stage in range(5) for bit in range(4)]
+REFBUF_PLATES = [f"r{stage}b{bit}" for stage in range(1, 4) for bit in range(4)]
+
+
+def plate_conditions(ring="xring", refbuf="xrefbuf", volts="{vdd}"):
+    """Start every band plate at the supply.
+
+    An off band switch conducts once its plate swings below ground. From the operating point the
+    plates of the stages that start high do, and the clamp takes microseconds to fade, so the
+    ring's cycle creeps by 0.26 % over that time at tt. A plate started at the supply stays above
+    ground, where a ring that has run for long leaves it, and the run needs no lead-in for it.
+    """
+    nodes = [f"{ring}.{plate}" for plate in RING_PLATES] if ring else []
+    if refbuf:
+        nodes += [f"{refbuf}.{plate}" for plate in REFBUF_PLATES]
+    return ".ic " + " ".join(f"v({node})={volts}" for node in nodes)
+
+
 def level_source(name, node, volts):
     """A bench level entering through a kit buffer, standing for a register output."""
     return f"v{name} {node}_in 0 dc {volts}\nx{name} {node}_in 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2"

@@ -23,7 +23,32 @@ not found. These runs were made outside the project's benches.
 Fix
 ---
 
-Not fixed. The transistor run gives the loop six periods before the measured window, which
-settles ff, and the row ``settled_window`` stays pending at tt and ss with these figures. A
-start of the transistor run from the state of a long ring-only run, which costs a tenth of the
-whole deck a period, would remove it once the node is known.
+The node is the floating plate of every off band capacitor. Its switch is an nfet to ground,
+so the plate has no DC path but the switch's leakage, and at the operating point it sits at
+ground. A stage that starts high then swings its off plates to about -0.43 V when it first
+falls, and the switch conducts in reverse until the plate's lowest point has risen to where its
+subthreshold current balances the leakage. That clamp fades over microseconds, and while it
+conducts it adds part of the off capacitance to the node.
+
+A free-running extracted ring at tt (band 11, vctrl 0.9155 V, the ring bench's loads, run
+outside the project's benches in ``build/creep``) shows it. Twelve cycles took 18840.5,
+18835.0, 18832.3, 18830.7 and 18829.5 ps at 60, 150, 250, 350 and 450 ns with the plates of n1
+and n3 at ground from the operating point, the lowest plate voltage rising from -0.43 to
+-0.33 V. With those plates started at 1.67 V they took 18782.5, 18781.1, 18781.1, 18781.1 and
+18781.0 ps, and the plate never fell below 0.11 V.
+
+Every transistor deck of the model and loop benches now starts each band plate of the ring and
+of refbuf's copies at the supply (``plate_conditions`` in ``model/spice.py``), which keeps it
+above ground from the first cycle, as a ring that has run for long leaves it. The ring bench
+still starts from the operating point and steps through the bands in one run, so its
+frequencies carry the clamp of their first nanoseconds (about 0.3 % slow at tt).
+
+With the plates started at the supply, the loop bench's transistor run (``signoff sim`` of the
+loop bench at tt and ss, ``build/plate_loop``, extracted ring, six lead periods) no longer
+creeps. Its errors settle to 0.5 ps at tt and 1.2 ps at ss and stay there to 0.1 and 0.3 ps.
+What remained ahead of the window is the loop's own convergence from the run's restart (first
+errors -223.8 ps at tt and -324.3 ps at ss, falling by about 0.35 and 0.55 a period), so the
+window's first error still lay 5.52 ps (tt) and 36.56 ps (ss) from its settled error. The run
+now gives the loop eleven periods before the window, where those errors were -0.3 ps at tt and
+-0.8 ps at ss in the same runs. The model's agreement on the step in those runs was 8.3 % at
+tt and 13.44 % at ss, against 21.37 % at ss before.
