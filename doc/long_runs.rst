@@ -1,7 +1,7 @@
 Long runs
 =========
 
-Runs too long for the sign-off run are make targets (``make long`` runs each of them at tt, ss and ff). Their results are recorded here, failures too. Every figure is from the schematic (transistors with estimated wire loads). The reference stop took 15.5 to 16.5 CPU-minutes a corner.
+Runs too long for the sign-off run are make targets (``make long`` runs each of them at tt, ss and ff). Their results are recorded here, failures too. Every figure is from the schematic (transistors with estimated wire loads), except those of the wake from standby, which simulates the ring as its extracted layout. The reference stop took 15.5 to 16.5 CPU-minutes a corner.
 
 Reference stopped for 2 us
 --------------------------
@@ -130,3 +130,114 @@ and raises preset_en in the same cycle, so the string's tree, still on the botto
 its charge with vctrl as it connects. In the product the preset then settles for 50 periods;
 the settling run cuts that wait to two periods to save CPU time, and the loop takes up the
 rest of the offset as it settles.
+
+Wake from standby on transistors
+--------------------------------
+
+``bench/wake.py`` wakes the whole top level from standby, every block on transistors, the ring
+as its extracted layout and the other blocks as schematics with estimated wire loads. The logic
+is co-simulated through d_cosim, as in the loop bench, and drives every control of the top.
+
+The logic is loaded with the band, preset code and trim of the model's fit at the corner as
+register overrides (the trim from the logic's own trim search on that fit), and vctrl starts on
+the model's lock point for that band and trim. The bench holds preset_en low and the logic's
+waits for the bias, the preset string and the settling are cut to two periods, so the cold start
+closes the loop from that vctrl through the logic's own restart and reaches RUN about 100 ns
+later. Six periods into RUN a register write sets sleep in CTRL (``+sleep_at_ns`` of the
+co-simulation top), and the logic opens the loop and parks in STANDBY with the ring stopped and
+the hold switch open. After the standby time a second write clears sleep (``+wake_at_ns``), and
+the logic wakes through PARK, RELEASE, CLOSE and WAKE with its codes kept. The run then follows
+16 compared periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - wake_pulse_ns
+     - Longest UP or DN pulse at the pump's inputs, from pump_en's rise at the wake until two
+       periods after the hold switch closes
+   * - relock_cycles
+     - Compared periods after the wake ahead of the one from which every error stays within
+       50 ps, counted as the model counts them (0 when the first pair is already inside)
+   * - droop_mv
+     - Fall of vctrl over STANDBY, from 2 ns after ring_en falls to its rise at the wake
+   * - opening_mv, wake_kick_mv, reconnect_mv
+     - Move of vctrl as the hold switch opens, from the ring's restart to the close, and at the
+       close
+   * - locked
+     - The logic's locked output at the end of the run
+   * - model_relock_cycles
+     - Relock of the phase-domain model fitted at the corner, for the run's own standby time
+       and droop, with the fit's wake drift
+   * - run_cpu_s, bench_cpu_s
+     - CPU time of the transistor run and of the whole bench
+
+To run it at one corner, use ``signoff sim bench/long.toml wake --corner tt -j 1 --out
+build/long/wake/tt``, and ``make long`` runs tt, ss and ff. The bench then fits the model at the
+corner without its noise runs, as the loop bench does, so the wake drift is left out, and the
+standby is 3 us. ``--fit FOLDER`` takes the fit of a model bench run instead (``{corner}`` in
+the path is replaced), ``--standby`` sets the standby time, and ``--measure FILE`` measures the
+waveforms of an earlier run again without simulating.
+
+The figures below come from ``signoff sim`` with the bench's command given ``--fit
+build/wake_model/{corner}/spec/model/{corner}``, the model bench's fit at the same corner
+(``signoff sim signoff/thalm.toml model``, run folders ``build/wake_model/tt``, ``ss`` and
+``ff``), so the model's figure carries the wake drift. Only tt has been run to the end so far,
+with 0.5 us of standby. The bench has not yet run with its own fit and 3 us of standby.
+
+tt, 0.5 us of standby
+~~~~~~~~~~~~~~~~~~~~~
+
+Run folder ``build/wake_tt_short``, band 11, trim -1, measured again with ``--measure`` into
+``build/wake_tt_short_measure`` after the droop's window was narrowed to STANDBY (the run itself
+printed -1.343 mV, taken from the hold switch's opening to its closing, which includes the
+ring's restart).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - wake_pulse_ns
+     - 0.343 (DN, the first compared pair)
+     - 1 ns, met
+   * - relock_cycles
+     - 1 (model 2)
+     - 12, met
+   * - First error after the wake
+     - -151.6 ps (model -18.6 ps)
+     -
+   * - droop_mv
+     - -0.240 over 0.460 us
+     -
+   * - opening_mv, wake_kick_mv, reconnect_mv
+     - -7.565, +1.449, +5.570 (model reconnection +6.178)
+     -
+   * - locked
+     - 1, from the fifth compared period
+     -
+   * - Ring cycles a period after the wake
+     - 12 in all 15
+     -
+   * - CPU of the transistor run
+     - 4073 s
+     -
+
+Before the sleep the errors had settled to -0.4 ps. At the wake no pulse reached the pump ahead
+of the first compared pair, so no stale UP or DN is left from standby. The first pair is the
+restarted ring's, 151.6 ps fast, and its DN pulse is the longest of the wake. The errors that
+follow (20.8, 46.1, 29.7 ps, then falling to 0.1 ps) stay within 50 ps.
+
+The hold switch's own steps nearly cancel. vctrl falls 7.6 mV as the switch opens, holds within
+0.3 mV through standby, and rises 1.4 mV while the ring restarts with the hold switch still open
+and 5.6 mV as it closes, ending 0.3 mV under its value at the sleep. The first error therefore
+comes from the ring's restart rather than from vctrl, as after the loop bench's release. The
+model starts from its lock point and adds only the reconnection step, so it places vctrl about
+6 mV high and puts the first error at -18.6 ps, and its relock count (2) lies above the
+transistor run's.
+
+The standby is not cheap to simulate. With the largest step at 8 ps, the 0.46 us of standby took
+as many time points (57 thousand) as the 23 periods before it with the ring running, and 3 us of
+standby adds about twice the time points of the whole tt run.

@@ -55,10 +55,18 @@ module thalm_cosim (
     wdata = value;
   endtask
 
+  // Wait for a falling edge of ref_in at or after a time in ns
+  task automatic wait_until(input int at_ns);
+    while ($realtime < at_ns)
+      @(negedge ref_in);
+  endtask
+
   // Load the codes given as plusargs, then enable
-  // +band=N, +code=N and +trim=N fix those codes and skip their searches.
+  // +band=N, +code=N and +trim=N fix those codes and skip their searches. +sleep_at_ns=T
+  // writes sleep to CTRL on a falling edge of ref_in after T, and +wake_at_ns=T clears it
+  // the same way.
   initial begin
-    int value;
+    int value, sleep_ns, wake_ns;
     logic [7:0] control;
     control = 8'h01;
     @(posedge por_n);
@@ -78,6 +86,22 @@ module thalm_cosim (
     @(negedge ref_in);
     sel = 1'b0;
     write = 1'b0;
+
+    // Standby and wake
+    if ($value$plusargs("sleep_at_ns=%d", sleep_ns)) begin
+      wait_until(sleep_ns);
+      write_reg(4'd0, control | 8'h02);
+      @(negedge ref_in);
+      sel = 1'b0;
+      write = 1'b0;
+      if ($value$plusargs("wake_at_ns=%d", wake_ns)) begin
+        wait_until(wake_ns);
+        write_reg(4'd0, control);
+        @(negedge ref_in);
+        sel = 1'b0;
+        write = 1'b0;
+      end
+    end
   end
 
 endmodule

@@ -1,0 +1,106 @@
+"""Wake measurements"""
+
+import numpy as np
+
+from measure.edges import MeasurementError, checked_edges
+
+
+def _samples(time, signal, name):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape:
+        raise MeasurementError(f"{name}: time and signal must be one-dimensional and of one length")
+    if time.size < 2:
+        raise MeasurementError(f"{name}: fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasurementError(f"{name}: value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{name}: time is not strictly increasing")
+    return time, signal
+
+
+def high_intervals(time, signal, threshold, name="signal"):
+    """(rise, fall) of every interval above threshold, by linear interpolation.
+
+    An interval high at the first sample starts there, and one still high at the last sample
+    ends there.
+    """
+    time, signal = _samples(time, signal, name)
+    above = signal >= threshold
+    change = np.flatnonzero(above[:-1] != above[1:])
+    t0, t1 = time[change], time[change + 1]
+    v0, v1 = signal[change], signal[change + 1]
+    at = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+    rises = list(at[~above[change]])
+    falls = list(at[above[change]])
+    if above[0]:
+        rises.insert(0, time[0])
+    if above[-1]:
+        falls.append(time[-1])
+    return np.column_stack([rises, falls]) if rises else np.zeros((0, 2))
+
+
+def longest_pulse(time, signals, threshold, start, stop):
+    """Longest high pulse of any of signals that is high inside [start, stop].
+
+    A pulse already high at start counts from start, since only that part reaches the pump, and
+    one still high at stop counts to its fall. signals maps names to sampled waveforms on time.
+    Returns (length, name), 0 and None where no pulse falls in the window.
+    """
+    if not signals:
+        raise MeasurementError("no pump control signal to measure")
+    if not stop > start:
+        raise MeasurementError(f"window from {start:.4e} to {stop:.4e} s is empty")
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"the samples do not cover the window from {start:.4e} to {stop:.4e} s")
+    best, which = 0.0, None
+    for name, signal in signals.items():
+        for rise, fall in high_intervals(time, signal, threshold, name):
+            if fall <= start or rise >= stop:
+                continue
+            length = fall - max(rise, start)
+            if length > best:
+                best, which = float(length), name
+    return best, which
+
+
+def relock_cycles(errors, limit=50e-12):
+    """Compared periods before the one from which every |error| stays under limit.
+
+    0 when the first error is already inside. None when the last error is still outside, since
+    the run then does not show the error staying inside.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size == 0:
+        raise MeasurementError("no errors to count relock on")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("an error is not finite")
+    outside = np.flatnonzero(np.abs(errors) >= limit)
+    if outside.size == 0:
+        return 0
+    if outside[-1] == errors.size - 1:
+        return None
+    return int(outside[-1] + 1)
+
+
+def paired_errors(reference, feedback, start, stop, period):
+    """Error of every gated reference edge in [start, stop] against the feedback edge nearest it.
+
+    Both gates pass edges only while the detector is enabled, so every reference edge in the
+    window must find a feedback edge of its own within half a reference period. A late feedback
+    edge gives a positive error.
+    """
+    reference = checked_edges(reference, "reference", 1)
+    feedback = checked_edges(feedback, "feedback", 1)
+    selected = reference[(reference >= start) & (reference <= stop)]
+    if selected.size == 0:
+        raise MeasurementError(f"no reference edge between {start:.4e} and {stop:.4e} s")
+    distance = np.abs(feedback[None, :] - selected[:, None])
+    nearest = np.argmin(distance, axis=1)
+    errors = feedback[nearest] - selected
+    if np.any(np.abs(errors) >= 0.5 * period):
+        raise MeasurementError("a reference edge has no feedback edge within half a period")
+    if np.any(np.diff(nearest) == 0):
+        raise MeasurementError("one feedback edge matches two reference edges")
+    return selected, errors
