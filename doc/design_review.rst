@@ -39,7 +39,7 @@ Findings on the plan
      - refgate passed reference edges through standby while fbgate had none, so a stale UP met the pump at wake and cost 17 to 35 cycles.
      - serious
      - cmp_en gates both detector inputs and is low through standby. The restart pairs the first reference edge with the first natural edge.
-     - Bench ``wake`` of ``make long``, the top on transistors through standby and the wake, at tt, ss and ff. Its figures ``wake_pulse_ns`` (longest pump pulse in the first two periods after the wake, at most 1 ns) and ``relock_cycles`` (at most 12), judged by rows of its own: [[FILL]], recorded in "Long runs". The ``loop`` bench's settling run makes the same restart from the co-simulated logic, without the standby ahead of it.
+     - Bench ``wake`` of ``make long``, the top on transistors through standby and the wake, at tt, ss and ff. Its figures ``wake_pulse_ns`` (longest pump pulse in the first two periods after the wake, at most 1 ns) and ``relock_cycles`` (at most 12), judged by rows of its own: 0.343 ns longest pulse and relock in 1 cycle at tt after 0.5 us of standby, against 2 cycles from the model for the same standby, met (``build/wake_tt_short``, extracted ring); ss and ff have not run to the end (``wake_run`` in ``signoff/pending``), recorded in "Long runs". The ``loop`` bench's settling run makes the same restart from the co-simulated logic, without the standby ahead of it.
    * - R6
      - A single-type follower cannot hold the dump node over 0.5 to 1.2 V, so steering nodes swing 0.5 V a pulse and the guard is 0.6 V off.
      - serious
@@ -59,7 +59,7 @@ Findings on the plan
      - A count-based lock detector fires on every sleep and needs 65 to 96 cycles to confirm relock.
      - serious
      - Phase-based lock from lockwin, frozen through standby, relock confirmed in 4 in-window cycles by cycle 12.
-     - Logic bench cases ``sleep_plain`` (100 us of standby at 0.3 nA, relock 2 cycles after the wake) and ``sleep_offset`` (100 us that leave vctrl 40 mV low at G = 0.11, lost lock reported at the twelfth comparison as required), no missed check (model, row ``logic_bench``). Row ``relock`` on the model fitted at each corner reads 2 cycles at worst (tt and ff), met (CI). On transistors the ``wake`` bench of ``make long`` prints ``relock_cycles`` (R5): [[FILL]].
+     - Logic bench cases ``sleep_plain`` (100 us of standby at 0.3 nA, relock 2 cycles after the wake) and ``sleep_offset`` (100 us that leave vctrl 40 mV low at G = 0.11, lost lock reported at the twelfth comparison as required), no missed check (model, row ``logic_bench``). Row ``relock`` on the model fitted at each corner reads 2 cycles at worst (tt and ff), met (CI). On transistors the ``wake`` bench of ``make long`` prints ``relock_cycles`` (R5): 0.343 ns longest pulse and relock in 1 cycle at tt after 0.5 us of standby, against 2 cycles from the model for the same standby, met (``build/wake_tt_short``, extracted ring); ss and ff have not run to the end (``wake_run`` in ``signoff/pending``).
    * - R10
      - An extracted ring runs at 0.45 to 0.8 of its schematic, so a ring sized to the range on the schematic misses it after layout.
      - serious
@@ -102,7 +102,7 @@ Findings of the second read
      - The guard buffer sensed the pump's own output, which floats in standby, so the guard drifted and the reconnection step reached 28 mV.
      - serious
      - The pump has a sense input on the loop capacitor side of hold, and its idle output is tied to vguard.
-     - ``bench/pump_range.sp`` (row ``guard_tracking``, guard within 10 mV). The ``model`` bench measures the standby leakage of pump, hold, preset and cloop together, and the reconnection step as pump_en and hold_n rise, at each corner. The droop over 100 us was 0.002, 1.835 and -0.014 mV and the reconnection step 2.47, 1.44 and 9.06 mV at tt, ss and ff (model fitted to the schematic before the layout). Both enter row ``relock``. Row ``standby_droop`` holds the droop within the hold's 0.3 nA budget (6 mV over 100 us), and the planted fault ``hold_pfet_gate_droop`` (the hold's capacitor-side pfet on hold_n) is judged on it. The same fault judged on ``relock`` is not caught, because the loop still relocks within 12 cycles (``thalm:faults:hold_pfet_gate`` in ``signoff/pending``). The ``wake`` bench of ``make long`` prints the droop on transistors: [[FILL]].
+     - ``bench/pump_range.sp`` (row ``guard_tracking``, guard within 10 mV). The ``model`` bench measures the standby leakage of pump, hold, preset and cloop together, and the reconnection step as pump_en and hold_n rise, at each corner. The droop over 100 us was 0.002, 1.835 and -0.014 mV and the reconnection step 2.47, 1.44 and 9.06 mV at tt, ss and ff (model fitted to the schematic before the layout). Both enter row ``relock``. Row ``standby_droop`` holds the droop within the hold's 0.3 nA budget (6 mV over 100 us), and the planted fault ``hold_pfet_gate_droop`` (the hold's capacitor-side pfet on hold_n) is judged on it. The same fault judged on ``relock`` is not caught, because the loop still relocks within 12 cycles (``thalm:faults:hold_pfet_gate`` in ``signoff/pending``). The ``wake`` bench of ``make long`` prints the droop on transistors: vctrl rose 0.24 mV over 0.46 us of standby at tt (``build/wake_tt_short``, extracted ring).
    * - Q3
      - The divider reset could be released on the same reference edge that clocks the divider, so the first period can start one ring cycle off.
      - serious
@@ -190,7 +190,7 @@ The divider makes sel as a gated clock: a falling-edge flop arms it in the eleve
      - The ring runs about 13% slow for its first 5 to 7 ns after en rises, so a wake with en only 9.5 ns ahead of the injection slips 95 to 221 ps in the first period.
      - minor
      - Raise ring en at least one reference period before the release. The loop run raises it ten periods ahead.
-     - The ``model`` bench times the ring's first twelve cycles with en one period ahead of the release against the settled cycle: 18.3, 55.8 and 5.3 ps at tt, ss and ff (model fitted to the schematic before the layout). Row ``relock`` adds that drift to the first period. At a wake the logic raises ring_en 1.5 periods ahead of the release, and the logic bench's model counts a release less than a period after ring_en as an error of the restart order. The ``wake`` bench of ``make long`` runs the logic's own order on transistors (R5): [[FILL]].
+     - The ``model`` bench times the ring's first twelve cycles with en one period ahead of the release against the settled cycle: 18.3, 55.8 and 5.3 ps at tt, ss and ff (model fitted to the schematic before the layout). Row ``relock`` adds that drift to the first period. At a wake the logic raises ring_en 1.5 periods ahead of the release, and the logic bench's model counts a release less than a period after ring_en as an error of the restart order. The ``wake`` bench of ``make long`` runs the logic's own order on transistors (R5): 0.343 ns longest pulse and relock in 1 cycle at tt after 0.5 us of standby, against 2 cycles from the model for the same standby, met (``build/wake_tt_short``, extracted ring); ss and ff have not run to the end (``wake_run`` in ``signoff/pending``).
 
 Findings on the first loop as built
 -----------------------------------
@@ -415,7 +415,7 @@ Review of the changes made while building the second loop
      - The logic launched rst_n from the rising edge of ref_in, and the divider retimes it on the clk edge that follows that edge by 0.94 to 1.04 ns. A kit flop and buffer leave 0.32 to 0.58 ns of that, before any clock tree. With rst_n 0.88 ns late at tt (0.90 ns at ss, 0.86 ns at ff) the count starts a period late, cmp_en still rises one period after the release, fbgate passes n4 while the ring is still slaved, and the pulse bound ends a lone DN pulse: ref_lost sets and vctrl drops 24 to 29 mV, on every wake. No bench showed it, because the co-simulated logic reaches the top 0.28 ns after ref_in, the behavioural divider releases at once, and the transistor run releases 1 ns ahead of ref_in's rising edge.
      - serious
      - rst_n now rises on the falling edge of ref_in at the end of PARK, half a period before pump_en, so it has about 9 ns before the retiming edge. Its fall is unchanged. The settling run's behavioural divider now also retimes its release on clk's rising edge (design failure note "Behavioural divider released at once").
-     - The model in the logic bench counts a restart whose release comes in the high half of ref_in as an error of the restart order (row ``logic_bench``), and the ``loop`` bench takes its restart from the co-simulated logic. The review's transistor runs with rst_n delayed were made outside the project. The ``wake`` bench of ``make long`` makes the wake on transistors (R5), [[FILL]]. The ``flow`` bench times the logic's paths at its slow and fast corners (rows ``route_violations``, ``slack_slow`` and ``slack_fast``): 0 violations, slack 0.618 ns at the slow corner and 0.158 ns at the fast corner, met (``signoff sim`` of the bench, 23 December 2026; ``doc/logic_flow.rst``).
+     - The model in the logic bench counts a restart whose release comes in the high half of ref_in as an error of the restart order (row ``logic_bench``), and the ``loop`` bench takes its restart from the co-simulated logic. The review's transistor runs with rst_n delayed were made outside the project. The ``wake`` bench of ``make long`` makes the wake on transistors (R5), 0.343 ns longest pulse and relock in 1 cycle at tt after 0.5 us of standby, against 2 cycles from the model for the same standby, met (``build/wake_tt_short``, extracted ring); ss and ff have not run to the end (``wake_run`` in ``signoff/pending``). The ``flow`` bench times the logic's paths at its slow and fast corners (rows ``route_violations``, ``slack_slow`` and ``slack_fast``): 0 violations, slack 0.618 ns at the slow corner and 0.158 ns at the fast corner, met (``signoff sim`` of the bench, 23 December 2026; ``doc/logic_flow.rst``).
    * - Y2
      - No bench or fault holds cmpsync by itself: the block benches drive cmp_en straight into the gates, so a swapped ref input or a broken keeper would show only in the loop run. The review's sweep of cmp_en from 1.9 ns before to 1.5 ns after ref's fall (tt, ss, ss cold and ff hot at 1.71 V, slowest ref edge) found no runt on refgate and cmp_on 200 to 420 ps after ref's mid-swing, and cmpsync's load moved path skew by at most 0.6 ps.
      - minor
@@ -465,7 +465,7 @@ The loop as built after the logic, the model and the corners was read block by b
      - The settling run set vctrl on the tap with the bias off, so the hold switch's guard sat near the supply and leaked about 2.8 uA into the loop capacitor fast and hot, leaving vctrl 55 mV high at the release.
      - serious
      - The bench holds bias_en high from the operating point until the co-simulated logic raises its own, so the run starts in the calibrated state with vctrl on its tap. With the bias on, ring_en moves vctrl by 0.03 mV and preset_en by 0.42 mV at tt (the latter the approach to the string's own tap), so neither enable kicks a wake. Standby keeps the bias on.
-     - The settling run prints vctrl at the release against the tap (-3.96, -4.09 and -4.76 mV at tt, ss and ff: the code changes from 0 in the same cycle as preset_en rises, and the settling run cuts the logic's preset wait to two periods). Rows ``ring_enable_kick`` and ``preset_enable_kick`` of ``make long`` (``bench/enable_kick.sp``): at most 0.038 and 0.540 mV at tt, ss, ff and fast and hot, met (schematic). The ``wake`` bench of ``make long`` follows vctrl through standby and the wake on transistors (R5): [[FILL]].
+     - The settling run prints vctrl at the release against the tap (-3.96, -4.09 and -4.76 mV at tt, ss and ff: the code changes from 0 in the same cycle as preset_en rises, and the settling run cuts the logic's preset wait to two periods). Rows ``ring_enable_kick`` and ``preset_enable_kick`` of ``make long`` (``bench/enable_kick.sp``): at most 0.038 and 0.540 mV at tt, ss, ff and fast and hot, met (schematic). The ``wake`` bench of ``make long`` follows vctrl through standby and the wake on transistors (R5): the hold's opening step of -7.57 mV, the wake's +1.45 mV and the reconnection's +5.57 mV at tt (``build/wake_tt_short``, extracted ring).
    * - Z5
      - The model's ring search measured five cycles in a 16.7 ns window, too short for the slow bands at ss, 1.71 V, -40 C, so the loop bench stopped there before it started.
      - serious

@@ -32,7 +32,7 @@ Each figure names the run that made it and whether it comes from the extracted l
 | Adjacent band overlap | at least 10 % | 70.1 % (ss) | extracted ring, ring bench (CI) |
 | Band and preset kept over temperature (own row) | lock point 50 mV inside the window | 67.3 mV to spare (ff) | extracted ring, frozen bench (CI) |
 | Range at the crossings (own rows) | 450 and 660 MHz | 206.8 to 752.4 MHz slow and cold, 386.5 to 994.7 MHz fast and hot at 1.71 V | extracted ring, frozen bench (CI) |
-| Range with passives against transistors | 450 and 660 MHz | 302.8 to 883.7 MHz (ss, low passives), 215.2 to 1098.4 MHz (ff, high passives) | schematic before the layout, `make crossings`, outside CI, not run again on the extracted ring (`doc/crossings.rst`) |
+| Range with passives against transistors | 450 and 660 MHz | 339.4 to 793.7 MHz (ss, low passives), 257.9 to 1055.7 MHz (ff, high passives) | extracted ring, `make crossings` on 23 December 2026, outside CI (`doc/crossings.rst`) |
 | Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 50.32 to 51.26 % (ss); 49.29 to 51.02 % at the crossings | extracted ring, divider bench, 20 mismatch samples a corner (CI) |
 | 600 MHz duty, mean +/- 3 sigma (own row) | 47 to 53 % | 50.61 to 52.97 % (ss); 47.98 % slow and cold, 52.67 % fast and hot | extracted ring, divider bench, 20 samples (CI) |
 | Static phase error after trim | at most 20 ps | 11.34 ps (ss) | extracted ring, pfd_pump bench, 10 mismatch samples a corner (CI) |
@@ -49,7 +49,7 @@ Each figure names the run that made it and whether it comes from the extracted l
 | Early capture window (own row) | at least 400 ps | 337.1 ps (ff), missed; 396.9 ps (tt), 382.7 ps (ss) | extracted ring, capture bench (CI) |
 | Detector enable, runt on refgate (own row) | at most 100 mV | 0.76 mV (worst of the corners and crossings) | extracted ring, cmpsync bench (CI) |
 | Fast first pair after a release (own rows) | no flag on the first pair, a flag on the second | met at tt, ss, ff and both crossings | extracted ring, pfd_bound bench (CI) |
-| Routing, slack at slow and fast corners | no violation, no negative slack | not built | |
+| Routing, slack at slow and fast corners | no violation, no negative slack | 0 violations; 0.618 ns (slow), 0.158 ns (fast) | routed logic with OpenRCX parasitics, the kit's stock OpenROAD flow (flow bench, `signoff sim` on 23 December 2026, `doc/logic_flow.rst`) |
 
 CI means a clean-clone run of `.ci/run` on this tree, in which `signoff run signoff/thalm.toml` (make check) ended SIGNOFF OPEN. It runs every bench at tt (1.80 V, 25 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), the crossing rows slow and cold (ss, 1.71 V, -40 C) and fast and hot at low supply (ff, 1.71 V, 125 C), with 20 fixed-seed mismatch samples for the duty rows and 10 for the static error. Its report is `build/signoff/thalm/spec/table.md`. The reference-stop run is recorded in `doc/long_runs.rst`, the passive crossings in `doc/crossings.rst`, the ring's temperature design in `doc/ring_bias.rst`, the model in `doc/model.rst`, the time-step checks in `doc/loop_time_step.rst`, and each design failure with its cause and fix under `doc/failures/`.
 
@@ -105,6 +105,8 @@ Both commands install the Python packages that the scripts import on first use. 
 
 | Command | What it does |
 |---|---|
+| `make flow` | the logic through the kit's stock OpenROAD flow, timed at the slow and fast corners (`doc/logic_flow.rst`) |
+| `make datasheet` | writes `doc/datasheet.md` from the last sign-off run (`make check` first) |
 | `make layout` | draws the ring (`build/layout/ring.gds`), extracts it and prints each ring node's wiring capacitance |
 | `make benches CORNER=ss` | every block bench at one corner |
 | `make model CORNER=tt` | fits the phase-domain model at one corner and prints relock, cold start and jitter |
@@ -125,8 +127,9 @@ Both commands install the Python packages that the scripts import on first use. 
 | `bench/dev/` | behavioural stand-ins with the blocks' ports, for the settling run and the development loop |
 | `model/` | the phase-domain model, its block measurements and its plots |
 | `rtl/`, `tb/` | the SystemVerilog logic, and its testbench around the model |
+| `flow/` | the logic's flow configuration and constraints, and the script that runs and times it |
 | `measure/` | edge-time, phase-noise and path measurements, with tests in `tests/` |
-| `tools/` | CI helpers |
+| `tools/` | CI helpers and the datasheet's generator |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table, design notes and notes on design failures |
 
