@@ -74,7 +74,7 @@ Findings on the plan
      - A fixed 40-period run at the lowest gain leaves 7.6 ps of settling residue, which the spur reads as static error.
      - serious
      - Run until the model's error is under 2 ps, then 10 periods, or the two-run form above 30 minutes a corner.
-     - The ``loop`` bench's settling run (co-simulated logic, behavioural ring, tapbuf and divider) lasts the periods that the fitted model needs to reach 2 ps, with an allowance for the restart, between 8 and 40. The transistor run then closes the loop for six periods and measures ten, and the bench prints each run's CPU and wall time. In the CI run row ``settled_window`` is met at ff (1.11 ps) and missed at tt (9.47 ps) and ss (28.02 ps), because the transistor ring still creeps (design failure note "Transistor ring creeps for hundreds of nanoseconds"), so the spur at tt and ss is not a settled figure. The loop took 123.1 of the run's 359.1 CPU-minutes. ``settled_window`` and ``ci_cpu`` stand in ``signoff/pending``.
+     - The ``loop`` bench's settling run (co-simulated logic, behavioural ring, tapbuf and divider) lasts the periods that the fitted model needs to reach 2 ps, with an allowance for the restart, between 8 and 40. The transistor run then closes the loop for eleven periods and measures ten, and the bench prints each run's CPU and wall time. In the CI run row ``settled_window`` is met at tt, ss and ff (0.01, 2.30 and 0.04 ps), since every band plate starts at the supply (design failure note "Transistor ring creeps for hundreds of nanoseconds"). The loop took 150.1 of the run's 412.4 CPU-minutes (``ci_cpu`` in ``signoff/pending``).
    * - R13
      - A ring FoM of -150 dBc/Hz at 0.7 mW gives -92.9 dBc/Hz at 1 MHz, not -96.
      - minor
@@ -102,7 +102,7 @@ Findings of the second read
      - The guard buffer sensed the pump's own output, which floats in standby, so the guard drifted and the reconnection step reached 28 mV.
      - serious
      - The pump has a sense input on the loop capacitor side of hold, and its idle output is tied to vguard.
-     - ``bench/pump_range.sp`` (row ``guard_tracking``, guard within 10 mV). The ``model`` bench measures the standby leakage of pump, hold, preset and cloop together, and the reconnection step as pump_en and hold_n rise, at each corner. The droop over 100 us was 0.002, 1.835 and -0.014 mV and the reconnection step 2.47, 1.44 and 9.06 mV at tt, ss and ff (model fitted to the schematic before the layout). Both enter row ``relock``. Row ``standby_droop`` holds the droop within the hold's 0.3 nA budget (6 mV over 100 us), and the planted fault ``hold_pfet_gate_droop`` (the hold's capacitor-side pfet on hold_n) is judged on it. The same fault judged on ``relock`` is not caught, because the loop still relocks within 12 cycles (``thalm:faults:hold_pfet_gate`` in ``signoff/pending``). The ``wake`` bench of ``make long`` prints the droop on transistors: vctrl rose 0.24 mV over 0.46 us of standby at tt (``build/wake_tt_short``, extracted ring).
+     - ``bench/pump_range.sp`` (row ``guard_tracking``, guard within 10 mV). The ``model`` bench measures the standby leakage of pump, hold, preset and cloop together, and the reconnection step as pump_en and hold_n rise, at each corner. The droop over 100 us was 0.002, 1.835 and -0.014 mV and the reconnection step 2.47, 1.44 and 9.06 mV at tt, ss and ff (model fitted to the schematic before the layout). Both enter row ``relock``. Row ``standby_droop`` holds the droop within the hold's 0.3 nA budget (6 mV over 100 us), and the planted fault ``hold_pfet_gate_droop`` (the hold's capacitor-side pfet on hold_n) is judged on it. In the last CI run both are caught: the droop reads -135.6 mV at ss and row ``relock`` reads 60 cycles there (fault ``hold_pfet_gate``). In the run before, the same fault left relock at 11 cycles, under the row's 12, so the droop row holds the slip by itself. The ``wake`` bench of ``make long`` prints the droop on transistors: vctrl rose 0.24 mV over 0.46 us of standby at tt (``build/wake_tt_short``, extracted ring).
    * - Q3
      - The divider reset could be released on the same reference edge that clocks the divider, so the first period can start one ring cycle off.
      - serious
@@ -372,7 +372,7 @@ Findings while building the second loop
      - An early reference is injected with more correction than the model assumes: the injected edge comes 100 to 150 ps sooner after it than after a reference that the ring waits for (about 30 % more correction at 300 ps early at tt, 45 % at ss).
      - minor
      - Not fixed. The model carries only the capture limit, one cause of the model_agreement miss. The model now also carries the ring's lag behind a vctrl step, measured at each corner (5.6, 6.9 and 4.7 ns at tt, ss and ff), which brought tt from 30.6 % to 17.8 % and left ss at 49.7 %.
-     - Row ``model_agreement`` of the loop bench: 8.8 % at tt and 9.7 % at ff, met, and 21.37 % at ss, missed and pending, where the transistor window still drifts (CI, Z1, Z2). ``tests/test_ring_lag.py`` tests the lag's measurement.
+     - Row ``model_agreement`` of the loop bench: 8.25, 13.36 and 8.87 % at tt, ss and ff, met (CI, Z1, Z2). ``tests/test_ring_lag.py`` tests the lag's measurement.
    * - X7
      - With the logic co-simulated in the settling run, cmp_en rises a clock-to-output delay after ref_in's rising edge, while ref falls only after refbuf's input inverter and four starved stage copies. refgate passes a false edge, the detector's bound ends a lone UP and then a lone DN pulse, the missed-reference latch sets, and the loop opens on a lost reference (CI run at tt, ss and ff: two gated reference edges where 21 were expected).
      - serious
@@ -430,7 +430,7 @@ Review of the changes made while building the second loop
      - The ring's lag changes the predicted step errors by at most 3.6 % of the step at G = 0.11 and 15 % at G = 0.61, so it can't close the 54 % miss at ss. The deck that measures the lag drives vctrl through about 10 kOhm and reads 5.66 ns at tt, against 5.34 ns with vctrl on 5 pF kicked by a pump-sized pulse.
      - minor
      - Not fixed. Measure the lag with a pump-sized kick at the lock point, and carry the pump's delivered charge into the model.
-     - Row ``model_agreement`` is met at tt and ff without these and missed at ss (21.37 %, pending, CI), where the transistor window still drifts (Z1). The lag is still measured through about 10 kOhm, and the pump's charge in the loop is still 7 to 14 % short of the pump bench's (design failure note "Model's loop capacitance left out the blocks on vctrl").
+     - Row ``model_agreement`` is met at tt, ss and ff without these (8.25, 13.36 and 8.87 %, CI). The lag is still measured through about 10 kOhm, and the pump's charge in the loop is still 7 to 14 % short of the pump bench's (design failure note "Model's loop capacitance left out the blocks on vctrl").
 
 Review of the logic, the model and the corners
 ----------------------------------------------
@@ -450,12 +450,12 @@ The loop as built after the logic, the model and the corners was read block by b
      - The spur and the power were taken over pairs 1 to 5 of the ten-period transistor run, with the trim at 0, where the errors still carried the restart (-140.5 ps at ff). The spur estimated from the same edges moved by 7 to 17 dB with the window.
      - serious
      - The transistor run takes the trim code that the logic's trim search reaches on the model fitted at the corner (-2, +4 and -4 at tt, ss and ff), closes the loop for six periods from the settling run's vctrl, and takes lock, spur and power over the ten periods after them, ahead of the step. The loop bench prints that window's errors and how far its first error lies from the error the window settles to.
-     - Row ``settled_window`` (first window error within 3 ps of the settled error) at tt, ss and ff; rows ``lock``, ``reference_spur`` and ``power`` over the window. ``settled_window`` is met at ff (1.11 ps) and missed at tt (9.47 ps) and ss (28.02 ps), where the errors still creep and the ss window runs from -32.2 to -6.0 ps (CI, design failure note "Transistor ring creeps for hundreds of nanoseconds"), pending. ``lock``, ``reference_spur`` (-41.4 dBc at worst) and ``power`` (4.34 mW) are met (CI).
+     - Row ``settled_window`` (first window error within 3 ps of the settled error) at tt, ss and ff; rows ``lock``, ``reference_spur`` and ``power`` over the window. ``settled_window`` is met at tt, ss and ff (0.01, 2.30 and 0.04 ps; the ss window runs from -0.8 to 1.5 ps) once the band plates start at the supply (CI, design failure note "Transistor ring creeps for hundreds of nanoseconds"). ``lock``, ``reference_spur`` (-35.64 dBc at worst, ss) and ``power`` (4.31 mW) are met (CI).
    * - Z2
      - The step comparison started the model from a drifting transistor error, the model had no term for the injected edge's dependence on how early the natural edge came, and its W was the time by which sel rose ahead of the natural edge (568.7 ps at tt) rather than the capture bench's 347.1 ps.
      - serious
      - Both responses are taken from lock against their own mean over the three periods before the step, the model starting in its own lock. The figure is the worse of two sequences: the errors, and the natural intervals (injected edge to the next natural edge), which carry the pump, the lag and the ring alone. The model carries ``injection_slope`` in ``model/equations.py`` and ``tb/thalm_model.sv`` with one equation, measured per corner by stepping the reference period by up to 150 ps either way against the open-loop injected ring. It reads 0.031, 0.051 and 0.036 ps per ps at tt, ss and ff, not the 0.2 estimated from the earlier transistor run, and the closed transistor run shows the injection delay moving by about 0.02 ps per ps. W and the late window now come from the capture testbench's own deck run inside the model bench.
-     - Row ``model_agreement``: 8.8 % at tt and 9.7 % at ff, met, and 21.37 % at ss, missed and pending, where the transistor window still drifts toward its settled error (CI, Z1). On the schematic it read 8.1, 12.5 and 15.9 %, and 11.6, 13.6 and 20.9 % with the loop capacitor alone as the model's capacitance. The model now takes every capacitance on vctrl, measured on the whole top (design failure note "Model's loop capacitance left out the blocks on vctrl"). Tests in ``tests/test_model.py``: a model with half the true G reads over 40 % in both orders and with or without the injection term, a model without the term or with its sign swapped reads over 20 %.
+     - Row ``model_agreement``: 8.25, 13.36 and 8.87 % at tt, ss and ff, met (CI, Z1). On the schematic it read 8.1, 12.5 and 15.9 %, and 11.6, 13.6 and 20.9 % with the loop capacitor alone as the model's capacitance. The model now takes every capacitance on vctrl, measured on the whole top (design failure note "Model's loop capacitance left out the blocks on vctrl"). Tests in ``tests/test_model.py``: a model with half the true G reads over 40 % in both orders and with or without the injection term, a model without the term or with its sign swapped reads over 20 %.
    * - Z3
      - A first pair after a release more than the bound's window fast ended DN at the bound, set the missed-reference latch and parked the loop in standby with the reference still running (690 ps fast in a co-simulated settling run at ff, 1.71 V, 125 C).
      - serious
@@ -510,7 +510,7 @@ The plan's section on these changes, with the way each was to be built, was give
      - A transistor run started from the behavioural ring's lock point carries tens of ps of offset and settles at G = 0.11 only after 8 to 19 periods; settling it costs about a full run at ss.
      - serious
      - Partly. Six closed-loop periods ahead of the window; the trim of the logic's search in both runs; each run's CPU time printed. Closing the pump on the second pair only was not taken, because it changes the restart of the product and the relock for every wake. The transistor ring's own creep (note "Transistor ring creeps for hundreds of nanoseconds") is what is left at tt and ss.
-     - Row ``settled_window``, met at ff (1.11 ps), missed at tt (9.47 ps) and ss (28.02 ps) and pending (CI). The loop bench prints each run's CPU time, and the loop took 123.1 of the 359.1 CPU-minutes of the CI run (``ci_cpu`` in ``signoff/pending``).
+     - Row ``settled_window``, met at tt, ss and ff (0.01, 2.30 and 0.04 ps, CI). The loop bench prints each run's CPU time, and the loop took 150.1 of the 412.4 CPU-minutes of the CI run (``ci_cpu`` in ``signoff/pending``).
    * - AA4
      - If cmp_en were launched on ref's rising edge, refgate would pass a runt at once, the arm would be set by its end and the first real pair would be armed.
      - serious

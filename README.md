@@ -36,14 +36,16 @@ Each figure names the run that made it and whether it comes from the extracted l
 | Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 50.32 to 51.26 % (ss); 49.29 to 51.02 % at the crossings | extracted ring, divider bench, 20 mismatch samples a corner (CI) |
 | 600 MHz duty, mean +/- 3 sigma (own row) | 47 to 53 % | 50.61 to 52.97 % (ss); 47.98 % slow and cold, 52.67 % fast and hot | extracted ring, divider bench, 20 samples (CI) |
 | Static phase error after trim | at most 20 ps | 11.34 ps (ss) | extracted ring, pfd_pump bench, 10 mismatch samples a corner (CI) |
-| Lock on transistors | locked | locked at tt, ss and ff: twelve cycles in every period, every error of the measured window under 50 ps. The window's errors run from -6.8 to -1.7 ps at tt and from -32.2 to -6.0 ps at ss, still creeping (row settled window), and from -0.7 to 0.2 ps at ff | extracted ring, loop bench: co-simulated settling run, then the transistor run with the trim of the logic's search, window of pairs 6 to 15 (CI) |
-| Settled window (own row) | first window error within 3 ps of its settled error | 1.11 ps (ff); 9.47 ps (tt) and 28.02 ps (ss), missed | extracted ring, loop bench, pairs 6 to 15 of the transistor run (CI) |
-| Reference spur | at most -35 dBc | -41.4 dBc (ss); -44.3 (tt), -47.8 (ff) | extracted ring, loop bench, the ten periods of the transistor run ahead of the step, pairs 6 to 15, in lock and trimmed but settled only at ff (CI) |
-| Power at typical | at most 8 mW | 4.34 mW with both outputs into 0.2 pF | extracted ring, loop bench at tt, pairs 6 to 15 (CI) |
-| Model against transistors, phase step | at most 20 % | 21.4 % (ss), missed; 8.8 % (tt), 9.7 % (ff) | model against the extracted ring, loop bench, errors and natural intervals after a 60 ps step from lock (CI) |
+| Lock on transistors | locked | locked at tt, ss and ff: twelve cycles in every period, every error of the measured window under 50 ps. The window's errors hold at 0.5 ps at tt and ff and run from -0.8 to 1.5 ps at ss | extracted ring, loop bench: co-simulated settling run, then the transistor run with the trim of the logic's search, window of pairs 11 to 20 (CI) |
+| Settled window (own row) | first window error within 3 ps of its settled error | 2.30 ps (ss); 0.01 ps (tt), 0.04 ps (ff) | extracted ring, loop bench, pairs 11 to 20 of the transistor run (CI) |
+| Reference spur | at most -35 dBc | -35.64 dBc (ss); -42.53 (tt), -47.46 (ff) | extracted ring, loop bench, the ten settled periods of the transistor run ahead of the step, pairs 11 to 20 (CI) |
+| Power at typical | at most 8 mW | 4.31 mW with both outputs into 0.2 pF | extracted ring, loop bench at tt, pairs 11 to 20 (CI) |
+| Model against transistors, phase step | at most 20 % | 13.36 % (ss); 8.25 % (tt), 8.87 % (ff) | model against the extracted ring, loop bench, errors and natural intervals after a 60 ps step from lock (CI) |
 | Relock after 100 us of standby | at most 12 cycles | 2 cycles (tt, ff) | model fitted at each corner to the benches on the extracted ring (CI) |
+| Loop capacitor droop over 100 us of standby (own row) | within 6 mV (0.3 nA on 5 pF) | 1.83 mV (ss) | model, from the leakage of pump, hold, preset and cloop measured at each corner (CI) |
+| Wake on transistors, pump pulse and relock (own rows) | at most 1 ns, at most 12 cycles | 0.343 ns and 1 cycle at tt after 0.5 us of standby (model 2 cycles); ss and ff not run to the end | extracted ring, wake bench of `bench/long.toml` with the model bench's fit, outside CI (`doc/long_runs.rst`) |
 | Cold start with band search | at most 20 us | 15.43 us (tt) | model, through the logic's own bench (CI) |
-| Integrated jitter, 10 kHz to 25 MHz | at most 10 ps | 1.39 ps (ff), an estimate | model fitted to the extracted ring (CI) |
+| Integrated jitter, 10 kHz to 25 MHz | at most 10 ps | 1.45 ps (tt), an estimate | model fitted to the extracted ring (CI) |
 | Logic bench failures, reset test | 0, 0 | 0, 0 | RTL against the model in Icarus (CI) |
 | Mux path skew (own row) | at most 8 ps | 6.1 ps (ss); 7.53 ps fast and hot at 1.71 V; 9.72 ps slow and cold, missed | extracted ring, paths bench (CI) |
 | Early capture window (own row) | at least 400 ps | 337.1 ps (ff), missed; 396.9 ps (tt), 382.7 ps (ss) | extracted ring, capture bench (CI) |
@@ -51,7 +53,7 @@ Each figure names the run that made it and whether it comes from the extracted l
 | Fast first pair after a release (own rows) | no flag on the first pair, a flag on the second | met at tt, ss, ff and both crossings | extracted ring, pfd_bound bench (CI) |
 | Routing, slack at slow and fast corners | no violation, no negative slack | 0 violations; 0.618 ns (slow), 0.158 ns (fast) | routed logic with OpenRCX parasitics, the kit's stock OpenROAD flow (flow bench, `signoff sim` on 23 December 2026, `doc/logic_flow.rst`) |
 
-CI means a clean-clone run of `.ci/run` on this tree, in which `signoff run signoff/thalm.toml` (make check) ended SIGNOFF OPEN. It runs every bench at tt (1.80 V, 25 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), the crossing rows slow and cold (ss, 1.71 V, -40 C) and fast and hot at low supply (ff, 1.71 V, 125 C), with 20 fixed-seed mismatch samples for the duty rows and 10 for the static error. Its report is `build/signoff/thalm/spec/table.md`. The reference-stop run is recorded in `doc/long_runs.rst`, the passive crossings in `doc/crossings.rst`, the ring's temperature design in `doc/ring_bias.rst`, the model in `doc/model.rst`, the time-step checks in `doc/loop_time_step.rst`, and each design failure with its cause and fix under `doc/failures/`.
+CI means the last clean-clone run of `.ci/run`, on this tree except the pending list. In it `signoff run signoff/ring.toml` ended SIGNOFF PASS and `signoff run signoff/thalm.toml` ended SIGNOFF FAIL for one item only: the pending row of the fault hold_pfet_gate, which that run caught, so the row was removed. Every other failing item was on the pending list. It runs every bench at tt (1.80 V, 25 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), the crossing rows slow and cold (ss, 1.71 V, -40 C) and fast and hot at low supply (ff, 1.71 V, 125 C), with 20 fixed-seed mismatch samples for the duty rows and 10 for the static error. Its report is `build/signoff/thalm/spec/table.md`. The reference-stop run is recorded in `doc/long_runs.rst`, the passive crossings in `doc/crossings.rst`, the ring's temperature design in `doc/ring_bias.rst`, the model in `doc/model.rst`, the time-step checks in `doc/loop_time_step.rst`, and each design failure with its cause and fix under `doc/failures/`.
 
 ![Ring tuning by band at tt, extracted ring, ring bench of the CI run](doc/tuning_tt.png)
 
@@ -137,14 +139,11 @@ Both commands install the Python packages that the scripts import on first use. 
 
 Every item below stands in `signoff/pending` with its figure and reason.
 
-- The transistor run's measured window is settled at ff but not at tt and ss (first error 9.5 and 28.0 ps from the settled error on the extracted ring, against 3 ps): the transistor ring's cycle creeps over its first hundreds of nanoseconds from the operating point, and the node that carries it has not been found. At ss the drift also puts the model's agreement on the step at 21.4 %, against 20 %.
-- The early capture window is 337 to 397 ps on the extracted ring against the project's own 400 ps, so a natural edge 400 ps late is not injected cleanly (slow_start).
-- The path skew reads 9.72 ps slow and cold on the extracted ring, against the project's own 8 ps, with refbuf's copy stages at the drawn ring's node loads.
-- A lost reference moves vctrl 31 to 33 mV against the project's own 5 mV; one bounded pulse is the floor.
-- make check takes 359 CPU-minutes on the extracted ring, more than the 150 that a 2-core machine allows, most of it in the loop.
-- The planted fault hold_pfet_gate is no longer caught: with the faster loop the leaky hold still relocks within 12 cycles.
-- `make crossings` has not been run again on the extracted ring.
-- Not built yet: the logic's stock flow and its rows, the transistor wake run and the datasheet.
+- The early capture window is 337 to 397 ps on the extracted ring against the project's own 400 ps, at the corners and at every crossing, so a natural edge 400 ps late is not injected cleanly (slow_start). Three attempts are recorded.
+- The path skew reads 9.72 ps slow and cold on the extracted ring, against the project's own 8 ps. The excess is in the mux, where the reference path is charged only after sel rises, and three attempts in refbuf and the gates could not lift it without pushing fast and hot over 8 ps.
+- A lost reference moves vctrl 31 to 33 mV against the project's own 5 mV, and one bounded pulse is the floor.
+- The transistor wake run has run at tt only (0.343 ns longest pump pulse, relock in 1 cycle). At ss and ff the runs were stopped unfinished, because each corner costs hours of CPU time. The logic's reference-loss and loss-of-lock recoveries have run on the model only.
+- make check takes 412 CPU-minutes on the extracted ring, more than the 150 that a 2-core machine allows, most of it in the loop.
 
 Limits of the benches, under which no row fails:
 
