@@ -449,7 +449,7 @@ The loop as built after the logic, the model and the corners was read block by b
    * - Z1
      - The spur and the power were taken over pairs 1 to 5 of the ten-period transistor run, with the trim at 0, where the errors still carried the restart (-140.5 ps at ff). The spur estimated from the same edges moved by 7 to 17 dB with the window.
      - serious
-     - The transistor run takes the trim code that the logic's trim search reaches on the model fitted at the corner (-2, +4 and -4 at tt, ss and ff), closes the loop for six periods from the settling run's vctrl, and takes lock, spur and power over the ten periods after them, ahead of the step. The loop bench prints that window's errors and how far its first error lies from the error the window settles to.
+     - The transistor run takes the trim code that the logic's trim search reaches on the model fitted at the corner (-2, +4 and -4 at tt, ss and ff), closes the loop for eleven periods from the settling run's vctrl, and takes lock, spur and power over the ten periods after them, ahead of the step. The loop bench prints that window's errors and how far its first error lies from the error the window settles to.
      - Row ``settled_window`` (first window error within 3 ps of the settled error) at tt, ss and ff; rows ``lock``, ``reference_spur`` and ``power`` over the window. ``settled_window`` is met at tt, ss and ff (0.01, 2.30 and 0.04 ps; the ss window runs from -0.8 to 1.5 ps) once the band plates start at the supply (CI, design failure note "Transistor ring creeps for hundreds of nanoseconds"). ``lock``, ``reference_spur`` (-35.64 dBc at worst, ss) and ``power`` (4.31 mW) are met (CI).
    * - Z2
      - The step comparison started the model from a drifting transistor error, the model had no term for the injected edge's dependence on how early the natural edge came, and its W was the time by which sel rose ahead of the natural edge (568.7 ps at tt) rather than the capture bench's 347.1 ps.
