@@ -320,6 +320,19 @@ def reference_source(timeline, step_at=None, step_delay=STEP_DELAY):
             f" - {delay}) / {period:.4e})))\nrref ref_src ref_in 100")
 
 
+def top_lines():
+    """The top with its outputs into their specified load and its status outputs into logic inputs."""
+    return [
+        f"xdut {top_connections()} thalm",
+        "* outputs into their specified load, status outputs into logic inputs",
+        "cl600 clk600 0 0.2p",
+        "cl200 clk200 0 0.2p",
+        "xlearly early 0 0 vdd vdd early_q sky130_fd_sc_hd__buf_2",
+        "xlwin in_window 0 0 vdd vdd in_window_q sky130_fd_sc_hd__buf_2",
+        "xllost ref_lost 0 0 vdd vdd ref_lost_q sky130_fd_sc_hd__buf_2",
+    ]
+
+
 def loop_deck(setup, name, title, band, timeline, code=0, preset=True, start_volts=None, step_at=None,
               time_step=TIME_STEP, logic=None, trim=0, handover=None, behavioural=()):
     """The whole loop from the restart.
@@ -335,15 +348,7 @@ def loop_deck(setup, name, title, band, timeline, code=0, preset=True, start_vol
         body += logic_lines(logic, band, code, trim=trim, handover=handover)
     else:
         body += control_sources(vdd, band, code, timeline, preset, trim)
-    body += [
-        f"xdut {top_connections()} thalm",
-        "* outputs into their specified load, status outputs into logic inputs",
-        "cl600 clk600 0 0.2p",
-        "cl200 clk200 0 0.2p",
-        "xlearly early 0 0 vdd vdd early_q sky130_fd_sc_hd__buf_2",
-        "xlwin in_window 0 0 vdd vdd in_window_q sky130_fd_sc_hd__buf_2",
-        "xllost ref_lost 0 0 vdd vdd ref_lost_q sky130_fd_sc_hd__buf_2",
-    ]
+    body += top_lines()
     if start_volts is not None:
         body.append(f".ic v(vctrl)={start_volts:.5f}")
     ring = None if "ring" in behavioural else "xdut.xring"
