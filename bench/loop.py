@@ -414,7 +414,7 @@ def logic_sources(root=ROOT):
     return [*rtl, top] if top.exists() and rtl else None
 
 
-def compile_logic(workdir, sources):
+def compile_logic(workdir, sources, cycles=None, name="cosim"):
     """Icarus build of the co-simulation top.
 
     The bias wait and the preset string's wait are cut to two reference periods, because each
@@ -422,11 +422,11 @@ def compile_logic(workdir, sources):
     state, with the bias on and vctrl on the code's tap from the operating point, so neither has
     anything left to settle.
     """
-    output = pathlib.Path(workdir) / "logic" / "cosim.vvp"
+    cycles = cycles or {"BIAS_CYCLES": LOGIC_BIAS_CYCLES, "PRESET_CYCLES": LOGIC_PRESET_CYCLES}
+    output = pathlib.Path(workdir) / "logic" / f"{name}.vvp"
     output.parent.mkdir(parents=True, exist_ok=True)
-    command = ["iverilog", "-g2012", "-s", "thalm_cosim", f"-Pthalm_cosim.BIAS_CYCLES={LOGIC_BIAS_CYCLES}",
-               f"-Pthalm_cosim.PRESET_CYCLES={LOGIC_PRESET_CYCLES}",
-               "-o", str(output), *map(str, sources)]
+    overrides = [f"-Pthalm_cosim.{parameter}={value}" for parameter, value in cycles.items()]
+    command = ["iverilog", "-g2012", "-s", "thalm_cosim", *overrides, "-o", str(output), *map(str, sources)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not output.exists():
         raise RunFailed(f"iverilog failed on the logic: {done.stderr.strip()[:400]}")
@@ -434,12 +434,13 @@ def compile_logic(workdir, sources):
     return output
 
 
-def logic_lines(vvp, band, code, inputs=None, trim=0, handover=None):
+def logic_lines(vvp, band, code, inputs=None, trim=0, handover=None, plusargs=(), preset_off=False):
     """The logic behind bridges, its outputs into the top through kit buffers.
 
     div3 reaches the logic from clk200, the only copy of it at the top's ports. With handover,
     the bench holds bias_en high from the operating point and lets go at that time, once the
-    logic drives it itself, so the run starts as after the logic's calibration.
+    logic drives it itself, so the run starts as after the logic's calibration. With preset_off
+    the top's preset_en is tied low and the logic's own ends on a load.
     """
     inputs = inputs or {"ref_in": "ref_in", "por_n": "por_n", "div3": "clk200", "early": "early_q",
                         "in_window": "in_window_q", "ref_lost": "ref_lost_q"}
@@ -448,12 +449,13 @@ def logic_lines(vvp, band, code, inputs=None, trim=0, handover=None):
     # Keep d_cosim's output delay at 1 ps. With 10 ps and 100 ps the co-simulation at ff ran ahead
     # of XSPICE at a control edge ("XSPICE time is behind vtime"), the behavioural divider's sel
     # fell while its reset was held, and the settling run lost its count.
+    arguments = " ".join(f'"{item}"' for item in [vvp, f"+band={band}", f"+code={code}", f"+trim={trim}", *plusargs])
     lines = [
         f"bpor por_n 0 v = {{vdd}} * 0.5 * (1 + tanh((time - {POWER_ON:.3e}) / {EDGE / 3:.3e}))",
         f"alogic_in [{' '.join(inputs[name] for name in LOGIC_INPUTS)}] [{' '.join(digital_in)}] logic_adc",
         f"alogic [{' '.join(digital_in)}]",
         f"+ [{' '.join(digital_out)}] null logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}" "+band={band}" "+code={code}" "+trim={trim}"] delay=1p',
+        f".model logic d_cosim simulation=\"ivlng\" sim_args=[{arguments}] delay=1p",
         ".model logic_adc adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 1e-12 fall_delay = 1e-12)",
         ".model logic_dac dac_bridge(out_low = 0 out_high = {vdd} t_rise = 50e-12 t_fall = 50e-12)",
     ]
@@ -463,6 +465,8 @@ def logic_lines(vvp, band, code, inputs=None, trim=0, handover=None):
         lines.append(f"alogic_{name} [{name}_d] [{name}_reg] logic_dac")
         if handover is not None and name in HELD_FROM_START:
             lines.append(f"xlogic_{name} {name}_reg held 0 0 vdd vdd {name} sky130_fd_sc_hd__or2_2")
+        elif preset_off and name == "preset_en":
+            lines += [f"clogic_{name} {name}_reg 0 5f", level_source(name, name, 0)]
         else:
             lines.append(f"xlogic_{name} {name}_reg 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
     lines += ["alogic_locked [locked_d] [locked] logic_dac", "clocked locked 0 5f"]

@@ -3,7 +3,6 @@
 
 import argparse
 import pathlib
-import subprocess
 import sys
 import time
 from types import SimpleNamespace
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from measure import edges, wake  # noqa: E402
 from model import equations, params  # noqa: E402
 from model import run as model_run  # noqa: E402
-from model.spice import CORNERS, RunFailed, level_source, wrdata_control  # noqa: E402
+from model.spice import CORNERS, RunFailed, wrdata_control  # noqa: E402
 
 loop = model_run.loop_module()
 
@@ -50,50 +49,13 @@ def compile_logic(workdir):
     sources = loop.logic_sources(ROOT)
     if not sources:
         raise RunFailed("no logic under rtl/ and tb/cosim/")
-    output = pathlib.Path(workdir) / "logic" / "wake.vvp"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    overrides = [f"-Pthalm_cosim.{name}={value}" for name, value in LOGIC_CYCLES.items()]
-    command = ["iverilog", "-g2012", "-s", "thalm_cosim", *overrides, "-o", str(output), *map(str, sources)]
-    done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode != 0 or not output.exists():
-        raise RunFailed(f"iverilog failed on the logic: {done.stderr.strip()[:400]}")
-    say(f"logic compiled to {output}")
-    return output
+    return loop.compile_logic(workdir, sources, LOGIC_CYCLES, "wake")
 
 
 def logic_lines(vvp, band, code, trim, plusargs, inputs=None, handover=None):
-    """The logic behind bridges, its outputs into the top through kit buffers.
-
-    The top's preset_en is tied low and the logic's own preset_en ends on a load, so vctrl stays
-    at the lock point through the cold start's calibration states. bias_en is held high from the
-    operating point until handover, as in the loop bench.
-    """
-    inputs = inputs or {"ref_in": "ref_in", "por_n": "por_n", "div3": "clk200", "early": "early_q",
-                        "in_window": "in_window_q", "ref_lost": "ref_lost_q"}
-    digital_in = [f"{name}_d" for name in loop.LOGIC_INPUTS]
-    digital_out = [f"{name}_d" for name in loop.LOGIC_OUTPUTS]
-    arguments = " ".join(f'"{item}"' for item in [vvp, f"+band={band}", f"+code={code}", f"+trim={trim}", *plusargs])
-    lines = [
-        f"bpor por_n 0 v = {{vdd}} * 0.5 * (1 + tanh((time - {loop.POWER_ON:.3e}) / {loop.EDGE / 3:.3e}))",
-        f"alogic_in [{' '.join(inputs[name] for name in loop.LOGIC_INPUTS)}] [{' '.join(digital_in)}] logic_adc",
-        f"alogic [{' '.join(digital_in)}]",
-        f"+ [{' '.join(digital_out)}] null logic",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[{arguments}] delay=1p",
-        ".model logic_adc adc_bridge(in_low = {vdd / 2} in_high = {vdd / 2} rise_delay = 1e-12 fall_delay = 1e-12)",
-        ".model logic_dac dac_bridge(out_low = 0 out_high = {vdd} t_rise = 50e-12 t_fall = 50e-12)",
-    ]
-    if handover is not None:
-        lines.append(f"bheld held 0 v = {{vdd}} * 0.5 * (1 - tanh((time - {handover:.4e}) / {loop.EDGE / 3:.3e}))")
-    for name in loop.LOGIC_OUTPUTS[:-1]:
-        lines.append(f"alogic_{name} [{name}_d] [{name}_reg] logic_dac")
-        if name == "bias_en" and handover is not None:
-            lines.append(f"xlogic_{name} {name}_reg held 0 0 vdd vdd {name} sky130_fd_sc_hd__or2_2")
-        elif name == "preset_en":
-            lines += [f"clogic_{name} {name}_reg 0 5f", level_source(name, name, 0)]
-        else:
-            lines.append(f"xlogic_{name} {name}_reg 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
-    lines += ["alogic_locked [locked_d] [locked] logic_dac", "clocked locked 0 5f"]
-    return lines
+    """The loop bench's logic lines with the top's preset_en tied low, so vctrl stays at the lock
+    point through the cold start's calibration states."""
+    return loop.logic_lines(vvp, band, code, inputs, trim, handover, plusargs, preset_off=True)
 
 
 def logic_alone(setup, vvp, band, code, trim, plusargs, stop, name):
@@ -193,8 +155,8 @@ def analyse(path, vdd):
 
     # errors before the sleep and after the wake
     reference, feedback = edge(refg, "rising"), edge(fbg, "rising")
-    _, before = wake.paired_errors(reference, feedback, first_close, opened, PERIOD)
-    pairs, after = wake.paired_errors(reference, feedback, closed, time_axis[-1] - 1e-9, PERIOD)
+    _, before = edges.phase_errors(reference, feedback, first_close, opened)
+    pairs, after = edges.phase_errors(reference, feedback, closed, time_axis[-1] - 1e-9)
     counts = loop.cycle_counts(pairs, edge(clk, "falling"))
 
     # pump pulses from the pump's enable through the first compared periods

@@ -2,30 +2,16 @@
 
 import numpy as np
 
-from measure.edges import MeasurementError, checked_edges
+from measure.edges import MeasurementError, _waveform
 
 
-def _samples(time, signal, name):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or signal.shape != time.shape:
-        raise MeasurementError(f"{name}: time and signal must be one-dimensional and of one length")
-    if time.size < 2:
-        raise MeasurementError(f"{name}: fewer than two samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasurementError(f"{name}: value is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasurementError(f"{name}: time is not strictly increasing")
-    return time, signal
-
-
-def high_intervals(time, signal, threshold, name="signal"):
+def high_intervals(time, signal, threshold):
     """(rise, fall) of every interval above threshold, by linear interpolation.
 
     An interval high at the first sample starts there, and one still high at the last sample
     ends there.
     """
-    time, signal = _samples(time, signal, name)
+    time, signal = _waveform(time, signal)
     above = signal >= threshold
     change = np.flatnonzero(above[:-1] != above[1:])
     t0, t1 = time[change], time[change + 1]
@@ -56,7 +42,7 @@ def longest_pulse(time, signals, threshold, start, stop):
         raise MeasurementError(f"the samples do not cover the window from {start:.4e} to {stop:.4e} s")
     best, which = 0.0, None
     for name, signal in signals.items():
-        for rise, fall in high_intervals(time, signal, threshold, name):
+        for rise, fall in high_intervals(time, signal, threshold):
             if fall <= start or rise >= stop:
                 continue
             length = fall - max(rise, start)
@@ -82,25 +68,3 @@ def relock_cycles(errors, limit=50e-12):
     if outside[-1] == errors.size - 1:
         return None
     return int(outside[-1] + 1)
-
-
-def paired_errors(reference, feedback, start, stop, period):
-    """Error of every gated reference edge in [start, stop] against the feedback edge nearest it.
-
-    Both gates pass edges only while the detector is enabled, so every reference edge in the
-    window must find a feedback edge of its own within half a reference period. A late feedback
-    edge gives a positive error.
-    """
-    reference = checked_edges(reference, "reference", 1)
-    feedback = checked_edges(feedback, "feedback", 1)
-    selected = reference[(reference >= start) & (reference <= stop)]
-    if selected.size == 0:
-        raise MeasurementError(f"no reference edge between {start:.4e} and {stop:.4e} s")
-    distance = np.abs(feedback[None, :] - selected[:, None])
-    nearest = np.argmin(distance, axis=1)
-    errors = feedback[nearest] - selected
-    if np.any(np.abs(errors) >= 0.5 * period):
-        raise MeasurementError("a reference edge has no feedback edge within half a period")
-    if np.any(np.diff(nearest) == 0):
-        raise MeasurementError("one feedback edge matches two reference edges")
-    return selected, errors

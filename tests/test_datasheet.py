@@ -296,31 +296,32 @@ def test_missing_or_garbled_report_fails(project, damage, message, capsys):
     assert not (project / "doc/datasheet.md").exists()
 
 
-def test_report_without_figures_fails(project):
-    report = thalm_report()
+def drop_thalm_figures(report):
     report["figures"] = {}
-    (project / "build/signoff/thalm/report.json").write_text(json.dumps(report))
-    with pytest.raises(DatasheetError, match="spec.range_high"):
+
+
+def drop_spec_check(report):
+    del report["checks"]["spec"]
+
+
+def drop_ring_area(report):
+    del report["figures"]["ring.area_um2"]
+
+
+@pytest.mark.parametrize("name, make, damage, message", [
+    ("thalm", thalm_report, drop_thalm_figures, "spec.range_high"),
+    ("thalm", thalm_report, drop_spec_check, "checks.spec"),
+    ("ring", ring_report, drop_ring_area, "ring.area_um2"),
+])
+def test_report_lacking_a_part_fails(project, name, make, damage, message):
+    report = make()
+    damage(report)
+    (project / f"build/signoff/{name}/report.json").write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match=message):
         datasheet.render(project)
 
 
 def test_corner_without_figure_fails(project):
     write_values(project / "build/signoff/thalm/spec", [row for row in VALUES if row[:2] != ("relock", "ss")])
     with pytest.raises(DatasheetError, match="relock has no figure at ss"):
-        datasheet.render(project)
-
-
-def test_report_without_spec_check_fails(project):
-    report = thalm_report()
-    del report["checks"]["spec"]
-    (project / "build/signoff/thalm/report.json").write_text(json.dumps(report))
-    with pytest.raises(DatasheetError, match="checks.spec"):
-        datasheet.render(project)
-
-
-def test_ring_without_area_fails(project):
-    report = ring_report()
-    del report["figures"]["ring.area_um2"]
-    (project / "build/signoff/ring/report.json").write_text(json.dumps(report))
-    with pytest.raises(DatasheetError, match="ring.area_um2"):
         datasheet.render(project)

@@ -109,27 +109,3 @@ def test_relock_cycles_never_inside():
 def test_relock_cycles_bad_input_fails(errors):
     with pytest.raises(MeasurementError):
         wake.relock_cycles(errors)
-
-
-# Pairing
-
-def test_paired_errors_known_answer():
-    reference = 30e-9 + 20e-9 * np.arange(5)
-    offsets = np.array([180, -90, 45, -20, 8]) * 1e-12
-    feedback = np.sort(np.concatenate([reference + offsets, [5e-9]]))
-    selected, errors = wake.paired_errors(reference, feedback, 25e-9, 200e-9, 20e-9)
-    assert selected.tolist() == reference.tolist()
-    assert np.allclose(errors, offsets, atol=1e-15)
-
-
-def test_paired_errors_missing_feedback_fails():
-    reference = 30e-9 + 20e-9 * np.arange(5)
-    feedback = np.delete(reference + 10e-12, 2)
-    with pytest.raises(MeasurementError):
-        wake.paired_errors(reference, feedback, 25e-9, 200e-9, 20e-9)
-
-
-def test_paired_errors_empty_window_fails():
-    reference = 30e-9 + 20e-9 * np.arange(5)
-    with pytest.raises(MeasurementError):
-        wake.paired_errors(reference, reference, 200e-9, 300e-9, 20e-9)
