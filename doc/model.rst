@@ -119,11 +119,21 @@ Every measurement is a short ngspice run through ``$SIGNOFF_HEADER`` and ``$SIGN
 Relock
 ------
 
-The relock figure starts from the trimmed lock point, lowers vctrl by
-``leak_a x standby / cloop_f``, adds ``reconnect_v`` when hold closes, and restarts with the
-first natural edge paired with the first reference edge. ``relock_cycles`` is the index of the
-first period after which every error stays under 50 ps, so a wake whose first error is
-already under 50 ps reads 0. A natural edge that escapes the mux (more than 700 ps early)
+The relock figure follows vctrl through the wake in the order that the logic makes it. It
+starts from the trimmed lock point, adds ``hold_open_v`` as the hold switch opens (the pump's
+disable included), lowers vctrl by ``leak_a x standby / cloop_f``, adds ``restart_v`` while the
+ring restarts from its wait at the mux with the hold open, and adds ``reconnect_v`` as the hold
+switch closes. The close comes half a period after the starting edge, so the ring's bias starts
+from vctrl before it and meets the reconnection step through the ring's lag. The first natural
+edge also carries ``restart_error_s``, the error of a ring released from the wait at the mux less
+the error that it settles to at the same vctrl, which is negative because that first period is
+short. The logic's bench applies the same terms on its events: the opening step when the hold
+switch opens outside the preset, the restart step and the first-period error at the starting
+edge of every restart, and the reconnection step at the close. The droop that the relock reports
+is the leakage's part alone. All four terms are 0 in a fit that has not measured them.
+
+``relock_cycles`` is the index of the first period after which every error stays under 50 ps,
+so a wake whose first error is already under 50 ps reads 0. A natural edge that escapes the mux (more than 700 ps early)
 or a run that does not settle in 60 periods reads 60.
 
 Jitter estimate

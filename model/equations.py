@@ -68,11 +68,12 @@ class LockedRun:
     in_window: np.ndarray
 
 
-def locked_run(p, band, v0, periods, trim=0, reference_periods=None, first_extra_s=0.0):
+def locked_run(p, band, v0, periods, trim=0, reference_periods=None, first_extra_s=0.0, ring_start_v=None):
     """Errors at the detector over periods reference periods, injection on.
 
     reference_periods gives each period's length (a phase step lengthens one period).
-    first_extra_s adds to the first natural error only.
+    first_extra_s adds to the first natural error only. ring_start_v is the vctrl that the
+    ring's starving bias has reached at the start, v0 unless a step has just moved vctrl.
     """
     if reference_periods is None:
         reference_periods = np.full(periods, p["tref_s"])
@@ -84,7 +85,7 @@ def locked_run(p, band, v0, periods, trim=0, reference_periods=None, first_extra
     control = np.zeros(periods + 1)
     escaped = np.zeros(periods, dtype=bool)
     control[0] = v0
-    ring = v0
+    ring = v0 if ring_start_v is None else ring_start_v
     carry = first_extra_s
     shift = 0.0
     for k in range(periods):
@@ -158,14 +159,23 @@ class Relock:
 
 
 def relock(p, band, standby_s, trim=None, periods=60, first_extra_s=0.0):
-    """Standby from lock, wake through the restart, and count cycles to 50 ps."""
+    """Standby from lock, wake through the restart, and count cycles to 50 ps.
+
+    vctrl moves in the order the logic makes them: the hold switch opens, the capacitor droops,
+    the ring restarts with the hold open, and the hold switch closes. The close comes after the
+    starting edge, so the ring's bias meets it with its lag. The first period carries the
+    restart's own error, plus first_extra_s.
+    """
     if trim is None:
         trim = best_trim(p)
     locked = lock_point(p, band, trim)
-    held = standby(p, locked, standby_s)
-    woken = held + p["reconnect_v"]
-    run = locked_run(p, band, woken, periods, trim, first_extra_s=first_extra_s)
+    opened = locked + p["hold_open_v"]
+    held = standby(p, opened, standby_s)
+    restarted = held + p["restart_v"]
+    woken = restarted + p["reconnect_v"]
+    run = locked_run(p, band, woken, periods, trim, first_extra_s=p["restart_error_s"] + first_extra_s,
+                     ring_start_v=restarted)
     cycles = cycles_to_stay(run.errors)
     if cycles is None or np.any(run.escaped):
         cycles = periods
-    return Relock(cycles, locked - held, float(run.errors[0]), run)
+    return Relock(cycles, opened - held, float(run.errors[0]), run)

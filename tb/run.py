@@ -169,6 +169,7 @@ def main():
     parser = argparse.ArgumentParser(description="Thalm logic bench")
     parser.add_argument("--params", type=Path, help="run one parameter file")
     parser.add_argument("--case", help="scenario for --params, for example cold_start")
+    parser.add_argument("--cases", type=Path, default=CASES, help="folder of the cases to run")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "logic")
     parser.add_argument("--cosim", action="store_true",
                         help="only check that ngspice loads the logic through d_cosim")
@@ -203,9 +204,9 @@ def main():
         # Every case, then the reset test
         print("logic: compiling", flush=True)
         bench = compile_once(build, "bench", RTL + BENCH, fresh=True)
-        cases = sorted(CASES.glob("*.params"))
+        cases = sorted(arguments.cases.glob("*.params"))
         if not cases:
-            raise BenchError(f"no cases in {CASES}")
+            raise BenchError(f"no cases in {arguments.cases}")
         failures = 0
         for params in cases:
             print(f"logic: running {params.stem}", flush=True)

@@ -78,15 +78,20 @@ def test_relock_cycles_after_a_known_step(bench, side, sign):
     assert 370 < sign * figures["wake_first_error_ps"] < 420
 
 
+def model_params(source, folder):
+    """The model's own parameters of a case file, without its bench_ lines."""
+    lines = [line for line in source.read_text().splitlines() if not line.startswith("bench_")]
+    (folder / "model.params").write_text("\n".join(lines) + "\n")
+    return params.read(folder / "model.params")
+
+
 # Injection term: after a wake 80 ps slow, the second error follows the Python model, about 40 ps,
 # against 56 ps without the term and 72 ps with its sign swapped.
 def test_wake_follows_the_injection_term(bench, tmp_path):
     build, vvp = bench
     source = MEASURE / "wake_injection.params"
     figures, _ = run.run_case(vvp, source, build)
-    lines = [line for line in source.read_text().splitlines() if not line.startswith("bench_")]
-    (tmp_path / "model.params").write_text("\n".join(lines) + "\n")
-    p = params.read(tmp_path / "model.params")
+    p = model_params(source, tmp_path)
     band, trim = int(figures["band"]), int(figures["trim"])
     first = figures["wake_first_error_ps"] * 1e-12
     start = equations.control_for(p, band, p["ratio"] / (p["tref_s"] + first))
@@ -96,6 +101,29 @@ def test_wake_follows_the_injection_term(bench, tmp_path):
     assert abs(errors[0] - figures["wake_first_error_ps"]) < 0.05
     assert abs(errors[1] - figures["wake_second_error_ps"]) < 0.1
     assert abs(errors[1] - plain[1]) > 10
+
+
+# Restart terms: the bench's wake and the Python relock agree on the hold switch's three steps, the
+# droop and the restart's own error. Without the terms the first error moves by more than 100 ps,
+# and with the reconnection step reaching the ring at once by about 14 ps.
+def test_wake_agrees_with_the_python_relock(bench, tmp_path):
+    build, vvp = bench
+    source = MEASURE / "wake_restart.params"
+    figures, misses = run.run_case(vvp, source, build)
+    p = model_params(source, tmp_path)
+    band, trim = int(figures["band"]), int(figures["trim"])
+    standby = figures["wake_hold_open_us"] * 1e-6
+    result = equations.relock(p, band, standby, trim=trim)
+    bare = equations.relock(dict(p, restart_error_s=0.0, hold_open_v=0.0, restart_v=0.0, reconnect_v=0.0),
+                            band, standby, trim=trim)
+    errors = result.run.errors * 1e12
+    print(f"bench {figures['wake_first_error_ps']:.2f}, {figures['wake_second_error_ps']:.2f} ps; "
+          f"model {errors[0]:.2f}, {errors[1]:.2f} ps; without the terms {bare.first_error_s * 1e12:.2f} ps")
+    assert misses == []
+    assert 9.9 < figures["wake_hold_open_us"] < 10.5
+    assert errors[0] == pytest.approx(figures["wake_first_error_ps"], abs=0.05)
+    assert errors[1] == pytest.approx(figures["wake_second_error_ps"], abs=0.1)
+    assert abs(result.first_error_s - bare.first_error_s) > 100e-12
 
 
 # Reset test: a register left without reset must show as unknown outputs

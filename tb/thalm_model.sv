@@ -32,6 +32,7 @@ module thalm_model (
   real pump_mismatch, trim_step, arbiter_offset_s, window_s, leak_a, reconnect_v;
   real preset_low_v, preset_high_v, preset_taps, vctrl_low_v, vctrl_high_v, ring_lag_s;
   real injection_slope, injection_range_s, bound_window_s;
+  real restart_error_s, hold_open_v, restart_v;
 
   // Scenario settings for the testbench
   reg [8*24-1:0] bench_case;
@@ -43,9 +44,9 @@ module thalm_model (
 
   // Read the parameter file
   // Names below MODEL_NAMES are required, and bench_case is the only one that is not a number.
-  localparam int NAMES = 38;
-  localparam int MODEL_NAMES = 28;
-  localparam int CASE_NAME = 28;
+  localparam int NAMES = 41;
+  localparam int MODEL_NAMES = 31;
+  localparam int CASE_NAME = 31;
   reg [8*24-1:0] names [NAMES];
   bit seen [NAMES];
   bit numeric [NAMES];
@@ -66,12 +67,14 @@ module thalm_model (
       22: vctrl_low_v = value;       23: vctrl_high_v = value;
       24: ring_lag_s = value;        25: injection_slope = value;
       26: injection_range_s = value; 27: bound_window_s = value;
-      28: bench_case = text;
-      29: bench_sleep_s = value;     30: bench_stuck_s = value;
-      31: bench_ref_level = value;   32: bench_expect_lost = value;
-      33: bench_sweep_step = value;  34: bench_sweep_points = value;
-      35: bench_speed_step = value;  36: bench_start_error_s = value;
-      37: bench_beyond_s = value;
+      28: restart_error_s = value;   29: hold_open_v = value;
+      30: restart_v = value;
+      31: bench_case = text;
+      32: bench_sleep_s = value;     33: bench_stuck_s = value;
+      34: bench_ref_level = value;   35: bench_expect_lost = value;
+      36: bench_sweep_step = value;  37: bench_sweep_points = value;
+      38: bench_speed_step = value;  39: bench_start_error_s = value;
+      40: bench_beyond_s = value;
     endcase
   endfunction
 
@@ -96,12 +99,14 @@ module thalm_model (
     names[22] = "vctrl_low_v";     names[23] = "vctrl_high_v";
     names[24] = "ring_lag_s";      names[25] = "injection_slope";
     names[26] = "injection_range_s"; names[27] = "bound_window_s";
-    names[28] = "bench_case";
-    names[29] = "bench_sleep_s";   names[30] = "bench_stuck_s";
-    names[31] = "bench_ref_level"; names[32] = "bench_expect_lost";
-    names[33] = "bench_sweep_step"; names[34] = "bench_sweep_points";
-    names[35] = "bench_speed_step"; names[36] = "bench_start_error_s";
-    names[37] = "bench_beyond_s";
+    names[28] = "restart_error_s"; names[29] = "hold_open_v";
+    names[30] = "restart_v";
+    names[31] = "bench_case";
+    names[32] = "bench_sleep_s";   names[33] = "bench_stuck_s";
+    names[34] = "bench_ref_level"; names[35] = "bench_expect_lost";
+    names[36] = "bench_sweep_step"; names[37] = "bench_sweep_points";
+    names[38] = "bench_speed_step"; names[39] = "bench_start_error_s";
+    names[40] = "bench_beyond_s";
     for (int i = 0; i < NAMES; i++) begin
       seen[i] = 0;
       numeric[i] = (i != CASE_NAME);
@@ -236,6 +241,8 @@ module thalm_model (
   real last_ref_fall = -1.0;
   real last_injection = 0.0;
   real ring_on_time = -1.0;
+  real hold_opened_at = -1.0;
+  real hold_closed_at = -1.0;
   bit hold_seen = 0;
   bit preset_seen = 0;
   bit injecting = 0;
@@ -312,10 +319,17 @@ module thalm_model (
     t_v = now;
   endfunction
 
+  // Step vctrl as the hold switch opens and closes
   always @(hold_closed or preset_en or code) begin
     advance();
-    if (hold_closed && !hold_seen && !preset_en)
+    if (hold_closed && !hold_seen && !preset_en) begin
       v = v + reconnect_v;
+      hold_closed_at = $realtime;
+    end
+    if (!hold_closed && hold_seen && !preset_en) begin
+      v = v + hold_open_v;
+      hold_opened_at = $realtime;
+    end
     hold_seen = hold_closed;
     preset_seen = preset_en;
     if (preset_en)
@@ -416,10 +430,15 @@ module thalm_model (
         protocol_errors++;
         $display("model: detector enabled at the starting edge, %0.1f ns", $realtime);
       end
+      // Step vctrl as the ring restarts with the hold open
+      // The ring's bias starts from the stepped vctrl, and the restart's own error rides on
+      // the first natural edge as a carry.
+      if (!preset_en)
+        v = v + restart_v;
       injecting = 1;
       armed = 0;
       ring_v = v;
-      carry = 0.0;
+      carry = restart_error_s;
       shift = 0.0;
       drained = 0.0;
       bounded = 0;

@@ -222,10 +222,12 @@ module thalm_tb;
     check(seen && cold_lock_us < COLD_LIMIT_US,
           $sformatf("%s: locked within %0.0f us (%0.2f us)", label, COLD_LIMIT_US, cold_lock_us));
     check(!dut.cal_failed, $sformatf("%s: no calibration failure", label));
+    // Judge the calibration's own residue: the restart's first-period error is the ring's, gone
+    // by the second pair, and the first pair is never armed for the missed-reference latch
     if (!first_error_forced)
-      check(model.comparisons > 0 && abs_ps(model.history[0]) < FIRST_ERROR_PS,
-            $sformatf("%s: first error under %0.0f ps (%0.1f ps)", label, FIRST_ERROR_PS,
-                      abs_ps(model.history[0])));
+      check(model.comparisons > 0 && abs_ps(model.history[0] - model.restart_error_s) < FIRST_ERROR_PS,
+            $sformatf("%s: first error less the restart's under %0.0f ps (%0.1f ps)", label, FIRST_ERROR_PS,
+                      abs_ps(model.history[0] - model.restart_error_s)));
     repeat (SETTLED_CYCLES) @(posedge ref_in);
     check(abs_ps(model.e_last) < STATIC_ERROR_PS,
           $sformatf("%s: static error under %0.1f ps (%0.2f ps)", label, STATIC_ERROR_PS,
@@ -284,6 +286,7 @@ module thalm_tb;
             $sformatf("error under %0.0f ps within %0d cycles (%0d)", RELOCK_ERROR_PS,
                       RELOCK_CYCLES, relock_cycles()));
       $display("relock_cycles = %0d", relock_cycles());
+      $display("wake_hold_open_us = %0.6f", (model.hold_closed_at - model.hold_opened_at) / 1000.0);
     end
     $display("wake_first_error_ps = %0.2f", wake_error * 1e12);
     $display("wake_second_error_ps = %0.2f", model.history[1] * 1e12);
@@ -389,19 +392,19 @@ module thalm_tb;
 
   // The loop closes far from lock, then trims
   task automatic trim_start_case();
-    real start, target;
+    real start, first_v;
     bit seen;
     write_reg(CTRL, ENABLE);
     start = $realtime;
 
     // Set vctrl at the closing restart so the first error is the one asked for
+    // The starting edge has passed, so its restart step is already in vctrl.
     wait_restart(0, FAIL_LIMIT_US, seen);
     check(seen, "closing restart reached");
-    target = model.ratio / (model.tref_s + model.bench_start_error_s);
-    model.v = model.vmid_v + (target / model.ring_hz(band, model.vmid_v) - 1.0) * 600e6 /
-              model.kvco_hz_per_v;
-    $display("start_error_ps = %0.2f",
-             (model.ratio / model.ring_hz(band, model.v) - model.tref_s) * 1e12);
+    model.v = start_for_error(band, model.bench_start_error_s) + model.restart_v;
+    first_v = model.v + model.reconnect_v * (1.0 - model.lag_missed());
+    $display("start_error_ps = %0.2f", (model.ratio / model.ring_hz(band, first_v) - model.tref_s +
+                                        model.restart_error_s) * 1e12);
     wait_locked(RECOVER_LIMIT_US, seen);
     check(seen, "locked after a start far from lock");
     repeat (SETTLED_CYCLES) @(posedge ref_in);
@@ -490,11 +493,12 @@ module thalm_tb;
   endfunction
 
   // vctrl ahead of a restart whose first pair has the given error
-  // The hold switch adds the reconnection step half a period after the starting edge, and the
-  // ring's bias passes all of it but the lag's share to the first pair.
+  // The starting edge adds the restart step and the restart's own error. The hold switch adds
+  // the reconnection step half a period later, and the ring's bias passes all of it but the
+  // lag's share to the first pair.
   function automatic real start_for_error(input int b, input real error);
-    start_for_error = control_for(b, model.ratio / (model.tref_s + error)) -
-                      model.reconnect_v * (1.0 - model.lag_missed());
+    start_for_error = control_for(b, model.ratio / (model.tref_s + error - model.restart_error_s)) -
+                      model.restart_v - model.reconnect_v * (1.0 - model.lag_missed());
   endfunction
 
   // Set vctrl while the loop is open, so the next restart starts from it

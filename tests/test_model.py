@@ -155,6 +155,68 @@ def test_relock_grows_with_standby():
     assert long.cycles > short.cycles
 
 
+# Restart terms of the wake
+
+RESTART_STEPS = ["hold_open_v", "restart_v", "reconnect_v"]
+
+
+def first_move(p, band, **terms):
+    """Move of the relock's first error when the named terms are set, against none of them."""
+    bare = dict(p, hold_open_v=0.0, restart_v=0.0, reconnect_v=0.0, restart_error_s=0.0)
+    return (equations.relock(dict(bare, **terms), band, 100e-6).first_error_s
+            - equations.relock(bare, band, 100e-6).first_error_s)
+
+
+def step_move(p, band, step):
+    """First-error move of a vctrl step at the lock point, from the tuning slope: -ratio / f^2 x Kvco x step."""
+    frequency = equations.ring_frequency(p, band, equations.lock_point(p, band, equations.best_trim(p)))
+    return -p["ratio"] / frequency**2 * equations.ring_gain(p, band) * step
+
+
+@pytest.mark.parametrize("error", [-324e-12, 150e-12])
+def test_restart_error_moves_the_first_error_by_itself(error):
+    p = dict(params.TYPICAL, pump_mismatch=0.03)
+    move = first_move(p, 5, restart_error_s=error)
+    print(f"restart error {error * 1e12:.0f} ps moves the first error by {move * 1e12:.3f} ps")
+    assert move == pytest.approx(error, abs=1e-15)
+
+
+def test_first_extra_adds_to_the_restart_error():
+    p = dict(params.TYPICAL, restart_error_s=-100e-12)
+    with_extra = equations.relock(p, 5, 100e-6, first_extra_s=30e-12).first_error_s
+    assert with_extra - equations.relock(p, 5, 100e-6).first_error_s == pytest.approx(30e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("name", RESTART_STEPS)
+@pytest.mark.parametrize("step", [5.6e-3, -7.6e-3])
+def test_each_step_moves_the_first_error_by_the_tuning(name, step):
+    p = dict(params.TYPICAL, ring_lag_s=0.0)
+    move, expected = first_move(p, 5, **{name: step}), step_move(p, 5, step)
+    print(f"{name} {step * 1e3:+.1f} mV: first error moves {move * 1e12:.2f} ps, expected {expected * 1e12:.2f} ps")
+    assert move == pytest.approx(expected, rel=0.02)
+    assert (move < 0) == (step > 0)
+
+
+@pytest.mark.parametrize("name, reaching", [("hold_open_v", "whole"), ("restart_v", "whole"),
+                                            ("reconnect_v", "lagged")])
+def test_only_the_close_reaches_the_ring_through_its_lag(name, reaching):
+    p = dict(params.TYPICAL, ring_lag_s=5e-9)
+    missed, _ = equations.lag_shares(p, p["tref_s"])
+    share = 1.0 if reaching == "whole" else 1.0 - missed
+    move = first_move(p, 5, **{name: 5.6e-3})
+    print(f"{name}: first error moves {move * 1e12:.2f} ps, {share:.3f} of the step")
+    assert move == pytest.approx(share * step_move(p, 5, 5.6e-3), rel=0.02)
+
+
+def test_droop_stays_the_leakage_alone():
+    p = dict(params.TYPICAL, hold_open_v=-7.6e-3, restart_v=1.4e-3, reconnect_v=5.6e-3, restart_error_s=-324e-12)
+    result = equations.relock(p, 5, 100e-6)
+    print(f"droop {result.droop_v * 1e3:.3f} mV, first error {result.first_error_s * 1e12:.1f} ps, {result.cycles} cycles")
+    assert result.droop_v == pytest.approx(p["leak_a"] * 100e-6 / p["cloop_f"], rel=1e-9)
+    assert result.run.control[0] == pytest.approx(
+        equations.lock_point(p, 5, equations.best_trim(p)) - 7.6e-3 - result.droop_v + 1.4e-3 + 5.6e-3, abs=1e-12)
+
+
 @pytest.mark.parametrize("errors, expected", [([60, 40, 30, 20], 1), ([20, 60, 40], 2), ([40, 30], 0),
                                               ([30, 40, 60], None)])
 def test_cycles_to_stay(errors, expected):
