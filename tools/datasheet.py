@@ -15,7 +15,7 @@ OUTPUT = "doc/datasheet.md"
 DESIGNS = ("thalm", "ring")
 
 # Figures that the phase-domain model makes, whatever bench prints them
-MODEL_FIGURES = {"loop.step_error_pct"}
+MODEL_FIGURES = {"loop.step_error_pct", "hold.droop_mv"}
 ESTIMATES = {"model.jitter_ps"}
 
 STATISTICS = {"worst": "worst", "3sigma": "mean +/- 3 sigma", "mean": "mean", "sigma": "sigma", "sigma/mean": "sigma over mean"}
