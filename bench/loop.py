@@ -2,6 +2,7 @@
 """Thalm closed-loop run"""
 
 import argparse
+import concurrent.futures
 import math
 import pathlib
 import re
@@ -17,7 +18,10 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import edges  # noqa: E402
-from model import spice  # noqa: E402
+from model import compare, equations, restart, spice  # noqa: E402
+from model import run as model_run  # noqa: E402
+from model.top import (EDGE, PROBES, cycle_counts, reference_source, smooth_step, top_connections,  # noqa: E402,F401
+                       top_lines)
 from model.spice import (CORNERS, RunFailed, TOP, level_source, plate_conditions, subcircuit_ports,  # noqa: E402
                          wrdata_control)
 
@@ -47,16 +51,22 @@ RESTART_ALLOWANCE = 320e-12
 GAIN_ALLOWANCE = 0.75
 
 # Transistor run
-# The run closes the loop for SETTLE_LEAD periods from the settling run's vctrl, then measures
+# The run starts on the lock point that two open-loop restarts give, keeps the detector off for
+# IDLE_PERIODS after the restart, closes the loop for SETTLE_LEAD periods, then measures
 # WINDOW_PERIODS settled periods for lock, spur and power, then steps the reference late and
-# follows AFTER_STEP periods. The run's own restart leaves a first error of -224 ps at tt and
-# -324 ps at ss, which falls by about 0.55 a period at ss, so eleven periods bring it within
-# 3 ps of the settled error there.
-SETTLE_LEAD = 11
+# follows AFTER_STEP periods. A ring released from the wait at the mux runs fast in its first
+# period (-218 ps at tt, loop open) and still 16 ps fast in its second, so the detector does not
+# see those pairs. vctrl still rises 2 to 7 mV in the first 30 ns from the operating point with
+# no detector pulse, about as much as the hold switch's closing step, and the first compared
+# errors were -81, -38 and -72 ps at tt, ss and ff; seven periods bring them within 1.2 ps of
+# the settled error.
+IDLE_PERIODS = 2
+SETTLE_LEAD = 7
+# From the settling run's vctrl the detector saw the restart, so the loop needed eleven periods
+IN_TURN_IDLE = 1
+IN_TURN_LEAD = 11
 WINDOW_PERIODS = 10
 AFTER_STEP = 5
-STEP_INDEX = SETTLE_LEAD + WINDOW_PERIODS
-LOCKED_PERIODS = STEP_INDEX + AFTER_STEP
 STEP_DELAY = 60e-12
 LOCK_LIMIT = 50e-12
 SETTLED_LIMIT = 3e-12
@@ -73,10 +83,7 @@ TIME_STEP = 2e-12
 # under the first error that the transistor run's own restart leaves, at half the CPU time.
 SETTLE_TIME_STEP = 4e-12
 MAX_STEP_RATIO = 4
-EDGE = 100e-12
 
-# Nets of the top that the runs probe, besides its ports
-PROBES = ["refg", "fbg", "clk", "sel", "ref", "n0"]
 
 FIT_KEYS = ["band", "v600_v", "kvco_hz_per_v", "band_step", "icp_a", "cloop_f",
             "divider_sel_rise_s", "divider_sel_fall_s", "divider_div3_s"]
@@ -273,64 +280,6 @@ class Timeline:
 
     def step_time(self, index):
         return self.pairs[index]
-
-
-def top_connections():
-    """Bench nets for every port of the top, by name; an unknown port is an error."""
-    text = TOP.read_text()
-    ports = subcircuit_ports(text, "thalm")
-    if not ports:
-        raise RunFailed(f"no subcircuit thalm in {TOP}")
-    known = {"vdd": "vdd", "vss": "0"}
-    names = ["ref_in", "clk600", "clk200", "bias_en", "ring_en", "inj_en", "rst_n", "cmp_en", "pump_en", "hold_n",
-             "preset_en", "early", "in_window", "ref_lost", "vctrl"]
-    names += [f"band{bit}" for bit in range(4)] + [f"code{bit}" for bit in range(5)] + [f"trim{bit}" for bit in range(5)]
-    known.update({name: name for name in names})
-    unknown = [port for port in ports if port not in known]
-    if unknown:
-        raise RunFailed(f"thalm has ports the loop run does not drive: {', '.join(unknown)}")
-    absent = [probe for probe in PROBES if not re.search(rf"(?m)^x\w+\s.*\b{probe}\b", text)]
-    if absent:
-        raise RunFailed(f"thalm has no net {', '.join(absent)}, which the loop run probes")
-    return " ".join(known[port] for port in ports)
-
-
-def smooth_step(name, node, at, rising=True):
-    """A control step with a tanh edge into a kit buffer.
-
-    A pulse source's breakpoint was lost to rounding in a long run and stopped ngspice with a
-    1e-23 s timestep, so every source in the loop decks is smooth.
-    """
-    sign = 1 if rising else -1
-    return (f"b{name} {node}_in 0 v = {{vdd}} * 0.5 * (1 + {sign} * tanh((time - {at:.6e}) / {EDGE / 3:.3e}))\n"
-            f"x{name} {node}_in 0 0 vdd vdd {node} sky130_fd_sc_hd__buf_2")
-
-
-def reference_source(timeline, step_at=None, step_delay=STEP_DELAY):
-    """ref_in through 100 Ohm, edges of about 140 ps from 10 to 90 %, and an optional late phase step.
-
-    The step is made a quarter period ahead of the moved edge, where ref_in is flat.
-    """
-    period = REFERENCE_PERIOD
-    sharpness = 0.8 / (2 * math.pi / period * EDGE / 2)
-    delay = "0"
-    if step_at is not None:
-        delay = f"{step_delay:.4e} * 0.5 * (1 + tanh((time - {step_at - period / 4:.6e}) / {period / 40:.4e}))"
-    return (f"bref ref_src 0 v = {{vdd}} * 0.5 * (1 - tanh({sharpness:.1f} * sin(2 * pi * (time - {timeline.first_fall:.6e}"
-            f" - {delay}) / {period:.4e})))\nrref ref_src ref_in 100")
-
-
-def top_lines():
-    """The top with its outputs into their specified load and its status outputs into logic inputs."""
-    return [
-        f"xdut {top_connections()} thalm",
-        "* outputs into their specified load, status outputs into logic inputs",
-        "cl600 clk600 0 0.2p",
-        "cl200 clk200 0 0.2p",
-        "xlearly early 0 0 vdd vdd early_q sky130_fd_sc_hd__buf_2",
-        "xlwin in_window 0 0 vdd vdd in_window_q sky130_fd_sc_hd__buf_2",
-        "xllost ref_lost 0 0 vdd vdd ref_lost_q sky130_fd_sc_hd__buf_2",
-    ]
 
 
 def loop_deck(setup, name, title, band, timeline, code=0, preset=True, start_volts=None, step_at=None,
@@ -565,18 +514,6 @@ def step_response(errors, index, vctrl_before, vctrl_after, delay=STEP_DELAY):
     return float(jump), float(correction), float(move), bool(right)
 
 
-def cycle_counts(reference, ring, ratio=RATIO):
-    """Ring edges in each reference period, counted between points half a ring cycle after each
-    reference edge.
-
-    The injected clk edge follows the gated reference edge by the mux and tapbuf delay less the
-    gate delay, which is near zero at ss, so windows that open on the reference edge itself split
-    it between two periods (13 then 11) while the loop holds its count.
-    """
-    reference = edges.checked_edges(reference, "reference", 2)
-    return edges.edges_between(reference + 0.5 * REFERENCE_PERIOD / ratio, ring)
-
-
 def analyse(path, vdd, timeline, spur_periods=None, naturals=False):
     """Errors, counts, vctrl and, over spur_periods (first, last pair index), spur and power.
 
@@ -737,19 +674,21 @@ def settling_run(setup, fit, time_step=TIME_STEP, name="settling", behavioural=S
             "calibration_cpu_s": calibration_cpu}
 
 
-def transistor_run(setup, band, vctrl, time_step=TIME_STEP, name="transistor", trim=0):
-    """Every block on transistors, from the settled vctrl, with a late reference step inside.
+def transistor_run(setup, band, vctrl, time_step=TIME_STEP, name="transistor", trim=0, lead=SETTLE_LEAD,
+                   idle=IDLE_PERIODS):
+    """Every block on transistors, from vctrl, with a late reference step inside.
 
-    The detector is enabled one period after the restart's first natural edge. On transistors the
-    first period after the wait at the mux is about 190 ps short of the settled one (tt), and its
-    pump pulse would move vctrl off the settled value before the compared periods begin. The loop
-    then runs SETTLE_LEAD periods before the measured window.
+    The detector is enabled idle periods after the restart's first natural edge, so the fast
+    periods after the wait at the mux never reach the pump. The loop then runs lead periods
+    before the measured window.
     """
-    timeline = Timeline(LOCKED_PERIODS, idle_periods=1, lead_periods=1)
-    step_at = timeline.step_time(STEP_INDEX)
-    window = slice(SETTLE_LEAD, STEP_INDEX)
-    say(f"transistor run: band {band}, vctrl {vctrl:.4f} V, trim {trim:+d}, {SETTLE_LEAD} periods to settle, "
-        f"{WINDOW_PERIODS} measured, reference {STEP_DELAY * 1e12:.0f} ps late from pair {STEP_INDEX}")
+    step_index = lead + WINDOW_PERIODS
+    timeline = Timeline(step_index + AFTER_STEP, idle_periods=idle, lead_periods=1)
+    step_at = timeline.step_time(step_index)
+    window = slice(lead, step_index)
+    say(f"transistor run: band {band}, vctrl {vctrl:.5f} V, trim {trim:+d}, detector off for {idle} periods, "
+        f"{lead} periods to settle, {WINDOW_PERIODS} measured, reference {STEP_DELAY * 1e12:.0f} ps late from "
+        f"pair {step_index}")
     deck = loop_deck(setup, name, "* Thalm transistor run from lock with a reference step", band, timeline,
                      preset=False, start_volts=vctrl, step_at=step_at, time_step=time_step, trim=trim)
     _, wall = setup.run(deck)
@@ -760,8 +699,9 @@ def transistor_run(setup, band, vctrl, time_step=TIME_STEP, name="transistor", t
     offset, static = settled_offset(errors[window])
     probe = 0.5 * REFERENCE_PERIOD
     jump, correction, move, right = step_response(
-        errors, STEP_INDEX, result["vctrl_at"](step_at - probe), result["vctrl_at"](step_at + probe))
+        errors, step_index, result["vctrl_at"](step_at - probe), result["vctrl_at"](step_at + probe))
     return {"errors_s": errors, "naturals_s": result["naturals_s"], "counts": counts,
+            "window": (window.start, window.stop), "step_period": step_index,
             "window_errors_s": errors[window], "window_offset_s": offset, "window_static_s": static,
             "locked": lock_verdict(counts, errors[window]),
             "spur_dbc": result["spur_dbc"], "power_mw": result["power_mw"], "step_jump_s": jump,
@@ -769,35 +709,47 @@ def transistor_run(setup, band, vctrl, time_step=TIME_STEP, name="transistor", t
             "vctrl_end_v": result["vctrl_end_v"], "wall_s": wall, "cpu_s": cpu}
 
 
-def run_loop(setup, fit, time_step=TIME_STEP, logic_root=None, settle_time_step=SETTLE_TIME_STEP, trim=0):
-    """Settling run on the fit, then the transistor run from its settled vctrl, both with trim.
+def run_loop(setup, fit, time_step=TIME_STEP, logic_root=None, settle_time_step=SETTLE_TIME_STEP, trim=0,
+             start_vctrl=None):
+    """Settling run on the fit and the transistor run, both with trim.
 
     The settling run takes its controls from the logic of the tree logic_root, co-simulated,
-    or from smooth sources where no tree is named.
+    or from smooth sources where no tree is named. With start_vctrl the transistor run starts
+    there and runs beside the settling run; without it, it starts from the settling run's vctrl.
     """
     check_fit(fit)
-    settle = settling_run(setup, fit, settle_time_step, logic_root=logic_root, trim=trim)
-    say(f"settled vctrl {settle['vctrl_v']:.5f} V, last error {settle['errors_s'][-1] * 1e12:.1f} ps, "
-        f"{settle['residual_s'] * 1e12:.2f} ps still to come, static error {settle['static_s'] * 1e12:.1f} ps, "
-        f"vctrl step {settle['reconnect_v'] * 1e3:+.2f} mV as the loop closed")
-    locked = transistor_run(setup, settle["band"], settle["vctrl_v"], time_step, trim=trim)
+    band = int(parameter(fit, "band"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, setup, fit, settle_time_step, logic_root=logic_root, trim=trim)
+        if start_vctrl is not None:
+            say(f"transistor run beside the settling run, from {start_vctrl:.5f} V")
+            transistor = pool.submit(transistor_run, setup, band, start_vctrl, time_step, trim=trim)
+        settle = settling.result()
+        say(f"settled vctrl {settle['vctrl_v']:.5f} V, last error {settle['errors_s'][-1] * 1e12:.1f} ps, "
+            f"{settle['residual_s'] * 1e12:.2f} ps still to come, static error {settle['static_s'] * 1e12:.1f} ps, "
+            f"vctrl step {settle['reconnect_v'] * 1e3:+.2f} mV as the loop closed")
+        if start_vctrl is None:
+            start_vctrl = settle["vctrl_v"]
+            transistor = pool.submit(transistor_run, setup, band, start_vctrl, time_step, trim=trim,
+                                     lead=IN_TURN_LEAD, idle=IN_TURN_IDLE)
+        locked = transistor.result()
     return {
         "errors_s": locked["errors_s"], "naturals_s": locked["naturals_s"], "counts": locked["counts"],
         "window_errors_s": locked["window_errors_s"], "window_offset_s": locked["window_offset_s"],
-        "window_static_s": locked["window_static_s"], "window": (SETTLE_LEAD, STEP_INDEX), "trim": trim,
+        "window_static_s": locked["window_static_s"], "window": locked["window"], "trim": trim,
         "release_offset_v": settle["release_offset_v"], "step_s": STEP_DELAY,
-        "step_period": STEP_INDEX, "locked": locked["locked"], "spur_dbc": locked["spur_dbc"],
+        "step_period": locked["step_period"], "locked": locked["locked"], "spur_dbc": locked["spur_dbc"],
         "power_mw": locked["power_mw"], "step_jump_s": locked["step_jump_s"],
         "step_correction_s": locked["step_correction_s"], "step_vctrl_v": locked["step_vctrl_v"],
         "step_sign_ok": locked["step_sign_ok"],
         "settle_errors_s": settle["errors_s"], "settle_counts": settle["counts"], "settle_periods": settle["periods"],
         "settle_residual_s": settle["residual_s"], "settle_predicted_first_s": settle["predicted_first_s"],
         "settle_static_s": settle["static_s"], "reconnect_v": settle["reconnect_v"], "cosim": settle["cosim"],
-        "gain": settle["gain"],
+        "gain": settle["gain"], "settle_vctrl_v": settle["vctrl_v"],
         "settle_wall_s": settle["wall_s"], "settle_cpu_s": settle["cpu_s"],
         "calibration_cpu_s": settle["calibration_cpu_s"],
         "transistor_wall_s": locked["wall_s"], "transistor_cpu_s": locked["cpu_s"],
-        "start_band": settle["band"], "start_code": settle["code"], "start_vctrl_v": settle["vctrl_v"],
+        "start_band": settle["band"], "start_code": settle["code"], "start_vctrl_v": start_vctrl,
         "vctrl_end_v": locked["vctrl_end_v"],
     }
 
@@ -972,23 +924,26 @@ def window_message(result):
             f"{result['window_offset_s'] * 1e12:.2f} ps from the settled {result['window_static_s'] * 1e12:.2f} ps")
 
 
-def print_figures(result, started, cpu_started):
+def print_figures(result, started, cpu_started, extra=()):
     errors = result["errors_s"]
     say(f"errors per period (ps): {[round(float(value) * 1e12, 1) for value in errors]}")
-    say(window_message(result))
+    say(window_message(result) + "; spur and power over the same window")
     say(f"ring cycles per period: {result['counts'].tolist()}")
     say(f"reference {result['step_s'] * 1e12:.0f} ps late at pair {result['step_period']}: error moved "
         f"{result['step_jump_s'] * 1e12:.1f} ps, next error {result['step_correction_s'] * 1e12:+.1f} ps from before, "
         f"vctrl {result['step_vctrl_v'] * 1e3:+.2f} mV")
+    say(f"settling run errors (ps): {np.round(np.asarray(result['settle_errors_s']) * 1e12, 1).tolist()}")
+    say(f"vctrl at the settling run's release {result['release_offset_v'] * 1e3:+.2f} mV from the preset tap")
     figures = [
         ("locked", int(result["locked"])),
         ("cosim", int(result["cosim"])),
         ("spur_dbc", f"{result['spur_dbc']:.2f}"),
         ("power_mw", f"{result['power_mw']:.3f}"),
+        *extra,
         ("first_error_ps", f"{errors[0] * 1e12:.1f}"),
         ("window_offset_ps", f"{result['window_offset_s'] * 1e12:.2f}"),
         ("window_static_ps", f"{result['window_static_s'] * 1e12:.2f}"),
-        ("trim", result["trim"]),
+        ("trim_code", result["trim"]),
         ("last_error_ps", f"{errors[-1] * 1e12:.1f}"),
         ("step_jump_ps", f"{result['step_jump_s'] * 1e12:.1f}"),
         ("step_correction_ps", f"{result['step_correction_s'] * 1e12:.2f}"),
@@ -996,6 +951,7 @@ def print_figures(result, started, cpu_started):
         ("start_band", result["start_band"]),
         ("start_code", result["start_code"]),
         ("start_vctrl_v", f"{result['start_vctrl_v']:.5f}"),
+        ("settle_vctrl_v", f"{result['settle_vctrl_v']:.5f}"),
         ("settle_periods", result["settle_periods"]),
         ("settle_last_error_ps", f"{result['settle_errors_s'][-1] * 1e12:.1f}"),
         ("settle_residual_ps", f"{result['settle_residual_s'] * 1e12:.2f}"),
@@ -1003,14 +959,89 @@ def print_figures(result, started, cpu_started):
         ("reconnect_mv", f"{result['reconnect_v'] * 1e3:.2f}"),
         ("settle_wall_s", f"{result['settle_wall_s']:.0f}"),
         ("settle_cpu_s", f"{result['settle_cpu_s']:.0f}"),
+        ("calibration_cpu_s", f"{result['calibration_cpu_s']:.0f}"),
         ("transistor_wall_s", f"{result['transistor_wall_s']:.0f}"),
         ("transistor_cpu_s", f"{result['transistor_cpu_s']:.0f}"),
-        ("loop_wall_s", f"{result['settle_wall_s'] + result['transistor_wall_s']:.0f}"),
         ("bench_wall_s", f"{time.time() - started:.0f}"),
         ("bench_cpu_s", f"{children_cpu() - cpu_started:.0f}"),
     ]
     for name, value in figures:
         print(f"{name} = {value}", flush=True)
+
+
+def open_loop_lock(setup, band, v600, slope):
+    """Two open-loop restarts, at v600 and near the lock that the first one points to.
+
+    The ring held at v600 and injected settles tens to hundreds of ps off the reference (-93 ps
+    at tt, -219 ps at ss on the extracted ring), so neither v600 nor the behavioural settling
+    run's vctrl is the transistor loop's lock point. Returns both runs; lock_between takes the
+    point between them. Runs on its own Setup, so it can run beside the characterisation.
+    """
+    side = spice.Setup(setup.workdir, setup.corner, setup.vdd, setup.temp, setup.header_lines, setup.netlist_lines)
+    side.parameters = dict(setup.parameters)
+    first = restart.release_run(side, band, v600, say, name="restart_v600")
+    rate = -RATIO * slope / TARGET_HZ ** 2
+    second_v = min(max(v600 - first["settled_error_s"] / rate, VCTRL_LOW), VCTRL_HIGH)
+    second = restart.release_run(side, band, second_v, say, name="restart_near")
+    return first, second
+
+
+def lock_between(first, second, target):
+    """vctrl at which the open-loop settled error is target, on the line through two restarts."""
+    rise = second["settled_error_s"] - first["settled_error_s"]
+    run = second["vctrl_v"] - first["vctrl_v"]
+    if run == 0 or rise == 0 or rise / run > 0:
+        raise RunFailed(f"open-loop errors {first['settled_error_s'] * 1e12:.1f} and {second['settled_error_s'] * 1e12:.1f} ps "
+                        f"at {first['vctrl_v']:.5f} and {second['vctrl_v']:.5f} V give no lock point")
+    return second["vctrl_v"] + (target - second["settled_error_s"]) * run / rise
+
+
+def model_loop(setup, logic_root, time_step=TIME_STEP, side_by_side=True):
+    """The loop bench: the model fitted at the corner without its noise runs, the logic's trim
+    search on that fit, both runs, and the model against the transistor run's phase step.
+
+    Side by side, the transistor run starts from the fit's lock point rather than from the
+    settling run's vctrl, since its lead periods absorb far more than the difference.
+    """
+    # find the lock point from open-loop restarts beside the characterisation
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    restarts = []
+
+    def after_tuning(band, v600, slope):
+        if side_by_side:
+            restarts.append(pool.submit(open_loop_lock, setup, band, v600, slope))
+
+    try:
+        fit, extra, notes = model_run.characterise(setup, noise=False, after_tuning=after_tuning)
+        model_run.save_fit(setup.workdir, fit, extra, notes)
+        characterised = setup.cpu_seconds
+        band = int(extra["band"])
+        trim = model_run.trim_search(setup.workdir / "model.params")
+        say(f"the logic's trim search on the fit ends at code {trim:+d}")
+        pair = restarts[0].result() if restarts else None
+    finally:
+        pool.shutdown(wait=True)
+
+    # hand the loop the measured slope, since its ring is linear about v600
+    handed = dict(fit, band=band, v600_v=extra["v600_v"], start_v=extra["v600_v"],
+                  kvco_hz_per_v=extra["kvco_measured_hz_per_v"])
+    handed.update(divider_delays(setup, band, extra["v600_v"]))
+    start = None
+    if pair is not None:
+        static = equations.static_error(fit, trim)
+        start = lock_between(*pair, static)
+        say(f"open-loop settled errors {pair[0]['settled_error_s'] * 1e12:.1f} ps at {pair[0]['vctrl_v']:.5f} V and "
+            f"{pair[1]['settled_error_s'] * 1e12:.1f} ps at {pair[1]['vctrl_v']:.5f} V, so {static * 1e12:.1f} ps "
+            f"at {start:.5f} V; restart's first-period error {pair[1]['restart_error_s'] * 1e12:.1f} ps")
+    result = run_loop(setup, handed, time_step, logic_root=logic_root, trim=trim, start_vctrl=start)
+    result["restart_cpu_s"] = sum(run["cpu_s"] for run in pair) if pair else 0.0
+
+    # compare the model with the transistor run's step
+    errors = compare.checked_errors(result["errors_s"], "transistor errors")
+    model_run.save_step(setup.workdir, errors, result["naturals_s"], STEP_DELAY, result["step_period"], trim)
+    value = model_run.step_figures(setup.workdir, fit, band)
+    return result, [("step_error_pct", f"{value:.2f}"), ("characterise_cpu_s", f"{characterised:.0f}"),
+                    ("restart_cpu_s", f"{result['restart_cpu_s']:.0f}")]
 
 
 def main():
@@ -1021,13 +1052,18 @@ def main():
     parser.add_argument("--transistor", default="", help="dev: blocks on transistors, comma separated, or all")
     parser.add_argument("--workdir", default="build/dev_loop")
     parser.add_argument("--time-step", type=float, default=TIME_STEP, help="transient step in seconds")
-    parser.add_argument("--logic", default=None, help="tree whose rtl/ and tb/cosim/ hold the logic to co-simulate in the settling run")
+    parser.add_argument("--logic", default=None,
+                        help="tree whose rtl/ and tb/cosim/ hold the logic to co-simulate in the settling run "
+                             "(loop: this tree unless given; dev: smooth sources unless given)")
     parser.add_argument("--transistor-from", type=float, default=None,
                         help="loop: skip the settling run and start the transistor run at this vctrl")
-    parser.add_argument("--fit", default=None, help="read the fit from this parameter file instead of measuring it")
-    parser.add_argument("--trim", type=int, default=0, help="trim code of both runs, -16 to 15")
+    parser.add_argument("--fit", default=None,
+                        help="read the fit from this parameter file instead of fitting the model (no model comparison)")
+    parser.add_argument("--trim", type=int, default=0, help="trim code of both runs with --fit, -16 to 15")
     parser.add_argument("--start-error", type=float, default=START_ERROR,
                         help="error a period that the preset code aims for, negative when the ring is fast (s)")
+    parser.add_argument("--in-turn", action="store_true",
+                        help="loop: start the transistor run from the settling run's vctrl, after it")
     parser.add_argument("--vdd", type=float, default=None, help="outside signoff: supply in place of the corner's")
     parser.add_argument("--temp", type=float, default=None, help="outside signoff: temperature in place of the corner's")
     arguments = parser.parse_args()
@@ -1039,6 +1075,14 @@ def main():
         setup = Setup.development(ROOT / arguments.workdir / (arguments.corner or "tt"), arguments.corner or "tt")
         setup.at(arguments.vdd, arguments.temp)
     say(f"corner {setup.corner}, {setup.vdd} V, {setup.temp} C, in {setup.workdir}")
+    logic_root = arguments.logic if arguments.logic is not None else (ROOT if arguments.mode == "loop" else None)
+
+    # the loop bench itself: the model's fit, both runs and the comparison
+    if arguments.mode == "loop" and not arguments.fit and arguments.transistor_from is None:
+        result, extra = model_loop(setup, logic_root, arguments.time_step, side_by_side=not arguments.in_turn)
+        print_figures(result, started, cpu_started, extra)
+        return
+
     if arguments.fit:
         fit = read_parameters(arguments.fit)
         say(f"fit read from {arguments.fit}")
@@ -1054,7 +1098,7 @@ def main():
             raise RunFailed(f"unknown blocks: {', '.join(unknown)}")
         behavioural = [block for block in BLOCKS if block not in chosen and (BEHAVIOURAL / (block + ".spice")).exists()]
         check_fit(fit)
-        settle = settling_run(setup, fit, arguments.time_step, "dev", behavioural, arguments.logic, arguments.trim,
+        settle = settling_run(setup, fit, arguments.time_step, "dev", behavioural, logic_root, arguments.trim,
                               arguments.start_error)
         say(f"settled vctrl {settle['vctrl_v']:.5f} V in {settle['wall_s']:.0f} s, {settle['cpu_s']:.0f} s of CPU")
         return
@@ -1067,13 +1111,14 @@ def main():
                      "step_correction_s", "step_vctrl_v", "step_sign_ok", "wall_s", "cpu_s"):
             print(f"transistor_{name} = {float(locked[name]):.6g}")
         return
-    result = run_loop(setup, fit, arguments.time_step, arguments.logic, trim=arguments.trim)
+    result = run_loop(setup, fit, arguments.time_step, logic_root, trim=arguments.trim,
+                      start_vctrl=None if arguments.in_turn else float(parameter(fit, "v600_v")))
     print_figures(result, started, cpu_started)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RunFailed, edges.MeasurementError) as error:
+    except (RunFailed, edges.MeasurementError, compare.CompareError, model_run.params.ParamsError) as error:
         print(f"loop: error: {error}", file=sys.stderr)
         sys.exit(1)

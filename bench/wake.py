@@ -12,12 +12,13 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "bench"))
+
+import loop  # noqa: E402
 from measure import edges, wake  # noqa: E402
 from model import equations, params  # noqa: E402
 from model import run as model_run  # noqa: E402
 from model.spice import CORNERS, RunFailed, wrdata_control  # noqa: E402
-
-loop = model_run.loop_module()
 
 PERIOD = loop.REFERENCE_PERIOD
 RATIO = loop.RATIO
@@ -29,7 +30,10 @@ LOCK_LIMIT = 50e-12
 LOGIC_CYCLES = {"BIAS_CYCLES": 2, "PRESET_CYCLES": 2, "SETTLE_CYCLES": 2}
 
 LEAD_PERIODS = 6
-STANDBY_S = 3e-6
+# Half a microsecond of standby costs about as much as 25 running periods. Over a longer one the
+# droop grows, which the model takes from the run's own, and the off band plates leak toward
+# ground, which this run does not show; 100 us is left to the model.
+STANDBY_S = 0.5e-6
 AFTER_PERIODS = 16
 PULSE_PERIODS = 2
 LOGIC_HANDOVER_DELAY = 5e-9
@@ -171,13 +175,11 @@ def analyse(path, vdd):
     }
 
 
-def model_relock(fit, extra, band, trim, standby_s, droop_v):
-    """The model's relock for the run's own standby and droop, with the fit's wake drift when it has one."""
+def model_relock(fit, band, trim, standby_s, droop_v):
+    """The model's relock for the run's own standby and droop, through the fit's hold steps and restart."""
     fitted = dict(fit)
     fitted["leak_a"] = droop_v * fit["cloop_f"] / standby_s
-    drift = float(extra.get("wake_drift_s", 0.0))
-    result = equations.relock(fitted, band, standby_s, trim=trim, first_extra_s=drift)
-    return result, drift
+    return equations.relock(fitted, band, standby_s, trim=trim)
 
 
 # Fit
@@ -193,7 +195,7 @@ def corner_fit(setup, folder):
         notes = [f"read from {folder}"]
         say(f"fit read from {folder}")
     else:
-        fit, extra, notes = model_run.characterise(setup, noise=False)
+        fit, extra, notes = model_run.characterise(setup, noise=False, restart="full")
     params.write(setup.workdir / "model.params", fit, notes)
     return fit, extra
 
@@ -256,19 +258,19 @@ def main():
         say(f"transistor run took {wall:.0f} s, {run_cpu:.0f} s of CPU")
         result = analyse(setup.workdir / "wake.txt", setup.vdd)
 
-    report(result, fit, extra, band, trim, lock_volts)
+    report(result, fit, band, trim, lock_volts)
     print(f"run_cpu_s = {run_cpu:.0f}")
     print(f"bench_cpu_s = {loop.children_cpu() + time.process_time() - cpu_started:.0f}")
     print(f"bench_wall_s = {time.time() - started:.0f}", flush=True)
 
 
-def report(result, fit, extra, band, trim, lock_volts):
+def report(result, fit, band, trim, lock_volts):
     errors = result["errors_s"]
     cycles = wake.relock_cycles(errors, LOCK_LIMIT)
     held = cycles is not None
     if not held:
         cycles = errors.size
-    relock, drift = model_relock(fit, extra, band, trim, result["standby_s"], result["droop_v"])
+    relock = model_relock(fit, band, trim, result["standby_s"], result["droop_v"])
     say(f"errors before the sleep (ps): {np.round(result['before_errors_s'] * 1e12, 1).tolist()}")
     say(f"vctrl {result['vctrl_sleep_v']:.5f} V at the sleep, {result['vctrl_end_v']:.5f} V at the end; opening {result['opening_v'] * 1e3:+.3f} mV, over standby "
         f"{-result['droop_v'] * 1e3:+.3f} mV, ring restart to the close {result['kick_v'] * 1e3:+.3f} mV, "
@@ -278,8 +280,9 @@ def report(result, fit, extra, band, trim, lock_volts):
     say(f"longest pump pulse from pump_en to {PULSE_PERIODS} periods after the close: "
         f"{result['pulse_s'] * 1e9:.3f} ns on {result['pulse_net'] or 'neither net'}; "
         f"{result['pulse_whole_s'] * 1e9:.3f} ns to the end of the run")
-    say(f"model: first error {relock.first_error_s * 1e12:.1f} ps with a wake drift of {drift * 1e12:.1f} ps, "
-        f"errors (ps) {np.round(relock.run.errors[:12] * 1e12, 1).tolist()}")
+    say(f"model: first error {relock.first_error_s * 1e12:.1f} ps with the restart's {fit['restart_error_s'] * 1e12:.1f} ps "
+        f"and the hold's steps {fit['hold_open_v'] * 1e3:+.2f}, {fit['restart_v'] * 1e3:+.2f} and "
+        f"{fit['reconnect_v'] * 1e3:+.2f} mV, errors (ps) {np.round(relock.run.errors[:12] * 1e12, 1).tolist()}")
     figures = [
         ("wake_pulse_ns", f"{result['pulse_s'] * 1e9:.3f}"),
         ("relock_cycles", cycles),
@@ -293,6 +296,7 @@ def report(result, fit, extra, band, trim, lock_volts):
         ("reconnect_mv", f"{result['reconnect_v'] * 1e3:.3f}"),
         ("first_error_ps", f"{errors[0] * 1e12:.1f}"),
         ("model_first_error_ps", f"{relock.first_error_s * 1e12:.1f}"),
+        ("first_error_gap_ps", f"{abs(relock.first_error_s - errors[0]) * 1e12:.1f}"),
         ("sleep_error_ps", f"{np.max(np.abs(result['before_errors_s'][-4:])) * 1e12:.1f}"),
         ("count_ok", int(np.all(result["counts"] == RATIO))),
         ("band", band),

@@ -2,7 +2,7 @@
 """Thalm phase-domain model and loop comparison"""
 
 import argparse
-import importlib.util
+import concurrent.futures
 import json
 import pathlib
 import re
@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from measure import phasenoise  # noqa: E402
 from measure.edges import MeasurementError  # noqa: E402
 from model import blocks, compare, equations, noise, params  # noqa: E402
+from model import restart as restart_bench  # noqa: E402
 from model.spice import RunFailed, Setup  # noqa: E402
 
 STANDBY_S = 100e-6
@@ -31,12 +32,17 @@ def say(text):
     print(f"model: {text}", flush=True)
 
 
-def characterise(setup, noise=True):
+def characterise(setup, noise=True, restart=None, after_tuning=None):
     """Measure the blocks at the corner and fit the model's parameters.
 
     Without noise the ring, pump and detector noise runs, the neighbouring bands' window ends and
     the capture windows are left out, since the loop run's step comparison needs none of them.
+    restart is "full" for the restart from the wait at the mux and the hold switch's steps,
+    "release" for the restart alone, and None for neither; by default the model takes both and
+    the loop neither. after_tuning(band, v600, slope) is called once the loop's band is known.
     """
+    if restart is None and noise:
+        restart = "full"
     fit = dict(params.TYPICAL)
     notes = [f"fitted at corner {setup.corner}, {setup.vdd} V, {setup.temp} C, from the schematic"]
 
@@ -57,6 +63,16 @@ def characterise(setup, noise=True):
     say(f"band {band}, v600 {v600:.4f} V, Kvco {slope / 1e6:.1f} MHz/V, band step {band_step:.4f}")
     for (item, volts), hertz in sorted(tuning.table.items()):
         say(f"  band {item:2d} at {volts:.4f} V: {hertz / 1e6:.1f} MHz")
+    if after_tuning is not None:
+        after_tuning(band, v600, slope)
+
+    # release the ring and step the hold switch beside the other measurements, on a Setup of its own
+    side = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    restarting = None
+    if restart:
+        beside = Setup(setup.workdir, setup.corner, setup.vdd, setup.temp, setup.header_lines, setup.netlist_lines)
+        beside.parameters = dict(setup.parameters)
+        restarting = side.submit(restart_bench.measure_restart, beside, band, v600, say, hold=restart == "full")
 
     # measure how slowly the ring's starving bias follows vctrl
     fit["ring_lag_s"] = blocks.measure_ring_lag(setup, band, v600)
@@ -102,6 +118,7 @@ def characterise(setup, noise=True):
         "pump_up_a": pump["up_a"], "pump_down_a": pump["down_a"], "cloop_alone_f": capacitance,
     }
     if not noise:
+        take_restart(setup, restarting, side, restart, fit, extra, notes)
         notes.append("no noise runs: fitted for the loop run's step comparison")
         return fit, extra, notes
 
@@ -114,7 +131,26 @@ def characterise(setup, noise=True):
         "isf_rms": ring["isf"].rms, "isf_dc": ring["isf"].dc, "pump_noise": [pump_white, pump_flicker],
         "gate_noise": [gate_white, gate_flicker], "ring_node": ring["node"],
     })
+    take_restart(setup, restarting, side, restart, fit, extra, notes)
     return fit, extra, notes
+
+
+def take_restart(setup, restarting, side, restart, fit, extra, notes):
+    """Fit the restart's terms from the side thread's runs, once they are done."""
+    if not restart:
+        notes.append("restart_error_s, hold_open_v and restart_v are 0: the restart was not measured")
+        return
+    released = restarting.result()
+    side.shutdown()
+    setup.cpu_seconds += released["cpu_s"]
+    fit["restart_error_s"] = released["restart_error_s"]
+    if restart == "full":
+        fit.update(hold_open_v=released["hold_open_v"] + released["pump_off_v"], restart_v=released["restart_v"],
+                   reconnect_v=released["reconnect_v"])
+    else:
+        notes.append("hold_open_v, restart_v and reconnect_v: the hold's steps were not measured")
+    extra.update({"restart_errors_s": released["errors_s"].tolist(), "restart_settled_s": released["settled_error_s"],
+                  "restart_first_s": released["first_error_s"], "restart_cpu_s": released["cpu_s"]})
 
 
 def ring_phase_noise(node):
@@ -196,13 +232,12 @@ def model_figures(folder, fit, extra, standby_s=STANDBY_S, relock_only=False):
     gain = equations.band_loop_gain(fit, band)
     droop = fit["leak_a"] * standby_s / fit["cloop_f"]
 
-    # relock after standby, with the wake's start-up drift in the first period
-    plain = equations.relock(fit, band, standby_s)
-    woken = equations.relock(fit, band, standby_s, first_extra_s=extra["wake_drift_s"])
-    say(f"relock after {standby_s * 1e6:g} us: droop {plain.droop_v * 1e3:.3f} mV, reconnection {fit['reconnect_v'] * 1e3:.2f} mV")
-    say(f"  without the wake drift: first error {plain.first_error_s * 1e12:.1f} ps, {plain.cycles} cycles")
-    say(f"  with the wake drift of {extra['wake_drift_s'] * 1e12:.1f} ps: first error {woken.first_error_s * 1e12:.1f} ps, "
-        f"{woken.cycles} cycles")
+    # relock after standby, through the hold's steps and the restart from the wait at the mux
+    woken = equations.relock(fit, band, standby_s)
+    say(f"relock after {standby_s * 1e6:g} us: hold opening {fit['hold_open_v'] * 1e3:+.2f} mV, droop "
+        f"{woken.droop_v * 1e3:.3f} mV, restart {fit['restart_v'] * 1e3:+.2f} mV, closing {fit['reconnect_v'] * 1e3:+.2f} mV, "
+        f"restart's first-period error {fit['restart_error_s'] * 1e12:.1f} ps")
+    say(f"  first error {woken.first_error_s * 1e12:.1f} ps, {woken.cycles} cycles")
     say(f"  errors (ps): {np.round(woken.run.errors[:16] * 1e12, 1).tolist()}")
     if np.any(woken.run.escaped):
         say("  the natural edge escaped the mux during relock")
@@ -229,55 +264,15 @@ def model_figures(folder, fit, extra, standby_s=STANDBY_S, relock_only=False):
     print(f"droop_mv = {droop * 1e3:.4f}")
     print(f"reconnect_mv = {fit['reconnect_v'] * 1e3:.3f}")
     print(f"wake_drift_ps = {extra['wake_drift_s'] * 1e12:.1f}")
+    print(f"wake_first_error_ps = {woken.first_error_s * 1e12:.1f}")
+    print(f"restart_error_ps = {fit['restart_error_s'] * 1e12:.1f}")
+    print(f"hold_open_mv = {fit['hold_open_v'] * 1e3:.3f}")
+    print(f"restart_step_mv = {fit['restart_v'] * 1e3:.3f}")
     print(f"icp_ua = {fit['icp_a'] * 1e6:.2f}")
     print(f"ring_l1mhz_dbc = {level:.2f}")
 
     # run the cold start on the logic's bench
     print(f"cold_lock_us = {cold_start(folder / 'model.params'):.3f}")
-
-
-def loop_module():
-    path = ROOT / "bench/loop.py"
-    spec = importlib.util.spec_from_file_location("thalm_loop", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def loop_figures(setup, fit, extra):
-    """Transistor loop with a reference step, and the model's prediction of the same run."""
-    module = loop_module()
-    trim = trim_search(setup.workdir / "model.params")
-    say(f"the logic's trim search on the fit ends at code {trim:+d}")
-    # hand the loop the measured slope, since its ring is linear about v600
-    loop_setup = module.Setup.from_signoff()
-    handed = dict(fit, band=extra["band"], v600_v=extra["v600_v"], start_v=extra["v600_v"],
-                  kvco_hz_per_v=extra["kvco_measured_hz_per_v"])
-    try:
-        handed.update(module.divider_delays(loop_setup, extra["band"], extra["v600_v"]))
-        result = module.run_loop(loop_setup, handed, logic_root=ROOT, trim=trim)
-    except module.RunFailed as error:
-        raise RunFailed(str(error)) from None
-    for key in ("errors_s", "naturals_s", "step_s", "step_period", "locked", "spur_dbc", "power_mw", "window",
-                "window_errors_s", "window_offset_s", "window_static_s"):
-        if key not in result:
-            raise RunFailed(f"the loop run returned no {key}")
-    errors = compare.checked_errors(result["errors_s"], "transistor errors")
-    save_step(setup.workdir, errors, result["naturals_s"], float(result["step_s"]), int(result["step_period"]), trim)
-    value = step_figures(setup.workdir, fit, extra["band"])
-    say(f"settling run errors (ps): {np.round(np.asarray(result['settle_errors_s']) * 1e12, 1).tolist()}")
-    say(f"vctrl at the settling run's release {result['release_offset_v'] * 1e3:+.2f} mV from the preset tap")
-    say(module.window_message(result) + "; spur and power over the same window")
-    print(f"locked = {int(bool(result['locked']))}")
-    print(f"spur_dbc = {float(result['spur_dbc']):.2f}")
-    print(f"power_mw = {float(result['power_mw']):.3f}")
-    print(f"step_error_pct = {value:.2f}")
-    print(f"window_offset_ps = {result['window_offset_s'] * 1e12:.2f}")
-    print(f"window_static_ps = {result['window_static_s'] * 1e12:.2f}")
-    print(f"trim_code = {trim}")
-    for key in ("settle_wall_s", "settle_cpu_s", "calibration_cpu_s", "transistor_wall_s", "transistor_cpu_s"):
-        if key in result:
-            print(f"{key} = {float(result[key]):.0f}")
 
 
 def save_step(folder, errors, naturals, step_s, step_period, trim):
@@ -325,7 +320,7 @@ def parse_seconds(text):
 
 def main():
     parser = argparse.ArgumentParser(description="Thalm phase-domain model")
-    parser.add_argument("mode", choices=["model", "loop", "relock", "compare"])
+    parser.add_argument("mode", choices=["model", "relock", "compare"])
     parser.add_argument("--fit", help="relock, compare: run folder of a model or loop bench, holding model.params, "
                                       "model.fit.json and, for compare, step_compare.txt")
     parser.add_argument("--standby", type=parse_seconds, default=STANDBY_S, help="relock: standby time, for example 100us")
@@ -347,8 +342,8 @@ def main():
             raise RunFailed("relock needs --fit FOLDER from a model run")
         folder = pathlib.Path(arguments.fit)
         fit, extra = load_fit(folder)
-        if "wake_drift_s" not in extra:
-            raise RunFailed(f"{folder} holds a fit without noise runs, as a loop run leaves; give a model run's folder")
+        if "restart_first_s" not in extra:
+            raise RunFailed(f"{folder} holds a fit without the restart's runs, as a loop run leaves; give a model run's folder")
         say(f"wake after {arguments.standby * 1e6:g} us of standby on the fit in {folder}")
         model_figures(folder, fit, extra, arguments.standby, relock_only=True)
         return
@@ -357,14 +352,11 @@ def main():
     say(f"corner {setup.corner}, {setup.vdd} V, {setup.temp} C, in {setup.workdir}")
     if arguments.timestep_scale != 1.0:
         say(f"largest time steps scaled by {arguments.timestep_scale}")
-    fit, extra, notes = characterise(setup, noise=arguments.mode == "model")
+    fit, extra, notes = characterise(setup)
     save_fit(setup.workdir, fit, extra, notes)
     say(f"fitted parameters in {setup.workdir / 'model.params'}; G {equations.band_loop_gain(fit, extra['band']):.3f}")
     characterised = setup.cpu_seconds
-    if arguments.mode == "model":
-        model_figures(setup.workdir, fit, extra)
-    else:
-        loop_figures(setup, fit, extra)
+    model_figures(setup.workdir, fit, extra)
     print(f"characterise_cpu_s = {characterised:.1f}")
     print(f"bench_cpu_s = {setup.cpu_seconds + time.process_time() - started:.1f}")
 

@@ -130,20 +130,21 @@ class Setup:
         measures allows, and that line alone does not void the run.
         """
         log = deck.with_suffix(".log")
-        before = os.times()
         started = time.time()
+        # Take the CPU time of this child alone, since the loop bench runs two decks at once
         with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.workdir, stdout=stream,
-                                  stderr=subprocess.STDOUT)
-        after = os.times()
-        self.last_cpu_s = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+            child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.workdir, stdout=stream,
+                                     stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+        self.last_cpu_s = usage.ru_utime + usage.ru_stime
         self.cpu_seconds += self.last_cpu_s
         self.runs += 1
         text = log.read_text(errors="replace")
         tolerated = re.compile(rf"^\s*Error: measure\s+({'|'.join(map(re.escape, may_fail))})\s.*out of interval")
         bad = [line for line in text.split("\n") if FAILURE.search(line) and not (may_fail and tolerated.search(line))]
-        if done.returncode != 0 or bad:
-            raise RunFailed(f"ngspice failed on {deck.name} ({done.returncode}): {'; '.join(bad[:2])}; see {log}")
+        if child.returncode != 0 or bad:
+            raise RunFailed(f"ngspice failed on {deck.name} ({child.returncode}): {'; '.join(bad[:2])}; see {log}")
         return text, time.time() - started
 
 

@@ -318,3 +318,21 @@ def test_natural_intervals_missing_n0_edge_fails():
     ref, n0, feedback, pairs = injected_edges(np.full(3, 19.75e-9))
     with pytest.raises(MeasurementError):
         loop.natural_intervals(ref, n0[n0 > ref[1] + 1e-9], feedback, pairs)
+
+
+# Lock point from two open-loop restarts
+
+def test_lock_between_two_restarts():
+    # -100 ps at 0.80 V and -20 ps at 0.79 V: 8 ps a mV, so +4 ps lies at 0.7885 V
+    first = {"settled_error_s": -100e-12, "vctrl_v": 0.80}
+    second = {"settled_error_s": -20e-12, "vctrl_v": 0.79}
+    assert loop.lock_between(first, second, 4e-12) == pytest.approx(0.787, abs=1e-9)
+    assert loop.lock_between(second, first, 4e-12) == pytest.approx(0.787, abs=1e-9)
+
+
+def test_lock_between_needs_a_ring_that_speeds_up_with_vctrl():
+    first = {"settled_error_s": -100e-12, "vctrl_v": 0.80}
+    with pytest.raises(loop.RunFailed, match="no lock point"):
+        loop.lock_between(first, {"settled_error_s": -120e-12, "vctrl_v": 0.79}, 0.0)
+    with pytest.raises(loop.RunFailed, match="no lock point"):
+        loop.lock_between(first, dict(first), 0.0)
