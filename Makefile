@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SETUP := build/setup.stamp
 
-.PHONY: all setup loop benches long crossings check test signoff dev-loop plots model model-plots logic flow relock gds layout datasheet clean
+.PHONY: all setup loop benches long recover crossings check test signoff dev-loop plots model model-plots logic flow relock gds layout datasheet clean
 
 all: check
 
@@ -54,6 +54,17 @@ long: $(SETUP) gds
 	  done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "make long: no figures from$$failed" >&2; exit 1; fi
+
+# The logic's recoveries on transistors at tt, recorded in doc/long_runs.rst
+RECOVER_BENCHES := refstop_cosim lockloss_cosim
+recover: $(SETUP) gds
+	@mkdir -p build/long; failed=""; \
+	for bench in $(RECOVER_BENCHES); do \
+	  echo "recover: $$bench at tt"; \
+	  $(SIGNOFF) sim bench/long.toml $$bench --corner tt -j 1 --out build/long/$$bench/tt | tee build/long/$$bench.tt.log; \
+	  grep -q "^$$bench tt" build/long/$$bench.tt.log || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "make recover: no figures from$$failed" >&2; exit 1; fi
 
 # Passives against transistors, which the corners and the at key can't set, recorded in doc/crossings.rst
 # Each bench runs nominal at ss with low passives (1.71 V, 125 C) and at ff with high passives (1.89 V, -40 C).

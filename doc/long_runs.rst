@@ -167,77 +167,143 @@ the logic wakes through PARK, RELEASE, CLOSE and WAKE with its codes kept. The r
        close
    * - locked
      - The logic's locked output at the end of the run
-   * - model_relock_cycles
-     - Relock of the phase-domain model fitted at the corner, for the run's own standby time
-       and droop, with the fit's wake drift
+   * - model_relock_cycles, model_first_error_ps
+     - Relock and first error of the phase-domain model fitted at the corner, for the run's own
+       standby time and droop, through the restart bench's hold steps and first-period error
+   * - first_error_gap_ps
+     - Distance between the model's first wake error and the transistors' (row
+       ``wake_model_first_error``, at most 25 ps)
    * - run_cpu_s, bench_cpu_s
      - CPU time of the transistor run and of the whole bench
 
 To run it at one corner, use ``signoff sim bench/long.toml wake --corner tt -j 1 --out
-build/long/wake/tt``, and ``make long`` runs tt, ss and ff. The bench then fits the model at the
-corner without its noise runs, as the loop bench does, so the wake drift is left out, and the
-standby is 3 us. ``--fit FOLDER`` takes the fit of a model bench run instead (``{corner}`` in
-the path is replaced), ``--standby`` sets the standby time, and ``--measure FILE`` measures the
-waveforms of an earlier run again without simulating.
+build/long/wake/tt``, and ``make long`` runs tt, ss and ff. The bench fits the model at the
+corner without its noise runs, with the restart bench's runs (``bench/restart.py``), and the
+standby is 0.5 us. Half a microsecond of standby costs about as many time points as 25 running
+periods, because the largest step stays at 8 ps. A longer standby changes the droop, which the
+model takes from the run's own, and lets the off band plates leak, which this run does not
+show. ``--fit FOLDER`` takes the fit of a model bench run instead (``{corner}`` in the path is
+replaced), ``--standby`` sets the standby time, and ``--measure FILE`` measures the waveforms
+of an earlier run again without simulating.
 
-The figures below come from ``signoff sim`` with the bench's command given ``--fit
-build/wake_model/{corner}/spec/model/{corner}``, the model bench's fit at the same corner
-(``signoff sim signoff/thalm.toml model``, run folders ``build/wake_model/tt``, ``ss`` and
-``ff``), so the model's figure carries the wake drift. Only tt has been run to the end so far,
-with 0.5 us of standby. The bench has not yet run with its own fit and 3 us of standby.
+Wakes at tt, ss and ff
+~~~~~~~~~~~~~~~~~~~~~~
 
-tt, 0.5 us of standby
-~~~~~~~~~~~~~~~~~~~~~
-
-Run folder ``build/wake_tt_short``, band 11, trim -1, measured again with ``--measure`` into
-``build/wake_tt_short_measure`` after the droop's window was narrowed to STANDBY (the run itself
-printed -1.343 mV, taken from the hold switch's opening to its closing, which includes the
-ring's restart).
+The transistor runs were made with ``signoff sim`` of the wake bench with ``--standby 0.5us``,
+before the bench's plates and model changed, and then measured again with ``--measure`` by the
+bench as it stands, so the model's figures carry the restart bench's terms at each corner. The
+ring was stopped for 0.46 us. The wake deck starts the band plates at ground, as the other
+decks did before the plates were started at the supply.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - ss
+     - ff
      - Limit
    * - wake_pulse_ns
-     - 0.343 (DN, the first compared pair)
+     - 0.343
+     - 0.393
+     - 0.288
      - 1 ns, met
-   * - relock_cycles
-     - 1 (model 2)
+   * - relock_cycles (model)
+     - 1 (3)
+     - 1 (3)
+     - 3 (3)
      - 12, met
-   * - First error after the wake
-     - -151.6 ps (model -18.6 ps)
+   * - First error after the wake (model)
+     - -151.5 ps (-199.8 ps)
+     - -154.0 ps (-167.6 ps)
+     - -128.8 ps (-192.2 ps)
      -
-   * - droop_mv
-     - -0.240 over 0.460 us
+   * - first_error_gap_ps
+     - 48.3
+     - 13.6
+     - 63.3
+     - 25 ps, missed at tt and ff
+   * - droop_mv over 0.46 us
+     - -0.240
+     - -0.280
+     - -0.258
      -
    * - opening_mv, wake_kick_mv, reconnect_mv
-     - -7.565, +1.449, +5.570 (model reconnection +6.178)
+     - -7.565, +1.449, +5.570
+     - -4.227, +1.376, +0.768
+     - -8.994, +1.818, +6.254
      -
-   * - locked
-     - 1, from the fifth compared period
+   * - Restart bench's steps (mV)
+     - -7.60, +1.55, +5.90
+     - -4.27, +1.39, +0.94
+     - -8.84, +2.02, +6.96
      -
-   * - Ring cycles a period after the wake
-     - 12 in all 15
+   * - locked at the end
+     - 1
+     - 1
+     - 1
      -
    * - CPU of the transistor run
-     - 4073 s
+     - 3369 s
+     - 3276 s
+     - 3528 s
      -
 
-Before the sleep the errors had settled to -0.4 ps. At the wake no pulse reached the pump ahead
-of the first compared pair, so no stale UP or DN is left from standby. The first pair is the
-restarted ring's, 151.6 ps fast, and its DN pulse is the longest of the wake. The errors that
-follow (20.8, 46.1, 29.7 ps, then falling to 0.1 ps) stay within 50 ps.
+The hold switch's steps on transistors agree with the restart bench's within 0.4 mV at tt and
+ss and 0.7 mV at ff, so vctrl comes back within a millivolt of where it was. Every run relocks
+within three periods and keeps twelve ring cycles in every period, and no pulse longer than
+0.4 ns reaches the pump.
 
-The hold switch's own steps nearly cancel. vctrl falls 7.6 mV as the switch opens, holds within
-0.3 mV through standby, and rises 1.4 mV while the ring restarts with the hold switch still open
-and 5.6 mV as it closes, ending 0.3 mV under its value at the sleep. The first error therefore
-comes from the ring's restart rather than from vctrl, as after the loop bench's release. The
-model starts from its lock point and adds only the reconnection step, so it places vctrl about
-6 mV high and puts the first error at -18.6 ps, and its relock count (2) lies above the
-transistor run's.
+The first error does not agree. The restart bench releases a ring that was stopped for 40 ns
+(or that starts from the operating point) with its band plates started at the supply, and
+its first period is 218, 186 and 210 ps short at tt, ss and ff. It was 217.7 ps short at tt
+again when the ring had first run for 60 ns and then stopped for 40 ns. After the wake run's
+0.46 us of standby, with plates that started at ground, the first error was 129 to 154 ps.
+The off plates have no DC level, so what the ring does in its first period after a wake
+depends on how long it was stopped and on where its plates drifted. The model therefore
+predicts a first error 14 to 63 ps more negative than the transistors', and its relock count
+(3) lies at or above theirs. This stays open as ``wake_first_error`` in ``signoff/pending``
+until the band plates have a defined level.
 
-The standby is not cheap to simulate. With the largest step at 8 ps, the 0.46 us of standby took
-as many time points (57 thousand) as the 23 periods before it with the ring running, and 3 us of
-standby adds about twice the time points of the whole tt run.
+Recoveries with the logic co-simulated
+--------------------------------------
+
+``bench/recover.py`` locks the whole top as the wake bench does, with the logic co-simulated,
+and then either stops the reference (``--case refstop``, ref_in stuck low for 2 us) or moves
+it late in two successive 400 ps steps (``--case lockloss``, the reference 2 % slow for two
+periods). ``make recover`` runs both at tt. The runs below used a tt fit of the model made
+on the extracted ring while the bench was built, with the logic's trim search on it (-1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reference stopped (100 ns check)
+     - Two late steps
+   * - What the logic did
+     - RUN, lost reference, STANDBY, PARK, RELEASE, CLOSE, WAKE, RUN
+     - RUN, OPEN, DISABLE, PARK, RELEASE, CLOSE, WAKE, RUN, codes kept
+   * - Detection
+     - ref_lost 50.3 ns after the last reference edge, by refdet's timer
+     - locked fell 70.8 ns after the first moved edge, after 4 compared pairs outside the window
+   * - vctrl
+     - -7.2 mV at the return, -8.1 mV at most
+     - -19.8 mV at most, -6.3 mV as the hold opened, +5.7 mV as it closed
+   * - Outputs
+     - clk600 stopped 33.3 ns and clk200 36.6 ns, then ran free (23 clk600 cycles against 23.5 from the fit at the held vctrl)
+     - twelve ring cycles in every period
+   * - Relock after the restart
+     - 1 cycle, locked at the end, ref_lost cleared 11.7 ns after the return
+     - 3 cycles, locked at the end
+   * - CPU of the transistor run
+     - 1581 s (6 ps step)
+     - 2731 s (59.5 periods)
+
+With ref_in stuck, ref is stuck and injection is still on, so the ring waits at the mux and no
+natural edge reaches the detector. The missed-reference latch then never fires, refdet's timer
+catches the loss after 50 ns, and both outputs stop until ref_lost takes injection off. The
+bounded DN pulse that ``bench/refstop.sp`` shows with a free stand-in for n4 does not occur, so
+vctrl moves only by the hold switch's opening step. The 2 us stop at tt had not finished when
+these results were written down and is not recorded. A loss of lock restarts the loop with its
+codes kept, as the logic is built to; recalibration needs two failed wakes in a row, which
+these runs do not show.

@@ -90,7 +90,7 @@ The top subcircuit `thalm` (`circuit/thalm.spice`) only wires the blocks. Codes 
 
 The loop is closed by a restart. The logic makes it in the order below, and the closed-loop bench's settling run co-simulates the logic to make the same restart. With rst_n low and inj_en high, sel is held high and the ring waits at the mux with its output following the reference. The logic raises rst_n on a falling edge of ref_in and pump_en on the rising edge after it, half a reference period before the injected edge. The divider retimes the release on clk's rising edge, which follows that rising edge of ref_in by about 1 ns, so rst_n must reach the divider in the low half of ref_in. A release on either reference edge still starts the count on the same ring edge. The injected edge starts the ring. cmp_en and hold_n rise on the next rising edge of ref_in, so that the first pair the detector sees is the next reference edge and the first natural edge. ref is still high for refbuf's delay at that moment, so cmpsync passes cmp_en to both gates only once ref has fallen. Raise ring_en at least one reference period before the release, because the ring runs slow for its first few nanoseconds.
 
-Every detector pulse ends at a bound timed from the bias (its window, from the detector's latch to the expiry, is about 540 ps at tt and never under 300 ps at any corner or crossing), whatever the reference, the ring and sel do. When the bound ends a DN pulse with no reference edge, the missed-reference latch sets ref_lost. The latch is armed only once the first gated reference pulse after a release has ended, because the first pair after a restart carries the calibration's residue and the reconnection step and can lead by more than the bound. The bound still ends that first pulse, and refdet's timer (2 to 3 reference periods) still flags a reference that stops before the first pair. ref_lost opens the hold switch, stops the pump and takes injection off without a clock, so the ring runs free on the held vctrl and both outputs keep clocking. When the reference is back, the logic wakes through the same restart with its codes kept, and the calibration preset is not applied again. A cold start that loses the reference twice while the loop closes reports a failed calibration instead of searching again.
+Every detector pulse ends at a bound timed from the bias (its window, from the detector's latch to the expiry, is about 540 ps at tt and never under 300 ps at any corner or crossing), whatever the reference, the ring and sel do. When the bound ends a DN pulse with no reference edge, the missed-reference latch sets ref_lost. The latch is armed only once the first gated reference pulse after a release has ended, because the first pair after a restart carries the calibration's residue and the reconnection step and can lead by more than the bound. The bound still ends that first pulse, and refdet's timer (2 to 3 reference periods) still flags a reference that stops before the first pair. ref_lost opens the hold switch, stops the pump and takes injection off without a clock, so the ring runs free on the held vctrl and both outputs clock again. A reference stuck while injection is on holds the ring at the mux, so no natural edge reaches the detector: in the transistor run at tt refdet's timer set ref_lost 50.3 ns after the last edge and clk600 stopped for 33.3 ns first (`make recover`, recorded in `doc/long_runs.rst`). When the reference is back, the logic wakes through the same restart with its codes kept, and the calibration preset is not applied again. A cold start that loses the reference twice while the loop closes reports a failed calibration instead of searching again.
 
 Standby keeps the bias on. The hold switch's guard follows the pump's buffer, which needs the bias, so with the bias off the guard drifts toward the supply and leaks into the loop capacitor (microamps at 125 C). With the bias on, neither enable kicks vctrl when it rises: ring_en moves it by at most 0.038 mV and preset_en by at most 0.54 mV at tt, ss, ff and fast and hot at 1.71 V, in a run of the top with vctrl on the loop capacitor (`make long`, bench enable_kick, schematic, recorded in `doc/long_runs.rst`; design review, finding Z4).
 
