@@ -47,19 +47,25 @@ def read_leakage(path):
 
 def worst_droop(capacitance, points, vdd, standby_s=STANDBY_S):
     """Largest move of the held vctrl over standby_s across the points, signed as the model's
-    droop (positive when vctrl falls), and the vctrl where it happens.
+    droop (positive when vctrl falls), the vctrl where it happens, and the number of points
+    left out.
 
-    A point whose guard sits outside the rails is a false operating point, and voids the run.
+    A point whose guard sits outside the rails by more than GUARD_MARGIN_V is a false operating
+    point and is left out of the worst, but counted, so that the bench's row on that count
+    fails. Fewer than two sound points void the run.
     """
-    worst, where = 0.0, None
+    worst, where, unsound = 0.0, None, 0
     for volts, leak, guard in points:
         if not -GUARD_MARGIN_V <= guard <= vdd + GUARD_MARGIN_V:
-            raise DroopError(f"the operating point at {volts:.3f} V puts the guard at {guard:.3f} V")
+            unsound += 1
+            continue
         fit = {"leak_a": leak, "cloop_f": capacitance}
         droop = volts - equations.standby(fit, volts, standby_s)
         if where is None or abs(droop) > abs(worst):
             worst, where = droop, volts
-    return worst, where
+    if len(points) - unsound < 2:
+        raise DroopError(f"{unsound} of {len(points)} operating points put the guard outside the rails")
+    return worst, where, unsound
 
 
 def main():
@@ -69,12 +75,14 @@ def main():
         if not math.isfinite(vdd):
             raise DroopError("SIGNOFF_VDD is not set")
         capacitance, points = read_leakage(folder / "hold_leak.txt")
-        droop, volts = worst_droop(capacitance, points, vdd)
+        droop, volts, unsound = worst_droop(capacitance, points, vdd)
     except DroopError as error:
         print(f"droop: {error}", file=sys.stderr)
         return 1
-    print(f"droop: worst at vctrl {volts:.3f} V over {len(points)} points, {capacitance * 1e12:.3f} pF", file=sys.stderr)
+    print(f"droop: worst at vctrl {volts:.3f} V over {len(points) - unsound} of {len(points)} points, "
+          f"{capacitance * 1e12:.3f} pF", file=sys.stderr)
     print(f"droop_mv = {droop * 1e3:.4f}")
+    print(f"unsound_points = {unsound}")
     return 0
 
 

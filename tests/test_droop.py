@@ -15,26 +15,35 @@ def write_table(folder, lines):
 
 def test_droop_of_a_known_leak():
     # 0.3 nA on 5 pF over 100 us is the 6 mV of the droop row
-    worst, where = droop.worst_droop(5e-12, [(0.85, 0.3e-9, 0.85)], 1.8)
+    worst, where, unsound = droop.worst_droop(5e-12, [(0.85, 0.3e-9, 0.85), (0.5, 0.1e-9, 0.5)], 1.8)
     assert worst == pytest.approx(6e-3, rel=1e-9)
     assert where == 0.85
+    assert unsound == 0
 
 
 def test_droop_keeps_the_sign():
     # current into the node raises vctrl, a negative droop as the model counts it
-    worst, _ = droop.worst_droop(5e-12, [(0.85, -0.1e-9, 0.85)], 1.8)
+    worst, _, _ = droop.worst_droop(5e-12, [(0.85, -0.1e-9, 0.85), (0.5, 0.01e-9, 0.5)], 1.8)
     assert worst == pytest.approx(-2e-3, rel=1e-9)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_by_magnitude_in_both_orders(order):
     points = [(0.5, 2e-12, 0.5), (1.2, -40e-12, 1.2), (0.85, 10e-12, 0.85)][::order]
-    worst, where = droop.worst_droop(4e-12, points, 1.8)
+    worst, where, _ = droop.worst_droop(4e-12, points, 1.8)
     assert worst == pytest.approx(-40e-12 * 100e-6 / 4e-12)
     assert where == 1.2
 
 
-def test_guard_outside_the_rails_voids_the_run():
+def test_guard_outside_the_rails_is_left_out_and_counted():
+    points = [(0.85, 1e-12, 0.85), (0.6, 2e-12, 0.6), (0.5, 2e-3, -11.8), (1.2, 1e-3, 2.1)]
+    worst, where, unsound = droop.worst_droop(5e-12, points, 1.89)
+    assert unsound == 2
+    assert where == 0.6
+    assert worst == pytest.approx(2e-12 * 100e-6 / 5e-12)
+
+
+def test_too_few_sound_points_void_the_run():
     with pytest.raises(droop.DroopError, match="guard"):
         droop.worst_droop(5e-12, [(0.85, 1e-12, 0.85), (0.5, 2e-3, -11.8)], 1.89)
 
@@ -71,7 +80,9 @@ def test_main_prints_the_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert droop.main() == 0
-    assert "droop_mv = 2.0000" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "droop_mv = 2.0000" in out
+    assert "unsound_points = 0" in out
 
 
 def test_main_without_the_table_fails(tmp_path, monkeypatch):

@@ -15,9 +15,13 @@ left far from any solution.
 Fix
 ---
 
-Each vctrl is now its own operating point, started from node sets at that vctrl, and the
-model's droop (``model/droop.py``) refuses a run in which any point puts the guard outside
-the rails by more than 0.1 V. On the schematic the worst droop over the window is -0.05 mV
+Each vctrl is now its own operating point, started from node sets at that vctrl. The model's
+droop (``model/droop.py``) leaves out a point whose guard lies outside the rails by more than
+0.1 V and prints how many it left out, and the row ``standby_droop_points`` fails on any. In
+the first clean-clone run with the planted fault the faulted circuit gave such a point at ff
+(0.5 V, guard at -11.8 V whatever the node sets), and a run that refused it gave no droop at
+ff, which sign-off counts as an error rather than as the fault caught.
+On the schematic the worst droop over the window is -0.05 mV
 at tt, 1.93 mV at ss and -0.06 mV at ff (``signoff sim`` of the hold bench at each corner
 while it was built). With the hold switch's capacitor-side pfet
 gated by hold_n (the planted fault), ss reads -190 mV and ff gives no figure, because the
