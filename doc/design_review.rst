@@ -531,3 +531,88 @@ The plan's section on these changes, with the way each was to be built, was give
      - minor
      - Not a fault as built: the capture testbench counts an injection as short only when the injected edge comes more than 10 ps late against its delay in a late period, and an early reference moves it earlier.
      - Row ``capture_early``.
+
+Review after the specification stood
+------------------------------------
+
+With every row of the specification met, the loop was read block by block again. The loop bench was run at the two crossings, the ring bench at tt at 1.78 and 1.82 V, and the twelve cycle times of clk600 in every measured period were taken from the transistor runs of a clean-clone CI run. A reviewer with the specification and the plan read the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - AB1
+     - In the settled window the detector reads +0.5, +1.5 and +1.1 ps at tt, ss and ff, while the injected cycle at clk600 is 10.2, 22.6 and 2.2 ps shorter than the others (25.6 ps slow and cold). The spur had 0.6 dB to spare at ss (-35.64 dBc), and about 16 ps of the loop's offset is in no bench.
+     - serious
+     - A spur detector at the mux output and a skew trim on the mux's reference input (plan: spur calibration).
+     - Not built. ``spur_calibration`` in ``signoff/pending``. Row ``reference_spur`` holds the specification's -35 dBc: -42.53, -35.56 and -47.44 dBc at tt, ss and ff, met (CI).
+   * - AB2
+     - The extracted ring at tt, band 11 at vctrl 0.85 V, runs 606.5 MHz at 1.78 V and 621.0 MHz at 1.82 V: twelve cycles move 11.6 ps per mV of supply, more than per mV of vctrl, so 10 mV of supply change during standby puts the first wake error 116 ps off.
+     - serious
+     - A regulated ring supply or a starving bias whose supply terms cancel (plan: ring supply).
+     - Not built. ``ring_supply`` in ``signoff/pending``.
+   * - AB3
+     - pfd_pump at ss, sample 7, ends its trim search at +15 (untrimmed +48.2 ps), which the logic reports as a failed calibration; ff sample 2 ends at -15.
+     - serious
+     - A wider pump trim, built with the spur calibration.
+     - Not built. ``spur_calibration`` in ``signoff/pending``.
+   * - AB4
+     - The model's wake started from a free ring's start-up drift and the closing step alone (-18.6 ps at tt after 0.5 us of standby), while the transistor wake gave -151.6 ps: a ring released from the wait at the mux runs fast, and the hold switch steps vctrl three times.
+     - serious
+     - A restart bench (``bench/restart.py``) releases the ring from the wait at the mux with the loop open and steps the hold switch in the product's order. Both models' relock carry its first-period error and the three steps.
+     - Rows ``restart_count`` and ``restart_error``: 217.9, 186.3 and 209.5 ps at tt, ss and ff, 156.8 ps slow and cold and 167.8 ps fast and hot, met (CI). Row ``relock``: 3 cycles at every corner (model, CI). The wake bench ran at tt, ss and ff (``doc/long_runs.rst``); the model's first error lies 13.6 ps from the transistors' at ss and 48.3 and 63.3 ps at tt and ff, missed (``wake_first_error`` in ``signoff/pending``).
+   * - AB5
+     - An off band capacitor's plate has no DC path. From the operating point, and after a long standby, the stages that start high clamp their off plates below ground and the ring runs 0.26 % slow for microseconds; the benches start the plates at the supply.
+     - moderate
+     - Plates held near half the supply (plan: band plates).
+     - Not built. ``ring_supply`` in ``signoff/pending``.
+   * - AB6
+     - CI took 117 of its 120 minutes on a shared machine (make check 6870 s, 524.6 CPU-minutes; the landing's own run 5395 s, 412 CPU-minutes). Two faults reran the model bench at every corner, and the loop's transistor run spent eleven of its periods converging.
+     - serious
+     - The hold fault targets a short hold bench. The loop's settling and transistor runs go side by side, the transistor run starts from the open-loop lock point with the detector off for two periods and seven lead periods, and the model's restart runs go beside its characterisation.
+     - Clean-clone run on this machine, shared with a recovery run: make check 4858 s and 565.5 CPU-minutes, the loop 3584 to 3793 s a corner, over the 60 minutes asked (``ci_cpu`` in ``signoff/pending``). In that run the hold fault gave no droop at ff and was not counted as caught; the row ``standby_droop_points`` was added after it and the faults were not run again.
+
+Review of the changes after the specification stood
+---------------------------------------------------
+
+The plan's changes for AB1 to AB6 were given to a fresh reviewer before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - AC1
+     - Tracking the skew trim on every decision walks it to a rail over about 32 wakes, because the first pairs after each wake lean one way and locked holds through standby.
+     - serious
+     - Track only in RUN, from 24 cycles after lock, with cmp_en high and no wake in the last 24 cycles, within a few steps of the searched code.
+     - Not built. ``spur_calibration`` in ``signoff/pending``.
+   * - AC2
+     - Aligning the output through the pump trim would break the static-error row and the loop run's trim.
+     - serious
+     - A separate skew trim on the mux's reference input, driven by the spur detector; the pump trim keeps its search.
+     - Not built. ``spur_calibration`` in ``signoff/pending``.
+   * - AC3
+     - A keeper from the off plate to the supply lifts the plate over the rail every cycle, with up to 2.5 V across the off switch.
+     - serious
+     - Hold the off plate near half the supply through an impedance far above the capacitor's.
+     - Not built. ``ring_supply`` in ``signoff/pending``.
+   * - AC4
+     - A regulator referenced to the bias drifts by hundreds of mV over temperature and breaks the frozen band and the range.
+     - serious
+     - Reference drift at most 60 mV over temperature, dropout under 150 mV at 1 mA, or the supply-cancelling starve bias.
+     - Not built. ``ring_supply`` in ``signoff/pending``.
+   * - AC5
+     - The release steps the ring's load from about 0.07 to 0.8 mA; a 20 mV droop makes the first pair about 232 ps late.
+     - serious
+     - The regulator and its decoupling in the restart bench, from ring_en on, with a row on the supply's excursion.
+     - Not built. The restart bench exists (``bench/restart.py``) and will take the regulator. ``ring_supply`` in ``signoff/pending``.
