@@ -36,14 +36,15 @@ Each figure names the run that made it and whether it comes from the extracted l
 | Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 50.32 to 51.26 % (ss); 49.29 to 51.02 % at the crossings | extracted ring, divider bench, 20 mismatch samples a corner (CI) |
 | 600 MHz duty, mean +/- 3 sigma (own row) | 47 to 53 % | 50.61 to 52.97 % (ss); 47.98 % slow and cold, 52.67 % fast and hot | extracted ring, divider bench, 20 samples (CI) |
 | Static phase error after trim | at most 20 ps | 11.34 ps (ss) | extracted ring, pfd_pump bench, 10 mismatch samples a corner (CI) |
-| Lock on transistors | locked | locked at tt, ss and ff: twelve cycles in every period, every error of the measured window under 50 ps. The window's errors hold at 0.5 ps at tt and ff and run from -0.8 to 1.5 ps at ss | extracted ring, loop bench: co-simulated settling run, then the transistor run with the trim of the logic's search, window of pairs 11 to 20 (CI) |
-| Settled window (own row) | first window error within 3 ps of its settled error | 2.30 ps (ss); 0.01 ps (tt), 0.04 ps (ff) | extracted ring, loop bench, pairs 11 to 20 of the transistor run (CI) |
-| Reference spur | at most -35 dBc | -35.64 dBc (ss); -42.53 (tt), -47.46 (ff) | extracted ring, loop bench, the ten settled periods of the transistor run ahead of the step, pairs 11 to 20 (CI) |
-| Power at typical | at most 8 mW | 4.31 mW with both outputs into 0.2 pF | extracted ring, loop bench at tt, pairs 11 to 20 (CI) |
-| Model against transistors, phase step | at most 20 % | 13.36 % (ss); 8.25 % (tt), 8.87 % (ff) | model against the extracted ring, loop bench, errors and natural intervals after a 60 ps step from lock (CI) |
-| Relock after 100 us of standby | at most 12 cycles | 2 cycles (tt, ff) | model fitted at each corner to the benches on the extracted ring (CI) |
-| Loop capacitor droop over 100 us of standby (own row) | within 6 mV (0.3 nA on 5 pF) | 1.83 mV (ss) | model, from the leakage of pump, hold, preset and cloop measured at each corner (CI) |
-| Wake on transistors, pump pulse and relock (own rows) | at most 1 ns, at most 12 cycles | 0.343 ns and 1 cycle at tt after 0.5 us of standby (model 2 cycles); ss and ff not run to the end | extracted ring, wake bench of `bench/long.toml` with the model bench's fit, outside CI (`doc/long_runs.rst`) |
+| Lock on transistors | locked | locked at tt, ss and ff: twelve cycles in every period, every error of the measured window under 50 ps. The window's errors run from 0.0 to 0.5 ps at tt, 0.3 to 1.5 ps at ss and 0.5 to 0.6 ps at ff | extracted ring, loop bench: co-simulated settling run beside the transistor run, which starts from the open-loop lock point with the trim of the logic's search, window of pairs 7 to 16 (CI, run of 9ba81f6) |
+| Settled window (own row) | first window error within 3 ps of its settled error | 1.16 ps (ss); 0.44 ps (tt), 0.18 ps (ff) | extracted ring, loop bench, pairs 7 to 16 of the transistor run (CI) |
+| Reference spur | at most -35 dBc | -35.56 dBc (ss); -42.53 (tt), -47.44 (ff) | extracted ring, loop bench, the twelve cycle times of clk600 over pairs 7 to 16; the injected cycle is 15.5 ps short of the mean at ss, 3.6 ps at tt and 3.6 ps long at ff (CI) |
+| Power at typical | at most 8 mW | 4.31 mW with both outputs into 0.2 pF | extracted ring, loop bench at tt, pairs 7 to 16 (CI) |
+| Model against transistors, phase step | at most 20 % | 13.68 % (ss); 8.26 % (tt), 8.87 % (ff) | model against the extracted ring, loop bench, errors and natural intervals after a 60 ps step from lock at pair 17 (CI) |
+| Relock after 100 us of standby | at most 12 cycles | 3 cycles (tt, ss, ff) | model fitted at each corner to the benches on the extracted ring, with the restart bench's first-period error and hold steps (CI) |
+| Restart from the wait at the mux (own rows) | first period within 300 ps of the settled one | 217.9 ps (tt); 186.3 (ss), 209.5 (ff), 156.8 slow and cold, 167.8 fast and hot | extracted ring, restart bench, loop open (CI) |
+| Loop capacitor droop over 100 us of standby (own rows) | within 6 mV (0.3 nA on 5 pF) | 2.48 mV fast and hot at 1.71 V; 1.93 mV (ss) | model's equation on the leakage of the hold bench over 0.5 to 1.2 V, loop capacitor alone, schematic (CI) |
+| Wake on transistors, pump pulse and relock (own rows) | at most 1 ns, at most 12 cycles | 0.393 ns (ss) and 3 cycles (ff) after 0.46 us of standby; the model's first error 48.3 and 63.3 ps from the transistors' at tt and ff, missed against 25 ps | extracted ring, wake bench of `bench/long.toml`, outside CI (`doc/long_runs.rst`) |
 | Cold start with band search | at most 20 us | 15.43 us (tt) | model, through the logic's own bench (CI) |
 | Integrated jitter, 10 kHz to 25 MHz | at most 10 ps | 1.45 ps (tt), an estimate | model fitted to the extracted ring (CI) |
 | Logic bench failures, reset test | 0, 0 | 0, 0 | RTL against the model in Icarus (CI) |
