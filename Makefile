@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := ring frozen starve divider capture pfd_pump pump_range arbiter paths preset hold restart
-LONG_BENCHES := refstop enable_kick wake
+LONG_BENCHES := refstop enable_kick wake settle
 LONG_CORNERS := tt ss ff
 JOBS ?= $(shell nproc)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -88,10 +88,13 @@ dev-loop: $(SETUP) gds
 	$(PYTHON) bench/loop.py dev --corner $(CORNER) --transistor "$(TRANSISTOR)" --workdir build/dev_loop
 
 # Tuning plot from the ring bench at tt (run make benches first)
-# and the lock transient from a loop run at tt, make loop's unless LOOP_RUN names another (the sign-off run's is build/signoff/thalm/spec/loop/tt)
+# and the lock transient from the settle run of make long and a loop run at tt, make loop's unless
+# LOOP_RUN names another (the sign-off run's is build/signoff/thalm/spec/loop/tt)
 LOOP_RUN ?= build/loop/tt/spec/loop/tt
+SETTLE_RUN ?= build/long/settle/tt/spec/settle/tt
 plots: $(SETUP) gds
-	$(PYTHON) doc/plots.py --ring-log build/benches/ring/tt/spec/ring/tt/run.log --loop-folder $(LOOP_RUN)
+	$(PYTHON) doc/plots.py --ring-log build/benches/ring/tt/spec/ring/tt/run.log --loop-folder $(LOOP_RUN) \
+	  --settle-folder $(SETTLE_RUN)
 	$(KLAYOUT_PYTHON) layout/plot.py
 
 # Tests of the measurement code, then sign-off on every configuration

@@ -292,6 +292,7 @@ while k <= nk
  let aim[k] = 250e-12 + (k - 6) * 25e-12
  let k = k + 1
 end
+let eset = vector(19) * 0
 let k = 2
 while k <= nk
  let ek = aim[k]
@@ -299,94 +300,185 @@ while k <= nk
   let ek = aim[k] + 0.35 * aim[k - 1]
  end
  alterparam e{$&k} = $&ek
+ let eset[k] = ek
  let k = k + 1
 end
+
+* Lead of each reference edge over its place in a regular train
+let lead = vector(19) * 0
+let k = 2
+while k <= nk + 1
+ let lead[k] = lead[k - 1] + eset[k]
+ let k = k + 1
+end
+
+* Judge the sweep in pauses, each step once the run has passed its next reference edge
+* The run stops once the first early step fails and a step of 390 ps or more has been judged,
+* since neither window nor slow_start reads a later step. It pauses every 100 time points,
+* because a stop on time would place a breakpoint there and change the steps.
 alterparam period = $&dnat
 alterparam gob = 1
 reset
 let tstop = 12e-9 + (nk - 1) * dnat + 4e-9
-tran 2p $&tstop 0 $&tmax
-echo "capture bench: sweep run done to $&tstop s"
-let half = v(vdd)[0] / 2
-let refc = v(ref) - half
-let n0c = v(n0) - half
-let n4c = v(n4) - half
-let clkc = v(clk) - half
-let fbgc = v(fbg) - half
 let tring = dnat / 12
+let tafter = 3 * tring
+let tpause = 12e-9 + 2 * dnat - lead[3] + 1e-9 + tafter
+let npoll = 100
+stop after $&npoll
+tran 2p $&tstop 0 $&tmax
 let evec = vector(18) * 0
 let ivec = vector(18) * 0
 let fvec = vector(18) * 0
 let slow_start_ok = 0
 let tnat4f = -1
+let early_failed = 0
 let k = 2
-while k <= nk
- let sw_tr = -1
- let sw_trn = -1
- meas tran sw_tr when refc=0 rise=$&k
- let kn = k + 1
- meas tran sw_trn when refc=0 rise=$&kn
- let sw_n0f = -1
- let sw_n0r = -1
- let sw_n4f = -1
- meas tran sw_n0f when n0c=0 fall=1 td=$&sw_tr
- meas tran sw_n0r when n0c=0 rise=1 td=$&sw_n0f
- meas tran sw_n4f when n4c=0 fall=1 td=$&sw_n0f
- if k > 2
-  * Natural edge: the twelfth n4 rise after the forced n4 fall of the last period
-  let sw_nat = -1
-  let sw_fbg = -1
-  meas tran sw_nat when n4c=0 rise=12 td=$&tnat4f
-  let tfrom = sw_nat - 300e-12
-  meas tran sw_fbg when fbgc=0 rise=1 td=$&tfrom
-  let ek = sw_nat - sw_tr
-  let extra = sw_n0f - sw_tr - dlate
-  let clean = 1
-  if sw_nat < 0 or sw_n0f < 0 or sw_n0r - sw_n0f < 0.3 * tring
-   let clean = 0
-  end
+let sweeping = 1
+while sweeping > 0
+ let tend = time[length(time) - 1]
+ let complete = 0
+ if tend > tstop - 1e-12
+  let complete = 1
+ end
+ if tend < tpause and complete = 0
+  let npoll = length(time) + 100
+  delete all
+  stop after $&npoll
+  resume
+  continue
+ end
+ let half = v(vdd)[0] / 2
+ let refc = v(ref) - half
+ let n0c = v(n0) - half
+ let n4c = v(n4) - half
+ let clkc = v(clk) - half
+ let fbgc = v(fbg) - half
 
-  * A natural edge found after the injected one means the ring lost a pulse
-  if sw_nat > sw_n0f + 0.45 * tring
-   let clean = 0
+ * Judge each step whose edges are all in the run so far
+ * A step with an edge not yet found waits for more of the run.
+ while k <= nk
+  let tnext = 12e-9 + k * dnat - lead[k + 1] + 1e-9 + tafter
+  if tnext > tend and complete = 0
+   break
   end
+  let sw_tr = -1
+  let sw_trn = -1
+  meas tran sw_tr when refc=0 rise=$&k
+  let kn = k + 1
+  meas tran sw_trn when refc=0 rise=$&kn
+  let sw_n0f = -1
+  let sw_n0r = -1
+  let sw_n4f = -1
+  meas tran sw_n0f when n0c=0 fall=1 td=$&sw_tr
+  meas tran sw_n0r when n0c=0 rise=1 td=$&sw_n0f
+  meas tran sw_n4f when n4c=0 fall=1 td=$&sw_n0f
+  let found = 1
+  if sw_tr < 0 or sw_trn < 0 or sw_n0f < 0 or sw_n0r < 0 or sw_n4f < 0
+   let found = 0
+  end
+  if sw_trn + tafter > tend
+   let found = 0
+  end
+  if k > 2
+   * Natural edge: the twelfth n4 rise after the forced n4 fall of the last period
+   let sw_nat = -1
+   let sw_fbg = -1
+   meas tran sw_nat when n4c=0 rise=12 td=$&tnat4f
+   let tfrom = sw_nat - 300e-12
+   meas tran sw_fbg when fbgc=0 rise=1 td=$&tfrom
+   if sw_nat < 0
+    let found = 0
+   end
 
-  * Twelve clk falls from this injection to the next reference edge
-  let sw_c12 = -1
-  let sw_c13 = -1
-  if k < nk
-   meas tran sw_c12 when clkc=0 fall=12 td=$&sw_tr
-   meas tran sw_c13 when clkc=0 fall=13 td=$&sw_tr
-   if sw_c12 < 0 or sw_c12 > sw_trn or (sw_c13 > 0 and sw_c13 < sw_trn)
+   * A feedback edge not yet found is judged once the run is 300 ps past the natural edge,
+   * and clk falls not yet found once it is past the next reference edge.
+   if sw_fbg < 0 and sw_nat + 300e-12 > tend
+    let found = 0
+   end
+
+   * Twelve clk falls from this injection to the next reference edge
+   let sw_c12 = -1
+   let sw_c13 = -1
+   if k < nk
+    meas tran sw_c12 when clkc=0 fall=12 td=$&sw_tr
+    meas tran sw_c13 when clkc=0 fall=13 td=$&sw_tr
+   end
+  end
+  if found = 0 and complete = 0
+   break
+  end
+  if k > 2
+   let ek = sw_nat - sw_tr
+   let extra = sw_n0f - sw_tr - dlate
+   let clean = 1
+   if sw_nat < 0 or sw_n0f < 0 or sw_n0r - sw_n0f < 0.3 * tring
     let clean = 0
    end
-  end
-  let full = clean
-  if extra > tol
-   let full = 0
-  end
-  let evec[k] = ek
-  let ivec[k] = ek - extra
-  let fvec[k] = full
-  let e_ps = ek * 1e12
-  let inj_ps = (ek - extra) * 1e12
-  let wide_ps = (sw_n0r - sw_n0f) * 1e12
-  let c12_ps = (sw_c12 - sw_trn) * 1e12
-  let c13_ps = (sw_c13 - sw_trn) * 1e12
-  echo "capture bench: period $&k n0 low for $&wide_ps ps after the injection, clk falls 12 and 13 at $&c12_ps and $&c13_ps ps from the next reference edge"
-  let fb_ps = (sw_fbg - sw_nat) * 1e12
-  echo "capture bench: period $&k early $&e_ps ps, injected $&inj_ps ps, feedback edge $&fb_ps ps after n4, clean $&clean, full $&full"
-  if k >= 6 and slow_start_ok = 0 and ek >= 390e-12
-   if full > 0 and sw_fbg > 0 and fb_ps < 300
-    let slow_start_ok = 1
+
+   * A natural edge found after the injected one means the ring lost a pulse
+   if sw_nat > sw_n0f + 0.45 * tring
+    let clean = 0
+   end
+   if k < nk
+    if sw_c12 < 0 or sw_c12 > sw_trn or (sw_c13 > 0 and sw_c13 < sw_trn)
+     let clean = 0
+    end
+   end
+   let full = clean
+   if extra > tol
+    let full = 0
+   end
+   let evec[k] = ek
+   let ivec[k] = ek - extra
+   let fvec[k] = full
+   let e_ps = ek * 1e12
+   let inj_ps = (ek - extra) * 1e12
+   let wide_ps = (sw_n0r - sw_n0f) * 1e12
+   let c12_ps = (sw_c12 - sw_trn) * 1e12
+   let c13_ps = (sw_c13 - sw_trn) * 1e12
+   echo "capture bench: period $&k n0 low for $&wide_ps ps after the injection, clk falls 12 and 13 at $&c12_ps and $&c13_ps ps from the next reference edge"
+   let fb_ps = (sw_fbg - sw_nat) * 1e12
+   if sw_fbg > 0
+    echo "capture bench: period $&k early $&e_ps ps, injected $&inj_ps ps, feedback edge $&fb_ps ps after n4, clean $&clean, full $&full"
    else
-    let slow_start_ok = -1
+    echo "capture bench: period $&k early $&e_ps ps, injected $&inj_ps ps, no feedback edge in the run, clean $&clean, full $&full"
+   end
+   if k >= 6 and slow_start_ok = 0 and ek >= 390e-12
+    if full > 0 and sw_fbg > 0 and fb_ps < 300
+     let slow_start_ok = 1
+    else
+     let slow_start_ok = -1
+    end
+   end
+   if k >= 6 and full = 0
+    let early_failed = 1
    end
   end
+  let tnat4f = sw_n4f
+  let k = k + 1
  end
- let tnat4f = sw_n4f
- let k = k + 1
+
+ * Go on to the next step's pause unless the steps judged decide every figure
+ let sweeping = 0
+ if complete = 0 and k <= nk
+  if early_failed = 0 or slow_start_ok = 0
+   let sweeping = 1
+  end
+ end
+ if sweeping > 0
+  let tpause = 12e-9 + k * dnat - lead[k + 1] + 1e-9 + tafter
+  if tpause <= tend
+   let tpause = tend + tring
+  end
+  let npoll = length(time) + 100
+  delete all
+  stop after $&npoll
+  resume
+ end
 end
+let tend_ns = tend * 1e9
+let kjudged = k - 1
+echo "capture bench: sweep run stopped at $&tend_ns ns with steps 2 to $&kjudged judged"
 if slow_start_ok < 0
  let slow_start_ok = 0
 end

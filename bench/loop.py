@@ -51,17 +51,16 @@ RESTART_ALLOWANCE = 320e-12
 GAIN_ALLOWANCE = 0.75
 
 # Transistor run
-# The run starts on the lock point that two open-loop restarts give, keeps the detector off for
+# The run starts on the lock point that an open-loop restart gives, keeps the detector off for
 # IDLE_PERIODS after the restart, closes the loop for SETTLE_LEAD periods, then measures
 # WINDOW_PERIODS settled periods for lock, spur and power, then steps the reference late and
 # follows AFTER_STEP periods. A ring released from the wait at the mux runs fast in its first
 # period (-218 ps at tt, loop open) and still 16 ps fast in its second, so the detector does not
-# see those pairs. vctrl still rises 2 to 7 mV in the first 30 ns from the operating point with
-# no detector pulse, about as much as the hold switch's closing step, and the first compared
-# errors were -81, -38 and -72 ps at tt, ss and ff; seven periods bring them within 1.2 ps of
-# the settled error.
+# see those pairs. With refdet's timer started empty the first compared errors were -12.2,
+# -17.7 and -3.1 ps at tt, ss and ff, and the fifth pair lay 0.2, 1.2 and 0.1 ps from the
+# settled error.
 IDLE_PERIODS = 2
-SETTLE_LEAD = 7
+SETTLE_LEAD = 5
 # From the settling run's vctrl the detector saw the restart, so the loop needed eleven periods
 IN_TURN_IDLE = 1
 IN_TURN_LEAD = 11
@@ -300,6 +299,8 @@ def loop_deck(setup, name, title, band, timeline, code=0, preset=True, start_vol
     body += top_lines()
     if start_volts is not None:
         body.append(f".ic v(vctrl)={start_volts:.5f}")
+    if not preset:
+        body.append(REFERENCE_SEEN)
     ring = None if "ring" in behavioural else "xdut.xring"
     refbuf = None if "refbuf" in behavioural else "xdut.xrefbuf"
     if ring or refbuf:
@@ -312,6 +313,11 @@ def loop_deck(setup, name, title, band, timeline, code=0, preset=True, start_vol
     ]
     return setup.deck(name, title, "\n".join(body))
 
+
+# Start refdet's timer empty, as a running reference keeps it. From the operating point the timer
+# reads a lost reference, so ref_ok held the hold switch open until the first reference edge and
+# its closing step moved vctrl by 0.9 to 7 mV.
+REFERENCE_SEEN = ".ic v(xdut.xrefdet.ramp)=0"
 
 VECTORS = "v(xdut.refg) v(xdut.fbg) v(xdut.clk) v(clk600) v(clk200) v(vctrl) i(vsup) v(xdut.sel) v(xdut.ref) v(xdut.n0)"
 
@@ -754,6 +760,18 @@ def run_loop(setup, fit, time_step=TIME_STEP, logic_root=None, settle_time_step=
     }
 
 
+def locked_run(setup, band, start_vctrl, time_step=TIME_STEP, trim=0):
+    """The transistor run alone, from the open-loop lock point, as the loop bench takes it."""
+    locked = transistor_run(setup, band, start_vctrl, time_step, trim=trim)
+    result = {key: locked[key] for key in (
+        "errors_s", "naturals_s", "counts", "window_errors_s", "window_offset_s", "window_static_s", "window",
+        "step_period", "locked", "spur_dbc", "power_mw", "step_jump_s", "step_correction_s", "step_vctrl_v",
+        "step_sign_ok", "vctrl_end_v")}
+    result.update(trim=trim, step_s=STEP_DELAY, start_band=band, start_vctrl_v=start_vctrl,
+                  transistor_wall_s=locked["wall_s"], transistor_cpu_s=locked["cpu_s"])
+    return result
+
+
 # Fit from quick transistor runs, for a loop run without the model
 
 def ring_deck_lines(setup, band, vctrl, divider=False):
@@ -932,11 +950,8 @@ def print_figures(result, started, cpu_started, extra=()):
     say(f"reference {result['step_s'] * 1e12:.0f} ps late at pair {result['step_period']}: error moved "
         f"{result['step_jump_s'] * 1e12:.1f} ps, next error {result['step_correction_s'] * 1e12:+.1f} ps from before, "
         f"vctrl {result['step_vctrl_v'] * 1e3:+.2f} mV")
-    say(f"settling run errors (ps): {np.round(np.asarray(result['settle_errors_s']) * 1e12, 1).tolist()}")
-    say(f"vctrl at the settling run's release {result['release_offset_v'] * 1e3:+.2f} mV from the preset tap")
     figures = [
         ("locked", int(result["locked"])),
-        ("cosim", int(result["cosim"])),
         ("spur_dbc", f"{result['spur_dbc']:.2f}"),
         ("power_mw", f"{result['power_mw']:.3f}"),
         *extra,
@@ -949,67 +964,83 @@ def print_figures(result, started, cpu_started, extra=()):
         ("step_correction_ps", f"{result['step_correction_s'] * 1e12:.2f}"),
         ("step_sign_ok", int(result["step_sign_ok"])),
         ("start_band", result["start_band"]),
-        ("start_code", result["start_code"]),
         ("start_vctrl_v", f"{result['start_vctrl_v']:.5f}"),
-        ("settle_vctrl_v", f"{result['settle_vctrl_v']:.5f}"),
-        ("settle_periods", result["settle_periods"]),
-        ("settle_last_error_ps", f"{result['settle_errors_s'][-1] * 1e12:.1f}"),
-        ("settle_residual_ps", f"{result['settle_residual_s'] * 1e12:.2f}"),
-        ("settle_static_ps", f"{result['settle_static_s'] * 1e12:.1f}"),
-        ("reconnect_mv", f"{result['reconnect_v'] * 1e3:.2f}"),
-        ("settle_wall_s", f"{result['settle_wall_s']:.0f}"),
-        ("settle_cpu_s", f"{result['settle_cpu_s']:.0f}"),
-        ("calibration_cpu_s", f"{result['calibration_cpu_s']:.0f}"),
+        ("end_vctrl_v", f"{result['vctrl_end_v']:.5f}"),
+    ]
+    if "settle_errors_s" in result:
+        say(f"settling run errors (ps): {np.round(np.asarray(result['settle_errors_s']) * 1e12, 1).tolist()}")
+        say(f"vctrl at the settling run's release {result['release_offset_v'] * 1e3:+.2f} mV from the preset tap")
+        figures += [
+            ("cosim", int(result["cosim"])),
+            ("start_code", result["start_code"]),
+            ("settle_vctrl_v", f"{result['settle_vctrl_v']:.5f}"),
+            ("settle_periods", result["settle_periods"]),
+            ("settle_last_error_ps", f"{result['settle_errors_s'][-1] * 1e12:.1f}"),
+            ("settle_residual_ps", f"{result['settle_residual_s'] * 1e12:.2f}"),
+            ("settle_static_ps", f"{result['settle_static_s'] * 1e12:.1f}"),
+            ("reconnect_mv", f"{result['reconnect_v'] * 1e3:.2f}"),
+            ("settle_wall_s", f"{result['settle_wall_s']:.0f}"),
+            ("settle_cpu_s", f"{result['settle_cpu_s']:.0f}"),
+            ("calibration_cpu_s", f"{result['calibration_cpu_s']:.0f}"),
+        ]
+    figures += [
         ("transistor_wall_s", f"{result['transistor_wall_s']:.0f}"),
         ("transistor_cpu_s", f"{result['transistor_cpu_s']:.0f}"),
-        ("bench_wall_s", f"{time.time() - started:.0f}"),
-        ("bench_cpu_s", f"{children_cpu() - cpu_started:.0f}"),
     ]
+    print_lines(figures, started, cpu_started)
+
+
+def print_lines(figures, started, cpu_started):
+    """Print each figure as name = value, then the bench's wall and CPU time."""
+    figures = list(figures) + [("bench_wall_s", f"{time.time() - started:.0f}"),
+                               ("bench_cpu_s", f"{children_cpu() - cpu_started:.0f}")]
     for name, value in figures:
         print(f"{name} = {value}", flush=True)
 
 
-def open_loop_lock(setup, band, v600, slope):
-    """Two open-loop restarts, at v600 and near the lock that the first one points to.
+def open_loop_restart(setup, band, v600):
+    """The ring released from the wait at the mux at v600 with the loop open.
 
-    The ring held at v600 and injected settles tens to hundreds of ps off the reference (-93 ps
-    at tt, -219 ps at ss on the extracted ring), so neither v600 nor the behavioural settling
-    run's vctrl is the transistor loop's lock point. Returns both runs; lock_between takes the
-    point between them. Runs on its own Setup, so it can run beside the characterisation.
+    Runs on its own Setup, so it can run beside the characterisation.
     """
     side = spice.Setup(setup.workdir, setup.corner, setup.vdd, setup.temp, setup.header_lines, setup.netlist_lines)
     side.parameters = dict(setup.parameters)
-    first = restart.release_run(side, band, v600, say, name="restart_v600")
+    return restart.release_run(side, band, v600, say, name="restart_v600")
+
+
+def lock_point(released, slope, target):
+    """vctrl at which the loop settles to the error target, from an open-loop restart and the
+    free ring's slope in Hz per volt.
+
+    The ring held at v600 and injected settles tens to hundreds of ps off the reference (-93 ps
+    at tt, -219 ps at ss on the extracted ring), so v600 is not the transistor loop's lock
+    point. The free ring's slope is 10 to 15 % below the injected ring's, which the open-loop
+    runs also leave the pump, hold switch and preset out of, and the closed loop settled within
+    0.08, 0.45 and 0.48 mV of this point at tt, ss and ff, closer at tt and ss than the line
+    through a second restart (0.9, 1.8 and 0.2 mV).
+    """
+    if not slope > 0:
+        raise RunFailed(f"a ring slope of {slope / 1e6:.1f} MHz/V gives no lock point")
     rate = -RATIO * slope / TARGET_HZ ** 2
-    second_v = min(max(v600 - first["settled_error_s"] / rate, VCTRL_LOW), VCTRL_HIGH)
-    second = restart.release_run(side, band, second_v, say, name="restart_near")
-    return first, second
-
-
-def lock_between(first, second, target):
-    """vctrl at which the open-loop settled error is target, on the line through two restarts."""
-    rise = second["settled_error_s"] - first["settled_error_s"]
-    run = second["vctrl_v"] - first["vctrl_v"]
-    if run == 0 or rise == 0 or rise / run > 0:
-        raise RunFailed(f"open-loop errors {first['settled_error_s'] * 1e12:.1f} and {second['settled_error_s'] * 1e12:.1f} ps "
-                        f"at {first['vctrl_v']:.5f} and {second['vctrl_v']:.5f} V give no lock point")
-    return second["vctrl_v"] + (target - second["settled_error_s"]) * run / rise
+    volts = released["vctrl_v"] + (target - released["settled_error_s"]) / rate
+    return min(max(volts, VCTRL_LOW), VCTRL_HIGH)
 
 
 def model_loop(setup, logic_root, time_step=TIME_STEP, side_by_side=True):
     """The loop bench: the model fitted at the corner without its noise runs, the logic's trim
-    search on that fit, both runs, and the model against the transistor run's phase step.
+    search on that fit, the transistor run and the model against its phase step.
 
-    Side by side, the transistor run starts from the fit's lock point rather than from the
-    settling run's vctrl, since its lead periods absorb far more than the difference.
+    By default the transistor run starts from the lock point of an open-loop restart run
+    beside the characterisation. In turn (side_by_side false), the co-simulated settling run
+    comes first and the transistor run starts from its vctrl.
     """
-    # find the lock point from open-loop restarts beside the characterisation
+    # find the lock point from an open-loop restart beside the characterisation
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     restarts = []
 
     def after_tuning(band, v600, slope):
         if side_by_side:
-            restarts.append(pool.submit(open_loop_lock, setup, band, v600, slope))
+            restarts.append(pool.submit(open_loop_restart, setup, band, v600))
 
     try:
         fit, extra, notes = model_run.characterise(setup, noise=False, after_tuning=after_tuning)
@@ -1018,35 +1049,80 @@ def model_loop(setup, logic_root, time_step=TIME_STEP, side_by_side=True):
         band = int(extra["band"])
         trim = model_run.trim_search(setup.workdir / "model.params")
         say(f"the logic's trim search on the fit ends at code {trim:+d}")
-        pair = restarts[0].result() if restarts else None
+        released = restarts[0].result() if restarts else None
     finally:
         pool.shutdown(wait=True)
 
-    # hand the loop the measured slope, since its ring is linear about v600
-    handed = dict(fit, band=band, v600_v=extra["v600_v"], start_v=extra["v600_v"],
-                  kvco_hz_per_v=extra["kvco_measured_hz_per_v"])
-    handed.update(divider_delays(setup, band, extra["v600_v"]))
     start = None
-    if pair is not None:
+    if released is not None:
         static = equations.static_error(fit, trim)
-        start = lock_between(*pair, static)
-        say(f"open-loop settled errors {pair[0]['settled_error_s'] * 1e12:.1f} ps at {pair[0]['vctrl_v']:.5f} V and "
-            f"{pair[1]['settled_error_s'] * 1e12:.1f} ps at {pair[1]['vctrl_v']:.5f} V, so {static * 1e12:.1f} ps "
-            f"at {start:.5f} V; restart's first-period error {pair[1]['restart_error_s'] * 1e12:.1f} ps")
-    result = run_loop(setup, handed, time_step, logic_root=logic_root, trim=trim, start_vctrl=start)
-    result["restart_cpu_s"] = sum(run["cpu_s"] for run in pair) if pair else 0.0
+        start = lock_point(released, extra["kvco_measured_hz_per_v"], static)
+        say(f"open-loop settled error {released['settled_error_s'] * 1e12:.1f} ps at {released['vctrl_v']:.5f} V, so "
+            f"{static * 1e12:.1f} ps at {start:.5f} V on the ring's slope; restart's first-period error "
+            f"{released['restart_error_s'] * 1e12:.1f} ps")
+    if side_by_side:
+        result = locked_run(setup, band, start, time_step, trim)
+    else:
+        result = run_loop(setup, settling_fit(setup, fit, extra), time_step, logic_root=logic_root, trim=trim)
+    result["restart_cpu_s"] = released["cpu_s"] if released else 0.0
 
     # compare the model with the transistor run's step
     errors = compare.checked_errors(result["errors_s"], "transistor errors")
     model_run.save_step(setup.workdir, errors, result["naturals_s"], STEP_DELAY, result["step_period"], trim)
     value = model_run.step_figures(setup.workdir, fit, band)
-    return result, [("step_error_pct", f"{value:.2f}"), ("characterise_cpu_s", f"{characterised:.0f}"),
-                    ("restart_cpu_s", f"{result['restart_cpu_s']:.0f}")]
+    extra = [("step_error_pct", f"{value:.2f}")]
+
+    # the restart at v600 is the restart bench's run, so the loop gives its figures at the corners
+    if released is not None:
+        extra += [("restart_error_ps", f"{released['restart_error_s'] * 1e12:.2f}"),
+                  ("restart_error_abs_ps", f"{abs(released['restart_error_s']) * 1e12:.2f}"),
+                  ("restart_count_ok", int(np.all(np.asarray(released["counts"]) == RATIO)))]
+    return result, extra + [("characterise_cpu_s", f"{characterised:.0f}"),
+                            ("restart_cpu_s", f"{result['restart_cpu_s']:.0f}")]
+
+
+def settling_fit(setup, fit, extra):
+    """The fit that the settling run takes: the measured slope, since its ring is linear about
+    v600, and the divider's delays at the lock point."""
+    band = int(extra["band"])
+    handed = dict(fit, band=band, v600_v=extra["v600_v"], start_v=extra["v600_v"],
+                  kvco_hz_per_v=extra["kvco_measured_hz_per_v"])
+    handed.update(divider_delays(setup, band, extra["v600_v"]))
+    return handed
+
+
+def settle_bench(setup, logic_root, started, cpu_started):
+    """The co-simulated settling run alone, from the preset code and the logic's trim, with its figures."""
+    fit, extra, notes = model_run.characterise(setup, noise=False)
+    model_run.save_fit(setup.workdir, fit, extra, notes)
+    band = int(extra["band"])
+    trim = model_run.trim_search(setup.workdir / "model.params")
+    say(f"the logic's trim search on the fit ends at code {trim:+d}")
+
+    settle = settling_run(setup, settling_fit(setup, fit, extra), SETTLE_TIME_STEP, logic_root=logic_root, trim=trim)
+    errors = np.asarray(settle["errors_s"])
+    figures = [
+        ("cosim", int(settle["cosim"])),
+        ("count_ok", int(np.all(settle["counts"] == RATIO))),
+        ("last_error_abs_ps", f"{abs(errors[-1]) * 1e12:.1f}"),
+        ("first_error_ps", f"{errors[0] * 1e12:.1f}"),
+        ("static_ps", f"{settle['static_s'] * 1e12:.1f}"),
+        ("residual_ps", f"{settle['residual_s'] * 1e12:.2f}"),
+        ("periods", settle["periods"]),
+        ("band", band),
+        ("code", settle["code"]),
+        ("trim_code", trim),
+        ("release_offset_mv", f"{settle['release_offset_v'] * 1e3:.2f}"),
+        ("reconnect_mv", f"{settle['reconnect_v'] * 1e3:.2f}"),
+        ("vctrl_v", f"{settle['vctrl_v']:.5f}"),
+        ("run_cpu_s", f"{settle['cpu_s']:.0f}"),
+    ]
+    print_lines(figures, started, cpu_started)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Thalm closed loop in ngspice")
-    parser.add_argument("mode", choices=["loop", "dev"])
+    parser.add_argument("mode", choices=["loop", "settle", "dev"])
     parser.add_argument("--corner", default=None, choices=sorted(CORNERS),
                         help="run outside signoff at this corner (loop) or the corner of a dev run")
     parser.add_argument("--transistor", default="", help="dev: blocks on transistors, comma separated, or all")
@@ -1069,13 +1145,18 @@ def main():
     arguments = parser.parse_args()
 
     started, cpu_started = time.time(), children_cpu()
-    if arguments.mode == "loop" and arguments.corner is None:
+    if arguments.mode in ("loop", "settle") and arguments.corner is None:
         setup = Setup.from_signoff()
     else:
         setup = Setup.development(ROOT / arguments.workdir / (arguments.corner or "tt"), arguments.corner or "tt")
         setup.at(arguments.vdd, arguments.temp)
     say(f"corner {setup.corner}, {setup.vdd} V, {setup.temp} C, in {setup.workdir}")
-    logic_root = arguments.logic if arguments.logic is not None else (ROOT if arguments.mode == "loop" else None)
+    logic_root = arguments.logic if arguments.logic is not None else (ROOT if arguments.mode != "dev" else None)
+
+    # the settling run from the preset with the logic co-simulated, outside the sign-off run
+    if arguments.mode == "settle":
+        settle_bench(setup, logic_root, started, cpu_started)
+        return
 
     # the loop bench itself: the model's fit, both runs and the comparison
     if arguments.mode == "loop" and not arguments.fit and arguments.transistor_from is None:

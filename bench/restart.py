@@ -57,8 +57,10 @@ def main():
         band, v600 = arguments.band, arguments.vctrl
         say(f"band {band} and vctrl {v600:.5f} V as given")
 
-    # release the ring and step the hold switch
-    result = restart.measure_restart(setup, band, v600, say, periods=arguments.periods, time_step=arguments.time_step)
+    # release the ring
+    # The hold switch's steps are the model bench's, since no row of this bench reads them.
+    result = restart.measure_restart(setup, band, v600, say, periods=arguments.periods, time_step=arguments.time_step,
+                                     hold=False)
     counts = np.asarray(result["counts"])
     figures = [
         ("restart_error_ps", f"{result['restart_error_s'] * 1e12:.2f}"),
@@ -66,14 +68,9 @@ def main():
         ("first_error_ps", f"{result['first_error_s'] * 1e12:.2f}"),
         ("settled_error_ps", f"{result['settled_error_s'] * 1e12:.2f}"),
         ("count_ok", int(counts.size > 0 and np.all(counts == restart.RATIO))),
-        ("hold_open_mv", f"{result['hold_open_v'] * 1e3:.3f}"),
-        ("pump_off_mv", f"{result['pump_off_v'] * 1e3:.3f}"),
-        ("restart_step_mv", f"{result['restart_v'] * 1e3:.3f}"),
-        ("reconnect_mv", f"{result['reconnect_v'] * 1e3:.3f}"),
         ("band", band),
         ("vctrl_v", f"{v600:.5f}"),
         ("restart_cpu_s", f"{result['restart_cpu_s']:.0f}"),
-        ("hold_cpu_s", f"{result['hold_cpu_s']:.0f}"),
         ("bench_cpu_s", f"{children_cpu() + time.process_time() - cpu_started:.0f}"),
         ("bench_wall_s", f"{time.time() - started:.0f}"),
     ]

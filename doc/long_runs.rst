@@ -169,7 +169,7 @@ the logic wakes through PARK, RELEASE, CLOSE and WAKE with its codes kept. The r
      - The logic's locked output at the end of the run
    * - model_relock_cycles, model_first_error_ps
      - Relock and first error of the phase-domain model fitted at the corner, for the run's own
-       standby time and droop, through the restart bench's hold steps and first-period error
+       standby time and droop, through the restart runs' hold steps and first-period error
    * - first_error_gap_ps
      - Distance between the model's first wake error and the transistors' (row
        ``wake_model_first_error``, at most 25 ps)
@@ -178,7 +178,8 @@ the logic wakes through PARK, RELEASE, CLOSE and WAKE with its codes kept. The r
 
 To run it at one corner, use ``signoff sim bench/long.toml wake --corner tt -j 1 --out
 build/long/wake/tt``, and ``make long`` runs tt, ss and ff. The bench fits the model at the
-corner without its noise runs, with the restart bench's runs (``bench/restart.py``), and the
+corner without its noise runs, with the restart runs that the model bench makes (release and
+hold steps, ``model/restart.py``), and the
 standby is 0.5 us. Half a microsecond of standby costs about as many time points as 25 running
 periods, because the largest step stays at 8 ps. A longer standby changes the droop, which the
 model takes from the run's own, and lets the off band plates leak, which this run does not

@@ -63,15 +63,15 @@ def run_errors(path, vdd):
     return time_axis, column["v(vctrl)"], pairs, errors
 
 
-def lock_transient(folder, output, title, window, vdd=1.8):
+def lock_transient(settle_folder, loop_folder, output, title, window, vdd=1.8):
     """The settling run from the preset to lock, and the transistor run with its measured window."""
-    folder = pathlib.Path(folder)
     figure, axes = plt.subplots(2, 2, figsize=(9, 5), sharex="col")
-    for column, (name, label) in enumerate((("settling", "settling run, logic co-simulated"),
-                                            ("transistor", "transistor run"))):
-        path = folder / f"{name}.txt"
+    runs = ((settle_folder, "settling", "settling run, logic co-simulated", "make long"),
+            (loop_folder, "transistor", "transistor run", "make loop CORNER=tt"))
+    for column, (folder, name, label, command) in enumerate(runs):
+        path = pathlib.Path(folder) / f"{name}.txt"
         if not path.is_file():
-            raise SystemExit(f"plots: {path} not found; run make loop CORNER=tt first")
+            raise SystemExit(f"plots: {path} not found; run {command} first")
         time_axis, vctrl, pairs, errors = run_errors(path, vdd)
         upper, lower = axes[0, column], axes[1, column]
         upper.plot(time_axis * 1e9, vctrl, linewidth=0.8)
@@ -97,16 +97,19 @@ def lock_transient(folder, output, title, window, vdd=1.8):
 def main():
     parser = argparse.ArgumentParser(description="Datasheet plots from testbench results")
     parser.add_argument("--ring-log", help="run.log of the ring testbench")
-    parser.add_argument("--loop-folder", help="run folder of the loop bench, holding settling.txt and transistor.txt")
-    parser.add_argument("--window", default="11,21", help="first and last pair of the transistor run's measured window")
+    parser.add_argument("--loop-folder", help="run folder of the loop bench, holding transistor.txt")
+    parser.add_argument("--settle-folder", help="run folder of the settle bench of make long, holding settling.txt")
+    parser.add_argument("--window", default="4,14", help="first and last pair of the transistor run's measured window")
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
     if arguments.ring_log:
         tuning_curves(arguments.ring_log, ROOT / "doc/tuning_tt.png",
                       f"Ring tuning by band, extracted ring, {arguments.corner}")
-    if arguments.loop_folder:
+    if arguments.loop_folder or arguments.settle_folder:
+        if not (arguments.loop_folder and arguments.settle_folder):
+            raise SystemExit("plots: the lock plot needs both --loop-folder and --settle-folder")
         first, last = (int(value) for value in arguments.window.split(","))
-        lock_transient(arguments.loop_folder, ROOT / "doc/lock_tt.png",
+        lock_transient(arguments.settle_folder, arguments.loop_folder, ROOT / "doc/lock_tt.png",
                        f"Lock from the preset at {arguments.corner}, loop bench on the extracted ring", (first, last))
 
 

@@ -320,19 +320,46 @@ def test_natural_intervals_missing_n0_edge_fails():
         loop.natural_intervals(ref, n0[n0 > ref[1] + 1e-9], feedback, pairs)
 
 
-# Lock point from two open-loop restarts
+# Lock point from an open-loop restart
 
-def test_lock_between_two_restarts():
-    # -100 ps at 0.80 V and -20 ps at 0.79 V: 8 ps a mV, so +4 ps lies at 0.7885 V
-    first = {"settled_error_s": -100e-12, "vctrl_v": 0.80}
-    second = {"settled_error_s": -20e-12, "vctrl_v": 0.79}
-    assert loop.lock_between(first, second, 4e-12) == pytest.approx(0.787, abs=1e-9)
-    assert loop.lock_between(second, first, 4e-12) == pytest.approx(0.787, abs=1e-9)
+def test_lock_point_on_the_ring_slope():
+    # 300 MHz/V at 600 MHz moves twelve cycles by 10 ps a mV, so -100 ps at 0.85 V locks at 0.84 V
+    released = {"settled_error_s": -100e-12, "vctrl_v": 0.85}
+    assert loop.lock_point(released, 300e6, 0.0) == pytest.approx(0.84, abs=1e-9)
+    assert loop.lock_point(released, 300e6, 2e-12) == pytest.approx(0.8398, abs=1e-9)
+    slow = {"settled_error_s": 50e-12, "vctrl_v": 0.85}
+    assert loop.lock_point(slow, 300e6, 0.0) == pytest.approx(0.855, abs=1e-9)
 
 
-def test_lock_between_needs_a_ring_that_speeds_up_with_vctrl():
-    first = {"settled_error_s": -100e-12, "vctrl_v": 0.80}
+def test_lock_point_stays_in_the_window():
+    far = {"settled_error_s": -5e-9, "vctrl_v": 0.85}
+    assert loop.lock_point(far, 300e6, 0.0) == loop.VCTRL_LOW
+
+
+def test_lock_point_needs_a_ring_that_speeds_up_with_vctrl():
+    released = {"settled_error_s": -100e-12, "vctrl_v": 0.85}
     with pytest.raises(loop.RunFailed, match="no lock point"):
-        loop.lock_between(first, {"settled_error_s": -120e-12, "vctrl_v": 0.79}, 0.0)
+        loop.lock_point(released, -300e6, 0.0)
     with pytest.raises(loop.RunFailed, match="no lock point"):
-        loop.lock_between(first, dict(first), 0.0)
+        loop.lock_point(released, 0.0, 0.0)
+
+
+class DeckSetup:
+    vdd = 1.8
+
+    @staticmethod
+    def deck(name, title, body):
+        return body
+
+
+def test_run_from_lock_starts_with_the_reference_seen():
+    timeline = loop.Timeline(3, idle_periods=2, lead_periods=1)
+    deck = loop.loop_deck(DeckSetup, "transistor", "* title", 11, timeline, preset=False, start_volts=0.8)
+    assert loop.REFERENCE_SEEN in deck.splitlines()
+    assert ".ic v(vctrl)=0.80000" in deck.splitlines()
+
+
+def test_run_from_the_preset_leaves_the_timer_alone():
+    timeline = loop.Timeline(3)
+    deck = loop.loop_deck(DeckSetup, "settling", "* title", 11, timeline, preset=True)
+    assert loop.REFERENCE_SEEN not in deck

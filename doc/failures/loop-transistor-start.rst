@@ -29,7 +29,16 @@ From that start the first compared errors were still -80.8, -38.0 and -72.1 ps, 
 about half a period to within 1.2 ps of the settled error at the seventh pair. vctrl rises
 by 6.5, 2.3 and 6.1 mV in the first 30 ns from the operating point with no detector pulse,
 close to the hold switch's closing step at each corner (5.9, 0.9 and 7.0 mV), so seven
-periods now lead the window instead of eleven. The rise's cause was not found.
-The open-loop figures are from the
-restart bench on the extracted ring, and the settling vctrl from ``signoff sim`` of the loop
-bench at tt and ss before the change.
+periods led the window instead of eleven.
+
+The rise is that closing step. From the operating point refdet's timer capacitor sits at the
+supply, because no reference edge has emptied it, so ref_ok is low and holds the hold switch
+open through its gate although hold_n is high. The first reference edge (10.5 ns) empties the
+timer, ref_ok rises and the switch closes onto vctrl. The transistor run now starts the timer
+empty, as a running reference keeps it. In the same deck at tt, cut to 100 ns, vctrl then
+stays within 5 uV of its start until the detector is enabled, against +5.7 mV before.
+
+The open-loop figures are from the restart bench on the extracted ring, and the settling
+vctrl from ``signoff sim`` of the loop bench at tt and ss before the change. The 100 ns runs
+took the transistor deck of the clean-clone CI run at tt, once as it was and once with the
+timer's initial condition.

@@ -41,7 +41,7 @@ Each figure names the run that made it and whether it comes from the extracted l
 | Reference spur | at most -35 dBc | -35.56 dBc (ss); -42.53 (tt), -47.44 (ff) | extracted ring, loop bench, the twelve cycle times of clk600 over pairs 7 to 16; the injected cycle is 15.5 ps short of the mean at ss, 3.6 ps at tt and 3.6 ps long at ff (CI) |
 | Power at typical | at most 8 mW | 4.31 mW with both outputs into 0.2 pF | extracted ring, loop bench at tt, pairs 7 to 16 (CI) |
 | Model against transistors, phase step | at most 20 % | 13.68 % (ss); 8.26 % (tt), 8.87 % (ff) | model against the extracted ring, loop bench, errors and natural intervals after a 60 ps step from lock at pair 17 (CI) |
-| Relock after 100 us of standby | at most 12 cycles | 3 cycles (tt, ss, ff) | model fitted at each corner to the benches on the extracted ring, with the restart bench's first-period error and hold steps (CI) |
+| Relock after 100 us of standby | at most 12 cycles | 3 cycles (tt, ss, ff) | model fitted at each corner to the benches on the extracted ring, with the first-period error and hold steps of its own restart runs (CI) |
 | Restart from the wait at the mux (own rows) | first period within 300 ps of the settled one | 217.9 ps (tt); 186.3 (ss), 209.5 (ff), 156.8 slow and cold, 167.8 fast and hot | extracted ring, restart bench, loop open (CI) |
 | Loop capacitor droop over 100 us of standby (own rows) | within 6 mV (0.3 nA on 5 pF) | 2.48 mV fast and hot at 1.71 V; 1.93 mV (ss) | model's equation on the leakage of the hold bench over 0.5 to 1.2 V, loop capacitor alone, schematic (CI) |
 | Wake on transistors, pump pulse and relock (own rows) | at most 1 ns, at most 12 cycles | 0.393 ns (ss) and 3 cycles (ff) after 0.46 us of standby; the model's first error 48.3 and 63.3 ps from the transistors' at tt and ff, missed against 25 ps | extracted ring, wake bench of `bench/long.toml`, outside CI (`doc/long_runs.rst`) |
@@ -89,7 +89,7 @@ The top subcircuit `thalm` (`circuit/thalm.spice`) only wires the blocks. Codes 
 
 ## Restart and reference loss
 
-The loop is closed by a restart. The logic makes it in the order below, and the closed-loop bench's settling run co-simulates the logic to make the same restart. With rst_n low and inj_en high, sel is held high and the ring waits at the mux with its output following the reference. The logic raises rst_n on a falling edge of ref_in and pump_en on the rising edge after it, half a reference period before the injected edge. The divider retimes the release on clk's rising edge, which follows that rising edge of ref_in by about 1 ns, so rst_n must reach the divider in the low half of ref_in. A release on either reference edge still starts the count on the same ring edge. The injected edge starts the ring. cmp_en and hold_n rise on the next rising edge of ref_in, so that the first pair the detector sees is the next reference edge and the first natural edge. ref is still high for refbuf's delay at that moment, so cmpsync passes cmp_en to both gates only once ref has fallen. Raise ring_en at least one reference period before the release, because the ring runs slow for its first few nanoseconds.
+The loop is closed by a restart. The logic makes it in the order below, and the settling and wake runs of `make long` co-simulate the logic to make the same restart. With rst_n low and inj_en high, sel is held high and the ring waits at the mux with its output following the reference. The logic raises rst_n on a falling edge of ref_in and pump_en on the rising edge after it, half a reference period before the injected edge. The divider retimes the release on clk's rising edge, which follows that rising edge of ref_in by about 1 ns, so rst_n must reach the divider in the low half of ref_in. A release on either reference edge still starts the count on the same ring edge. The injected edge starts the ring. cmp_en and hold_n rise on the next rising edge of ref_in, so that the first pair the detector sees is the next reference edge and the first natural edge. ref is still high for refbuf's delay at that moment, so cmpsync passes cmp_en to both gates only once ref has fallen. Raise ring_en at least one reference period before the release, because the ring runs slow for its first few nanoseconds.
 
 Every detector pulse ends at a bound timed from the bias (its window, from the detector's latch to the expiry, is about 540 ps at tt and never under 300 ps at any corner or crossing), whatever the reference, the ring and sel do. When the bound ends a DN pulse with no reference edge, the missed-reference latch sets ref_lost. The latch is armed only once the first gated reference pulse after a release has ended, because the first pair after a restart carries the calibration's residue and the reconnection step and can lead by more than the bound. The bound still ends that first pulse, and refdet's timer (2 to 3 reference periods) still flags a reference that stops before the first pair. ref_lost opens the hold switch, stops the pump and takes injection off without a clock, so the ring runs free on the held vctrl and both outputs clock again. A reference stuck while injection is on holds the ring at the mux, so no natural edge reaches the detector: in the transistor run at tt refdet's timer set ref_lost 50.3 ns after the last edge and clk600 stopped for 33.3 ns first (`make recover`, recorded in `doc/long_runs.rst`). When the reference is back, the logic wakes through the same restart with its codes kept, and the calibration preset is not applied again. A cold start that loses the reference twice while the loop closes reports a failed calibration instead of searching again.
 
@@ -100,7 +100,7 @@ Standby keeps the bias on. The hold switch's guard follows the pump's buffer, wh
 You need ngspice 45, the sky130A kit under `$PDK_ROOT`, Icarus Verilog with ngspice's d_cosim support, Yosys, Python 3 with pip, a Python with KLayout's module in `$PYTHON_EXE` (the ring's layout script), Magic and Netgen (which signoff runs for DRC, LVS and extraction), and `signoff`, the project's sign-off tool. The project writes no checks of its own for what signoff judges. Only a run that ends SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the pending list.
 
 ```
-make loop CORNER=tt     # closed loop at one corner (tt, ss or ff): settling run, then the trimmed transistor run with a phase step
+make loop CORNER=tt     # closed loop at one corner (tt, ss or ff): the model's fit, two open-loop restarts, then the trimmed transistor run from lock with a phase step
 make check              # tests of the measurement code and the logic runner, then signoff run on each configuration
 ```
 
@@ -115,7 +115,9 @@ Both commands install the Python packages that the scripts import on first use. 
 | `make model CORNER=tt` | fits the phase-domain model at one corner and prints relock, cold start and jitter |
 | `make relock STANDBY=100us CORNER=tt` | replays the wake on the fit of `make model` after any standby time |
 | `make logic` | the logic's testbench around the model, the reset test and the d_cosim check |
-| `make long` | runs too long for sign-off (the reference stop and the enables' kick on vctrl) at tt, ss and ff, recorded in `doc/long_runs.rst` |
+| `make long` | runs too long for sign-off (the reference stop, the enables' kick on vctrl, the wake and the settling run from the preset with the logic co-simulated) at tt, ss and ff, recorded in `doc/long_runs.rst` |
+| `make recover` | the logic's recoveries on transistors with the logic co-simulated at tt (a reference stopped for 2 us, a phase jump that loses lock), recorded in `doc/long_runs.rst` |
+| `make plots` | the tuning, lock and layout pictures from `make benches`, `make loop` and the settling run of `make long` at tt |
 | `make crossings` | the ring, divider, capture, paths and arbiter benches with passives against transistors, recorded in `doc/crossings.rst` |
 | `make dev-loop TRANSISTOR=ring,divider` | the loop with the named blocks on transistors and the rest behavioural |
 | `python3 bench/crossings.py ring --process ss --res low --cap low --vdd 1.71 --temp 125` | a bench at a crossing that the corners can't express |
@@ -127,7 +129,7 @@ Both commands install the Python packages that the scripts import on first use. 
 | `circuit/` | one SPICE subcircuit a block, and the top `thalm`, which only wires them |
 | `bench/` | ngspice testbenches of the blocks, and `loop.py`, the closed-loop runs |
 | `layout/` | the ring's klayout.db drawing script and the script of its picture |
-| `bench/dev/` | behavioural stand-ins with the blocks' ports, for the settling run and the development loop |
+| `bench/dev/` | behavioural stand-ins with the blocks' ports, for the settling run of `make long` and the development loop |
 | `model/` | the phase-domain model, its block measurements and its plots |
 | `rtl/`, `tb/` | the SystemVerilog logic, and its testbench around the model |
 | `flow/` | the logic's flow configuration and constraints, and the script that runs and times it |
