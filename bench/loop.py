@@ -998,14 +998,16 @@ def print_lines(figures, started, cpu_started):
         print(f"{name} = {value}", flush=True)
 
 
-def open_loop_restart(setup, band, v600):
-    """The ring released from the wait at the mux at v600 with the loop open.
-
-    Runs on its own Setup, so it can run beside the characterisation.
-    """
+def side_setup(setup):
+    """A Setup of its own on the same files, for runs beside the characterisation."""
     side = spice.Setup(setup.workdir, setup.corner, setup.vdd, setup.temp, setup.header_lines, setup.netlist_lines)
     side.parameters = dict(setup.parameters)
-    return restart.release_run(side, band, v600, say, name="restart_v600")
+    return side
+
+
+def open_loop_restart(setup, band, v600):
+    """The ring released from the wait at the mux at v600 with the loop open."""
+    return restart.release_run(side_setup(setup), band, v600, say, name="restart_v600")
 
 
 def lock_point(released, slope, target):
@@ -1026,59 +1028,83 @@ def lock_point(released, slope, target):
     return min(max(volts, VCTRL_LOW), VCTRL_HIGH)
 
 
-def model_loop(setup, logic_root, time_step=TIME_STEP, side_by_side=True):
-    """The loop bench: the model fitted at the corner without its noise runs, the logic's trim
-    search on that fit, the transistor run and the model against its phase step.
+def early_run(setup, partial, tuned, time_step=TIME_STEP):
+    """The transistor run as soon as the ring and the pump are measured.
 
-    By default the transistor run starts from the lock point of an open-loop restart run
-    beside the characterisation. In turn (side_by_side false), the co-simulated settling run
-    comes first and the transistor run starts from its vctrl.
+    The logic's trim search runs on that part of the fit, the rest of it typical, since the
+    static error it trims depends on the pump alone. The open-loop restart gives the lock point.
     """
-    # find the lock point from an open-loop restart beside the characterisation
-    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    restarts = []
+    folder = setup.workdir / "early_fit"
+    folder.mkdir(exist_ok=True)
+    model_run.params.write(folder / "model.params", partial,
+                           ["ring and pump measured at the corner, the rest typical, for the early trim search"])
+    trim = model_run.trim_search(folder / "model.params")
+    say(f"the logic's trim search on the ring and pump ends at code {trim:+d}")
+    released = tuned["restart"].result()
+    static = equations.static_error(partial, trim)
+    start = lock_point(released, tuned["slope"], static)
+    say(f"open-loop settled error {released['settled_error_s'] * 1e12:.1f} ps at {released['vctrl_v']:.5f} V, so "
+        f"{static * 1e12:.1f} ps at {start:.5f} V on the ring's slope; restart's first-period error "
+        f"{released['restart_error_s'] * 1e12:.1f} ps")
+    result = locked_run(side_setup(setup), tuned["band"], start, time_step, trim)
+    result.update(released=released, restart_cpu_s=released["cpu_s"])
+    return result
+
+
+def model_loop(setup, logic_root, time_step=TIME_STEP, side_by_side=True):
+    """The loop bench: the model fitted at the corner without its noise runs, the transistor run
+    with the trim of the logic's search, and the model against its phase step.
+
+    By default an open-loop restart runs beside the characterisation once the band is known, and
+    the transistor run starts once the ring and the pump are measured (early_run), while the rest
+    of the characterisation goes on beside it. The trim search on the whole fit is printed
+    against the code taken. In turn (side_by_side false), the co-simulated settling run comes
+    after the characterisation and the transistor run starts from its vctrl.
+    """
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=2)
+    tuned, early = {}, []
 
     def after_tuning(band, v600, slope):
         if side_by_side:
-            restarts.append(pool.submit(open_loop_restart, setup, band, v600))
+            tuned.update(band=band, slope=slope, restart=pool.submit(open_loop_restart, setup, band, v600))
+
+    def after_pump(partial):
+        if side_by_side:
+            early.append(pool.submit(early_run, setup, partial, tuned, time_step))
 
     try:
-        fit, extra, notes = model_run.characterise(setup, noise=False, after_tuning=after_tuning)
+        fit, extra, notes = model_run.characterise(setup, noise=False, after_tuning=after_tuning,
+                                                   after_pump=after_pump)
         model_run.save_fit(setup.workdir, fit, extra, notes)
         characterised = setup.cpu_seconds
         band = int(extra["band"])
-        trim = model_run.trim_search(setup.workdir / "model.params")
-        say(f"the logic's trim search on the fit ends at code {trim:+d}")
-        released = restarts[0].result() if restarts else None
+        whole = model_run.trim_search(setup.workdir / "model.params")
+        say(f"the logic's trim search on the whole fit ends at code {whole:+d}")
+        if side_by_side:
+            result = early[0].result()
+        else:
+            result = run_loop(setup, settling_fit(setup, fit, extra), time_step, logic_root=logic_root, trim=whole)
+            result.update(released=None, restart_cpu_s=0.0)
     finally:
         pool.shutdown(wait=True)
-
-    start = None
-    if released is not None:
-        static = equations.static_error(fit, trim)
-        start = lock_point(released, extra["kvco_measured_hz_per_v"], static)
-        say(f"open-loop settled error {released['settled_error_s'] * 1e12:.1f} ps at {released['vctrl_v']:.5f} V, so "
-            f"{static * 1e12:.1f} ps at {start:.5f} V on the ring's slope; restart's first-period error "
-            f"{released['restart_error_s'] * 1e12:.1f} ps")
-    if side_by_side:
-        result = locked_run(setup, band, start, time_step, trim)
-    else:
-        result = run_loop(setup, settling_fit(setup, fit, extra), time_step, logic_root=logic_root, trim=trim)
-    result["restart_cpu_s"] = released["cpu_s"] if released else 0.0
+    trim = result["trim"]
+    if trim != whole:
+        say(f"the transistor run took code {trim:+d}, the search on the whole fit {whole:+d}")
 
     # compare the model with the transistor run's step
     errors = compare.checked_errors(result["errors_s"], "transistor errors")
     model_run.save_step(setup.workdir, errors, result["naturals_s"], STEP_DELAY, result["step_period"], trim)
     value = model_run.step_figures(setup.workdir, fit, band)
-    extra = [("step_error_pct", f"{value:.2f}")]
+    figures = [("step_error_pct", f"{value:.2f}"), ("trim_whole_fit", whole)]
 
     # the restart at v600 is the restart bench's run, so the loop gives its figures at the corners
+    released = result["released"]
     if released is not None:
-        extra += [("restart_error_ps", f"{released['restart_error_s'] * 1e12:.2f}"),
-                  ("restart_error_abs_ps", f"{abs(released['restart_error_s']) * 1e12:.2f}"),
-                  ("restart_count_ok", int(np.all(np.asarray(released["counts"]) == RATIO)))]
-    return result, extra + [("characterise_cpu_s", f"{characterised:.0f}"),
-                            ("restart_cpu_s", f"{result['restart_cpu_s']:.0f}")]
+        figures += [("restart_error_ps", f"{released['restart_error_s'] * 1e12:.2f}"),
+                    ("restart_error_abs_ps", f"{abs(released['restart_error_s']) * 1e12:.2f}"),
+                    ("restart_count_ok", int(np.all(np.asarray(released["counts"]) == RATIO)))]
+    return result, figures + [("characterise_cpu_s", f"{characterised:.0f}"),
+                              ("restart_cpu_s", f"{result['restart_cpu_s']:.0f}")]
 
 
 def settling_fit(setup, fit, extra):

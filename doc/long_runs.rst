@@ -131,6 +131,60 @@ its charge with vctrl as it connects. In the product the preset then settles for
 the settling run cuts that wait to two periods to save CPU time, and the loop takes up the
 rest of the offset as it settles.
 
+Settling from the preset
+------------------------
+
+The settle bench (``python3 bench/loop.py settle``) closes the loop from the preset code with
+the logic co-simulated through d_cosim, the ring, tapbuf and divider behavioural (fitted at
+the corner) and every other block on transistors. It fits the model at the corner without
+its noise runs, runs the logic's trim search on the fit and then the settling run for the
+periods that the fit needs to reach 2 ps, with an allowance for the restart. The sign-off
+run's loop bench no longer makes this run, because its transistor run starts from lock and
+the wake bench shows the logic's restart on transistors. Rows ``settle_count`` (twelve ring
+cycles in every period) and ``settle_last_error`` (last error within the 50 ps lock window)
+are in ``bench/long.toml``. The runs below are ``signoff sim bench/long.toml settle`` at each
+corner, on 24 December 2026.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, preset code, trim code
+     - 11, 15, -1
+     - 14, 18, +3
+     - 4, 15, -4
+   * - Periods run
+     - 19
+     - 23
+     - 16
+   * - First and last error (ps)
+     - -163.9, -2.8
+     - -84.6, +5.8
+     - -82.3, -7.5
+   * - Ring cycles in every period
+     - 12
+     - 12
+     - 12
+   * - vctrl at the release from the tap (mV)
+     - -6.66
+     - -2.14
+     - -6.47
+   * - vctrl step as the loop closed (mV)
+     - +4.77
+     - +1.59
+     - +5.61
+   * - CPU of the settling run, of the bench (s)
+     - 885, 1555
+     - 866, 1648
+     - 994, 1746
+
+Both rows are met at every corner. The last errors are those of a behavioural ring, tapbuf
+and divider, whose injection offset the fit does not carry, so they are not the transistor
+loop's static error.
+
 Wake from standby on transistors
 --------------------------------
 

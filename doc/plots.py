@@ -99,7 +99,7 @@ def main():
     parser.add_argument("--ring-log", help="run.log of the ring testbench")
     parser.add_argument("--loop-folder", help="run folder of the loop bench, holding transistor.txt")
     parser.add_argument("--settle-folder", help="run folder of the settle bench of make long, holding settling.txt")
-    parser.add_argument("--window", default="4,14", help="first and last pair of the transistor run's measured window")
+    parser.add_argument("--window", default="5,15", help="first and last pair of the transistor run's measured window")
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
     if arguments.ring_log:

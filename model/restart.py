@@ -138,14 +138,32 @@ def top_without(dropped, ties=()):
     return [partial_top(dropped, ties), *lines]
 
 
-def restart_body(band, vctrl, schedule, vdd, time_step=TIME_STEP, dropped=OPEN_LOOP_DROPPED, name="restart"):
-    lines = [
+def supply_and_codes(band, vdd):
+    """Supply, reference, codes and the enables that every restart run holds high."""
+    return [
         SOLVER,
         "vsup vdd 0 {vdd}",
         top.reference_source(SimpleNamespace(first_fall=0.5 * PERIOD)),
         *code_lines(band, vdd),
         level_source("bias_en", "bias_en", "{vdd}"),
         level_source("inj_en", "inj_en", "{vdd}"),
+    ]
+
+
+def start_and_run(vctrl, vectors, stop, time_step, name):
+    """vctrl on the loop capacitor, the band plates at the supply, and the transient."""
+    return [
+        f".ic v(vctrl)={vctrl:.5f}",
+        plate_conditions("xdut.xring", "xdut.xrefbuf"),
+        f".save {' '.join(vectors)}",
+        f".tran {time_step:.3e} {stop:.6e} 0 {time_step * MAX_STEP_RATIO:.3e}",
+        *wrdata_control(f"{name}.txt", " ".join(vectors)),
+    ]
+
+
+def restart_body(band, vctrl, schedule, vdd, time_step=TIME_STEP, dropped=OPEN_LOOP_DROPPED, name="restart"):
+    lines = [
+        *supply_and_codes(band, vdd),
         level_source("pump_en", "pump_en", 0),
         level_source("hold_n", "hold_n", 0),
         level_source("preset_en", "preset_en", 0),
@@ -153,11 +171,7 @@ def restart_body(band, vctrl, schedule, vdd, time_step=TIME_STEP, dropped=OPEN_L
         smooth_levels("rst_n", "rst_n", 0, [(schedule.release, 1)]),
         smooth_levels("cmp_en", "cmp_en", 0, [(schedule.compare, 1)]),
         *top_without(dropped),
-        f".ic v(vctrl)={vctrl:.5f}",
-        plate_conditions("xdut.xring", "xdut.xrefbuf"),
-        f".save {' '.join(RESTART_VECTORS)}",
-        f".tran {time_step:.3e} {schedule.stop:.6e} 0 {time_step * MAX_STEP_RATIO:.3e}",
-        *wrdata_control(f"{name}.txt", " ".join(RESTART_VECTORS)),
+        *start_and_run(vctrl, RESTART_VECTORS, schedule.stop, time_step, name),
     ]
     return "\n".join(lines)
 
@@ -255,12 +269,7 @@ class HoldSchedule:
 def hold_body(band, vctrl, schedule, vdd, time_step=TIME_STEP, dropped=IDLE_DETECTOR_DROPPED,
               ties=IDLE_DETECTOR_TIES, name="hold_steps"):
     lines = [
-        SOLVER,
-        "vsup vdd 0 {vdd}",
-        top.reference_source(SimpleNamespace(first_fall=0.5 * PERIOD)),
-        *code_lines(band, vdd),
-        level_source("bias_en", "bias_en", "{vdd}"),
-        level_source("inj_en", "inj_en", "{vdd}"),
+        *supply_and_codes(band, vdd),
         level_source("preset_en", "preset_en", 0),
         smooth_levels("hold_n", "hold_n", 1, [(schedule.open, 0), (schedule.close, 1)]),
         smooth_levels("pump_en", "pump_en", 1, [(schedule.disable, 0), (schedule.pump_on, 1)]),
@@ -268,11 +277,7 @@ def hold_body(band, vctrl, schedule, vdd, time_step=TIME_STEP, dropped=IDLE_DETE
         smooth_levels("rst_n", "rst_n", 0, [(schedule.first_release, 1), (schedule.standby, 0), (schedule.release, 1)]),
         smooth_levels("cmp_en", "cmp_en", 0, [(schedule.close, 1)]),
         *top_without(dropped, ties),
-        f".ic v(vctrl)={vctrl:.5f}",
-        plate_conditions("xdut.xring", "xdut.xrefbuf"),
-        f".save {' '.join(HOLD_VECTORS)}",
-        f".tran {time_step:.3e} {schedule.stop:.6e} 0 {time_step * MAX_STEP_RATIO:.3e}",
-        *wrdata_control(f"{name}.txt", " ".join(HOLD_VECTORS)),
+        *start_and_run(vctrl, HOLD_VECTORS, schedule.stop, time_step, name),
     ]
     return "\n".join(lines)
 

@@ -32,14 +32,15 @@ def say(text):
     print(f"model: {text}", flush=True)
 
 
-def characterise(setup, noise=True, restart=None, after_tuning=None):
+def characterise(setup, noise=True, restart=None, after_tuning=None, after_pump=None):
     """Measure the blocks at the corner and fit the model's parameters.
 
     Without noise the ring, pump and detector noise runs, the neighbouring bands' window ends and
     the capture windows are left out, since the loop run's step comparison needs none of them.
     restart is "full" for the restart from the wait at the mux and the hold switch's steps,
     "release" for the restart alone, and None for neither; by default the model takes both and
-    the loop neither. after_tuning(band, v600, slope) is called once the loop's band is known.
+    the loop neither. after_tuning(band, v600, slope) is called once the loop's band is known,
+    and after_pump(fit) with a copy of the fit once the ring and the pump are measured.
     """
     if restart is None and noise:
         restart = "full"
@@ -74,10 +75,6 @@ def characterise(setup, noise=True, restart=None, after_tuning=None):
         beside.parameters = dict(setup.parameters)
         restarting = side.submit(restart_bench.measure_restart, beside, band, v600, say, hold=restart == "full")
 
-    # measure how slowly the ring's starving bias follows vctrl
-    fit["ring_lag_s"] = blocks.measure_ring_lag(setup, band, v600)
-    say(f"ring lags a vctrl step by {fit['ring_lag_s'] * 1e9:.2f} ns")
-
     # measure the detector and pump
     pump = blocks.measure_pump(setup, v600)
     fit.update(icp_a=pump["icp_a"], reset_s=pump["reset_s"], pump_mismatch=pump["pump_mismatch"],
@@ -88,6 +85,12 @@ def characterise(setup, noise=True, restart=None, after_tuning=None):
     if pump["bound_s"] > 15e-9:
         notes.append("bound_s is the rest of the 20 ns window: no pulse bound was seen")
         say(f"no pump pulse bound within the window, UP stayed on {pump['bound_s'] * 1e9:.1f} ns")
+    if after_pump is not None:
+        after_pump(dict(fit))
+
+    # measure how slowly the ring's starving bias follows vctrl
+    fit["ring_lag_s"] = blocks.measure_ring_lag(setup, band, v600)
+    say(f"ring lags a vctrl step by {fit['ring_lag_s'] * 1e9:.2f} ns")
 
     # measure how the injected edge moves with the natural edge's lead
     injection, delay0, errors, delays = blocks.measure_injection(setup, band, v600)
