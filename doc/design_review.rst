@@ -565,7 +565,7 @@ With every row of the specification met, the loop was read block by block again.
      - The model's wake started from a free ring's start-up drift and the closing step alone (-18.6 ps at tt after 0.5 us of standby), while the transistor wake gave -151.6 ps: a ring released from the wait at the mux runs fast, and the hold switch steps vctrl three times.
      - serious
      - A restart bench (``bench/restart.py``) releases the ring from the wait at the mux with the loop open and steps the hold switch in the product's order. Both models' relock carry its first-period error and the three steps.
-     - Rows ``restart_count`` and ``restart_error``: 217.9, 186.3 and 209.5 ps at tt, ss and ff, 156.8 ps slow and cold and 167.8 ps fast and hot, met (CI). Row ``relock``: 3 cycles at every corner (model, CI). The wake bench ran at tt, ss and ff (``doc/long_runs.rst``); the model's first error lies 13.6 ps from the transistors' at ss and 48.3 and 63.3 ps at tt and ff, missed (``wake_first_error`` in ``signoff/pending``).
+     - Rows ``restart_count`` and ``restart_error`` (the loop bench's open-loop restart at tt, ss and ff, the restart bench at the crossings): 217.9, 186.3 and 209.5 ps at tt, ss and ff, 156.8 ps slow and cold and 167.8 ps fast and hot, met (CI). Row ``relock``: 3 cycles at every corner (model, CI). The wake bench ran at tt, ss and ff (``doc/long_runs.rst``); the model's first error lies 13.6 ps from the transistors' at ss and 48.3 and 63.3 ps at tt and ff, missed (``wake_first_error`` in ``signoff/pending``).
    * - AB5
      - An off band capacitor's plate has no DC path. From the operating point, and after a long standby, the stages that start high clamp their off plates below ground and the ring runs 0.26 % slow for microseconds; the benches start the plates at the supply.
      - moderate
@@ -574,8 +574,13 @@ With every row of the specification met, the loop was read block by block again.
    * - AB6
      - CI took 117 of its 120 minutes on a shared machine (make check 6870 s, 524.6 CPU-minutes; the landing's own run 5395 s, 412 CPU-minutes). Two faults reran the model bench at every corner, and the loop's transistor run spent eleven of its periods converging.
      - serious
-     - The hold fault targets a short hold bench. The loop's settling and transistor runs go side by side, the transistor run starts from the open-loop lock point with the detector off for two periods and seven lead periods, and the model's restart runs go beside its characterisation.
-     - Clean-clone run on this machine, shared with a recovery run: make check 4858 s and 565.5 CPU-minutes, the loop 3584 to 3793 s a corner, over the 60 minutes asked (``ci_cpu`` in ``signoff/pending``). In that run the hold fault gave no droop at ff and was not counted as caught; the row ``standby_droop_points`` was added after it and the faults were not run again.
+     - The hold fault targets a short hold bench, and the model's restart runs go beside its characterisation. The loop's transistor run starts with refdet's timer empty, which removed the hold switch's closing step at the first reference edge (design failure note "Transistor run started far from its own lock point"), from one open-loop restart, with the detector off for two periods and five lead periods, and it starts once the ring and the pump are measured. The co-simulated settling run moved to ``make long`` (bench ``settle``), the restart bench dropped its hold run (the model bench makes it) and runs only at the crossings, and the capture bench stops its sweep once its figures are decided.
+     - Clean-clone runs on this machine: before these changes make check took 4858 s and 565.5 CPU-minutes (shared with a recovery run); with them, less the early start, 4932 s and 505.3 CPU-minutes (shared with a 2 us recovery run and, for about 40 minutes, a loop run), the loop 3582 to 3708 s a corner and last to finish. The 60 minutes are not shown (``ci_cpu`` in ``signoff/pending``). All faults were caught.
+
+The loop bench no longer makes the co-simulated settling run. Rows above whose run is the loop
+bench's settling run (R12, T1, U3, X7, X8, Y1 and Y3) are now covered by the ``settle``
+bench of ``make long`` at tt, ss and ff and by the wake bench, both recorded in "Long runs",
+outside CI.
 
 Review of the changes after the specification stood
 ---------------------------------------------------

@@ -178,9 +178,10 @@ Model against transistors
 -------------------------
 
 The loop bench compares the model with its transistor run on a reference phase step. The
-transistor run starts from the settling run's vctrl with the trim code that the logic's search
-reaches on the fit, closes the loop for eleven periods, measures ten, and then moves the
-reference 60 ps late (``step_s``) at ``step_period``. The model starts in its own lock point and
+transistor run starts from the lock point of an open-loop restart with the trim code that the
+logic's search reaches on the ring and pump part of the fit, keeps the detector off for two
+periods, closes the loop for five, measures ten, and then moves the reference 60 ps late
+(``step_s``) at ``step_period``. The model starts in its own lock point and
 settles for 40 periods before the same step. Each sequence is taken against its own mean over
 the three periods before the step, so a difference in static error, which its own rows judge,
 does not count. The period that ends on the stepped edge is left out, because the step enters

@@ -110,7 +110,7 @@ def main():
             raise SystemExit("plots: the lock plot needs both --loop-folder and --settle-folder")
         first, last = (int(value) for value in arguments.window.split(","))
         lock_transient(arguments.settle_folder, arguments.loop_folder, ROOT / "doc/lock_tt.png",
-                       f"Lock from the preset at {arguments.corner}, loop bench on the extracted ring", (first, last))
+                       f"Lock at {arguments.corner}: settle bench from the preset, loop bench from lock", (first, last))
 
 
 if __name__ == "__main__":

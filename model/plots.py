@@ -54,7 +54,7 @@ def step_response(loop_folder, output):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for axes, columns, label in ((upper, (1, 3), "error at the detector (ps)"),
                                  (lower, (2, 4), "natural interval change (ps)")):
-        for column, name, marker in zip(columns, ("transistors (schematic)", "model"), ("o", "x")):
+        for column, name, marker in zip(columns, ("transistors, extracted ring", "model"), ("o", "x")):
             values = table[:, column]
             before = values[step - 3:step].mean()
             axes.plot(period, (values[shown] - before) * 1e12, marker=marker, label=name)

@@ -47,7 +47,7 @@ PORTS = {
 
 PLOTS = (
     ("tuning_tt.png", "Ring tuning by band at tt, ring bench on the extracted ring"),
-    ("lock_tt.png", "Lock from the preset at tt, settling run and transistor run of the loop bench on the extracted ring"),
+    ("lock_tt.png", "Lock at tt: the settling run of make long from the preset (behavioural ring, tapbuf and divider) and the loop bench's transistor run on the extracted ring"),
     ("model_phase_noise_tt.png", "Phase noise by source at tt, model fitted to the benches on the extracted ring (estimate)"),
     ("ring_layout.png", "Layout of the ring block, drawn by its script"),
 )
