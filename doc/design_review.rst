@@ -575,7 +575,7 @@ With every row of the specification met, the loop was read block by block again.
      - CI took 117 of its 120 minutes on a shared machine (make check 6870 s, 524.6 CPU-minutes; the landing's own run 5395 s, 412 CPU-minutes). Two faults reran the model bench at every corner, and the loop's transistor run spent eleven of its periods converging.
      - serious
      - The hold fault targets a short hold bench, and the model's restart runs go beside its characterisation. The loop's transistor run starts with refdet's timer empty, which removed the hold switch's closing step at the first reference edge (design failure note "Transistor run started far from its own lock point"), from one open-loop restart, with the detector off for two periods and five lead periods, and it starts once the ring and the pump are measured. The co-simulated settling run moved to ``make long`` (bench ``settle``), the restart bench dropped its hold run (the model bench makes it) and runs only at the crossings, and the capture bench stops its sweep once its figures are decided.
-     - Clean-clone runs on this machine: before these changes make check took 4858 s and 565.5 CPU-minutes (shared with a recovery run); with them, less the early start, 4932 s and 505.3 CPU-minutes (shared with a 2 us recovery run and, for about 40 minutes, a loop run), the loop 3582 to 3708 s a corner and last to finish. The 60 minutes are not shown (``ci_cpu`` in ``signoff/pending``). All faults were caught.
+     - Clean-clone runs on this machine: before these changes make check took 4858 s and 565.5 CPU-minutes (shared with a recovery run); with them, less the early start, 4932 s and 505.3 CPU-minutes (shared with a 2 us recovery run and, for about 40 minutes, a loop run); with the early start 4220 s and 456.8 CPU-minutes (shared with the recovery run), the loop 2978 to 3200 s a corner and last to finish, started 9 minutes in. The 60 minutes are not shown (``ci_cpu`` in ``signoff/pending``). All faults were caught in both.
 
 The loop bench no longer makes the co-simulated settling run. Rows above whose run is the loop
 bench's settling run (R12, T1, U3, X7, X8, Y1 and Y3) are now covered by the ``settle``

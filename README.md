@@ -54,7 +54,7 @@ Each figure names the run that made it and whether it comes from the extracted l
 | Fast first pair after a release (own rows) | no flag on the first pair, a flag on the second | met at tt, ss, ff and both crossings | extracted ring, pfd_bound bench (CI) |
 | Routing, slack at slow and fast corners | no violation, no negative slack | 0 violations; 0.618 ns (slow), 0.158 ns (fast) | routed logic with OpenRCX parasitics, the kit's stock OpenROAD flow (flow bench, `signoff sim` on 23 December 2026, `doc/logic_flow.rst`) |
 
-CI means the last clean-clone run of `.ci/run` on this machine, of this tree but for its documents, on 24 December 2026. In it `signoff run signoff/ring.toml` ended SIGNOFF PASS and `signoff run signoff/thalm.toml` ended SIGNOFF OPEN: every failing item was on the pending list, and every fault was caught. It runs every bench at tt (1.80 V, 25 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), the crossing rows slow and cold (ss, 1.71 V, -40 C) and fast and hot at low supply (ff, 1.71 V, 125 C), with 20 fixed-seed mismatch samples for the duty rows and 10 for the static error. Its report is `build/signoff/thalm/spec/table.md`. The reference-stop run is recorded in `doc/long_runs.rst`, the passive crossings in `doc/crossings.rst`, the ring's temperature design in `doc/ring_bias.rst`, the model in `doc/model.rst`, the time-step checks in `doc/loop_time_step.rst`, and each design failure with its cause and fix under `doc/failures/`.
+CI means the last clean-clone run of `.ci/run` on this machine, of this tree but for its documents and the captions of its pictures, on 24 December 2026 (make check 4220 s and 456.8 CPU-minutes). In it `signoff run signoff/ring.toml` ended SIGNOFF PASS and `signoff run signoff/thalm.toml` ended SIGNOFF OPEN: every failing item was on the pending list, and every fault was caught. It runs every bench at tt (1.80 V, 25 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), the crossing rows slow and cold (ss, 1.71 V, -40 C) and fast and hot at low supply (ff, 1.71 V, 125 C), with 20 fixed-seed mismatch samples for the duty rows and 10 for the static error. Its report is `build/signoff/thalm/spec/table.md`. The reference-stop run is recorded in `doc/long_runs.rst`, the passive crossings in `doc/crossings.rst`, the ring's temperature design in `doc/ring_bias.rst`, the model in `doc/model.rst`, the time-step checks in `doc/loop_time_step.rst`, and each design failure with its cause and fix under `doc/failures/`.
 
 ![Ring tuning by band at tt, extracted ring, ring bench of the CI run](doc/tuning_tt.png)
 

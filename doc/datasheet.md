@@ -16,7 +16,7 @@ Thalm operates from a 1.8 V supply +/- 5 % (1.71 to 1.89 V) over -40 to 125 C. T
 
 ## Performance
 
-The figures come from the last `signoff run signoff/thalm.toml` (signoff 1.6c), which ended SIGNOFF FAIL with spec open, faults fail. Its report and the folder of every bench run are in build/signoff/thalm. Where a row has mismatch samples, its figure is the worst sample or the stated statistic. A row held at a crossing is listed under its process corner, and n/a marks a corner that a row does not cover.
+The figures come from the last `signoff run signoff/thalm.toml` (signoff 1.6c), which ended SIGNOFF OPEN with spec open. Its report and the folder of every bench run are in build/signoff/thalm. Where a row has mismatch samples, its figure is the worst sample or the stated statistic. A row held at a crossing is listed under its process corner, and n/a marks a corner that a row does not cover.
 
 The source column says what was simulated. In "extracted ring" the ring is its extracted layout and every other block is its schematic with estimated wire loads. "schematic" is a bench without the ring. "model" is the phase-domain model fitted at that corner to the benches on the extracted ring. Random jitter is an estimate from the model's sums of simulated device noise, because ngspice transient analysis is noiseless. "logic" is a run of the control logic that simulates no transistors.
 
@@ -31,11 +31,11 @@ The source column says what was simulated. In "extracted ring" the ring is its e
 | Static phase error after trim (worst of 10 samples) | at most 20 ps | 2.081 | 11.34 | 3.323 | met | extracted ring |
 | Loop locks on transistors at typical | at least 1 | 1 | n/a | n/a | met | extracted ring |
 | Loop locks on transistors | at least 1 | 1 | 1 | 1 | met | extracted ring |
-| Reference spur, locked run | at most -35 dBc | -42.53 | -35.64 | -47.46 | met | extracted ring |
+| Reference spur, locked run | at most -35 dBc | -42.52 | -35.49 | -47.42 | met | extracted ring |
 | Power, locked, outputs loaded | at most 8 mW | 4.314 | n/a | n/a | met | extracted ring |
-| Model against transistors, phase step | at most 20 % | 8.25 | 13.36 | 8.87 | met | model |
-| Relock after 100 us standby, to 50 ps | at most 12 cycles | 2 | 1 | 2 | met | model |
-| Relock after 100 us standby, stretch | at most 6 cycles | 2 | 1 | 2 | met (stretch) | model |
+| Model against transistors, phase step | at most 20 % | 8.26 | 13.77 | 8.89 | met | model |
+| Relock after 100 us standby, to 50 ps | at most 12 cycles | 3 | 3 | 3 | met | model |
+| Relock after 100 us standby, stretch | at most 6 cycles | 3 | 3 | 3 | met (stretch) | model |
 | Cold start with band search, to lock | at most 20 us | 15.43 | 15.43 | 15.43 | met | model |
 | Integrated jitter 10 kHz to 25 MHz, estimate | at most 10 ps | 1.452 | 1.348 | 1.413 | met | model, estimate |
 | Integrated jitter, stretch | at most 8 ps | 1.452 | 1.348 | 1.413 | met (stretch) | model, estimate |
@@ -66,8 +66,17 @@ These rows are the design's own and cover the cases that the specification's row
 | No runt on refgate when cmp_en rises from 1.9 ns before to 1.5 ns after ref falls | at most 100 mV | 0.4724 | 0.4894 | 0.4518 | met | schematic |
 | The first reference edge after cmp_en passes, and cmp_on falls with cmp_en | at least 1 | 1 | 1 | 1 | met | schematic |
 | Preset settles 5 pF to half a tap within 1 us | at least 1 | 1 | 1 | 1 | met | schematic |
-| First error of the transistor run's measured window within 3 ps of the error it settles to | at most 3 ps | 0.01 | 2.3 | 0.04 | met | extracted ring |
-| Loop capacitor moved by the hold's leakage over 100 us of standby, 0.3 nA on 5 pF at most | -6 to 6 mV | -0.0098 | 1.833 | -0.0101 | met | model |
+| First error of the transistor run's measured window within 3 ps of the error it settles to | at most 3 ps | 0.19 | 0.2 | 0.41 | met | extracted ring |
+| Twelve ring cycles in every period after a release from the wait at the mux, loop open (AB4) | at least 1 | 1 | 1 | 1 | met | extracted ring |
+| First period after the wait at the mux against the settled one, inside the pulse bound's shortest window (AB4) | at most 300 ps | 217.9 | 186.3 | 209.5 | met | extracted ring |
+| First period after the wait at the mux against the settled one, slow and cold | at most 300 ps | n/a | 156.8 | n/a | met | extracted ring |
+| First period after the wait at the mux against the settled one, fast and hot at 1.71 V | at most 300 ps | n/a | n/a | 167.8 | met | extracted ring |
+| Twelve ring cycles in every period after a release from the wait at the mux, slow and cold | at least 1 | n/a | 1 | n/a | met | extracted ring |
+| Twelve ring cycles in every period after a release from the wait at the mux, fast and hot at 1.71 V | at least 1 | n/a | n/a | 1 | met | extracted ring |
+| Loop capacitor alone moved by the hold's leakage over 100 us of standby, worst over 0.5 to 1.2 V, 0.3 nA on 5 pF at most | -6 to 6 mV | -0.0478 | 1.934 | -0.0619 | met | model |
+| Every leakage point of the hold bench is a sound operating point, so none is left out of the droop | at most 0 | 0 | 0 | 0 | met | schematic |
+| Loop capacitor droop over 100 us of standby, fast and hot at 1.71 V | -6 to 6 mV | n/a | n/a | 2.477 | met | model |
+| Loop capacitor droop over 100 us of standby, slow and cold | -6 to 6 mV | n/a | -0.0376 | n/a | met | model |
 | Band and preset chosen at one temperature end reach 600 MHz at the other, vctrl 50 mV inside its window | at least 0 mV | 292.2 | 155.3 | 67.33 | met | extracted ring |
 | Lowest band reaches 450 MHz, slow and cold | at most 450 MHz | n/a | 206.8 | n/a | met | extracted ring |
 | Highest band reaches 660 MHz, slow and cold | at least 660 MHz | n/a | 752.4 | n/a | met | extracted ring |
@@ -181,7 +190,7 @@ The plots are committed with the design. The tuning, lock and phase noise plots 
 
 ![Ring tuning by band at tt, ring bench on the extracted ring](tuning_tt.png)
 
-![Lock from the preset at tt, settling run and transistor run of the loop bench on the extracted ring](lock_tt.png)
+![Lock at tt: the settling run of make long from the preset (behavioural ring, tapbuf and divider) and the loop bench's transistor run on the extracted ring](lock_tt.png)
 
 ![Phase noise by source at tt, model fitted to the benches on the extracted ring (estimate)](model_phase_noise_tt.png)
 
