@@ -373,23 +373,15 @@ class FakeSetup:
         self.cpu_seconds = 12.0
 
 
-def test_loop_bench_starts_the_transistor_run_from_the_early_trim(tmp_path, monkeypatch):
-    calls = []
-
+def patch_loop_bench(monkeypatch, released, pump, trim_search, calls):
+    """Stand-ins for every run of the loop bench, recording the transistor run's arguments."""
     def characterise(setup, noise, after_tuning, after_pump):
         after_tuning(11, 0.813, 316e6)
-        after_pump({"reset_s": 100e-12, "pump_mismatch": 0.02, "trim_step": 0.01})
-        calls.append("characterised")
+        after_pump(pump)
         return {"reset_s": 100e-12}, {"band": 11}, []
 
-    def trim_search(path):
-        return -2 if path.parent.name == "early_fit" else -1
-
-    released = {"restart_error_s": -218e-12, "settled_error_s": -93.5e-12, "vctrl_v": 0.813, "cpu_s": 300.0,
-                "counts": [12, 12, 12]}
-
     def locked_run(setup, band, start, time_step, trim):
-        calls.append(("locked", band, round(start, 6), trim))
+        calls.append((band, round(start, 6), trim))
         return {"errors_s": np.zeros(20), "naturals_s": np.zeros(20), "step_period": 15, "trim": trim}
 
     monkeypatch.setattr(loop.model_run, "characterise", characterise)
@@ -402,11 +394,18 @@ def test_loop_bench_starts_the_transistor_run_from_the_early_trim(tmp_path, monk
     monkeypatch.setattr(loop.model_run, "save_step", lambda *args: None)
     monkeypatch.setattr(loop.model_run, "step_figures", lambda folder, fit, band: 8.5)
 
+
+def test_loop_bench_starts_the_transistor_run_from_the_early_trim(tmp_path, monkeypatch):
+    calls = []
+    released = {"restart_error_s": -218e-12, "settled_error_s": -93.5e-12, "vctrl_v": 0.813, "cpu_s": 300.0,
+                "counts": [12, 12, 12]}
+    pump = {"reset_s": 100e-12, "pump_mismatch": 0.02, "trim_step": 0.01}
+    patch_loop_bench(monkeypatch, released, pump, lambda path: -2 if path.parent.name == "early_fit" else -1, calls)
+
     result, figures = loop.model_loop(FakeSetup(tmp_path), None)
     figures = dict(figures)
-    locked = [call for call in calls if call != "characterised"]
     # static error -100 ps x (0.02 - 0.02) = 0 at code -2, so the lock point is 0.813 - 93.5 ps / 10.53 ps a mV
-    assert locked == [("locked", 11, pytest.approx(0.80412, abs=2e-5), -2)]
+    assert calls == [(11, pytest.approx(0.80412, abs=2e-5), -2)]
     assert result["trim"] == -2
     assert figures["trim_whole_fit"] == -1
     assert figures["restart_error_abs_ps"] == "218.00"
@@ -417,21 +416,7 @@ def test_loop_bench_starts_the_transistor_run_from_the_early_trim(tmp_path, monk
 def test_loop_bench_fails_on_a_restart_that_lost_a_cycle(tmp_path, monkeypatch):
     released = {"restart_error_s": -218e-12, "settled_error_s": -93.5e-12, "vctrl_v": 0.813, "cpu_s": 300.0,
                 "counts": [12, 11, 12]}
-
-    def characterise(setup, noise, after_tuning, after_pump):
-        after_tuning(11, 0.813, 316e6)
-        after_pump({"reset_s": 100e-12, "pump_mismatch": 0.0, "trim_step": 0.01})
-        return {}, {"band": 11}, []
-
-    monkeypatch.setattr(loop.model_run, "characterise", characterise)
-    monkeypatch.setattr(loop.model_run, "save_fit", lambda *args: None)
-    monkeypatch.setattr(loop.model_run, "trim_search", lambda path: 0)
-    monkeypatch.setattr(loop.model_run.params, "write", lambda *args: None)
-    monkeypatch.setattr(loop, "open_loop_restart", lambda setup, band, v600: released)
-    monkeypatch.setattr(loop, "side_setup", lambda setup: setup)
-    monkeypatch.setattr(loop, "locked_run", lambda setup, band, start, step, trim: {
-        "errors_s": np.zeros(20), "naturals_s": np.zeros(20), "step_period": 15, "trim": trim})
-    monkeypatch.setattr(loop.model_run, "save_step", lambda *args: None)
-    monkeypatch.setattr(loop.model_run, "step_figures", lambda folder, fit, band: 8.5)
+    pump = {"reset_s": 100e-12, "pump_mismatch": 0.0, "trim_step": 0.01}
+    patch_loop_bench(monkeypatch, released, pump, lambda path: 0, [])
     _, figures = loop.model_loop(FakeSetup(tmp_path), None)
     assert dict(figures)["restart_count_ok"] == 0
