@@ -18,7 +18,7 @@ import loop  # noqa: E402
 from measure import edges, wake  # noqa: E402
 from model import equations, params  # noqa: E402
 from model import run as model_run  # noqa: E402
-from model.spice import CORNERS, RunFailed, wrdata_control  # noqa: E402
+from model.spice import CORNERS, RunFailed, plate_conditions, wrdata_control  # noqa: E402
 
 PERIOD = loop.REFERENCE_PERIOD
 RATIO = loop.RATIO
@@ -108,6 +108,7 @@ def wake_deck(setup, vvp, band, code, trim, plusargs, start_volts, handover, sto
         *logic_lines(vvp, band, code, trim, plusargs, handover=handover),
         *loop.top_lines(),
         f".ic v(vctrl)={start_volts:.5f}",
+        plate_conditions("xdut.xring", "xdut.xrefbuf"),
         f".save {' '.join(VECTORS)}",
         f".tran {time_step:.3e} {stop:.6e} 0 {time_step * loop.MAX_STEP_RATIO:.3e}",
         *wrdata_control(f"{name}.txt", " ".join(VECTORS)),
