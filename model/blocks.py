@@ -17,6 +17,8 @@ VMID = 0.85
 WINDOW = (0.5, 1.2)
 SETTLE_S = 30e-9
 TIMESTEP_SCALE = [1.0]
+# The sign-off header selects KLU, which .noise does not run with, so noise decks take the sparse solver
+NOISE_SOLVER = ".option sparse"
 
 # The band search meets the slowest band, under 180 MHz at ss, 1.71 V, -40 C, while the sweep
 # stays in the bands around 600 MHz, whose bottom ends are over 400 MHz.
@@ -358,6 +360,7 @@ def fit_pump(values):
 
 def pump_noise_body(vctrl):
     lines = [
+        NOISE_SOLVER,
         ".param t4=0 t3=0 t2=0 t1=0 t0=0",
         *detector_pump_lines(vctrl),
         level_source("up", "up", "{vdd}"),
@@ -816,6 +819,7 @@ def wake_drift_of(ring_edges, lead=None, ratio=12, settled_edges=20):
 
 def ring_noise_body(band, vctrl, biases):
     lines = [
+        NOISE_SOLVER,
         f".param vctl={vctrl:.4f} {band_bits()}",
         "vsup vdd 0 {vdd}",
         *band_sources(),
@@ -897,6 +901,7 @@ def measure_ring_noise(setup, band, vctrl, frequency, vdd):
 
 def gate_noise_body():
     lines = [
+        NOISE_SOLVER,
         ".param vin=0.9",
         "vsup vdd 0 {vdd}",
         level_source("cmp_en", "cmp_en", "{vdd}"),

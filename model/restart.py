@@ -47,9 +47,6 @@ IDLE_DETECTOR_TIES = ["vtie_ref_ok vdd ref_ok 0", "vtie_upb vdd upb 0", "vtie_dn
                       "vtie_dn dn vss 0", "vtie_early early vss 0", "vtie_in_window in_window vss 0",
                       "vtie_ref_lost ref_lost vss 0"]
 
-# KLU gave the restart run's errors to 0.01 ps of the default solver's in four fifths of the time
-SOLVER = ".option klu"
-
 RESTART_VECTORS = ["v(xdut.refg)", "v(xdut.fbg)", "v(xdut.clk)", "v(xdut.ref)", "v(vctrl)", "v(rst_n)"]
 HOLD_VECTORS = ["v(vctrl)", "v(hold_n)", "v(pump_en)", "v(ring_en)", "v(xdut.ref)", "v(rst_n)"]
 
@@ -141,7 +138,6 @@ def top_without(dropped, ties=()):
 def supply_and_codes(band, vdd):
     """Supply, reference, codes and the enables that every restart run holds high."""
     return [
-        SOLVER,
         "vsup vdd 0 {vdd}",
         top.reference_source(SimpleNamespace(first_fall=0.5 * PERIOD)),
         *code_lines(band, vdd),

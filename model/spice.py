@@ -98,7 +98,7 @@ class Setup:
             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
         header += [f".include {combined}/corners/{process}.spice", f".include {combined}/corners/{process}/specialized_cells.spice",
                    f".include {combined}/rescap/{rescap}.spice", f".include {combined}/rescap/{rescap}__lin.spice",
-                   ".option method=trap", f".temp {temp}", f".param vdd={vdd}"]
+                   ".option method=trap klu", f".temp {temp}", f".param vdd={vdd}"]
         netlist = [f'.include "{cells_path}"'] + [f'.include "{ROOT / "circuit" / (block + ".spice")}"' for block in blocks]
         return cls(workdir, corner, vdd, temp, header, netlist)
 

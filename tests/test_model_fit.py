@@ -428,3 +428,18 @@ def test_development_setup_copies_the_kit_cells(tmp_path):
     text = (tmp_path / "kit_cells.spice").read_text().lower()
     assert ".subckt sky130_fd_sc_hd__buf_2 " in text and ".subckt sky130_fd_sc_hd__or2_2 " in text
     assert any("kit_cells.spice" in line for line in setup.netlist_lines)
+
+
+# Solver: the sign-off header selects KLU, which ngspice's .noise does not run with
+
+@pytest.mark.parametrize("body", [
+    lambda: blocks.pump_noise_body(0.85),
+    lambda: blocks.ring_noise_body(11, 0.85, [[0.9] * 5]),
+    blocks.gate_noise_body,
+])
+def test_noise_decks_take_the_sparse_solver(body):
+    lines = body().splitlines()
+    noise = [index for index, line in enumerate(lines) if re.match(r"\s*noise ", line)]
+    assert noise, "no noise analysis in the deck"
+    assert lines.index(blocks.NOISE_SOLVER) < noise[0]
+    assert blocks.NOISE_SOLVER == ".option sparse"
