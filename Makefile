@@ -103,11 +103,23 @@ check: test signoff
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests tb
 
+# The other configurations run beside the longest one on two cores each, their logs printed after it.
+MAIN_CONFIG := signoff/thalm.toml
+BESIDE_JOBS ?= 2
 signoff: $(SETUP) gds
-	@for config in $(CONFIGS); do \
-	  echo "check: signoff run $$config"; \
-	  $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
-	done
+	@mkdir -p build/signoff; beside=""; status=0; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	  log=build/signoff/$$(basename $$config .toml).log; \
+	  echo "check: signoff run $$config beside $(MAIN_CONFIG), its log in $$log"; \
+	  $(SIGNOFF) run $$config -j $(BESIDE_JOBS) > $$log 2>&1 & beside="$$beside $$!:$$config"; \
+	done; \
+	echo "check: signoff run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run $(MAIN_CONFIG) -j $(JOBS) || status=1; \
+	for entry in $$beside; do \
+	  config=$${entry#*:}; wait $${entry%%:*} || status=1; \
+	  echo "check: signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # Logic bench around the model, reset test and the runner's tests
 # As for the loop, a missed case does not fail the target once the bench has printed its

@@ -739,30 +739,21 @@ def run_loop(setup, fit, time_step=TIME_STEP, logic_root=None, settle_time_step=
             transistor = pool.submit(transistor_run, setup, band, start_vctrl, time_step, trim=trim,
                                      lead=IN_TURN_LEAD, idle=IN_TURN_IDLE)
         locked = transistor.result()
-    return {
-        "errors_s": locked["errors_s"], "naturals_s": locked["naturals_s"], "counts": locked["counts"],
-        "window_errors_s": locked["window_errors_s"], "window_offset_s": locked["window_offset_s"],
-        "window_static_s": locked["window_static_s"], "window": locked["window"], "trim": trim,
-        "release_offset_v": settle["release_offset_v"], "step_s": STEP_DELAY,
-        "step_period": locked["step_period"], "locked": locked["locked"], "spur_dbc": locked["spur_dbc"],
-        "power_mw": locked["power_mw"], "step_jump_s": locked["step_jump_s"],
-        "step_correction_s": locked["step_correction_s"], "step_vctrl_v": locked["step_vctrl_v"],
-        "step_sign_ok": locked["step_sign_ok"],
+    result = transistor_result(locked, trim, band, start_vctrl)
+    result.update({
+        "release_offset_v": settle["release_offset_v"],
         "settle_errors_s": settle["errors_s"], "settle_counts": settle["counts"], "settle_periods": settle["periods"],
         "settle_residual_s": settle["residual_s"], "settle_predicted_first_s": settle["predicted_first_s"],
         "settle_static_s": settle["static_s"], "reconnect_v": settle["reconnect_v"], "cosim": settle["cosim"],
         "gain": settle["gain"], "settle_vctrl_v": settle["vctrl_v"],
         "settle_wall_s": settle["wall_s"], "settle_cpu_s": settle["cpu_s"],
-        "calibration_cpu_s": settle["calibration_cpu_s"],
-        "transistor_wall_s": locked["wall_s"], "transistor_cpu_s": locked["cpu_s"],
-        "start_band": settle["band"], "start_code": settle["code"], "start_vctrl_v": start_vctrl,
-        "vctrl_end_v": locked["vctrl_end_v"],
-    }
+        "calibration_cpu_s": settle["calibration_cpu_s"], "start_code": settle["code"],
+    })
+    return result
 
 
-def locked_run(setup, band, start_vctrl, time_step=TIME_STEP, trim=0):
-    """The transistor run alone, from the open-loop lock point, as the loop bench takes it."""
-    locked = transistor_run(setup, band, start_vctrl, time_step, trim=trim)
+def transistor_result(locked, trim, band, start_vctrl):
+    """The loop bench's figures of a transistor run, with the trim and the start it was given."""
     result = {key: locked[key] for key in (
         "errors_s", "naturals_s", "counts", "window_errors_s", "window_offset_s", "window_static_s", "window",
         "step_period", "locked", "spur_dbc", "power_mw", "step_jump_s", "step_correction_s", "step_vctrl_v",
@@ -770,6 +761,11 @@ def locked_run(setup, band, start_vctrl, time_step=TIME_STEP, trim=0):
     result.update(trim=trim, step_s=STEP_DELAY, start_band=band, start_vctrl_v=start_vctrl,
                   transistor_wall_s=locked["wall_s"], transistor_cpu_s=locked["cpu_s"])
     return result
+
+
+def locked_run(setup, band, start_vctrl, time_step=TIME_STEP, trim=0):
+    """The transistor run alone, from the open-loop lock point, as the loop bench takes it."""
+    return transistor_result(transistor_run(setup, band, start_vctrl, time_step, trim=trim), trim, band, start_vctrl)
 
 
 # Fit from quick transistor runs, for a loop run without the model

@@ -429,3 +429,47 @@ measured. No run met that.
 Every figure is the same before and after. The five runs took 20.9 CPU-minutes against 23.8,
 side by side on the shared machine. The runs were ``signoff sim signoff/thalm.toml paths`` on
 the schematic, with the reference detector that loads refg and fbg.
+
+Solver
+------
+
+Every sign-off deck takes ngspice's KLU solver (``options = "method=trap klu"`` in the sign-off
+configurations, and in the development header of ``model/spice.py``). Each deck below was run
+twice by hand at tt, one thread each, side by side, once as the clean-clone CI run of
+24 December 2026 wrote it (default sparse solver) and once with ``.option klu`` added. The
+runs are scratch copies under ``/work/runs/klu``, outside the tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - CPU time, sparse / KLU (s)
+     - Difference in figures
+   * - Loop's transistor run, cut to 120 ns (extracted ring)
+     - 436 / 337
+     - same 15010 time points; refg, fbg, clk and clk600 edges within 1e-7 ps
+   * - Wake deck with the logic co-simulated through d_cosim, cut to 160 ns
+     - 382 / 269
+     - same 20022 time points, every saved node's last value within 0.03 uV
+   * - paths
+     - 259 / 194
+     - within 0.01 fs on every measure
+   * - pfd_pump, sample 1
+     - 59.2 / 46.6
+     - none
+   * - frozen
+     - 256 / 231
+     - within 0.01 fs on every measure
+   * - ring
+     - 163 / 137
+     - every frequency within 0.002 %, band step 9.6788 % against 9.6777 %
+   * - divider, sample 1
+     - 20.4 / 19.4
+     - none
+
+ngspice does not run ``.noise`` with KLU: the model's ring noise deck with KLU in its header
+stopped with "Noise simulation is not (yet) supported with 'option KLU'". The model's three
+noise decks therefore take ``.option sparse`` after the header, and the ring noise deck then
+wrote the same spectra, byte for byte, as with the sparse solver alone. A test checks that each
+noise deck selects the sparse solver ahead of its noise analysis. The restart bench, which took
+KLU on its own before, now takes it from the header.
