@@ -18,9 +18,9 @@ import loop  # noqa: E402
 import wake  # noqa: E402
 from measure import edges, recover  # noqa: E402
 from measure.wake import longest_pulse, relock_cycles  # noqa: E402
-from model import equations, params  # noqa: E402
+from model import params  # noqa: E402
 from model import run as model_run  # noqa: E402
-from model.spice import CORNERS, RunFailed, plate_conditions, wrdata_control  # noqa: E402
+from model.spice import RunFailed, plate_conditions, wrdata_control  # noqa: E402
 
 PERIOD = loop.REFERENCE_PERIOD
 RATIO = loop.RATIO
@@ -434,10 +434,7 @@ def report_lockloss(result, timeline):
 def main():
     parser = argparse.ArgumentParser(description="Thalm recoveries on transistors")
     parser.add_argument("--case", required=True, choices=sorted(EXPECTED_PATHS), help="refstop or lockloss")
-    parser.add_argument("--corner", default=None, choices=sorted(CORNERS), help="run outside signoff at this corner")
-    parser.add_argument("--workdir", default="build/recover_dev", help="outside signoff: run folder, the corner below it")
-    parser.add_argument("--fit", default=None,
-                        help="a model run's folder (model.params, model.fit.json) in place of the fit, {corner} replaced")
+    wake.common_arguments(parser, "build/recover_dev")
     parser.add_argument("--trim", type=int, default=None, help="trim code in place of the logic's trim search on the fit")
     parser.add_argument("--stop", type=model_run.parse_seconds, default=STOP_S, help="refstop: time ref_in stays low")
     parser.add_argument("--lead", type=int, default=LEAD_PERIODS, help="refstop: periods in RUN before the stop")
@@ -447,29 +444,15 @@ def main():
     parser.add_argument("--margin", type=int, default=MARGIN_PERIODS,
                         help="lockloss: periods between the earliest lock and the first step")
     parser.add_argument("--follow", type=int, default=FOLLOW_PERIODS, help="lockloss: periods run after the first step")
-    parser.add_argument("--measure", default=None,
-                        help="measure this recover.txt of an earlier run with the same options, without simulating")
-    parser.add_argument("--time-step", type=float, default=loop.TIME_STEP, help="transient step in seconds")
     arguments = parser.parse_args()
     started, cpu_started = time.time(), loop.children_cpu() + time.process_time()
+    say(f"case {arguments.case}")
 
-    if arguments.corner is None:
-        setup = loop.Setup.from_signoff()
-    else:
-        setup = loop.Setup.development(ROOT / arguments.workdir / arguments.corner, arguments.corner)
-    say(f"{arguments.case} at corner {setup.corner}, {setup.vdd} V, {setup.temp} C, in {setup.workdir}")
-
-    # fit, trim and lock point, kept for a later run's --fit
-    fit, extra = wake.corner_fit(setup, arguments.fit)
-    if not arguments.fit:
-        model_run.save_fit(setup.workdir, fit, extra, [f"fitted at corner {setup.corner} by the recovery bench"])
-    band = int(extra["band"])
-    trim = model_run.trim_search(setup.workdir / "model.params") if arguments.trim is None else arguments.trim
-    lock_volts = float(equations.lock_point(fit, band, trim))
-    handed = {"v600_v": extra["v600_v"], "kvco_hz_per_v": extra["kvco_measured_hz_per_v"]}
-    code, tap = loop.preset_code(handed, setup.vdd, 0.0)
-    say(f"band {band}, trim {trim:+d}, code {code} ({tap:.4f} V), lock point {lock_volts:.5f} V, "
-        f"fit and trim search {loop.children_cpu() + time.process_time() - cpu_started:.0f} s of CPU")
+    # fit, trim and lock point; a fit made here is kept for a later run's --fit
+    start = wake.corner_start(arguments, arguments.trim)
+    setup, band, trim, code, lock_volts, handed = (start.setup, start.band, start.trim, start.code, start.lock_volts,
+                                                   start.handed)
+    say(f"fit and trim search {loop.children_cpu() + time.process_time() - cpu_started:.0f} s of CPU")
 
     # logic and its timing alone
     vvp = wake.compile_logic(setup.workdir)

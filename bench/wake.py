@@ -195,43 +195,60 @@ def corner_fit(setup, folder):
         fit, extra = model_run.load_fit(ROOT / folder)
         notes = [f"read from {folder}"]
         say(f"fit read from {folder}")
+        params.write(setup.workdir / "model.params", fit, notes)
     else:
         fit, extra, notes = model_run.characterise(setup, noise=False, restart="full")
-    params.write(setup.workdir / "model.params", fit, notes)
+        model_run.save_fit(setup.workdir, fit, extra, notes)
     return fit, extra
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Thalm wake from standby on transistors")
+def common_arguments(parser, workdir):
+    """The options that the wake and recovery benches share."""
     parser.add_argument("--corner", default=None, choices=sorted(CORNERS), help="run outside signoff at this corner")
-    parser.add_argument("--workdir", default="build/wake_dev", help="outside signoff: run folder, the corner below it")
+    parser.add_argument("--workdir", default=workdir, help="outside signoff: run folder, the corner below it")
     parser.add_argument("--fit", default=None,
                         help="a model run's folder (model.params, model.fit.json) in place of the fit, {corner} replaced")
-    parser.add_argument("--standby", type=model_run.parse_seconds, default=STANDBY_S, help="standby time, for example 3us")
-    parser.add_argument("--lead", type=int, default=LEAD_PERIODS, help="periods in RUN before the sleep write")
-    parser.add_argument("--after", type=int, default=AFTER_PERIODS, help="compared periods after the wake")
     parser.add_argument("--measure", default=None,
-                        help="measure this wake.txt of an earlier run with the same options, without simulating")
+                        help="measure the waveforms of an earlier run with the same options, without simulating")
     parser.add_argument("--time-step", type=float, default=loop.TIME_STEP, help="transient step in seconds")
-    arguments = parser.parse_args()
-    started, cpu_started = time.time(), loop.children_cpu() + time.process_time()
 
+
+def corner_start(arguments, trim=None):
+    """The run's Setup, the fit at the corner, and the logic's band, trim, preset code and vctrl.
+
+    The trim is the logic's search on the fit unless one is given; vctrl starts on the model's
+    lock point for that band and trim.
+    """
     if arguments.corner is None:
         setup = loop.Setup.from_signoff()
     else:
         setup = loop.Setup.development(ROOT / arguments.workdir / arguments.corner, arguments.corner)
     say(f"corner {setup.corner}, {setup.vdd} V, {setup.temp} C, in {setup.workdir}")
-
-    # fit, trim and lock point
     fit, extra = corner_fit(setup, arguments.fit)
     band = int(extra["band"])
-    trim = model_run.trim_search(setup.workdir / "model.params")
+    trim = model_run.trim_search(setup.workdir / "model.params") if trim is None else trim
     lock_volts = float(equations.lock_point(fit, band, trim))
     handed = {"v600_v": extra["v600_v"], "kvco_hz_per_v": extra["kvco_measured_hz_per_v"]}
     code, tap = loop.preset_code(handed, setup.vdd, 0.0)
-    fit_cpu = loop.children_cpu() + time.process_time() - cpu_started
     say(f"band {band}, trim {trim:+d}, code {code} ({tap:.4f} V), lock point {lock_volts:.5f} V, "
-        f"v600 {extra['v600_v']:.5f} V, fit and trim search {fit_cpu:.0f} s of CPU")
+        f"v600 {extra['v600_v']:.5f} V")
+    return SimpleNamespace(setup=setup, fit=fit, extra=extra, band=band, trim=trim, lock_volts=lock_volts, code=code,
+                           handed=handed)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Thalm wake from standby on transistors")
+    common_arguments(parser, "build/wake_dev")
+    parser.add_argument("--standby", type=model_run.parse_seconds, default=STANDBY_S, help="standby time, for example 3us")
+    parser.add_argument("--lead", type=int, default=LEAD_PERIODS, help="periods in RUN before the sleep write")
+    parser.add_argument("--after", type=int, default=AFTER_PERIODS, help="compared periods after the wake")
+    arguments = parser.parse_args()
+    started, cpu_started = time.time(), loop.children_cpu() + time.process_time()
+
+    # fit, trim and lock point
+    start = corner_start(arguments)
+    setup, fit, band, trim, code, lock_volts = start.setup, start.fit, start.band, start.trim, start.code, start.lock_volts
+    say(f"fit and trim search {loop.children_cpu() + time.process_time() - cpu_started:.0f} s of CPU")
 
     # logic and its timing alone
     vvp = compile_logic(setup.workdir)
