@@ -467,6 +467,14 @@ runs are scratch copies under ``/work/runs/klu``, outside the tree.
      - 20.4 / 19.4
      - none
 
+The whole loop and model benches at tt were then run with KLU (``signoff sim signoff/thalm.toml
+loop`` and ``model --corner tt -j 1``, side by side, with three wake runs and a recovery run on
+the same machine). Every figure that they print is the same, to the last digit, as in the
+clean-clone CI run; only the CPU times moved: the loop bench 1809 CPU-s against 2758
+(characterisation 410 against 615, open-loop restart 249 against 373, transistor run 1149
+against 1769), the model bench 1322 against 1786. The CI run's machine was more heavily loaded,
+so part of these cuts is load, not solver.
+
 ngspice does not run ``.noise`` with KLU: the model's ring noise deck with KLU in its header
 stopped with "Noise simulation is not (yet) supported with 'option KLU'". The model's three
 noise decks therefore take ``.option sparse`` after the header, and the ring noise deck then
