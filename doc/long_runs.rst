@@ -244,11 +244,14 @@ of an earlier run again without simulating.
 Wakes at tt, ss and ff
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The transistor runs were made with ``signoff sim`` of the wake bench with ``--standby 0.5us``,
-before the bench's plates and model changed, and then measured again with ``--measure`` by the
-bench as it stands, so the model's figures carry the restart bench's terms at each corner. The
-ring was stopped for 0.46 us. The wake deck starts the band plates at ground, as the other
-decks did before the plates were started at the supply.
+The transistor runs below are ``signoff sim bench/long.toml wake`` at tt, ss and ff with
+``--standby 0.5us`` (the bench's default), on 24 December 2026, with the wake deck's band
+plates started at the supply as every other deck of the top starts them. The model's figures
+were then taken again with ``--measure`` on those waveforms, by the bench as it stands, with
+the model that runs the first period's first half on the held vctrl (design failure note
+"Model's first wake error ahead of the transistors"), and each run's own fit (its
+``model.params``; the band, v600 and tuning from the clean-clone CI run's model bench at the
+corner, which are the same). The ring was stopped for 0.46 us.
 
 .. list-table::
    :header-rows: 1
@@ -264,27 +267,27 @@ decks did before the plates were started at the supply.
      - 0.288
      - 1 ns, met
    * - relock_cycles (model)
+     - 1 (1)
      - 1 (3)
-     - 1 (3)
-     - 3 (3)
+     - 3 (1)
      - 12, met
    * - First error after the wake (model)
-     - -151.5 ps (-199.8 ps)
-     - -154.0 ps (-167.6 ps)
-     - -128.8 ps (-192.2 ps)
+     - -151.5 ps (-171.9 ps)
+     - -154.0 ps (-164.0 ps)
+     - -128.9 ps (-154.9 ps)
      -
    * - first_error_gap_ps
-     - 48.3
-     - 13.6
-     - 63.3
-     - 25 ps, missed at tt and ff
+     - 20.3
+     - 10.0
+     - 26.0
+     - 25 ps, missed at ff
    * - droop_mv over 0.46 us
-     - -0.240
+     - -0.239
      - -0.280
      - -0.258
      -
    * - opening_mv, wake_kick_mv, reconnect_mv
-     - -7.565, +1.449, +5.570
+     - -7.565, +1.449, +5.571
      - -4.227, +1.376, +0.768
      - -8.994, +1.818, +6.254
      -
@@ -299,9 +302,9 @@ decks did before the plates were started at the supply.
      - 1
      -
    * - CPU of the transistor run
-     - 3369 s
-     - 3276 s
-     - 3528 s
+     - 4254 s
+     - 4144 s
+     - 4630 s
      -
 
 The hold switch's steps on transistors agree with the restart bench's within 0.4 mV at tt and
@@ -309,16 +312,15 @@ ss and 0.7 mV at ff, so vctrl comes back within a millivolt of where it was. Eve
 within three periods and keeps twelve ring cycles in every period, and no pulse longer than
 0.4 ns reaches the pump.
 
-The first error does not agree. The restart bench releases a ring that was stopped for 40 ns
-(or that starts from the operating point) with its band plates started at the supply, and
-its first period is 218, 186 and 210 ps short at tt, ss and ff. It was 217.7 ps short at tt
-again when the ring had first run for 60 ns and then stopped for 40 ns. After the wake run's
-0.46 us of standby, with plates that started at ground, the first error was 129 to 154 ps.
-The off plates have no DC level, so what the ring does in its first period after a wake
-depends on how long it was stopped and on where its plates drifted. The model therefore
-predicts a first error 14 to 63 ps more negative than the transistors', and its relock count
-(3) lies at or above theirs. This stays open as ``wake_first_error`` in ``signoff/pending``
-until the band plates have a defined level.
+The first runs, with the plates started at ground, gave the same transistor figures to 0.1 ps
+(-151.5, -154.0 and -128.8 ps), and the model as it was then put the first error 48.3, 13.6 and
+63.3 ps earlier. Starting the plates at the supply changed nothing, since the ring runs for
+500 ns before the sleep. The close of the hold switch, half a period into the first period,
+was most of the gap. The model still puts the first error 10 to 26 ps earlier than the
+transistors, and 1.0 ps over the row's 25 ps at ff, which stays open as ``wake_first_error``
+in ``signoff/pending``. The restart bench releases a ring stopped for 40 ns, the wake one
+stopped for 0.46 us; with off plates that have no DC level (design review AB5) the first period
+may depend on that time, which this bench has not measured.
 
 Recoveries with the logic co-simulated
 --------------------------------------

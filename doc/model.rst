@@ -123,8 +123,13 @@ The relock figure follows vctrl through the wake in the order that the logic mak
 starts from the trimmed lock point, adds ``hold_open_v`` as the hold switch opens (the pump's
 disable included), lowers vctrl by ``leak_a x standby / cloop_f``, adds ``restart_v`` while the
 ring restarts from its wait at the mux with the hold open, and adds ``reconnect_v`` as the hold
-switch closes. The close comes half a period after the starting edge, so the ring's bias starts
-from vctrl before it and meets the reconnection step through the ring's lag. The first natural
+switch closes. The close comes half a period after the starting edge, so the ring runs the first
+half of the first period on the held vctrl and meets the reconnection step in the second half
+through the ring's lag (``CLOSE_SHARE`` in ``model/equations.py``, ``close_share`` in the logic's
+bench, which takes it from the time of the close). Before this, the model let the step reach
+the ring at the starting edge, through its lag alone, and put the first wake error 14 to 63 ps
+earlier than the wake bench's transistors (design failure note "Model's first wake error ahead
+of the transistors"). The first natural
 edge also carries ``restart_error_s``, the error of a ring released from the wait at the mux less
 the error that it settles to at the same vctrl, which is negative because that first period is
 short. The logic's bench applies the same terms on its events: the opening step when the hold

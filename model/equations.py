@@ -68,12 +68,15 @@ class LockedRun:
     in_window: np.ndarray
 
 
-def locked_run(p, band, v0, periods, trim=0, reference_periods=None, first_extra_s=0.0, ring_start_v=None):
+def locked_run(p, band, v0, periods, trim=0, reference_periods=None, first_extra_s=0.0, ring_start_v=None,
+               close_share=0.0):
     """Errors at the detector over periods reference periods, injection on.
 
     reference_periods gives each period's length (a phase step lengthens one period).
     first_extra_s adds to the first natural error only. ring_start_v is the vctrl that the
     ring's starving bias has reached at the start, v0 unless a step has just moved vctrl.
+    close_share is the share of the first period that the ring runs on ring_start_v before
+    the step to v0 reaches vctrl; its bias then follows v0 with its lag.
     """
     if reference_periods is None:
         reference_periods = np.full(periods, p["tref_s"])
@@ -89,9 +92,10 @@ def locked_run(p, band, v0, periods, trim=0, reference_periods=None, first_extra
     carry = first_extra_s
     shift = 0.0
     for k in range(periods):
-        # follow vctrl through the ring's starving bias
-        missed, left = lag_shares(p, reference_periods[k])
-        mean = control[k] + (ring - control[k]) * missed
+        # follow vctrl through the ring's starving bias, after the close in the first period
+        held = close_share if k == 0 else 0.0
+        missed, left = lag_shares(p, (1 - held) * reference_periods[k])
+        mean = held * ring + (1 - held) * (control[k] + (ring - control[k]) * missed)
         ring = control[k] + (ring - control[k]) * left
 
         # take the natural error
@@ -158,13 +162,21 @@ class Relock:
     run: LockedRun
 
 
+# Share of the first period after a restart ahead of the close: the logic releases rst_n on a
+# falling edge of ref_in, the next falling edge starts the ring, and CLOSE follows on the rising
+# edge between them and the first compared pair (wake bench at tt: start 1130.0 ns, close
+# 1140.1 ns, first pair 1150.7 ns)
+CLOSE_SHARE = 0.5
+
+
 def relock(p, band, standby_s, trim=None, periods=60, first_extra_s=0.0):
     """Standby from lock, wake through the restart, and count cycles to 50 ps.
 
     vctrl moves in the order the logic makes them: the hold switch opens, the capacitor droops,
-    the ring restarts with the hold open, and the hold switch closes. The close comes after the
-    starting edge, so the ring's bias meets it with its lag. The first period carries the
-    restart's own error, plus first_extra_s.
+    the ring restarts with the hold open, and the hold switch closes. The close comes on the
+    rising edge of ref_in after the starting edge, half a period into the first period, so the
+    ring runs that half on the held vctrl and meets the close with its bias's lag. The first
+    period carries the restart's own error, plus first_extra_s.
     """
     if trim is None:
         trim = best_trim(p)
@@ -174,7 +186,7 @@ def relock(p, band, standby_s, trim=None, periods=60, first_extra_s=0.0):
     restarted = held + p["restart_v"]
     woken = restarted + p["reconnect_v"]
     run = locked_run(p, band, woken, periods, trim, first_extra_s=p["restart_error_s"] + first_extra_s,
-                     ring_start_v=restarted)
+                     ring_start_v=restarted, close_share=CLOSE_SHARE)
     cycles = cycles_to_stay(run.errors)
     if cycles is None or np.any(run.escaped):
         cycles = periods

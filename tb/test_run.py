@@ -105,7 +105,8 @@ def test_wake_follows_the_injection_term(bench, tmp_path):
 
 # Restart terms: the bench's wake and the Python relock agree on the hold switch's three steps, the
 # droop and the restart's own error. Without the terms the first error moves by more than 100 ps,
-# and with the reconnection step reaching the ring at once by about 14 ps.
+# and with the reconnection step reaching the ring at the starting edge by about 39 ps (-97.9
+# against -136.9 ps), since the hold switch closes half a period into the first period.
 def test_wake_agrees_with_the_python_relock(bench, tmp_path):
     build, vvp = bench
     source = MEASURE / "wake_restart.params"

@@ -203,12 +203,23 @@ module thalm_model (
     trim_code = t[4] ? int'(t) - 32 : int'(t);
   endfunction
 
-  // Share of a vctrl step that the ring's mean frequency misses over the next period
-  function automatic real lag_missed();
+  // Share of a vctrl step that the ring's mean frequency misses over a span, and the share still
+  // missing at its end
+  function automatic real lag_missed(input real span);
     if (ring_lag_s > 0.0)
-      lag_missed = ring_lag_s / tref_s * (1.0 - $exp(-tref_s / ring_lag_s));
+      lag_missed = ring_lag_s / span * (1.0 - $exp(-span / ring_lag_s));
     else
       lag_missed = 0.0;
+  endfunction
+
+  function automatic real lag_left(input real span);
+    lag_left = (ring_lag_s > 0.0) ? $exp(-span / ring_lag_s) : 0.0;
+  endfunction
+
+  // Share of the reconnection step that reaches the first pair's mean vctrl, for a close that
+  // comes share of the way into the first period
+  function automatic real reconnect_passed(input real share);
+    reconnect_passed = (1.0 - share) * (1.0 - lag_missed((1.0 - share) * tref_s));
   endfunction
 
   // Move of the next natural edge from the delay of the injected edge
@@ -233,6 +244,8 @@ module thalm_model (
   // Loop state
   real v = 0.0;
   real ring_v = 0.0;
+  real close_share = 0.0;
+  bit first_pair = 0;
   real carry = 0.0;
   real shift = 0.0;
   real drained = 0.0;
@@ -272,13 +285,18 @@ module thalm_model (
   wire hold_closed = hold_n && !ref_lost;
 
   // Natural error of the pair that the next reference edge closes
-  // The ring's starving bias follows vctrl with ring_lag_s. With follow set, the ring's state
-  // moves on to the end of the period.
+  // The ring's starving bias follows vctrl with ring_lag_s. In the first period after a start
+  // the ring runs close_share of the period on the held vctrl before the hold switch closes.
+  // With follow set, the ring's state moves on to the end of the period.
   function automatic real natural_error(input bit follow);
-    real f;
-    f = ring_hz(band, v + (ring_v - v) * lag_missed());
-    if (follow)
-      ring_v = v + (ring_v - v) * ((ring_lag_s > 0.0) ? $exp(-tref_s / ring_lag_s) : 0.0);
+    real f, span;
+    span = (1.0 - close_share) * tref_s;
+    f = ring_hz(band, close_share * ring_v + (1.0 - close_share) * (v + (ring_v - v) * lag_missed(span)));
+    if (follow) begin
+      ring_v = v + (ring_v - v) * lag_left(span);
+      close_share = 0.0;
+      first_pair = 0;
+    end
     natural_error = ratio / f - tref_s + carry + shift;
   endfunction
 
@@ -325,6 +343,8 @@ module thalm_model (
     if (hold_closed && !hold_seen && !preset_en) begin
       v = v + reconnect_v;
       hold_closed_at = $realtime;
+      if (injecting && first_pair)
+        close_share = clamp(($realtime - last_injection) / (tref_s * 1e9), 0.0, 1.0);
     end
     if (!hold_closed && hold_seen && !preset_en) begin
       v = v + hold_open_v;
@@ -438,6 +458,8 @@ module thalm_model (
       injecting = 1;
       armed = 0;
       ring_v = v;
+      close_share = 0.0;
+      first_pair = 1;
       carry = restart_error_s;
       shift = 0.0;
       drained = 0.0;

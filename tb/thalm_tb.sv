@@ -13,6 +13,8 @@ module thalm_tb;
   localparam int  SETTLED_CYCLES = 32;
   localparam real RECOVER_LIMIT_US = 60.0;
   localparam real SIM_LIMIT_US = 2000.0;
+  // The logic closes the hold switch on the rising edge of ref_in half a period after the starting edge
+  localparam real CLOSE_SHARE = 0.5;
 
   localparam logic [3:0] CTRL = 4'd0, STATUS = 4'd1, BAND = 4'd2, PRESET = 4'd3, TRIM = 4'd4;
   localparam logic [3:0] COUNT = 4'd5;
@@ -402,7 +404,7 @@ module thalm_tb;
     wait_restart(0, FAIL_LIMIT_US, seen);
     check(seen, "closing restart reached");
     model.v = start_for_error(band, model.bench_start_error_s) + model.restart_v;
-    first_v = model.v + model.reconnect_v * (1.0 - model.lag_missed());
+    first_v = model.v + model.reconnect_v * model.reconnect_passed(CLOSE_SHARE);
     $display("start_error_ps = %0.2f", (model.ratio / model.ring_hz(band, first_v) - model.tref_s +
                                         model.restart_error_s) * 1e12);
     wait_locked(RECOVER_LIMIT_US, seen);
@@ -494,11 +496,11 @@ module thalm_tb;
 
   // vctrl ahead of a restart whose first pair has the given error
   // The starting edge adds the restart step and the restart's own error. The hold switch adds
-  // the reconnection step half a period later, and the ring's bias passes all of it but the
-  // lag's share to the first pair.
+  // the reconnection step half a period later, and the ring's bias passes the share of it that
+  // the second half of the period and the lag leave to the first pair.
   function automatic real start_for_error(input int b, input real error);
     start_for_error = control_for(b, model.ratio / (model.tref_s + error - model.restart_error_s)) -
-                      model.restart_v - model.reconnect_v * (1.0 - model.lag_missed());
+                      model.restart_v - model.reconnect_v * model.reconnect_passed(CLOSE_SHARE);
   endfunction
 
   // Set vctrl while the loop is open, so the next restart starts from it

@@ -190,8 +190,10 @@ def test_first_extra_adds_to_the_restart_error():
 @pytest.mark.parametrize("name", RESTART_STEPS)
 @pytest.mark.parametrize("step", [5.6e-3, -7.6e-3])
 def test_each_step_moves_the_first_error_by_the_tuning(name, step):
+    # the close comes half a period into the first period, so half its step reaches the first pair
     p = dict(params.TYPICAL, ring_lag_s=0.0)
-    move, expected = first_move(p, 5, **{name: step}), step_move(p, 5, step)
+    share = 1.0 - equations.CLOSE_SHARE if name == "reconnect_v" else 1.0
+    move, expected = first_move(p, 5, **{name: step}), share * step_move(p, 5, step)
     print(f"{name} {step * 1e3:+.1f} mV: first error moves {move * 1e12:.2f} ps, expected {expected * 1e12:.2f} ps")
     assert move == pytest.approx(expected, rel=0.02)
     assert (move < 0) == (step > 0)
@@ -200,12 +202,28 @@ def test_each_step_moves_the_first_error_by_the_tuning(name, step):
 @pytest.mark.parametrize("name, reaching", [("hold_open_v", "whole"), ("restart_v", "whole"),
                                             ("reconnect_v", "lagged")])
 def test_only_the_close_reaches_the_ring_through_its_lag(name, reaching):
+    # the close reaches the ring over the first period's second half, through the lag
     p = dict(params.TYPICAL, ring_lag_s=5e-9)
-    missed, _ = equations.lag_shares(p, p["tref_s"])
-    share = 1.0 if reaching == "whole" else 1.0 - missed
+    after = (1.0 - equations.CLOSE_SHARE) * p["tref_s"]
+    missed, _ = equations.lag_shares(p, after)
+    share = 1.0 if reaching == "whole" else (1.0 - equations.CLOSE_SHARE) * (1.0 - missed)
     move = first_move(p, 5, **{name: 5.6e-3})
     print(f"{name}: first error moves {move * 1e12:.2f} ps, {share:.3f} of the step")
     assert move == pytest.approx(share * step_move(p, 5, 5.6e-3), rel=0.02)
+
+
+@pytest.mark.parametrize("share", [0.25, 0.75])
+def test_close_share_weights_the_first_period(share):
+    # with no lag, the first period runs share of its length on ring_start_v and the rest on v0
+    p = dict(params.TYPICAL, ring_lag_s=0.0, injection_slope=0.0)
+    v0 = equations.lock_point(p, 5, 0)
+    start = v0 - 6e-3
+    run = equations.locked_run(p, 5, v0, 2, close_share=share, ring_start_v=start)
+    expected = p["ratio"] / equations.ring_frequency(p, 5, share * start + (1 - share) * v0) - p["tref_s"]
+    assert run.natural[0] == pytest.approx(expected, abs=1e-16)
+    # the second period runs wholly on the vctrl that the first pair left
+    second = p["ratio"] / equations.ring_frequency(p, 5, run.control[1]) - p["tref_s"]
+    assert run.natural[1] == pytest.approx(second, abs=1e-16)
 
 
 def test_droop_stays_the_leakage_alone():
