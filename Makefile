@@ -55,14 +55,17 @@ long: $(SETUP) gds
 	done; \
 	if [ -n "$$failed" ]; then echo "make long: no figures from$$failed" >&2; exit 1; fi
 
-# The logic's recoveries on transistors at tt, recorded in doc/long_runs.rst
-RECOVER_BENCHES := refstop_cosim lockloss_cosim
+# The logic's recoveries on transistors, at tt unless RECOVER_CORNERS says, recorded in doc/long_runs.rst
+RECOVER_BENCHES ?= refstop_cosim lockloss_cosim
+RECOVER_CORNERS ?= tt
 recover: $(SETUP) gds
 	@mkdir -p build/long; failed=""; \
 	for bench in $(RECOVER_BENCHES); do \
-	  echo "recover: $$bench at tt"; \
-	  $(SIGNOFF) sim bench/long.toml $$bench --corner tt -j 1 --out build/long/$$bench/tt | tee build/long/$$bench.tt.log; \
-	  grep -q "^$$bench tt" build/long/$$bench.tt.log || failed="$$failed $$bench"; \
+	  for corner in $(RECOVER_CORNERS); do \
+	    echo "recover: $$bench at $$corner"; \
+	    $(SIGNOFF) sim bench/long.toml $$bench --corner $$corner -j 1 --out build/long/$$bench/$$corner | tee build/long/$$bench.$$corner.log; \
+	    grep -q "^$$bench $$corner" build/long/$$bench.$$corner.log || failed="$$failed $$bench/$$corner"; \
+	  done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "make recover: no figures from$$failed" >&2; exit 1; fi
 

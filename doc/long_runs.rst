@@ -364,3 +364,44 @@ vctrl moves only by the hold switch's opening step. The 2 us stop at tt had not 
 these results were written down and is not recorded. A loss of lock restarts the loop with its
 codes kept, as the logic is built to; recalibration needs two failed wakes in a row, which
 these runs do not show.
+
+Loss of lock at ss and ff
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make recover RECOVER_BENCHES=lockloss_cosim RECOVER_CORNERS="ss ff"`` (as ``signoff sim
+bench/long.toml lockloss_cosim`` at each corner, 24 December 2026, with the bench's own fit
+and trim search at the corner and the KLU solver) ran the two late steps at ss and ff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss
+     - ff
+   * - What the logic did
+     - RUN, RELEASE, DISABLE, PARK, RELEASE, RUN, codes kept (band 14, trim +3)
+     - the same (band 4, trim -4)
+   * - Detection
+     - locked fell 70.8 ns after the first moved edge, after 4 compared pairs
+     - the same
+   * - Errors from the first moved edge (ps)
+     - -401.8, -347.8, 142.9, 141.7, 111.2
+     - -400.5, -308.3, 219.3, 181.7, 121.0
+   * - vctrl
+     - -20.2 mV at most, -8.7 mV as the hold opened, +1.0 mV as it closed
+     - -20.1 mV at most, -5.2 mV as the hold opened, +6.3 mV as it closed
+   * - Longest pump pulse
+     - 0.651 ns
+     - 0.565 ns
+   * - Relock after the restart
+     - 4 cycles (errors -85.3, 88.5, 88.9, 65.0, 45.0, 30.4 ps), locked at the end
+     - 3 cycles (errors -58.4, 98.1, 81.0, 44.3, 22.3 ps), locked at the end
+   * - Outputs
+     - twelve ring cycles in every period after the restart
+     - the same
+   * - CPU of the transistor run
+     - 2564 s
+     - 2929 s
+
+Both corners take the logic's path for a loss of lock and relock within the specification's 12
+cycles. The reference stop has not run at ss or ff.

@@ -44,7 +44,7 @@ Each figure names the run that made it and whether it comes from the extracted l
 | Relock after 100 us of standby | at most 12 cycles | 3 cycles (tt, ss, ff) | model fitted at each corner to the benches on the extracted ring, with the first-period error and hold steps of its own restart runs (CI) |
 | Restart from the wait at the mux (own rows) | first period within 300 ps of the settled one | 217.9 ps (tt); 186.3 (ss), 209.5 (ff), 156.8 slow and cold, 167.8 fast and hot | extracted ring, loop open: the loop bench's restart at tt, ss and ff, the restart bench at the crossings (CI) |
 | Loop capacitor droop over 100 us of standby (own rows) | within 6 mV (0.3 nA on 5 pF) | 2.48 mV fast and hot at 1.71 V; 1.93 mV (ss) | model's equation on the leakage of the hold bench over 0.5 to 1.2 V, loop capacitor alone, schematic (CI) |
-| Wake on transistors, pump pulse and relock (own rows) | at most 1 ns, at most 12 cycles | 0.393 ns (ss) and 3 cycles (ff) after 0.46 us of standby; the model's first error 48.3 and 63.3 ps from the transistors' at tt and ff, missed against 25 ps | extracted ring, wake bench of `bench/long.toml`, outside CI (`doc/long_runs.rst`) |
+| Wake on transistors, pump pulse and relock (own rows) | at most 1 ns, at most 12 cycles | 0.393 ns (ss) and 3 cycles (ff) after 0.46 us of standby; the model's first error 20.3, 10.0 and 26.0 ps from the transistors' at tt, ss and ff, missed at ff against 25 ps | extracted ring, wake bench of `bench/long.toml`, outside CI (`doc/long_runs.rst`) |
 | Cold start with band search | at most 20 us | 15.43 us (tt) | model, through the logic's own bench (CI) |
 | Integrated jitter, 10 kHz to 25 MHz | at most 10 ps | 1.45 ps (tt), an estimate | model fitted to the extracted ring (CI) |
 | Logic bench failures, reset test | 0, 0 | 0, 0 | RTL against the model in Icarus (CI) |
@@ -116,7 +116,7 @@ Both commands install the Python packages that the scripts import on first use. 
 | `make relock STANDBY=100us CORNER=tt` | replays the wake on the fit of `make model` after any standby time |
 | `make logic` | the logic's testbench around the model, the reset test and the d_cosim check |
 | `make long` | runs too long for sign-off (the reference stop, the enables' kick on vctrl, the wake and the settling run from the preset with the logic co-simulated) at tt, ss and ff, recorded in `doc/long_runs.rst` |
-| `make recover` | the logic's recoveries on transistors with the logic co-simulated at tt (a reference stopped for 2 us, a phase jump that loses lock), recorded in `doc/long_runs.rst` |
+| `make recover` | the logic's recoveries on transistors with the logic co-simulated at tt, or at `RECOVER_CORNERS` (a reference stopped for 2 us, a phase jump that loses lock), recorded in `doc/long_runs.rst` |
 | `make plots` | the tuning, lock and layout pictures from `make benches`, `make loop` and the settling run of `make long` at tt |
 | `make crossings` | the ring, divider, capture, paths and arbiter benches with passives against transistors, recorded in `doc/crossings.rst` |
 | `make dev-loop TRANSISTOR=ring,divider` | the loop with the named blocks on transistors and the rest behavioural |
