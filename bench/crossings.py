@@ -29,7 +29,7 @@ def header(process, res, cap, vdd, temp):
               f".include {COMBINED}/corners/{process}/specialized_cells.spice",
               f".include {COMBINED}/rescap/res_{res}__cap_{cap}.spice",
               f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice",
-              ".option seed=1 method=trap klu", f".temp {temp}", f".param vdd={vdd}"]
+              ".option seed=1 method=trap", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 

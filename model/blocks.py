@@ -17,7 +17,7 @@ VMID = 0.85
 WINDOW = (0.5, 1.2)
 SETTLE_S = 30e-9
 TIMESTEP_SCALE = [1.0]
-# The sign-off header selects KLU, which .noise does not run with, so noise decks take the sparse solver
+# Every deck of a Setup selects KLU, which .noise does not run with, so noise decks take the sparse solver again
 NOISE_SOLVER = ".option sparse"
 
 # The band search meets the slowest band, under 180 MHz at ss, 1.71 V, -40 C, while the sweep

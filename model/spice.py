@@ -98,7 +98,7 @@ class Setup:
             "models_fet", "models_bjt", "models_diodes", "models_resistors", "models_capacitors")]
         header += [f".include {combined}/corners/{process}.spice", f".include {combined}/corners/{process}/specialized_cells.spice",
                    f".include {combined}/rescap/{rescap}.spice", f".include {combined}/rescap/{rescap}__lin.spice",
-                   ".option method=trap klu", f".temp {temp}", f".param vdd={vdd}"]
+                   ".option method=trap", f".temp {temp}", f".param vdd={vdd}"]
         netlist = [f'.include "{cells_path}"'] + [f'.include "{ROOT / "circuit" / (block + ".spice")}"' for block in blocks]
         return cls(workdir, corner, vdd, temp, header, netlist)
 
@@ -116,7 +116,7 @@ class Setup:
     def deck(self, name, title, body, top=True):
         path = self.workdir / f"{name}.sp"
         parameters = [f".param {key}={value:.9g}" for key, value in sorted(self.parameters.items())]
-        lines = [title, *self.header_lines, *parameters, *self.netlist_lines]
+        lines = [title, *self.header_lines, SOLVER, *parameters, *self.netlist_lines]
         if top:
             lines.append(f'.include "{TOP}"')
         lines += [body, ".end"]
@@ -162,6 +162,11 @@ def kit_subcircuits(path, names):
 # Band plates of the ring and of refbuf's copies of a ring stage
 RING_PLATES = [f"n{stage}b{bit}" for stage in range(5) for bit in range(4)]
 REFBUF_PLATES = [f"r{stage}b{bit}" for stage in range(1, 4) for bit in range(4)]
+
+
+# KLU gave the loop's, model's and restart benches' figures to the last printed digit at tt and ss
+# in less CPU time (doc/loop_time_step.rst, "Solver"); noise decks select the sparse solver again
+SOLVER = ".option klu"
 
 
 def plate_conditions(ring="xring", refbuf="xrefbuf", volts="{vdd}"):

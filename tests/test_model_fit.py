@@ -443,3 +443,11 @@ def test_noise_decks_take_the_sparse_solver(body):
     assert noise, "no noise analysis in the deck"
     assert lines.index(blocks.NOISE_SOLVER) < noise[0]
     assert blocks.NOISE_SOLVER == ".option sparse"
+
+
+def test_setup_decks_select_klu_ahead_of_a_noise_decks_sparse_solver(tmp_path):
+    from model.spice import SOLVER, Setup
+    setup = Setup(tmp_path, "tt", 1.8, 25.0, [".option method=trap"], [])
+    lines = setup.deck("noise", "* noise", blocks.gate_noise_body(), top=False).read_text().splitlines()
+    assert SOLVER == ".option klu"
+    assert lines.index(SOLVER) < lines.index(blocks.NOISE_SOLVER)
