@@ -433,8 +433,13 @@ the schematic, with the reference detector that loads refg and fbg.
 Solver
 ------
 
-Every sign-off deck takes ngspice's KLU solver (``options = "method=trap klu"`` in the sign-off
-configurations, and in the development header of ``model/spice.py``). Each deck below was run
+Every deck that the Python benches write (loop, model, restart, wake, recovery and settling
+runs) takes ngspice's KLU solver: ``model/spice.py`` puts ``.option klu`` after the header. The
+deck benches (ring, divider, capture, pfd_pump, paths, frozen and the others) keep the default
+sparse solver: with KLU in every deck, the clean-clone run of 24 December 2026 read pfd_pump's
+sample 2 at ss with its pump at another operating point (design failure note "Pump current of
+one mismatch sample follows the solver"), and the mismatch benches are judged on the solver
+they were judged on before. Each deck below was run
 twice by hand at tt, one thread each, side by side, once as the clean-clone CI run of
 24 December 2026 wrote it (default sparse solver) and once with ``.option klu`` added. The
 runs are scratch copies under ``/work/runs/klu``, outside the tree.
@@ -480,4 +485,9 @@ stopped with "Noise simulation is not (yet) supported with 'option KLU'". The mo
 noise decks therefore take ``.option sparse`` after the header, and the ring noise deck then
 wrote the same spectra, byte for byte, as with the sparse solver alone. A test checks that each
 noise deck selects the sparse solver ahead of its noise analysis. The restart bench, which took
-KLU on its own before, now takes it from the header.
+KLU on its own before, now takes it with the other Python benches.
+
+The clean-clone run with KLU in every deck (``/work/ci5``, shared with one recovery run) took
+3278 s and 377.9 CPU-minutes for make check and failed row ``static_phase_error`` on pfd_pump's
+ss sample 2 alone (335.5 ps); its loop, model and restart figures were those of the run before
+at tt and ss, and within 0.5 % at ff.
