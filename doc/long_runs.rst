@@ -360,10 +360,41 @@ With ref_in stuck, ref is stuck and injection is still on, so the ring waits at 
 natural edge reaches the detector. The missed-reference latch then never fires, refdet's timer
 catches the loss after 50 ns, and both outputs stop until ref_lost takes injection off. The
 bounded DN pulse that ``bench/refstop.sp`` shows with a free stand-in for n4 does not occur, so
-vctrl moves only by the hold switch's opening step. The 2 us stop at tt had not finished when
-these results were written down and is not recorded. A loss of lock restarts the loop with its
+vctrl moves only by the hold switch's opening step. The 2 us stop at tt is recorded below. A loss of lock restarts the loop with its
 codes kept, as the logic is built to; recalibration needs two failed wakes in a row, which
 these runs do not show.
+
+Reference stopped for 2 us at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim bench/long.toml refstop_cosim --corner tt`` (the bench's defaults: ref_in low
+for 100 periods from 3 periods into RUN, 10 compared periods after the close), on 24 December
+2026, with the bench's own fit and trim search (band 11, trim -1) and the sparse solver (it
+started before the Python benches took KLU). The transistor run took 10035 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Reference stopped for 2 us
+   * - What the logic did
+     - RUN, lost reference for 102 periods, bias wait, PARK, RELEASE, RUN
+   * - Detection
+     - ref_lost 50.3 ns after the last reference edge, by refdet's timer; cleared 11.7 ns after the return
+   * - vctrl
+     - -8.3 mV at most (50.6 ns after the last edge), -7.3 mV at the return, +7.0 mV more by 5 ns after the close
+   * - Outputs over the stop
+     - clk600 stopped 33.3 ns and clk200 36.6 ns while the timer ran, then ran free: 1160 clk600 cycles in 1.939 us against 1163.8 at the 600.16 MHz of the held vctrl (0.32 % fewer), 387 clk200 cycles
+   * - Relock after the restart
+     - the loop closed 200.1 ns after the return; first error -159.3 ps, then 14.4, 42.7, 28.3 and 14.7 ps: 1 cycle, twelve ring cycles in every period, locked at the end
+   * - Longest pump pulse at the restart
+     - 0.351 ns
+
+The 2 us stop follows the 100 ns run: the ring waits at the mux until refdet's timer takes
+injection off, both outputs stop for about 35 ns, and the held vctrl keeps the free ring
+within 0.32 % of its locked frequency for the rest of the stop. The restart relocks in one
+cycle. The reference stop has not run at ss or ff: at this step it costs about 2.8 CPU-hours a
+corner.
 
 Loss of lock at ss and ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~

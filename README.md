@@ -146,7 +146,7 @@ Every item below stands in `signoff/pending` with its figure and reason.
 - The path skew reads 9.72 ps slow and cold on the extracted ring, against the project's own 8 ps. The excess is in the mux, where the reference path is charged only after sel rises, and three attempts in refbuf and the gates could not lift it without pushing fast and hot over 8 ps.
 - A lost reference moves vctrl 31 to 33 mV against the project's own 5 mV, and one bounded pulse is the floor.
 - The transistor wake has run at tt, ss and ff after 0.46 us with the ring stopped (longest pump pulse 0.393 ns, relock within 3 cycles), and the model's first wake error lies 20.3, 10.0 and 26.0 ps from the transistors', 1.0 ps over the project's 25 ps at ff after three attempts. The restart bench stops the ring for 40 ns, the wake for 0.46 us, and the off band plates have no DC level.
-- The logic's recoveries have run on transistors with the logic co-simulated: the loss of lock at tt, ss and ff (relock in 3, 4 and 3 cycles) and a 100 ns reference stop at tt, in which clk600 stops for 33 ns while refdet's timer runs. The reference stop has not run at ss or ff, and recalibration after two failed wakes has not run on transistors.
+- The logic's recoveries have run on transistors with the logic co-simulated: the loss of lock at tt, ss and ff (relock in 3, 4 and 3 cycles) and a reference stopped for 100 ns and for 2 us at tt (relock in 1 cycle), in which clk600 stops for 33 ns while refdet's timer runs and then runs free within 0.32 % of its locked frequency. The reference stop has not run at ss or ff, and recalibration after two failed wakes has not run on transistors.
 - make check takes 412 CPU-minutes on the extracted ring, more than the 150 that a 2-core machine allows, most of it in the loop.
 
 Limits of the benches, under which no row fails:
