@@ -565,7 +565,7 @@ With every row of the specification met, the loop was read block by block again.
      - The model's wake started from a free ring's start-up drift and the closing step alone (-18.6 ps at tt after 0.5 us of standby), while the transistor wake gave -151.6 ps: a ring released from the wait at the mux runs fast, and the hold switch steps vctrl three times.
      - serious
      - A restart bench (``bench/restart.py``) releases the ring from the wait at the mux with the loop open and steps the hold switch in the product's order. Both models' relock carry its first-period error and the three steps.
-     - Rows ``restart_count`` and ``restart_error`` (the loop bench's open-loop restart at tt, ss and ff, the restart bench at the crossings): 217.9, 186.3 and 209.5 ps at tt, ss and ff, 156.8 ps slow and cold and 167.8 ps fast and hot, met (CI). Row ``relock``: 3 cycles at every corner (model, CI). The wake bench ran at tt, ss and ff (``doc/long_runs.rst``); the model's first error lies 13.6 ps from the transistors' at ss and 48.3 and 63.3 ps at tt and ff, missed (``wake_first_error`` in ``signoff/pending``).
+     - Rows ``restart_count`` and ``restart_error`` (the loop bench's open-loop restart at tt, ss and ff, the restart bench at the crossings): 217.9, 186.3 and 209.5 ps at tt, ss and ff, 156.8 ps slow and cold and 167.8 ps fast and hot, met (CI). Row ``relock``: 2, 3 and 2 cycles at tt, ss and ff (model, CI). The wake bench ran at tt, ss and ff (``doc/long_runs.rst``). The model first lay 48.3, 13.6 and 63.3 ps from the transistors' first wake error; starting the wake deck's plates at the supply changed nothing, and running the first period half on the held vctrl, as the logic closes the hold switch half a period after the starting edge, brought it to 20.3, 10.0 and 26.0 ps: missed at ff by 1.0 ps after three attempts (``wake_first_error`` in ``signoff/pending``, design failure note "Model's first wake error ahead of the transistors"). The logic's recoveries ran on transistors: a 2 us reference stop at tt (relock in 1 cycle) and the loss of lock at tt, ss and ff (3, 4 and 3 cycles).
    * - AB5
      - An off band capacitor's plate has no DC path. From the operating point, and after a long standby, the stages that start high clamp their off plates below ground and the ring runs 0.26 % slow for microseconds; the benches start the plates at the supply.
      - moderate
@@ -575,7 +575,7 @@ With every row of the specification met, the loop was read block by block again.
      - CI took 117 of its 120 minutes on a shared machine (make check 6870 s, 524.6 CPU-minutes; the landing's own run 5395 s, 412 CPU-minutes). Two faults reran the model bench at every corner, and the loop's transistor run spent eleven of its periods converging.
      - serious
      - The hold fault targets a short hold bench, and the model's restart runs go beside its characterisation. The loop's transistor run starts with refdet's timer empty, which removed the hold switch's closing step at the first reference edge (design failure note "Transistor run started far from its own lock point"), from one open-loop restart, with the detector off for two periods and five lead periods, and it starts once the ring and the pump are measured. The co-simulated settling run moved to ``make long`` (bench ``settle``), the restart bench dropped its hold run (the model bench makes it) and runs only at the crossings, and the capture bench stops its sweep once its figures are decided.
-     - Clean-clone runs on this machine: before these changes make check took 4858 s and 565.5 CPU-minutes (shared with a recovery run); with them, less the early start, 4932 s and 505.3 CPU-minutes (shared with a 2 us recovery run and, for about 40 minutes, a loop run); with the early start 4220 s and 456.8 CPU-minutes (shared with the recovery run), the loop 2978 to 3200 s a corner and last to finish, started 9 minutes in. The 60 minutes are not shown (``ci_cpu`` in ``signoff/pending``). All faults were caught in both.
+     - Clean-clone runs on this machine: before these changes make check took 4858 s and 565.5 CPU-minutes (shared with a recovery run); with them, less the early start, 4932 s and 505.3 CPU-minutes (shared with a 2 us recovery run and, for about 40 minutes, a loop run); with the early start 4220 s and 456.8 CPU-minutes (shared with the recovery run), the loop 2978 to 3200 s a corner and last to finish, started 9 minutes in. Then the Python benches' decks took ngspice's KLU solver (same figures at tt and ss, within 0.5 % at ff) and the ring's sign-off ran beside the top's: make check 2922 s and 361.7 CPU-minutes, nothing beside it (loop 94.5, model 62.9 CPU-minutes), within the 60 minutes. KLU in the deck benches too moved pfd_pump's ss sample 2 to another pump operating point (``pump_operating_point`` in ``signoff/pending``), so they keep the sparse solver. The 150 CPU-minutes of a 2-core machine are not met (``ci_cpu``). All faults were caught in every run.
 
 The loop bench no longer makes the co-simulated settling run. Rows above whose run is the loop
 bench's settling run (R12, T1, U3, X7, X8, Y1 and Y3) are now covered by the ``settle``

@@ -33,9 +33,9 @@ The source column says what was simulated. In "extracted ring" the ring is its e
 | Loop locks on transistors | at least 1 | 1 | 1 | 1 | met | extracted ring |
 | Reference spur, locked run | at most -35 dBc | -42.52 | -35.49 | -47.42 | met | extracted ring |
 | Power, locked, outputs loaded | at most 8 mW | 4.314 | n/a | n/a | met | extracted ring |
-| Model against transistors, phase step | at most 20 % | 8.26 | 13.77 | 8.89 | met | model |
-| Relock after 100 us standby, to 50 ps | at most 12 cycles | 3 | 3 | 3 | met | model |
-| Relock after 100 us standby, stretch | at most 6 cycles | 3 | 3 | 3 | met (stretch) | model |
+| Model against transistors, phase step | at most 20 % | 8.26 | 13.77 | 8.85 | met | model |
+| Relock after 100 us standby, to 50 ps | at most 12 cycles | 2 | 3 | 2 | met | model |
+| Relock after 100 us standby, stretch | at most 6 cycles | 2 | 3 | 2 | met (stretch) | model |
 | Cold start with band search, to lock | at most 20 us | 15.43 | 15.43 | 15.43 | met | model |
 | Integrated jitter 10 kHz to 25 MHz, estimate | at most 10 ps | 1.452 | 1.348 | 1.413 | met | model, estimate |
 | Integrated jitter, stretch | at most 8 ps | 1.452 | 1.348 | 1.413 | met (stretch) | model, estimate |
@@ -66,9 +66,9 @@ These rows are the design's own and cover the cases that the specification's row
 | No runt on refgate when cmp_en rises from 1.9 ns before to 1.5 ns after ref falls | at most 100 mV | 0.4724 | 0.4894 | 0.4518 | met | schematic |
 | The first reference edge after cmp_en passes, and cmp_on falls with cmp_en | at least 1 | 1 | 1 | 1 | met | schematic |
 | Preset settles 5 pF to half a tap within 1 us | at least 1 | 1 | 1 | 1 | met | schematic |
-| First error of the transistor run's measured window within 3 ps of the error it settles to | at most 3 ps | 0.19 | 0.2 | 0.41 | met | extracted ring |
+| First error of the transistor run's measured window within 3 ps of the error it settles to | at most 3 ps | 0.19 | 0.2 | 0.38 | met | extracted ring |
 | Twelve ring cycles in every period after a release from the wait at the mux, loop open (AB4) | at least 1 | 1 | 1 | 1 | met | extracted ring |
-| First period after the wait at the mux against the settled one, inside the pulse bound's shortest window (AB4) | at most 300 ps | 217.9 | 186.3 | 209.5 | met | extracted ring |
+| First period after the wait at the mux against the settled one, inside the pulse bound's shortest window (AB4) | at most 300 ps | 217.9 | 186.3 | 209.6 | met | extracted ring |
 | First period after the wait at the mux against the settled one, slow and cold | at most 300 ps | n/a | 156.8 | n/a | met | extracted ring |
 | First period after the wait at the mux against the settled one, fast and hot at 1.71 V | at most 300 ps | n/a | n/a | 167.8 | met | extracted ring |
 | Twelve ring cycles in every period after a release from the wait at the mux, slow and cold | at least 1 | n/a | 1 | n/a | met | extracted ring |
