@@ -164,8 +164,9 @@ RING_PLATES = [f"n{stage}b{bit}" for stage in range(5) for bit in range(4)]
 REFBUF_PLATES = [f"r{stage}b{bit}" for stage in range(1, 4) for bit in range(4)]
 
 
-# KLU gave the loop's, model's and restart benches' figures to the last printed digit at tt and ss
-# in less CPU time (doc/loop_time_step.rst, "Solver"); noise decks select the sparse solver again
+# KLU gave the loop's and restart benches' figures to the last printed digit at tt and ss, the
+# model's within 0.01 % and every figure at ff within 0.5 %, in less CPU time (doc/loop_time_step.rst,
+# "Solver"); noise decks select the sparse solver again
 SOLVER = ".option klu"
 
 

@@ -430,7 +430,7 @@ def test_development_setup_copies_the_kit_cells(tmp_path):
     assert any("kit_cells.spice" in line for line in setup.netlist_lines)
 
 
-# Solver: the sign-off header selects KLU, which ngspice's .noise does not run with
+# Solver: every deck that a Setup writes selects KLU, which ngspice's .noise does not run with
 
 @pytest.mark.parametrize("body", [
     lambda: blocks.pump_noise_body(0.85),
