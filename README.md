@@ -38,7 +38,7 @@ Each figure names the run that made it and whether it comes from the extracted l
 | Static phase error after trim | at most 20 ps | 11.34 ps (ss) | extracted ring, pfd_pump bench, 10 mismatch samples a corner (CI) |
 | Lock on transistors | locked | locked at tt, ss and ff: twelve cycles in every period, every error of the measured window under 50 ps. The window's errors run from 0.5 to 0.7 ps at tt, 1.5 to 1.7 ps at ss and 0.5 to 0.9 ps at ff | extracted ring, loop bench: the transistor run starts from the open-loop lock point with refdet's timer empty and the trim of the logic's search, window of pairs 5 to 14 (CI) |
 | Settled window (own row) | first window error within 3 ps of its settled error | 0.38 ps (ff); 0.19 ps (tt), 0.20 ps (ss) | extracted ring, loop bench, pairs 5 to 14 of the transistor run (CI) |
-| Reference spur | at most -35 dBc | -35.49 dBc (ss); -42.52 (tt), -47.42 (ff) | extracted ring, loop bench, the twelve cycle times of clk600 over pairs 5 to 14, where every detector error lies within 0.5 ps of its settled one: the cycle that holds the injected edge is 9.5 ps short of the mean at tt, 21.7 ps at ss and 2.1 ps at ff, the seventh 2.0 to 4.6 ps long, each within 0.13 ps from period to period (CI) |
+| Reference spur | at most -35 dBc | -35.49 dBc (ss); -42.52 (tt), -47.42 (ff) | extracted ring, loop bench, the twelve cycle times of clk600 over pairs 5 to 14, where every detector error lies within 0.5 ps of its settled one: the cycle that holds the injected edge is 9.5 ps short of the mean at tt, 21.7 ps at ss and 2.1 ps at ff, the seventh counted from it 2.0 to 4.6 ps long (2.7, 4.6 and 2.0 ps), each within 0.34 ps from period to period (CI, read from its transistor runs' clk600) |
 | Power at typical | at most 8 mW | 4.31 mW with both outputs into 0.2 pF | extracted ring, loop bench at tt, pairs 5 to 14 (CI) |
 | Model against transistors, phase step | at most 20 % | 13.77 % (ss); 8.26 % (tt), 8.85 % (ff) | model against the extracted ring, loop bench, errors and natural intervals after a 60 ps step from lock at pair 15 (CI) |
 | Relock after 100 us of standby | at most 12 cycles | 3 cycles (ss); 2 (tt, ff) | model fitted at each corner to the benches on the extracted ring, with the first-period error and hold steps of its own restart runs, the first period run half on the held vctrl (CI) |
