@@ -151,7 +151,67 @@ let inwin_20ps = (win_0 gt vh) * (win_1 gt vh) * (win_2 gt vh) * (win_3 gt vh)
 let inwin_200ps = ((win_6 gt vh) + (win_7 gt vh)) gt 0
 meas tran ck_1 when v(xarb.ck)=$&vh rise=1 td=24n
 let capture_delay_ps = 1e12 * (ck_1 - fbg_1)
-print early_fb_early early_fb_late ok_arbiter inwin_20ps inwin_200ps capture_delay_ps
+
+* Take the sense from the 60 ps cases: 1 when early is high for feedback leading
+* Later runs make plots of their own, so the search keeps its state in control variables.
+let sense = 0
+if (early_4 gt vh) and (early_5 lt vh)
+  let sense = 1
+end
+if (early_4 lt vh) and (early_5 gt vh)
+  let sense = -1
+end
+let lead_bit = early_4 gt vh
+let lo_gap = fbg_4 - refg_4
+let hi_gap = fbg_5 - refg_5
+let rail = v(vdd)[10]
+set sense = $&sense
+set lead_bit = $&lead_bit
+set lo_gap = $&lo_gap
+set hi_gap = $&hi_gap
+set rail = $&rail
+set vhalf = $&vh
+set lo = -60e-12
+set hi = 60e-12
+echo arbiter: sense $sense
+
+* Bisect the error at which the decision changes, one pair a run
+* Each run holds one pair, ref at 6 ns and n4 offset by the trial error, with sel round n4
+* as the divider gives it. The gap is read at the gate outputs, where the detector sees it.
+if $sense ne 0
+  foreach step 1 2 3 4 5 6 7 8
+    let mid = ($lo + $hi)/2
+    let n1 = 5.9e-9 + mid
+    let n2 = 6.1e-9 + mid
+    let n3 = 6.733e-9 + mid
+    let n4e = 6.933e-9 + mid
+    alter @vref[pwl] = [ 0 0 5.9e-9 0 6.1e-9 $rail 15.9e-9 $rail 16.1e-9 0 ]
+    alter @vsel[pwl] = [ 0 0 5.4e-9 0 5.5e-9 $rail 6.25e-9 $rail 6.35e-9 0 ]
+    alter @vn4[pwl] = [ 0 0 $&n1 0 $&n2 $rail $&n3 $rail $&n4e 0 ]
+    set mid = $&mid
+    tran 5p 9n
+    meas tran bit_mid find v(early) at=8.5e-9
+    meas tran refg_mid when v(refg)=$vhalf rise=1 td=4e-9
+    meas tran fbg_mid when v(fbg)=$vhalf rise=1 td=4e-9
+    let gap = fbg_mid - refg_mid
+    let bit = bit_mid gt $vhalf
+    echo arbiter: trial $mid at the gates $&gap early $&bit
+    if bit eq $lead_bit
+      set lo = $mid
+      set lo_gap = $&gap
+    else
+      set hi = $mid
+      set hi_gap = $&gap
+    end
+    destroy
+  end
+end
+setplot tran1
+let flip_ps = 0
+if $sense ne 0
+  let flip_ps = 1e12 * ($lo_gap + $hi_gap)/2
+end
+print early_fb_early early_fb_late ok_arbiter inwin_20ps inwin_200ps capture_delay_ps sense flip_ps
 shell 'date +%s.%N > wall_end.txt'
 .endc
 
