@@ -4,6 +4,8 @@ Detector and pump static phase error
 .include ../circuit/bias.spice
 .include ../circuit/gate.spice
 .include ../circuit/pfd.spice
+.include ../circuit/arbiter.spice
+.include ../circuit/lockwin.spice
 .include ../circuit/pump.spice
 .include ../circuit/hold.spice
 .include ../circuit/ring.spice
@@ -61,11 +63,11 @@ xpfd vdd vss refg fbg ibias up dn upb dnb miss pfd
 xpump vdd vss up dn upb dnb en hold_n trim4 trim3 trim2 trim1 trim0 ibias pout vhold vguard pump
 xhold vdd vss pout vhold hold_n vguard hold
 
-* Load the gate outputs like the arbiter and lockwin inputs
-xlref1 refg vss vss vdd vdd nref1 sky130_fd_sc_hd__inv_1
-xlref2 refg vss vss vdd vdd nref2 sky130_fd_sc_hd__inv_1
-xlfb1 fbg vss vss vdd vdd nfb1 sky130_fd_sc_hd__inv_1
-xlfb2 fbg vss vss vdd vdd nfb2 sky130_fd_sc_hd__inv_1
+* Decide early or late and load the gate outputs as the top does
+xarb vdd vss refg fbg early arbiter
+xwin vdd vss refg fbg vbias in_window lockwin
+cl_early early vss 5f
+cl_win in_window vss 5f
 
 * Hold the loop capacitor node
 vhold vhold 0 {vc}
@@ -326,62 +328,112 @@ set untrimmed = $&untrimmed
 destroy all
 echo "pfd_pump: code 0 charge" $q0 "untrimmed error" $untrimmed
 
-* Search the trim, sign bit first, on the sign of the error at zero offset
-* The product waits 24 reference cycles and votes over 16 at each step. One settled
-* pair stands in for that here, since the bench holds vctrl and has no loop to settle.
-* The charge is a straight line in the code to within half a step, so once the second
-* step has given its slope, a trial more than one step from the zero crossing takes its
-* sign from the line and is not simulated.
+* Search the trim as pump_trim does, on the arbiter's decision at each code's settled error
+* The product waits 24 reference cycles and votes over 16 at each step. The bench holds vctrl
+* and has no loop, so each trial finds the error at which the code's charge is zero and lets
+* the arbiter decide one pair there. A first pair at a guess gives the charge, the run pauses,
+* and the second pair moves by the charge over the pump current. The charge is a straight line
+* in the code to within half a step, so after the first trial the guess comes from the line.
+* pump_trim counts a vote late when early is high, and keeps the bit while most votes are late.
 alterparam dtb = 0
 alterparam dtc = 0
 set offset = 0
 set slope = 0
-foreach w 16 8 4 2 1
-  let trial = $offset + $w
-  let code = trial - 16
-  let tc = code
-  if code < 0
-    let tc = code + 32
-  end
-  let y4 = floor(tc/16)
-  let y3 = floor((tc - 16*y4)/8)
-  let y2 = floor((tc - 16*y4 - 8*y3)/4)
-  let y1 = floor((tc - 16*y4 - 8*y3 - 4*y2)/2)
-  let y0 = tc - 16*y4 - 8*y3 - 4*y2 - 2*y1
-  alterparam tr4 = $&y4
-  alterparam tr3 = $&y3
-  alterparam tr2 = $&y2
-  alterparam tr1 = $&y1
-  alterparam tr0 = $&y0
-  set trialcode = $&trial
-  set signed = $&code
-  let qline = $q0 + code*$slope
-  if code = 0
-    set qtrial = $q0
-    echo "pfd_pump: trim" $signed "charge" $qtrial
+set qbase = $q0
+set settled = $untrimmed
+foreach w 16 8 4 2 1 0
+  if $w > 0
+    let trial = $offset + $w
   else
-    if $slope > 0 and abs(qline) > $slope
-      set qtrial = $&qline
-      echo "pfd_pump: trim" $signed "charge" $qtrial "from the line"
-    else
-      reset
-      tran 16p 10.1n 0 16p
-      meas tran q integ i(vhold) from=4.5n to=10n
-      set qtrial = $&q
-      if $slope = 0
-        let qstep = (q - $q0)/$signed
-        if qstep > 0
-          set slope = $&qstep
-        end
+    let trial = 0
+  end
+  let code = trial - 16
+  * Only a search that kept no bit votes again at the bottom code
+  if $w > 0 or $offset = 0
+    let tc = code
+    if code < 0
+      let tc = code + 32
+    end
+    let y4 = floor(tc/16)
+    let y3 = floor((tc - 16*y4)/8)
+    let y2 = floor((tc - 16*y4 - 8*y3)/4)
+    let y1 = floor((tc - 16*y4 - 8*y3 - 4*y2)/2)
+    let y0 = tc - 16*y4 - 8*y3 - 4*y2 - 2*y1
+    alterparam tr4 = $&y4
+    alterparam tr3 = $&y3
+    alterparam tr2 = $&y2
+    alterparam tr1 = $&y1
+    alterparam tr0 = $&y0
+    set trialcode = $&trial
+    set signed = $&code
+
+    * Guess the settled error from the line, late where DN wins, or take the last trial's
+    let qline = $qbase + code*$slope
+    let guess = $settled
+    if $slope > 0 or code = 0
+      let guess = -qline/$idn
+      if qline < 0
+        let guess = -qline/$iup
       end
-      destroy all
-      echo "pfd_pump: trim" $signed "charge" $qtrial
+    end
+    set guess = $&guess
+    let gain = $idn
+    if guess > 0
+      let gain = $iup
+    end
+    set gain = $&gain
+
+    * Take the charge of a pair at the guess, then move the next pair to the settled error
+    alterparam dta = $guess
+    reset
+    stop when time > 9.6n
+    tran 16p 11.6n 0 16p
+    meas tran qa integ i(vhold) from=4.5n to=9.6n
+    let settled = $guess - qa/$gain
+    let zero = qa - $gain*$guess
+    set settled = $&settled
+    set qzero = $&zero
+    if code = 0
+      set qbase = $qzero
+    end
+    if $slope = 0 and code ne 0
+      let qstep = (zero - $qbase)/code
+      if qstep > 0
+        set slope = $&qstep
+      end
+    end
+    let s1 = 10n + settled
+    let s2 = 10.25n + settled
+    let s3 = 10.85n + settled
+    let s4 = 11.1n + settled
+    let g1 = 5n + $guess
+    let g2 = 5.25n + $guess
+    let g3 = 5.85n + $guess
+    let g4 = 6.1n + $guess
+    let high = v(vdd)[0]
+    alter @vfb[pwl] = [ 0 0 1n 0 1.25n $&high 1.85n $&high 2.1n 0 $&g1 0 $&g2 $&high $&g3 $&high $&g4 0 $&s1 0 $&s2 $&high $&s3 $&high $&s4 0 ]
+    delete all
+    resume
+    meas tran vote find v(early) at=11.5n
+    let early = vote gt v(vdd)[0]/2
+    set early = $&early
+    echo "pfd_pump: trim" $signed "charge" $qzero "settles at" $settled "early" $early
+    destroy all
+
+    * Count the vote as pump_trim does
+    set late = $early
+    if $late = 1
+      if $w > 0
+        set offset = $trialcode
+      else
+        set offset = 1
+      end
     end
   end
-  * Net DN charge means feedback settles late, so the UP current must grow
-  if $qtrial < 0
-    set offset = $trialcode
-  end
+end
+set rail = 0
+if $offset = 0 or $offset = 31
+  set rail = 1
 end
 let final = $offset - 16
 set final = $&final
@@ -420,12 +472,14 @@ end
 let err = -20e-12 - $qm*40e-12/($qp - $qm)
 let static_error_ps = abs(err)*1e12
 let trim_code = $final
+let trim_rail = $rail
 let untrimmed_error_ps = $untrimmed*1e12
 let icp_up_ua = $iup*1e6
 let icp_dn_ua = $idn*1e6
 let icp_ua = (icp_up_ua + icp_dn_ua)/2
 echo "static_error_ps =" $&static_error_ps
 echo "trim_code =" $&trim_code
+echo "trim_rail =" $&trim_rail
 echo "untrimmed_error_ps =" $&untrimmed_error_ps
 echo "icp_up_ua =" $&icp_up_ua
 echo "icp_dn_ua =" $&icp_dn_ua
