@@ -1028,14 +1028,15 @@ def early_run(setup, partial, tuned, time_step=TIME_STEP):
     """The transistor run as soon as the ring and the pump are measured.
 
     The logic's trim search runs on that part of the fit, the rest of it typical, since the
-    static error it trims depends on the pump alone. The open-loop restart gives the lock point.
+    static error it trims depends on the pump and the arbiter alone. The open-loop restart gives
+    the lock point.
     """
     folder = setup.workdir / "early_fit"
     folder.mkdir(exist_ok=True)
     model_run.params.write(folder / "model.params", partial,
-                           ["ring and pump measured at the corner, the rest typical, for the early trim search"])
+                           ["ring, pump and arbiter measured at the corner, the rest typical, for the early trim search"])
     trim = model_run.trim_search(folder / "model.params")
-    say(f"the logic's trim search on the ring and pump ends at code {trim:+d}")
+    say(f"the logic's trim search on the ring, pump and arbiter ends at code {trim:+d}")
     released = tuned["restart"].result()
     static = equations.static_error(partial, trim)
     start = lock_point(released, tuned["slope"], static)

@@ -325,22 +325,83 @@ set q0 = $&q0
 set iup = $&iup
 set idn = $&idn
 set untrimmed = $&untrimmed
+let high = v(vdd)[0]
+set high = $&high
 destroy all
 echo "pfd_pump: code 0 charge" $q0 "untrimmed error" $untrimmed
 
-* Search the trim as pump_trim does, on the arbiter's decision at each code's settled error
+* Find the error at which the arbiter's decision changes, by bisection over seven pairs
+* The arbiter's bit is high when feedback leads by more than this flip point, so at a code whose
+* charge is zero at an error below it the arbiter answers early. The pairs come every 5 ns in one
+* run with the pump at code 0, and the run pauses after each pair to place the next. Both sources
+* are written as point lists, four points a pulse; pulse 0 sets the detector's state after the
+* operating point, and pairs not yet placed sit at the last midpoint.
+echo "pfd_pump: arbiter"
+set lo = -40e-12
+set hi = 24e-12
+let mid = ($lo + $hi)/2
+set mid = $&mid
+foreach k 1 2 3 4 5 6 7
+  set m$k = $mid
+end
+reset
+foreach k 1 2 3 4 5 6 7
+  let index = vector(66) - 2
+  let pair = floor(index/8)
+  let slot = index - 8*pair
+  let odd = slot - 2*floor(slot/2)
+  let start = 5e-9*pair + 1e-9*(pair eq 0)
+  let shift = (pair eq 1)*($m1) + (pair eq 2)*($m2) + (pair eq 3)*($m3) + (pair eq 4)*($m4) + (pair eq 5)*($m5) + (pair eq 6)*($m6) + (pair eq 7)*($m7)
+  let levels = $high*((slot eq 3) + (slot eq 5))
+  let fb_steps = 0.25e-9*(slot eq 2) + 0.85e-9*(slot eq 4) + 1.1e-9*(slot eq 6)
+  let ref_steps = 0.25e-9*(slot eq 2) + 2.25e-9*(slot eq 4) + 2.5e-9*(slot eq 6)
+  let fb_points = (index ge 0)*((1 - odd)*(start + shift + fb_steps) + odd*levels)
+  let ref_points = (index ge 0)*((1 - odd)*(start + ref_steps) + odd*levels)
+  alter @vref[pwl] = ref_points
+  alter @vfb[pwl] = fb_points
+  let pause = 5e-9*$k + 4.6e-9
+  let read = 5e-9*$k + 4.5e-9
+  set read = $&read
+  delete all
+  stop when time > $&pause
+  if $k = 1
+    tran 16p 39.7n 0 16p
+  else
+    resume
+  end
+  meas tran vote find v(early) at=$read
+  let bit = vote gt $high/2
+  if bit = 1
+    set lo = $mid
+  else
+    set hi = $mid
+  end
+  let mid = ($lo + $hi)/2
+  set mid = $&mid
+  let next = $k + 1
+  set m$&next = $mid
+end
+destroy all
+set flip = $mid
+echo "pfd_pump: arbiter flips at" $flip
+if $lo = -40e-12 or $hi = 24e-12
+  echo "pfd_pump: the arbiter's flip lies outside the search"
+  let nf = $nfail + 1
+  set nfail = $&nf
+end
+* Search the trim as pump_trim does, sign bit first, on the arbiter's decision
 * The product waits 24 reference cycles and votes over 16 at each step. The bench holds vctrl
-* and has no loop, so each trial finds the error at which the code's charge is zero and lets
-* the arbiter decide one pair there. A first pair at a guess gives the charge, the run pauses,
-* and the second pair moves by the charge over the pump current. The charge is a straight line
-* in the code to within half a step, so after the first trial the guess comes from the line.
-* pump_trim counts a vote late when early is high, and keeps the bit while most votes are late.
-alterparam dtb = 0
-alterparam dtc = 0
+* and has no loop, so a code's vote is the arbiter's decision at the error where that code's
+* charge is zero: early when the charge at the flip point is positive. One settled pair at the
+* flip point stands in for the votes. The charge is a straight line in the code to within half
+* a step, so once the second step has given its slope, a trial more than one step from the zero
+* crossing takes its sign from the line and is not simulated. pump_trim counts a vote late when
+* early is low, keeps the bit while most votes are late, and a search that kept no bit votes
+* again at the bottom code.
+alterparam dta = $flip
 set offset = 0
 set slope = 0
-set qbase = $q0
-set settled = $untrimmed
+set qbase = 0
 foreach w 16 8 4 2 1 0
   if $w > 0
     let trial = $offset + $w
@@ -348,7 +409,6 @@ foreach w 16 8 4 2 1 0
     let trial = 0
   end
   let code = trial - 16
-  * Only a search that kept no bit votes again at the bottom code
   if $w > 0 or $offset = 0
     let tc = code
     if code < 0
@@ -366,62 +426,33 @@ foreach w 16 8 4 2 1 0
     alterparam tr0 = $&y0
     set trialcode = $&trial
     set signed = $&code
-
-    * Guess the settled error from the line, late where DN wins, or take the last trial's
     let qline = $qbase + code*$slope
-    let guess = $settled
-    if $slope > 0 or code = 0
-      let guess = -qline/$idn
-      if qline < 0
-        let guess = -qline/$iup
+    if $slope > 0 and abs(qline) > $slope
+      set qtrial = $&qline
+      echo "pfd_pump: trim" $signed "charge at the flip" $qtrial "from the line"
+    else
+      reset
+      tran 16p 10.1n 0 16p
+      meas tran q integ i(vhold) from=4.5n to=10n
+      set qtrial = $&q
+      if code = 0
+        set qbase = $qtrial
       end
-    end
-    set guess = $&guess
-    let gain = $idn
-    if guess > 0
-      let gain = $iup
-    end
-    set gain = $&gain
-
-    * Take the charge of a pair at the guess, then move the next pair to the settled error
-    alterparam dta = $guess
-    reset
-    stop when time > 9.6n
-    tran 16p 11.6n 0 16p
-    meas tran qa integ i(vhold) from=4.5n to=9.6n
-    let settled = $guess - qa/$gain
-    let zero = qa - $gain*$guess
-    set settled = $&settled
-    set qzero = $&zero
-    if code = 0
-      set qbase = $qzero
-    end
-    if $slope = 0 and code ne 0
-      let qstep = (zero - $qbase)/code
-      if qstep > 0
-        set slope = $&qstep
+      if $slope = 0 and code ne 0
+        let qstep = (q - $qbase)/code
+        if qstep > 0
+          set slope = $&qstep
+        end
       end
+      destroy all
+      echo "pfd_pump: trim" $signed "charge at the flip" $qtrial
     end
-    let s1 = 10n + settled
-    let s2 = 10.25n + settled
-    let s3 = 10.85n + settled
-    let s4 = 11.1n + settled
-    let g1 = 5n + $guess
-    let g2 = 5.25n + $guess
-    let g3 = 5.85n + $guess
-    let g4 = 6.1n + $guess
-    let high = v(vdd)[0]
-    alter @vfb[pwl] = [ 0 0 1n 0 1.25n $&high 1.85n $&high 2.1n 0 $&g1 0 $&g2 $&high $&g3 $&high $&g4 0 $&s1 0 $&s2 $&high $&s3 $&high $&s4 0 ]
-    delete all
-    resume
-    meas tran vote find v(early) at=11.5n
-    let early = vote gt v(vdd)[0]/2
-    set early = $&early
-    echo "pfd_pump: trim" $signed "charge" $qzero "settles at" $settled "early" $early
-    destroy all
 
     * Count the vote as pump_trim does
-    set late = $early
+    set late = 1
+    if $qtrial > 0
+      set late = 0
+    end
     if $late = 1
       if $w > 0
         set offset = $trialcode
@@ -438,7 +469,7 @@ end
 let final = $offset - 16
 set final = $&final
 
-* Measure the static error at the final code, feedback 20 ps early and 20 ps late
+* Measure the static error at the final code, feedback 10 ps either side of the flip point
 let tc = $final
 if tc < 0
   let tc = tc + 32
@@ -454,8 +485,12 @@ alterparam tr2 = $&y2
 alterparam tr1 = $&y1
 alterparam tr0 = $&y0
 echo "pfd_pump: final code" $final
-alterparam dta = -20e-12
-alterparam dtb = 20e-12
+let below = $flip - 10e-12
+let above = $flip + 10e-12
+set below = $&below
+set above = $&above
+alterparam dta = $below
+alterparam dtb = $above
 reset
 tran 16p 15.1n 0 16p
 meas tran qm integ i(vhold) from=4.5n to=9.5n
@@ -466,11 +501,12 @@ destroy all
 
 * Report the figures
 if $nfail > 0
-  echo "pfd_pump: the ring search failed" $nfail "times, no figures"
+  echo "pfd_pump: the ring or arbiter search failed" $nfail "times, no figures"
   quit 1
 end
-let err = -20e-12 - $qm*40e-12/($qp - $qm)
+let err = $below - $qm*20e-12/($qp - $qm)
 let static_error_ps = abs(err)*1e12
+let arbiter_flip_ps = $flip*1e12
 let trim_code = $final
 let trim_rail = $rail
 let untrimmed_error_ps = $untrimmed*1e12
@@ -480,6 +516,7 @@ let icp_ua = (icp_up_ua + icp_dn_ua)/2
 echo "static_error_ps =" $&static_error_ps
 echo "trim_code =" $&trim_code
 echo "trim_rail =" $&trim_rail
+echo "arbiter_flip_ps =" $&arbiter_flip_ps
 echo "untrimmed_error_ps =" $&untrimmed_error_ps
 echo "icp_up_ua =" $&icp_up_ua
 echo "icp_dn_ua =" $&icp_dn_ua

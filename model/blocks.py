@@ -552,11 +552,8 @@ CAPTURE_DECK = ROOT / "bench/capture.sp"
 CAPTURE_MAY_FAIL = tuple(bench_config("capture").get("may_fail", ()))
 
 
-def capture_deck_body(path=CAPTURE_DECK, vctrl=None):
-    """The capture testbench's own deck without its title, includes and end, for the corner's netlist.
-
-    vctrl sets the deck's control voltage, at which it picks the band nearest 600 MHz.
-    """
+def bench_deck_body(path):
+    """A testbench's own deck without its title, includes and end, for the corner's netlist."""
     lines = pathlib.Path(path).read_text().splitlines()
     if not lines:
         raise RunFailed(f"{path} is empty")
@@ -567,7 +564,13 @@ def capture_deck_body(path=CAPTURE_DECK, vctrl=None):
         if re.match(r"(?i)^\s*\.end\s*$", line):
             break
         body.append(line)
-    text = "\n".join(body)
+    return "\n".join(body)
+
+
+def capture_deck_body(path=CAPTURE_DECK, vctrl=None):
+    """The capture testbench's deck body. vctrl sets its control voltage, at which it picks the
+    band nearest 600 MHz."""
+    text = bench_deck_body(path)
     if vctrl is not None:
         text, count = re.subn(r"(?m)^(\.param vctl=)[0-9.]+", lambda match: f"{match[1]}{vctrl:.4f}", text)
         if count != 1:
@@ -587,6 +590,31 @@ def measure_capture(setup, vctrl):
     if not 0 < values["w_early_ps"] < 1500 or not 0 < values["w_late_ps"] < 3000:
         raise RunFailed(f"capture windows of {values['w_early_ps']} and {values['w_late_ps']} ps are out of range")
     return values["w_early_ps"] * 1e-12, values["w_late_ps"] * 1e-12, int(values["ring_band"])
+
+
+# Arbiter decision
+
+ARBITER_DECK = ROOT / "bench/arbiter.sp"
+# The arbiter testbench bisects between errors of -60 and +60 ps
+ARBITER_SPAN_S = 60e-12
+
+
+def measure_arbiter(setup):
+    """Sense of the arbiter's captured bit and the detector error at which it flips, as the
+    arbiter testbench measures them."""
+    text, _ = setup.run(setup.deck("arbiter", "* Arbiter decision for the model", bench_deck_body(ARBITER_DECK), top=False))
+    return fit_arbiter(figures(text, ["sense", "flip_ps"]))
+
+
+def fit_arbiter(values):
+    """Sense (1 when early is high for feedback leading) and flip point in seconds."""
+    sense = values["sense"]
+    if sense not in (1.0, -1.0):
+        raise RunFailed(f"the arbiter's bit follows neither sign of the error (sense {sense:g})")
+    flip = values["flip_ps"] * 1e-12
+    if not abs(flip) < ARBITER_SPAN_S:
+        raise RunFailed(f"the arbiter flips at {values['flip_ps']:.1f} ps, outside the testbench's search")
+    return int(sense), flip
 
 
 # Standby droop and reconnection

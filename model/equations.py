@@ -110,7 +110,7 @@ def locked_run(p, band, v0, periods, trim=0, reference_periods=None, first_extra
 
         # charge the loop capacitor
         control[k + 1] = control[k] + pair_charge(p, e, trim) / p["cloop_f"]
-    early = errors + p["arbiter_offset_s"] > 0
+    early = arbiter_early(p, errors)
     in_window = np.abs(errors) < p["window_s"]
     return LockedRun(errors, natural, control, escaped, early, in_window)
 
@@ -125,9 +125,29 @@ def pair_charge(p, e, trim=0):
                          + p["reset_s"] * (p["pump_mismatch"] + trim * p["trim_step"]))
 
 
-def best_trim(p):
-    """Trim code that brings the static error nearest zero, as the logic's trim search ends."""
-    return int(np.clip(np.round(-p["pump_mismatch"] / p["trim_step"]), -16, 15))
+def arbiter_early(p, errors):
+    """The arbiter's captured bit for detector errors. With sense 1 it is high when feedback
+    leads by more than the flip point, with sense -1 when it lags by more."""
+    leads = np.asarray(errors) < p["arbiter_flip_s"]
+    return leads if p["arbiter_sense"] > 0 else ~leads
+
+
+def searched_trim(p):
+    """Trim code at which pump_trim's search ends, on the arbiter's bit at each code's static error.
+
+    A vote is late when early is low, and the search keeps a bit while the vote is late. A
+    search that kept no bit votes once more at the bottom code and ends one code above it if
+    that vote is late."""
+    def late(code):
+        return not arbiter_early(p, static_error(p, code))
+
+    level = 0
+    for bit in (16, 8, 4, 2, 1):
+        if late(level + bit - 16):
+            level += bit
+    if level == 0 and late(-16):
+        level = 1
+    return level - 16
 
 
 def lock_point(p, band, trim=0):
@@ -179,7 +199,7 @@ def relock(p, band, standby_s, trim=None, periods=60, first_extra_s=0.0):
     period carries the restart's own error, plus first_extra_s.
     """
     if trim is None:
-        trim = best_trim(p)
+        trim = searched_trim(p)
     locked = lock_point(p, band, trim)
     opened = locked + p["hold_open_v"]
     held = standby(p, opened, standby_s)

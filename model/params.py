@@ -23,7 +23,8 @@ TYPICAL = {
     "reset_s": 200e-12,
     "pump_mismatch": 0.0,
     "trim_step": 0.012,
-    "arbiter_offset_s": 0.0,
+    "arbiter_sense": 1,
+    "arbiter_flip_s": 0.0,
     "window_s": 100e-12,
     "leak_a": 0.3e-9,
     "hold_open_v": 0.0,
@@ -37,7 +38,7 @@ TYPICAL = {
     "vctrl_high_v": 1.2,
 }
 
-INTEGERS = {"ratio", "preset_taps"}
+INTEGERS = {"ratio", "preset_taps", "arbiter_sense"}
 
 
 class ParamsError(ValueError):

@@ -40,7 +40,7 @@ def characterise(setup, noise=True, restart=None, after_tuning=None, after_pump=
     restart is "full" for the restart from the wait at the mux and the hold switch's steps,
     "release" for the restart alone, and None for neither; by default the model takes both and
     the loop neither. after_tuning(band, v600, slope) is called once the loop's band is known,
-    and after_pump(fit) with a copy of the fit once the ring and the pump are measured.
+    and after_pump(fit) with a copy of the fit once the ring, the pump and the arbiter are measured.
     """
     if restart is None and noise:
         restart = "full"
@@ -85,6 +85,11 @@ def characterise(setup, noise=True, restart=None, after_tuning=None, after_pump=
     if pump["bound_s"] > 15e-9:
         notes.append("bound_s is the rest of the 20 ns window: no pulse bound was seen")
         say(f"no pump pulse bound within the window, UP stayed on {pump['bound_s'] * 1e9:.1f} ns")
+
+    # measure the arbiter's sense and the error at which its decision flips
+    sense, flip = blocks.measure_arbiter(setup)
+    fit.update(arbiter_sense=sense, arbiter_flip_s=flip)
+    say(f"arbiter early high when feedback {'leads' if sense > 0 else 'lags'}, flips at {flip * 1e12:+.2f} ps")
     if after_pump is not None:
         after_pump(dict(fit))
 
@@ -191,8 +196,9 @@ def logic_bench(params_path, names):
 
 
 def cold_start(params_path):
-    """Cold start through the logic's own bench."""
-    return logic_bench(params_path, ["cold_lock_us"])["cold_lock_us"]
+    """Cold start through the logic's own bench: the time to lock and the checks it missed."""
+    found = logic_bench(params_path, ["cold_lock_us", "misses"])
+    return found["cold_lock_us"], int(found["misses"])
 
 
 def trim_search(params_path):
@@ -274,8 +280,13 @@ def model_figures(folder, fit, extra, standby_s=STANDBY_S, relock_only=False):
     print(f"icp_ua = {fit['icp_a'] * 1e6:.2f}")
     print(f"ring_l1mhz_dbc = {level:.2f}")
 
+    print(f"arbiter_flip_ps = {fit['arbiter_flip_s'] * 1e12:.2f}")
+    print(f"trim_searched = {equations.searched_trim(fit)}")
+
     # run the cold start on the logic's bench
-    print(f"cold_lock_us = {cold_start(folder / 'model.params'):.3f}")
+    lock_us, misses = cold_start(folder / "model.params")
+    print(f"cold_lock_us = {lock_us:.3f}")
+    print(f"cold_misses = {misses}")
 
 
 def save_step(folder, errors, naturals, step_s, step_period, trim):

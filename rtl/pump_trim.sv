@@ -32,9 +32,12 @@ module pump_trim #(
   assign trim = level ^ 5'b10000;
 
   // Majority of the decisions, the last one included
+  // The arbiter's early is high when feedback leads, so a late vote is early low.
+  logic late;
   logic last_late;
   logic [4:0] kept;
-  assign last_late = (votes + early) > TRIM_VOTES / 2;
+  assign late = !early;
+  assign last_late = (votes + late) > TRIM_VOTES / 2;
   assign kept = last_late ? level : result;
 
   always_ff @(posedge clk or negedge por_n)
@@ -83,7 +86,7 @@ module pump_trim #(
 
         // Count late decisions, then keep the bit while feedback is late
         VOTE: begin
-          votes <= votes + early;
+          votes <= votes + late;
           if (timer != 0)
             timer <= timer - 1'b1;
           else begin

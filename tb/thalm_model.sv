@@ -29,7 +29,7 @@ module thalm_model (
   // Model parameters, named as in the shared model table
   real ratio, tref_s, fmid_band0_hz, band_step, vmid_v, kvco_hz_per_v, speed;
   real icp_a, cloop_f, capture_early_s, capture_late_s, bound_s, reset_s;
-  real pump_mismatch, trim_step, arbiter_offset_s, window_s, leak_a, reconnect_v;
+  real pump_mismatch, trim_step, arbiter_flip_s, arbiter_sense, window_s, leak_a, reconnect_v;
   real preset_low_v, preset_high_v, preset_taps, vctrl_low_v, vctrl_high_v, ring_lag_s;
   real injection_slope, injection_range_s, bound_window_s;
   real restart_error_s, hold_open_v, restart_v;
@@ -44,9 +44,9 @@ module thalm_model (
 
   // Read the parameter file
   // Names below MODEL_NAMES are required, and bench_case is the only one that is not a number.
-  localparam int NAMES = 41;
-  localparam int MODEL_NAMES = 31;
-  localparam int CASE_NAME = 31;
+  localparam int NAMES = 42;
+  localparam int MODEL_NAMES = 32;
+  localparam int CASE_NAME = 32;
   reg [8*24-1:0] names [NAMES];
   bit seen [NAMES];
   bit numeric [NAMES];
@@ -60,21 +60,21 @@ module thalm_model (
       8: cloop_f = value;            9: capture_early_s = value;
       10: capture_late_s = value;    11: bound_s = value;
       12: reset_s = value;           13: pump_mismatch = value;
-      14: trim_step = value;         15: arbiter_offset_s = value;
-      16: window_s = value;          17: leak_a = value;
-      18: reconnect_v = value;       19: preset_low_v = value;
-      20: preset_high_v = value;     21: preset_taps = value;
-      22: vctrl_low_v = value;       23: vctrl_high_v = value;
-      24: ring_lag_s = value;        25: injection_slope = value;
-      26: injection_range_s = value; 27: bound_window_s = value;
-      28: restart_error_s = value;   29: hold_open_v = value;
-      30: restart_v = value;
-      31: bench_case = text;
-      32: bench_sleep_s = value;     33: bench_stuck_s = value;
-      34: bench_ref_level = value;   35: bench_expect_lost = value;
-      36: bench_sweep_step = value;  37: bench_sweep_points = value;
-      38: bench_speed_step = value;  39: bench_start_error_s = value;
-      40: bench_beyond_s = value;
+      14: trim_step = value;         15: arbiter_flip_s = value;
+      16: arbiter_sense = value;     17: window_s = value;
+      18: leak_a = value;            19: reconnect_v = value;
+      20: preset_low_v = value;      21: preset_high_v = value;
+      22: preset_taps = value;       23: vctrl_low_v = value;
+      24: vctrl_high_v = value;      25: ring_lag_s = value;
+      26: injection_slope = value;   27: injection_range_s = value;
+      28: bound_window_s = value;    29: restart_error_s = value;
+      30: hold_open_v = value;       31: restart_v = value;
+      32: bench_case = text;
+      33: bench_sleep_s = value;     34: bench_stuck_s = value;
+      35: bench_ref_level = value;   36: bench_expect_lost = value;
+      37: bench_sweep_step = value;  38: bench_sweep_points = value;
+      39: bench_speed_step = value;  40: bench_start_error_s = value;
+      41: bench_beyond_s = value;
     endcase
   endfunction
 
@@ -92,21 +92,21 @@ module thalm_model (
     names[8] = "cloop_f";          names[9] = "capture_early_s";
     names[10] = "capture_late_s";  names[11] = "bound_s";
     names[12] = "reset_s";         names[13] = "pump_mismatch";
-    names[14] = "trim_step";       names[15] = "arbiter_offset_s";
-    names[16] = "window_s";        names[17] = "leak_a";
-    names[18] = "reconnect_v";     names[19] = "preset_low_v";
-    names[20] = "preset_high_v";   names[21] = "preset_taps";
-    names[22] = "vctrl_low_v";     names[23] = "vctrl_high_v";
-    names[24] = "ring_lag_s";      names[25] = "injection_slope";
-    names[26] = "injection_range_s"; names[27] = "bound_window_s";
-    names[28] = "restart_error_s"; names[29] = "hold_open_v";
-    names[30] = "restart_v";
-    names[31] = "bench_case";
-    names[32] = "bench_sleep_s";   names[33] = "bench_stuck_s";
-    names[34] = "bench_ref_level"; names[35] = "bench_expect_lost";
-    names[36] = "bench_sweep_step"; names[37] = "bench_sweep_points";
-    names[38] = "bench_speed_step"; names[39] = "bench_start_error_s";
-    names[40] = "bench_beyond_s";
+    names[14] = "trim_step";       names[15] = "arbiter_flip_s";
+    names[16] = "arbiter_sense";   names[17] = "window_s";
+    names[18] = "leak_a";          names[19] = "reconnect_v";
+    names[20] = "preset_low_v";    names[21] = "preset_high_v";
+    names[22] = "preset_taps";     names[23] = "vctrl_low_v";
+    names[24] = "vctrl_high_v";    names[25] = "ring_lag_s";
+    names[26] = "injection_slope"; names[27] = "injection_range_s";
+    names[28] = "bound_window_s";  names[29] = "restart_error_s";
+    names[30] = "hold_open_v";     names[31] = "restart_v";
+    names[32] = "bench_case";
+    names[33] = "bench_sleep_s";   names[34] = "bench_stuck_s";
+    names[35] = "bench_ref_level"; names[36] = "bench_expect_lost";
+    names[37] = "bench_sweep_step"; names[38] = "bench_sweep_points";
+    names[39] = "bench_speed_step"; names[40] = "bench_start_error_s";
+    names[41] = "bench_beyond_s";
     for (int i = 0; i < NAMES; i++) begin
       seen[i] = 0;
       numeric[i] = (i != CASE_NAME);
@@ -180,7 +180,8 @@ module thalm_model (
         $fatal(1, "model: %0s gives no %0s", path, names[i]);
     if (ratio <= 0 || tref_s <= 0 || fmid_band0_hz <= 0 || band_step <= 0 || speed <= 0 ||
         cloop_f <= 0 || preset_taps < 2 || vctrl_high_v <= vctrl_low_v || ring_lag_s < 0 ||
-        injection_range_s < 0 || bound_window_s <= 0 || bound_window_s > bound_s)
+        injection_range_s < 0 || bound_window_s <= 0 || bound_window_s > bound_s ||
+        (arbiter_sense != 1.0 && arbiter_sense != -1.0))
       $fatal(1, "model: %0s holds a parameter out of its range", path);
     params_ready = 1;
   end
@@ -430,7 +431,7 @@ module thalm_model (
       end
       if (cmp_en) begin
         #(DECISION_NS);
-        early = (e + arbiter_offset_s) > 0.0;
+        early = (arbiter_sense > 0.0) ? (e < arbiter_flip_s) : (e > arbiter_flip_s);
         in_window = (e < window_s) && (e > -window_s);
         e_last = e;
         comparisons++;

@@ -231,8 +231,8 @@ module thalm_tb;
             $sformatf("%s: first error less the restart's under %0.0f ps (%0.1f ps)", label, FIRST_ERROR_PS,
                       abs_ps(model.history[0] - model.restart_error_s)));
     repeat (SETTLED_CYCLES) @(posedge ref_in);
-    check(abs_ps(model.e_last) < STATIC_ERROR_PS,
-          $sformatf("%s: static error under %0.1f ps (%0.2f ps)", label, STATIC_ERROR_PS,
+    check(abs_ps(model.e_last - model.arbiter_flip_s) < STATIC_ERROR_PS,
+          $sformatf("%s: static error within %0.1f ps of the arbiter's flip (%0.2f ps)", label, STATIC_ERROR_PS,
                     model.e_last * 1e12));
     check(signed_trim() != -16 && signed_trim() != 15,
           $sformatf("%s: trim off the rails (%0d)", label, signed_trim()));
@@ -364,8 +364,8 @@ module thalm_tb;
       check(seen && !dut.cal_failed, $sformatf("untrimmed %0.1f ps: locked after recalibration",
                                                untrimmed));
       repeat (SETTLED_CYCLES) @(posedge ref_in);
-      check(abs_ps(model.e_last) < STATIC_ERROR_PS,
-            $sformatf("untrimmed %0.1f ps: static error under %0.1f ps (%0.2f ps)", untrimmed,
+      check(abs_ps(model.e_last - model.arbiter_flip_s) < STATIC_ERROR_PS,
+            $sformatf("untrimmed %0.1f ps: static error within %0.1f ps of the arbiter's flip (%0.2f ps)", untrimmed,
                       STATIC_ERROR_PS, model.e_last * 1e12));
       check(signed_trim() != -16 && signed_trim() != 15,
             $sformatf("untrimmed %0.1f ps: trim off the rails (%0d)", untrimmed, signed_trim()));
@@ -411,8 +411,8 @@ module thalm_tb;
     check(seen, "locked after a start far from lock");
     repeat (SETTLED_CYCLES) @(posedge ref_in);
     check(!dut.cal_failed, "no calibration failure");
-    check(abs_ps(model.e_last) < STATIC_ERROR_PS,
-          $sformatf("static error under %0.1f ps (%0.2f ps)", STATIC_ERROR_PS,
+    check(abs_ps(model.e_last - model.arbiter_flip_s) < STATIC_ERROR_PS,
+          $sformatf("static error within %0.1f ps of the arbiter's flip (%0.2f ps)", STATIC_ERROR_PS,
                     model.e_last * 1e12));
     check(signed_trim() != -16 && signed_trim() != 15,
           $sformatf("trim off the rails (%0d)", signed_trim()));
@@ -466,8 +466,8 @@ module thalm_tb;
       @(posedge ref_in or posedge ref_lost) if (ref_stopped) #10;
     if (locked) begin
       repeat (SETTLED_CYCLES) @(posedge ref_in);
-      check(abs_ps(model.e_last) < STATIC_ERROR_PS,
-            $sformatf("relocked in band %0d, static error under %0.1f ps (%0.2f ps)", band,
+      check(abs_ps(model.e_last - model.arbiter_flip_s) < STATIC_ERROR_PS,
+            $sformatf("relocked in band %0d, static error within %0.1f ps of the arbiter's flip (%0.2f ps)", band,
                       STATIC_ERROR_PS, model.e_last * 1e12));
     end else
       check(dut.cal_failed && band == 0, "recalibration from band 0 flagged as failed");

@@ -57,8 +57,60 @@ def test_late_feedback_raises_control():
     start = equations.control_for(p, 5, p["ratio"] / (p["tref_s"] + 100e-12))
     run = equations.locked_run(p, 5, start, 2)
     assert run.control[1] > run.control[0]
-    assert run.early[0]
-    assert run.early[1] == (run.errors[1] > 0)
+    assert not run.early[0]
+    assert run.early[1] == (run.errors[1] < 0)
+
+
+@pytest.mark.parametrize("sense, expected", [(1, [True, False, False]), (-1, [False, True, True])])
+def test_arbiter_bit_follows_its_sense_and_flip(sense, expected):
+    p = dict(params.TYPICAL, arbiter_sense=sense, arbiter_flip_s=-8e-12)
+    bits = equations.arbiter_early(p, np.array([-9e-12, -7e-12, 5e-12]))
+    assert bits.tolist() == expected
+
+
+def pump_trim_reference(p):
+    """pump_trim's search written out step by step: votes late on early low, keeps the bit while late."""
+    level, result = 16, 0
+    for step in (4, 3, 2, 1, 0):
+        late = not equations.arbiter_early(p, equations.static_error(p, level - 16))
+        kept = level if late else result
+        result = kept
+        level = kept | (1 << (step - 1)) if step else kept
+    if level == 0:
+        level = 1 if not equations.arbiter_early(p, equations.static_error(p, -16)) else 0
+    return level - 16
+
+
+@pytest.mark.parametrize("mismatch", [-0.17, -0.08, -0.013, 0.0, 0.021, 0.09, 0.17])
+@pytest.mark.parametrize("flip", [-8e-12, 0.0, 6e-12])
+def test_searched_trim_ends_where_pump_trim_does(mismatch, flip):
+    p = dict(params.TYPICAL, pump_mismatch=mismatch, arbiter_flip_s=flip)
+    assert equations.searched_trim(p) == pump_trim_reference(p)
+
+
+@pytest.mark.parametrize("flip", [-8e-12, 0.0, 6e-12])
+def test_searched_trim_settles_within_a_step_late_of_the_flip(flip):
+    p = dict(params.TYPICAL, pump_mismatch=0.05)
+    code = equations.searched_trim(dict(p, arbiter_flip_s=flip))
+    error = equations.static_error(p, code)
+    step = p["reset_s"] * p["trim_step"]
+    print(f"flip {flip * 1e12:+.1f} ps: code {code:+d}, static error {error * 1e12:+.2f} ps")
+    assert flip <= error < flip + step
+
+
+def test_searched_trim_runs_to_a_rail_with_the_sense_turned_round():
+    p = dict(params.TYPICAL, pump_mismatch=0.05, arbiter_flip_s=-8e-12)
+    assert equations.searched_trim(p) not in (-16, 15)
+    assert equations.searched_trim(dict(p, arbiter_sense=-1)) in (-16, 15)
+
+
+def test_searched_trim_takes_the_code_above_the_bottom_after_a_late_bottom_vote():
+    p = dict(params.TYPICAL, arbiter_flip_s=0.0)
+    # static error at code -16 just late of the flip, at -15 early of it
+    p["pump_mismatch"] = 16 * p["trim_step"] - 0.5 * p["trim_step"]
+    assert equations.searched_trim(p) == -15
+    p["pump_mismatch"] = 16 * p["trim_step"] + 0.5 * p["trim_step"]
+    assert equations.searched_trim(p) == -16
 
 
 def test_static_error_follows_mismatch_sign():
@@ -169,7 +221,7 @@ def first_move(p, band, **terms):
 
 def step_move(p, band, step):
     """First-error move of a vctrl step at the lock point, from the tuning slope: -ratio / f^2 x Kvco x step."""
-    frequency = equations.ring_frequency(p, band, equations.lock_point(p, band, equations.best_trim(p)))
+    frequency = equations.ring_frequency(p, band, equations.lock_point(p, band, equations.searched_trim(p)))
     return -p["ratio"] / frequency**2 * equations.ring_gain(p, band) * step
 
 
@@ -232,7 +284,7 @@ def test_droop_stays_the_leakage_alone():
     print(f"droop {result.droop_v * 1e3:.3f} mV, first error {result.first_error_s * 1e12:.1f} ps, {result.cycles} cycles")
     assert result.droop_v == pytest.approx(p["leak_a"] * 100e-6 / p["cloop_f"], rel=1e-9)
     assert result.run.control[0] == pytest.approx(
-        equations.lock_point(p, 5, equations.best_trim(p)) - 7.6e-3 - result.droop_v + 1.4e-3 + 5.6e-3, abs=1e-12)
+        equations.lock_point(p, 5, equations.searched_trim(p)) - 7.6e-3 - result.droop_v + 1.4e-3 + 5.6e-3, abs=1e-12)
 
 
 @pytest.mark.parametrize("errors, expected", [([60, 40, 30, 20], 1), ([20, 60, 40], 2), ([40, 30], 0),

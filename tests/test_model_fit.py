@@ -354,6 +354,37 @@ def test_capture_deck_body_without_vctl_fails(tmp_path):
         blocks.capture_deck_body(deck, vctrl=0.9)
 
 
+# Arbiter testbench for the model
+
+def test_arbiter_deck_body_prints_sense_and_flip():
+    body = blocks.bench_deck_body(blocks.ARBITER_DECK)
+    assert ".include" not in body
+    assert re.search(r"(?m)^print .*\bsense\b.*\bflip_ps\b", body)
+    assert not body.rstrip().endswith(".end")
+
+
+@pytest.mark.parametrize("sense, flip_ps", [(1.0, -8.095), (-1.0, 5.5)])
+def test_arbiter_fit_takes_sense_and_flip(sense, flip_ps):
+    assert blocks.fit_arbiter({"sense": sense, "flip_ps": flip_ps}) == (int(sense), pytest.approx(flip_ps * 1e-12))
+
+
+@pytest.mark.parametrize("sense", [0.0, 0.5, 2.0])
+def test_arbiter_fit_without_a_sense_fails(sense):
+    with pytest.raises(RunFailed):
+        blocks.fit_arbiter({"sense": sense, "flip_ps": -8.0})
+
+
+@pytest.mark.parametrize("flip_ps", [-60.0, 75.0, float("nan")])
+def test_arbiter_fit_outside_the_search_fails(flip_ps):
+    with pytest.raises(RunFailed):
+        blocks.fit_arbiter({"sense": 1.0, "flip_ps": flip_ps})
+
+
+def test_arbiter_log_without_the_flip_fails():
+    with pytest.raises(RunFailed):
+        blocks.fit_arbiter(figures("sense = 1.0000000000e+00\nflip = -8.1\n", ["sense", "flip_ps"]))
+
+
 @pytest.mark.parametrize("window", [0.0, 6e-10])
 def test_pump_fit_bound_window_outside_the_pulse_fails(window):
     values = pump_charges(150e-6, 140e-6, 200e-12)

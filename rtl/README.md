@@ -19,7 +19,7 @@ The logic calibrates the loop, closes it through a restart, trims the pump offse
 | `sel`, `write`, `addr[3:0]`, `wdata[7:0]` | in | register port, sampled on the rising edge of `ref_in` |
 | `rdata[7:0]` | out | register read data, valid one cycle after the read |
 | `div3` | in | 200 MHz divider output, counted during the band and preset search |
-| `early`, `in_window` | in | arbiter decision and lock window, each held for a reference period |
+| `early`, `in_window` | in | arbiter decision, high when the feedback edge reached the detector first, and lock window, each held for a reference period |
 | `ref_lost` | in | reference detector, acts without a clock |
 | `band[3:0]`, `code[4:0]`, `trim[4:0]` | out | ring band, preset tap and two's complement pump trim |
 | `bias_en`, `ring_en`, `inj_en`, `rst_n`, `cmp_en`, `pump_en`, `hold_n`, `preset_en` | out | analog controls, each from a register |
@@ -70,7 +70,7 @@ The band search sets the preset to code 16 and decides the band bit by bit, star
 
 The calibration fails when the better code of the pair is further from the target than half the count difference between the two codes (one tap) plus one count, when the trim search ends at a rail, or when the reference is lost twice while the loop closes. A failed preset search parks the logic in FAILED with the ring running free and STATUS bit 3 set. A trim at a rail sets the bit and lets the loop run. The third case is described under the lost reference below.
 
-The trim search runs after 50 cycles of settling on the offset-binary code, top bit first. Each step waits 24 cycles and counts `early` over 16 cycles, and keeps the bit while most decisions say that feedback is late. A search that ends at the bottom code takes one more vote there, which tells a crossing between the two lowest codes from a trim that runs out of range.
+The trim search runs after 50 cycles of settling on the offset-binary code, top bit first. Each step waits 24 cycles and counts the cycles with `early` low (feedback late) over 16 cycles, and keeps the bit while they are the majority, because a higher code adds UP current and moves feedback earlier. The search therefore ends where the arbiter's decision changes, which the arbiter bench places within 1 ps of zero at tt, ss, ff and both crossings. A search that ends at the bottom code takes one more vote there, which tells a crossing between the two lowest codes from a trim that runs out of range.
 
 ## Lock, standby and lost reference
 

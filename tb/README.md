@@ -6,7 +6,7 @@ You run everything with `make logic`, which runs the runner's tests, loads the l
 
 ## Model
 
-Time error e at the detector is positive when feedback is late. Each reference period the model computes the natural error from the ring frequency, applies the mux capture, lets the pump move vctrl by the clipped error plus the reset-overlap term, and sets `early` and `in_window`. The injected edge is delayed by `injection_slope` times the natural edge's lead, clamped at `injection_range_s`, and the delay moves the next period's natural edge:
+Time error e at the detector is positive when feedback is late. Each reference period the model computes the natural error from the ring frequency, applies the mux capture, lets the pump move vctrl by the clipped error plus the reset-overlap term, and sets `early` and `in_window`. As on the transistors, `early` is high when feedback leads by more than the arbiter's flip point (e < `arbiter_flip_s` with `arbiter_sense` 1), and low otherwise. The injected edge is delayed by `injection_slope` times the natural edge's lead, clamped at `injection_range_s`, and the delay moves the next period's natural edge:
 
 ```
 e[k]       = ratio / f(mean vctrl) - tref[k] + carry[k] + shift[k]
@@ -26,7 +26,8 @@ The shift is zero in the first period after a restart, and carry is the excess o
 | `injection_slope`, `injection_range_s` | 0.2, 100e-12 | move of the next natural edge per second by which the natural edge comes early, and the error at which it stops growing; the plan's 0.2, where the model bench measures 0.031 to 0.051 |
 | `bound_s`, `reset_s` | 500e-12, 200e-12 | pump pulse bound and detector reset overlap |
 | `pump_mismatch`, `trim_step` | 0.0, 0.012 | untrimmed offset and trim step, as fractions of Icp |
-| `arbiter_offset_s`, `window_s` | 0.0, 100e-12 | arbiter offset and lock window half-width |
+| `arbiter_sense`, `arbiter_flip_s` | 1, 0.0 | sense of `early` (1 when it is high for feedback leading, -1 for feedback lagging) and the error at which it changes, as the arbiter bench prints them (`sense`, `flip_ps`) |
+| `window_s` | 100e-12 | lock window half-width |
 | `leak_a` | 0.3e-9 | hold leakage |
 | `hold_open_v`, `restart_v`, `reconnect_v` | 0.0, 0.0, 0.0 | vctrl steps as the hold switch opens (pump disable included), while the ring restarts with the hold open, and as the hold switch closes |
 | `restart_error_s` | 0.0 | first natural edge's error after a restart from the wait at the mux, less the settled error at the same vctrl (negative when that edge is early) |
@@ -56,12 +57,12 @@ To run one file, for example a fitted parameter set, use `python3 tb/run.py --pa
 
 | Scenario | Checks |
 |---|---|
-| every cold start | locked within 20 us, no calibration failure, first error after the closing restart under 300 ps, error after 32 more cycles under 2.5 ps, trim not at -16 or +15, STATUS, BAND, PRESET, TRIM and COUNT read back |
+| every cold start | locked within 20 us, no calibration failure, first error after the closing restart under 300 ps, error after 32 more cycles within 2.5 ps of `arbiter_flip_s`, trim not at -16 or +15, STATUS, BAND, PRESET, TRIM and COUNT read back |
 | `sleep` | `locked` held through standby, a restart at the wake; with `bench_expect_lost` 0, no lost lock, locked by the twelfth comparison and error under 50 ps within 12 comparisons; with 1, lost lock reported by the twelfth comparison and lock regained within 60 us |
 | `ref_stuck` | reference loss detected within 3 periods, detector and hold stay open until the restart, locked by the twelfth comparison after the return and error under 50 ps within 12, one restart, the preset not applied again, codes kept, reference loss in STATUS |
-| `trim_sweep` | at every point: lock cleared by the recalibration and regained, error under 2.5 ps, trim not at a rail |
-| `trim_start` | locked within 60 us, no calibration failure, error under 2.5 ps, trim not at a rail |
-| `speed_step` | lost lock within 8 comparisons; then either relocked with error under 2.5 ps, or a calibration failure flagged in band 0 |
+| `trim_sweep` | at every point: lock cleared by the recalibration and regained, error within 2.5 ps of `arbiter_flip_s`, trim not at a rail |
+| `trim_start` | locked within 60 us, no calibration failure, error within 2.5 ps of `arbiter_flip_s`, trim not at a rail |
+| `speed_step` | lost lock within 8 comparisons; then either relocked with error within 2.5 ps of `arbiter_flip_s`, or a calibration failure flagged in band 0 |
 | `override` | locked with the written codes driven, error under 2.5 ps |
 | `cal_fail` | calibration failure flagged within 40 us and in STATUS, lock never reported |
 | `restart_residue` | vctrl is set in PARK so that the ring runs fast by half a preset tap plus one count of the 64-cycle window, the worst residue the calibration accepts, and the model adds the restart's steps and first-period error: every cold-start check but the first error, no reference loss. After `bench_sleep_s` of standby the wake starts the same way: no lost lock, locked by the twelfth comparison, no reference loss, error under 50 ps within 12 |
@@ -78,43 +79,43 @@ The figures come from `python3 tb/run.py`, the RTL against the model with the pa
 |---|---|---|---|---|---|---|
 | `typical` | typical loop | 15.43 | 2 | 67.3 | 0.0 | 0 of 10 |
 | `gain_low` | G = 0.11 | 15.43 | 2 | 67.3 | 0.0 | 0 of 10 |
-| `gain_high` | G = 0.61 | 15.43 | 2 | 67.3 | 2.4 | 0 of 10 |
+| `gain_high` | G = 0.61 | 15.43 | 2 | 67.3 | 0.0 | 0 of 10 |
 | `kvco_low` | 180 MHz/V, 600 MHz midway between taps | 17.05 | 2 | 67.6 | 0.0 | 0 of 10 |
-| `kvco_high` | 420 MHz/V, midway between taps | 17.05 | 3 | 156.9 | 2.4 | 0 of 10 |
-| `preset_midway` | 300 MHz/V, midway between taps | 17.05 | 4 | -111.0 | 2.4 | 0 of 10 |
+| `kvco_high` | 420 MHz/V, midway between taps | 17.05 | 3 | 156.9 | 0.0 | 0 of 10 |
+| `preset_midway` | 300 MHz/V, midway between taps | 17.05 | 4 | -111.0 | 0.0 | 0 of 10 |
 | `code_low_end` | lock at code 0.3 of band 0 | 17.05 | 2 | 82.1 | 0.0 | 0 of 10 |
-| `code_high_end` | lock at code 30.7 of band 15 | 15.43 | 2 | -57.6 | 2.4 | 0 of 10 |
-| `speed_fast` | ring 5 % fast | 15.43 | 1 | -10.3 | 2.4 | 0 of 10 |
-| `speed_slow` | ring 5 % slow | 15.43 | 1 | -44.1 | 2.4 | 0 of 10 |
+| `code_high_end` | lock at code 30.7 of band 15 | 15.43 | 2 | -57.6 | 0.0 | 0 of 10 |
+| `speed_fast` | ring 5 % fast | 15.43 | 1 | -10.3 | 0.0 | 0 of 10 |
+| `speed_slow` | ring 5 % slow | 15.43 | 1 | -44.1 | 0.0 | 0 of 10 |
 | `sleep_plain` | 100 us standby, 0.3 nA | 15.43 | 2 after the wake | 58.4 at the wake | 0.0 | 0 of 15 |
 | `sleep_offset` | 100 us standby, 40 mV droop, G = 0.11 | 15.43 | lost lock at cycle 12 | 395.7 at the wake | 0.0 | 0 of 14 |
 | `ref_stuck_high` | reference high for 20 us | 15.43 | 5 after the return | 158.4 at the return | 0.0 | 0 of 19 |
 | `ref_stuck_low` | reference low for 20 us | 15.43 | 5 after the return | 158.4 at the return | 0.0 | 0 of 19 |
-| `trim_up` | untrimmed -30 to +30 ps | 15.43 | | | 0.0 to 2.4 | 0 of 34 |
-| `trim_down` | untrimmed +30 to -30 ps | 15.43 | | | 0.0 to 2.4 | 0 of 34 |
+| `trim_up` | untrimmed -30 to +30 ps | 15.43 | | | 0.0 to 2.0 | 0 of 34 |
+| `trim_down` | untrimmed +30 to -30 ps | 15.43 | | | 0.0 to 2.0 | 0 of 34 |
 | `trim_start_late` | closed 700 ps slow, +20 ps untrimmed | 16.07 | | 700 | 0.8 | 0 of 7 |
 | `trim_start_early` | closed 700 ps fast, -20 ps untrimmed | 25.35 | | -700 | 1.6 | 0 of 7 |
 | `lock_loss_step` | 2 % fast after lock, within the tuning | 15.43 | lost lock at 4, relocked in band 5 | 67.3 | 0.0 | 0 of 11 |
 | `window_end_fast` | 5 % fast after lock at the bottom of band 0 | 17.05 | reference loss at the next pair, failure flagged | 82.1 | 0.0 | 0 of 11 |
 | `override` | codes written by the host | 4.15 | | | under 2.5 | 0 of 5 |
 | `cal_fail` | ring too slow in every band | | | | | 0 of 5 |
-| `restart_residue_tt` | tt fit, residue -205.2 ps, reconnection +2.5 mV | 15.43 | 4 after the wake | -225.4, and at the wake | 1.6 | 0 of 18 |
-| `restart_residue_ss` | ss fit, residue -187.4 ps, reconnection +1.4 mV | 15.43 | 4 after the wake | -197.2, and at the wake | 0.1 | 0 of 18 |
-| `restart_residue_ff` | ff fit, residue -216.6 ps, reconnection +9.1 mV | 15.43 | 4 after the wake | -296.9, and at the wake | 0.3 | 0 of 18 |
-| `restart_residue_cold` | slow and cold fit, residue -221.2 ps, reconnection +5.4 mV | 17.05 | 7 after the wake | -273.4, and at the wake | 2.2 | 0 of 18 |
-| `restart_residue_hot` | fast and hot fit, residue -184.9 ps, reconnection -7.1 mV | 15.43 | 2 after the wake | -135.9, and at the wake | 0.8 | 0 of 18 |
-| `beyond_bound_tt` | tt fit, bound 784.9 ps, its window 539 ps | 15.43 | | -569.0, then -328.8 | 1.6 | 0 of 14 |
-| `beyond_bound_ss` | ss fit, bound 906.0 ps, its window 578 ps | 15.43 | | -608.0, then -373.7 | 0.1 | 0 of 14 |
-| `beyond_bound_ff` | ff fit, bound 687.3 ps, its window 492 ps | 15.43 | | -522.0, then -298.3 | 0.3 | 0 of 14 |
-| `beyond_bound_cold` | slow and cold fit, bound 1167.6 ps, its window 860 ps | 17.05 | | -890.0, then -655.7 | 2.2 | 0 of 14 |
-| `beyond_bound_hot` | fast and hot fit, bound 580.5 ps, its window 346 ps | 15.43 | | -376.0, then -86.5 | 0.8 | 0 of 14 |
+| `restart_residue_tt` | tt fit, residue -205.2 ps, reconnection +2.5 mV | 15.43 | 4 after the wake | -212.7, and at the wake | 1.6 | 0 of 18 |
+| `restart_residue_ss` | ss fit, residue -187.4 ps, reconnection +1.4 mV | 15.43 | 4 after the wake | -190.8, and at the wake | 0.1 | 0 of 18 |
+| `restart_residue_ff` | ff fit, residue -216.6 ps, reconnection +9.1 mV | 15.43 | 5 after the wake | -247.2, and at the wake | 0.3 | 0 of 18 |
+| `restart_residue_cold` | slow and cold fit, residue -221.2 ps, reconnection +5.4 mV | 17.05 | 7 after the wake | -240.6, and at the wake | -0.5 | 0 of 18 |
+| `restart_residue_hot` | fast and hot fit, residue -184.9 ps, reconnection -7.1 mV | 15.43 | 2 after the wake | -167.4, and at the wake | 0.8 | 0 of 18 |
+| `beyond_bound_tt` | tt fit, bound 784.9 ps, its window 539 ps | 15.43 | | -569.0, then -340.3 | 1.6 | 0 of 14 |
+| `beyond_bound_ss` | ss fit, bound 906.0 ps, its window 578 ps | 15.43 | | -608.0, then -379.1 | 0.1 | 0 of 14 |
+| `beyond_bound_ff` | ff fit, bound 687.3 ps, its window 492 ps | 15.43 | | -522.0, then -345.1 | 0.3 | 0 of 14 |
+| `beyond_bound_cold` | slow and cold fit, bound 1167.6 ps, its window 860 ps | 17.05 | | -890.0, then -684.8 | -0.5 | 0 of 14 |
+| `beyond_bound_hot` | fast and hot fit, bound 580.5 ps, its window 346 ps | 15.43 | | -376.0, then -58.2 | 0.8 | 0 of 14 |
 | `lost_twice` | reference stopped for 2 us in SETTLE, twice | | | | | 0 of 10 |
 | `lost_twice_fast` | every closing restart 680 ps fast, bound 500 ps | | | | | 0 of 11 |
 | `first_pair_loss` | reference stopped high before the first compared pair | | | | | 0 of 9 |
 
-The fitted cases (`restart_residue_*` and `beyond_bound_*`) take every model parameter from the `model` bench at their corner, except the capture window, which comes from the `capture` bench at the same corner (`w_early_ps` and `w_late_ps`). The fitted `capture_early_s` is how far sel rises ahead of the natural edge, not the measured window, and `capture_late_s` is not fitted. Each file names both runs. The residue is the frequency of half a preset tap plus one count, converted to an error at the corner's ring, and the first error adds the share of the reconnection step that the ring's lag passes. The reconnection step is negative fast and hot, so there the first pair is less fast than the residue.
+The fitted cases (`restart_residue_*` and `beyond_bound_*`) take every model parameter from the `model` bench at their corner, the arbiter's sense and flip point from the `arbiter` bench at the same corner, and the capture window from the `capture` bench (`w_early_ps` and `w_late_ps`). The trim search ends where the arbiter's decision changes, within 1 ps of zero on the transistors. The fitted `capture_early_s` is how far sel rises ahead of the natural edge, not the measured window, and `capture_late_s` is not fitted. Each file names its runs. The residue is the frequency of half a preset tap plus one count, converted to an error at the corner's ring, and the first error adds the share of the reconnection step that the ring's lag passes. The reconnection step is negative fast and hot, so there the first pair is less fast than the residue.
 
-No case misses. The `beyond_bound_*` cases place the first pair just beyond the bound's window (`bound_window_s`), which is shorter than the bound itself. The far-start case on the fast side locks only after a fresh calibration, because a ring 700 ps fast is still more than the bound fast at the second pair, which sets the missed-reference latch, so its lock time (25.35 us) is over the cold-start row. The reset test reports `unknown_outputs = 0`.
+No case misses. The other cases take the arbiter's sense and flip point at tt. The `beyond_bound_*` cases place the first pair just beyond the bound's window (`bound_window_s`), which is shorter than the bound itself. The far-start case on the fast side locks only after a fresh calibration, because a ring 700 ps fast is still more than the bound fast at the second pair, which sets the missed-reference latch, so its lock time (25.35 us) is over the cold-start row. The reset test reports `unknown_outputs = 0`.
 
 ### With the transistors' restart terms
 
@@ -129,7 +130,7 @@ Every case was also run from a copy of `tests/cases/logic` in which the four res
 
 The cold starts miss only their first-error check. Each still locks within 20 us, and the wakes of `sleep_plain` and `ref_stuck_*` settle under 50 ps in 5 and 6 comparisons, against 2 and 5 with the terms at 0. In `lost_twice_fast` the forced first error of -680 ps is now mostly the restart's own error, which leaves the second period, so the second pair falls inside the bound's window, no latch is set and the loop locks. The case then no longer reaches the twice-lost path that it is meant to test. The `restart_residue_*` cases pass with first errors of -561 to -618 ps, beyond the bound's window, and the `beyond_bound_*` cases pass with second pairs of -325 to +209 ps.
 
-Not covered here: starting errors beyond 700 ps on the slow side, a non-zero arbiter offset, and preset settling, which the model takes as instant.
+Not covered here: starting errors beyond 700 ps on the slow side, and preset settling, which the model takes as instant.
 
 ## Co-simulation
 
