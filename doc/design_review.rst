@@ -621,3 +621,89 @@ The plan's changes for AB1 to AB6 were given to a fresh reviewer before they wer
      - serious
      - The regulator and its decoupling in the restart bench, from ring_en on, with a row on the supply's excursion.
      - Not built. The restart bench exists (``bench/restart.py``) and will take the regulator. ``ring_supply`` in ``signoff/pending``.
+
+Review after restart and wake
+-----------------------------
+
+The restart bench, the model's wake, the wakes at tt, ss and ff, the recoveries and the CI changes were read with the pending list, and ``.ci/run`` was run on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - AD1
+     - With the settling run in ``make long``, CI has no run of the loop from a preset code with a phase error, and ``make loop`` starts from the open-loop lock point.
+     - serious
+     - The loop bench makes the settling run beside the transistor run at every corner, and ``make loop`` makes both.
+     - Not built. ``settling_lock``, ``settling_start`` and ``settling_settled`` in ``signoff/pending``.
+   * - AD2
+     - The detector has no defined DC state: under KLU pfd_pump's ss sample 2 starts with DN set, and the dump buffer takes over 80 ns to recover from the step.
+     - serious
+     - Detector latches held in reset while disabled, decks raising the enables in the product's order, and a faster buffer recovery.
+     - Not built. ``pump_operating_point`` in ``signoff/pending``.
+   * - AD3
+     - ``make check`` takes 362 to 390 CPU-minutes, with more still to come, against 150 on a 2-core machine.
+     - serious
+     - A CPU budget for every bench, printed beside its time.
+     - Not built. CI prints each bench's CPU time (``tools/run_times.py``); ``ci_cpu`` in ``signoff/pending``.
+
+Review of the changes planned after restart and wake
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - AE1
+     - At N = 24 an accepted calibration trips the missed-reference latch on the second pair fast and hot at 1.71 V.
+     - serious
+     - Bound capacitor doubled with the ratio, a sixth preset bit at N = 24.
+     - Not built; the second ratio is later work.
+   * - AE2
+     - The planned additions put CI over both its CPU budgets.
+     - serious
+     - Budgets per bench; at N = 24 only what the ratio changes runs in CI.
+     - Not built. ``ci_cpu`` in ``signoff/pending``.
+   * - AE3
+     - KLU stops ``.noise``, and a supply ramp that lands in the second pump state agrees with it.
+     - serious
+     - KLU for transient and DC, the sparse solver for ``.noise``; uniqueness shown under both solvers and from a nodeset.
+     - The model's noise decks take the sparse solver and the Python benches KLU (``model/spice.py``). The uniqueness runs are not built (``pump_operating_point``).
+   * - AE4
+     - A ratio written in standby wakes with the other ratio's trim, and the spur reaches about -33.7 dBc at ss.
+     - serious
+     - Writing the ratio clears the calibration.
+     - Not built; the second ratio is later work.
+   * - AE5
+     - The band search's target at N = 24 fails under either reading of the window.
+     - serious
+     - 256 counts a window, 8 edges a period, windows of half as many periods.
+     - Not built; the second ratio is later work.
+
+Faults found in the built design
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - AF1
+     - ``early`` is high for feedback leading; pump_trim counted it late, so the trim ran to a rail.
+     - critical
+     - pump_trim votes late on ``early`` low; a sense amplifier reads the arbiter's mutex.
+     - Rows ``trim_search_error`` (corners and crossings) and ``cold_start_checks``.
