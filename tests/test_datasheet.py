@@ -69,6 +69,14 @@ unit = "cycles"
 about = "Relock after 100 us standby"
 
 [[spec]]
+name = "relock_fast"
+figure = "model.relock_cycles"
+max = 6
+unit = "cycles"
+stretch = true
+about = "Relock after 100 us standby, stretch"
+
+[[spec]]
 name = "jitter"
 figure = "model.jitter_ps"
 max = 10
@@ -166,6 +174,7 @@ VALUES = [
     ("static_phase_error", "ff sample 1", 0.5), ("static_phase_error", "ff sample 2", 0.25),
     ("static_phase_error", "ff sample 3", 0.75),
     ("relock", "tt", 2.0), ("relock", "ss", 3.0), ("relock", "ff", 2.0),
+    ("relock_fast", "tt", 2.0), ("relock_fast", "ss", 3.0), ("relock_fast", "ff", 2.0),
     ("jitter", "tt", 1.2), ("jitter", "ss", 1.1), ("jitter", "ff", 1.39),
     ("jitter_low", "tt", 1.2), ("jitter_low", "ss", 1.1), ("jitter_low", "ff", 1.39),
     ("path_skew_cold", "ss temp=-40", 9.72),
@@ -184,9 +193,10 @@ def thalm_report():
     spec = {"status": "open", "figures": {},
             "items": [item("range_high"), item("div3_duty"), item("static_phase_error"), item("relock"),
                       item("jitter"), {**item("path_skew_cold", "fail"), "pending": "9.72 ps"}],
-            "notes": ["stretch row jitter_low, met on the schematic: 1.39 ps (at most 8) at ff"]}
+            "notes": ["stretch row jitter_low, met on the schematic: 1.39 ps (at most 8) at ff",
+                      "stretch row relock_fast, met on the schematic: 3 cycles (at most 6) at ss"]}
     figures = {"spec.range_high": 730.3, "spec.div3_duty": 51.26, "spec.static_phase_error": 11.34,
-               "spec.relock": 3.0, "spec.jitter": 1.39, "spec.jitter_low": 1.39, "spec.path_skew_cold": 9.72}
+               "spec.relock": 3.0, "spec.relock_fast": 3.0, "spec.jitter": 1.39, "spec.jitter_low": 1.39, "spec.path_skew_cold": 9.72}
     return {"version": "test", "name": "thalm", "verdict": "OPEN", "figures": figures,
             "checks": {"lock": {"status": "pass", "items": [], "notes": []}, "spec": spec}}
 
@@ -215,7 +225,7 @@ def project(tmp_path):
                            ("bench/pump.sp", "* pump\nxpump vdd vss up dn pump l=1\n")):
         (tmp_path / relative).parent.mkdir(parents=True, exist_ok=True)
         (tmp_path / relative).write_text(text)
-    for relative in ("circuit/thalm.spice", "rtl/README.md"):
+    for relative in ("circuit/thalm.spice", "rtl/README.md", "rtl/thalm_ctrl.sv"):
         (tmp_path / relative).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(PROJECT / relative, tmp_path / relative)
     for name, _ in datasheet.PLOTS:
@@ -243,7 +253,7 @@ def table_row(text, label):
 def test_figures_in_their_cells(project):
     text, count, opened = datasheet.render(project)
     print(text)
-    assert (count, opened) == (8, 1)
+    assert (count, opened) == (9, 1)
     assert table_row(text, "Highest band reaches") == ["Highest band reaches 660 MHz", "at least 660 MHz",
                                                        "947.4", "730.3", "1101", "met", "extracted ring"]
     assert table_row(text, "200 MHz duty")[2:5] == ["49.1 to 50.9", "50.32 to 51.26", "49.6 to 50.4"]
@@ -253,6 +263,32 @@ def test_figures_in_their_cells(project):
     assert table_row(text, "Static phase error")[-1] == "schematic"
     assert table_row(text, "Highest band of the extracted ring")[2:] == ["947.4", "752.5", "met", "extracted ring"]
     assert "1234.5 um2" in text and "SIGNOFF OPEN" in text
+
+
+# Where the relock count starts
+
+def test_relock_counted_from_the_first_comparison(project):
+    text, _, _ = datasheet.render(project)
+    assert table_row(text, "Relock after 100 us standby,")[-2] == "met (stretch), from the first comparison"
+    assert table_row(text, "Relock after 100 us standby")[-2] == "met, from the first comparison"
+    assert "follows the write that clears sleep by 5 reference cycles: one to leave STANDBY, 2 in PARK" in text
+    assert "after 7 (tt), 8 (ss), 7 (ff) reference cycles" in text
+    assert "within the 12 cycles of the binding row and beyond the 6 cycles of the stretch row." in text
+
+
+def test_relock_lead_follows_park(project):
+    path = project / "rtl/thalm_ctrl.sv"
+    path.write_text(path.read_text().replace("PARK_CYCLES    = 2,", "PARK_CYCLES    = 3,"))
+    assert datasheet.wake_lead(path) == (6, 3)
+    text, _, _ = datasheet.render(project)
+    assert "after 8 (tt), 9 (ss), 8 (ff) reference cycles" in text
+
+
+def test_relock_lead_without_park_fails(project):
+    path = project / "rtl/thalm_ctrl.sv"
+    path.write_text(path.read_text().replace("PARK_CYCLES", "PARKING"))
+    with pytest.raises(DatasheetError, match="no PARK_CYCLES"):
+        datasheet.render(project)
 
 
 def test_pending_row_is_open(project):

@@ -19,6 +19,7 @@ MODEL_FIGURES = {"loop.step_error_pct", "hold.droop_mv"}
 ESTIMATES = {"model.jitter_ps"}
 
 STATISTICS = {"worst": "worst", "3sigma": "mean +/- 3 sigma", "mean": "mean", "sigma": "sigma", "sigma/mean": "sigma over mean"}
+RELOCK_FIGURE = "model.relock_cycles"
 STRETCH_NOTE = re.compile(r"stretch row (\S+), (not measured|measured|met|missed)(?: on the schematic)?: ")
 
 PORTS = {
@@ -39,7 +40,8 @@ PORTS = {
     "pump_en": ("in", "Charge pump enable"),
     "hold_n": ("in", "Hold switch, closed when high"),
     "preset_en": ("in", "Connects the preset DAC to vctrl"),
-    "early": ("out", "Arbiter decision, read by the trim search"),
+    "early": ("out", "Arbiter decision, high when the feedback edge reached the detector first, held for a reference "
+                     "period. The trim search counts it low as feedback late"),
     "in_window": ("out", "Phase error inside the lock window"),
     "ref_lost": ("out", "Reference lost. It opens the hold switch and stops the pump without a clock"),
     "vctrl": ("inout", "Loop capacitor node, for probing only"),
@@ -275,6 +277,8 @@ def spec_rows(path, report, config, values, pending, design, sources):
             else:
                 cells[corner] = "not measured"
 
+        if row["figure"] == RELOCK_FIGURE and measured:
+            status += ", from the first comparison"
         rows.append({"label": row_label(row), "limit": limit_text(row), "cells": cells, "status": status,
                      "source": source_of(row, sources), "own": name in config["own"],
                      "reason": first_sentence(reasons[0]) if reasons else ""})
@@ -287,6 +291,45 @@ def run_words(path, report, command):
             if check.get("status") not in ("pass", "n/a")]
     return (f"the last `{command}` (signoff {report.get('version', 'of unknown version')}), which ended SIGNOFF {verdict}"
             + (f" with {', '.join(left)}" if left else ""))
+
+
+# Wake
+
+def wake_lead(path):
+    """Reference cycles from the write that clears sleep to the first comparison of a wake, and PARK's
+    share: one cycle to leave STANDBY, PARK_CYCLES in PARK, one in RELEASE and the cycle in CLOSE in
+    which the first pair is compared."""
+    match = re.search(r"(?m)^\s*parameter\s+int\s+PARK_CYCLES\s*=\s*(\d+)\s*,?\s*$", read_text(path))
+    if not match:
+        raise DatasheetError(f"{path}: no PARK_CYCLES parameter")
+    park = int(match[1])
+    return 1 + park + 1 + 1, park
+
+
+def relock_words(root, config, values):
+    """Where the relock count starts, and the count from the write that clears sleep at each corner."""
+    rows = [row for row in config["spec"] if row["figure"] == RELOCK_FIGURE]
+    if not rows:
+        return []
+    lead, park = wake_lead(root / "rtl/thalm_ctrl.sv")
+    binding = next((row for row in rows if not row.get("stretch")), rows[0])
+    corners = [corner["name"] for corner in config["corner"]]
+    counts = {}
+    for corner in corners:
+        found = [value for where, value in values.get(binding["name"], []) if corner_of(where) == corner]
+        if found:
+            counts[corner] = max(found) + lead
+    text = (f"Relock is counted from the first comparison after the wake, which follows the write that clears sleep "
+            f"by {lead} reference cycles: one to leave STANDBY, {park} in PARK, one in RELEASE and the cycle in CLOSE "
+            "in which the first pair is compared.")
+    if counts:
+        text += (" Counted from that write, the error stays within 50 ps after "
+                 + ", ".join(f"{counts[corner]:g} ({corner})" for corner in corners if corner in counts) + " reference cycles")
+        limits = [row for row in rows if "max" in row]
+        verdicts = [f"{'within' if max(counts.values()) <= row['max'] else 'beyond'} the {row['max']:g} cycles of the "
+                    f"{'stretch' if row.get('stretch') else 'binding'} row" for row in limits]
+        text += (", " + " and ".join(verdicts) if verdicts else "") + "."
+    return [text, ""]
 
 
 # Ports and registers
@@ -333,15 +376,15 @@ def render(root):
     root = pathlib.Path(root)
 
     # Read both runs
-    paths, reports, configs, rows = {}, {}, {}, {}
+    paths, reports, configs, rows, values = {}, {}, {}, {}, {}
     pending = read_pending(root / "signoff/pending")
     for design in DESIGNS:
         paths[design] = root / "build/signoff" / design / "report.json"
         print(f"datasheet: reading {paths[design].relative_to(root)}")
         reports[design] = read_report(paths[design])
         configs[design] = read_config(root, design)
-        values = read_values(paths[design].parent / "spec/values.csv")
-        rows[design] = spec_rows(paths[design], reports[design], configs[design], values, pending, design,
+        values[design] = read_values(paths[design].parent / "spec/values.csv")
+        rows[design] = spec_rows(paths[design], reports[design], configs[design], values[design], pending, design,
                                  bench_sources(root, configs[design]))
 
     # Take the ring block's layout checks
@@ -403,6 +446,8 @@ def render(root):
         out += table(header, [(row["label"], row["limit"], *[row["cells"][name] for name in names], row["status"], row["source"])
                               for row in rows["thalm"] if row["own"] == own])
         out.append("")
+        if not own:
+            out += relock_words(root, configs["thalm"], values["thalm"])
     opened = [row for design in DESIGNS for row in rows[design] if row["status"] == "open"]
     if opened:
         out += ["### Open rows", "", "These rows are on the pending list and are not signed off:", ""]
