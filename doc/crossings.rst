@@ -64,6 +64,15 @@ of 20 mismatch samples.
      - 1, 1, 0
      - 1, 1, 0
      - 1, 1, 0
+   * - arbiter
+     - flip point of the decision, at the gate outputs
+     - -0.04 ps
+     - -0.05 ps
+     - no row (the trim search ends there)
+
+The arbiter's rows were run again on 25 December 2026 with its sense amplifier, through
+``bench/crossings.py arbiter`` at both crossings (schematic, since the arbiter bench holds no
+ring), with the same sign and window results.
 
 Misses
 ------

@@ -67,6 +67,14 @@ Every measurement is a short ngspice run through ``$SIGNOFF_HEADER`` and ``$SIGN
        more than that ends DN alone, which from the second pair after a release sets the
        missed-reference latch. Such a pair delivers the whole bounded pulse, because a
        reference edge during the bound's reset is lost.
+   * - arbiter_sense, arbiter_flip_s
+     - The arbiter testbench's own deck (``bench/arbiter.sp``) through the corner's netlists:
+       its eight cases, then a bisection of the feedback error over -60 to +60 ps, one pair a
+       run, read at the gate outputs.
+     - The sense is 1 when ``early`` is high for feedback leading, as on the transistors, and
+       the model's ``early`` is high for errors below the flip point. The logic's trim search
+       ends where that bit changes, so the fitted set's cold start on the logic bench shows
+       the trim that the product reaches (row ``cold_start_checks``).
    * - capture_early_s, capture_late_s (W)
      - The capture testbench's own deck (``bench/capture.sp``) through the corner's netlists,
        with its control voltage at v600: the reference stepped early in 25 ps steps against
