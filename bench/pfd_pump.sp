@@ -333,25 +333,26 @@ echo "pfd_pump: code 0 charge" $q0 "untrimmed error" $untrimmed
 * Find the error at which the arbiter's decision changes, by bisection over seven pairs
 * The arbiter's bit is high when feedback leads by more than this flip point, so at a code whose
 * charge is zero at an error below it the arbiter answers early. The pairs come every 5 ns in one
-* run with the pump at code 0, and the run pauses after each pair to place the next. Both sources
-* are written as point lists, four points a pulse; pulse 0 sets the detector's state after the
-* operating point, and pairs not yet placed sit at the last midpoint.
+* run with the pump at code 0, and the run pauses after each pair to place the next. An eighth
+* pair at the flip point gives code 0's charge there. Both sources are written as point lists,
+* four points a pulse; pulse 0 sets the detector's state after the operating point, and pairs
+* not yet placed sit at the last midpoint.
 echo "pfd_pump: arbiter"
 set lo = -40e-12
 set hi = 24e-12
 let mid = ($lo + $hi)/2
 set mid = $&mid
-foreach k 1 2 3 4 5 6 7
+foreach k 1 2 3 4 5 6 7 8
   set m$k = $mid
 end
 reset
-foreach k 1 2 3 4 5 6 7
-  let index = vector(66) - 2
+foreach k 1 2 3 4 5 6 7 8
+  let index = vector(74) - 2
   let pair = floor(index/8)
   let slot = index - 8*pair
   let odd = slot - 2*floor(slot/2)
   let start = 5e-9*pair + 1e-9*(pair eq 0)
-  let shift = (pair eq 1)*($m1) + (pair eq 2)*($m2) + (pair eq 3)*($m3) + (pair eq 4)*($m4) + (pair eq 5)*($m5) + (pair eq 6)*($m6) + (pair eq 7)*($m7)
+  let shift = (pair eq 1)*($m1) + (pair eq 2)*($m2) + (pair eq 3)*($m3) + (pair eq 4)*($m4) + (pair eq 5)*($m5) + (pair eq 6)*($m6) + (pair eq 7)*($m7) + (pair eq 8)*($m8)
   let levels = $high*((slot eq 3) + (slot eq 5))
   let fb_steps = 0.25e-9*(slot eq 2) + 0.85e-9*(slot eq 4) + 1.1e-9*(slot eq 6)
   let ref_steps = 0.25e-9*(slot eq 2) + 2.25e-9*(slot eq 4) + 2.5e-9*(slot eq 6)
@@ -361,25 +362,33 @@ foreach k 1 2 3 4 5 6 7
   alter @vfb[pwl] = fb_points
   let pause = 5e-9*$k + 4.6e-9
   let read = 5e-9*$k + 4.5e-9
+  let from = 5e-9*$k - 0.5e-9
   set read = $&read
+  set from = $&from
+  set pause = $&pause
   delete all
-  stop when time > $&pause
+  stop when time > $pause
   if $k = 1
-    tran 16p 39.7n 0 16p
+    tran 16p 44.7n 0 16p
   else
     resume
   end
-  meas tran vote find v(early) at=$read
-  let bit = vote gt $high/2
-  if bit = 1
-    set lo = $mid
+  if $k < 8
+    meas tran vote find v(early) at=$read
+    let bit = vote gt $high/2
+    if bit = 1
+      set lo = $mid
+    else
+      set hi = $mid
+    end
+    let mid = ($lo + $hi)/2
+    set mid = $&mid
+    let next = $k + 1
+    set m$&next = $mid
   else
-    set hi = $mid
+    meas tran qflip integ i(vhold) from=$from to=$pause
+    set qbase = $&qflip
   end
-  let mid = ($lo + $hi)/2
-  set mid = $&mid
-  let next = $k + 1
-  set m$&next = $mid
 end
 destroy all
 set flip = $mid
@@ -389,6 +398,7 @@ if $lo = -40e-12 or $hi = 24e-12
   let nf = $nfail + 1
   set nfail = $&nf
 end
+
 * Search the trim as pump_trim does, sign bit first, on the arbiter's decision
 * The product waits 24 reference cycles and votes over 16 at each step. The bench holds vctrl
 * and has no loop, so a code's vote is the arbiter's decision at the error where that code's
@@ -401,7 +411,10 @@ end
 alterparam dta = $flip
 set offset = 0
 set slope = 0
-set qbase = 0
+set qfinal = 0
+set qfinal_run = 0
+set qlow = 0
+set qlow_run = 0
 foreach w 16 8 4 2 1 0
   if $w > 0
     let trial = $offset + $w
@@ -427,25 +440,33 @@ foreach w 16 8 4 2 1 0
     set trialcode = $&trial
     set signed = $&code
     let qline = $qbase + code*$slope
-    if $slope > 0 and abs(qline) > $slope
-      set qtrial = $&qline
-      echo "pfd_pump: trim" $signed "charge at the flip" $qtrial "from the line"
+    set measured = 1
+    if code = 0
+      set qtrial = $qbase
+      echo "pfd_pump: trim 0 charge at the flip" $qtrial
     else
-      reset
-      tran 16p 10.1n 0 16p
-      meas tran q integ i(vhold) from=4.5n to=10n
-      set qtrial = $&q
-      if code = 0
-        set qbase = $qtrial
-      end
-      if $slope = 0 and code ne 0
-        let qstep = (q - $qbase)/code
-        if qstep > 0
-          set slope = $&qstep
+      if $slope > 0 and abs(qline) > $slope
+        set qtrial = $&qline
+        set measured = 0
+        echo "pfd_pump: trim" $signed "charge at the flip" $qtrial "from the line"
+      else
+        reset
+        tran 16p 10.1n 0 16p
+        meas tran q integ i(vhold) from=4.5n to=10n
+        set qtrial = $&q
+        if $slope = 0
+          let qstep = (q - $qbase)/code
+          if qstep > 0
+            set slope = $&qstep
+          end
         end
+        destroy all
+        echo "pfd_pump: trim" $signed "charge at the flip" $qtrial
       end
-      destroy all
-      echo "pfd_pump: trim" $signed "charge at the flip" $qtrial
+    end
+    if $trialcode = 1
+      set qlow = $qtrial
+      set qlow_run = $measured
     end
 
     * Count the vote as pump_trim does
@@ -456,8 +477,17 @@ foreach w 16 8 4 2 1 0
     if $late = 1
       if $w > 0
         set offset = $trialcode
+        set qfinal = $qtrial
+        set qfinal_run = $measured
       else
         set offset = 1
+        set qfinal = $qlow
+        set qfinal_run = $qlow_run
+      end
+    else
+      if $w = 0
+        set qfinal = $qtrial
+        set qfinal_run = $measured
       end
     end
   end
@@ -468,43 +498,43 @@ if $offset = 0 or $offset = 31
 end
 let final = $offset - 16
 set final = $&final
-
-* Measure the static error at the final code, feedback 10 ps either side of the flip point
-let tc = $final
-if tc < 0
-  let tc = tc + 32
-end
-let y4 = floor(tc/16)
-let y3 = floor((tc - 16*y4)/8)
-let y2 = floor((tc - 16*y4 - 8*y3)/4)
-let y1 = floor((tc - 16*y4 - 8*y3 - 4*y2)/2)
-let y0 = tc - 16*y4 - 8*y3 - 4*y2 - 2*y1
-alterparam tr4 = $&y4
-alterparam tr3 = $&y3
-alterparam tr2 = $&y2
-alterparam tr1 = $&y1
-alterparam tr0 = $&y0
 echo "pfd_pump: final code" $final
-let below = $flip - 10e-12
-let above = $flip + 10e-12
-set below = $&below
-set above = $&above
-alterparam dta = $below
-alterparam dtb = $above
-reset
-tran 16p 15.1n 0 16p
-meas tran qm integ i(vhold) from=4.5n to=9.5n
-meas tran qp integ i(vhold) from=9.5n to=15n
-set qm = $&qm
-set qp = $&qp
-destroy all
+
+* Take the final code's charge at the flip point, simulated where the line gave it
+if $qfinal_run = 0
+  let tc = $final
+  if tc < 0
+    let tc = tc + 32
+  end
+  let y4 = floor(tc/16)
+  let y3 = floor((tc - 16*y4)/8)
+  let y2 = floor((tc - 16*y4 - 8*y3)/4)
+  let y1 = floor((tc - 16*y4 - 8*y3 - 4*y2)/2)
+  let y0 = tc - 16*y4 - 8*y3 - 4*y2 - 2*y1
+  alterparam tr4 = $&y4
+  alterparam tr3 = $&y3
+  alterparam tr2 = $&y2
+  alterparam tr1 = $&y1
+  alterparam tr0 = $&y0
+  reset
+  tran 16p 10.1n 0 16p
+  meas tran q integ i(vhold) from=4.5n to=10n
+  set qfinal = $&q
+  destroy all
+  echo "pfd_pump: final code charge at the flip" $qfinal
+end
 
 * Report the figures
 if $nfail > 0
   echo "pfd_pump: the ring or arbiter search failed" $nfail "times, no figures"
   quit 1
 end
-let err = $below - $qm*20e-12/($qp - $qm)
+* Move from the flip point by the final code's charge over the pump current on its side
+let gain = $idn
+if $qfinal < 0
+  let gain = $iup
+end
+let err = $flip - $qfinal/gain
 let static_error_ps = abs(err)*1e12
 let arbiter_flip_ps = $flip*1e12
 let trim_code = $final

@@ -84,7 +84,7 @@ The top subcircuit `thalm` (`circuit/thalm.spice`) only wires the blocks. Codes 
 | cmp_en | in | gates both detector inputs; it takes effect once ref is low (cmpsync), so a rise while ref is still high passes no false edge |
 | pump_en, hold_n | in | pump enable and hold switch (high closes it) |
 | preset_en | in | connects the preset DAC to vctrl |
-| early, in_window, ref_lost | out | arbiter decision, lock window and reference loss, to the logic |
+| early, in_window, ref_lost | out | arbiter decision (high when the feedback edge reached the detector first, by more than the arbiter's flip point), lock window and reference loss, to the logic |
 | vctrl | inout | the loop capacitor node, for probing |
 
 ## Restart and reference loss
@@ -147,6 +147,7 @@ Every item below stands in `signoff/pending` with its figure and reason.
 - A lost reference moves vctrl 31 to 33 mV against the project's own 5 mV, and one bounded pulse is the floor.
 - The transistor wake has run at tt, ss and ff after 0.46 us with the ring stopped (longest pump pulse 0.393 ns, relock within 3 cycles), and the model's first wake error lies 20.3, 10.0 and 26.0 ps from the transistors', 1.0 ps over the project's 25 ps at ff after three attempts. The restart bench stops the ring for 40 ns, the wake for 0.46 us, and the off band plates have no DC level.
 - The logic's recoveries have run on transistors with the logic co-simulated: the loss of lock at tt, ss and ff (relock in 3, 4 and 3 cycles) and a reference stopped for 100 ns and for 2 us at tt (relock in 1 cycle), in which clk600 stops for 33 ns while refdet's timer runs and then runs free within 0.32 % of its locked frequency. The reference stop has not run at ss or ff, and recalibration after two failed wakes has not run on transistors.
+- The settling run from the preset code with a phase error runs in `make long` (bench `settle`), not beside the transistor run in CI, so the three settling rows are not measured there yet.
 - make check takes 362 CPU-minutes on the extracted ring (49 minutes on 8 cores), more than the 150 that a 2-core machine allows; the loop (95) and the model (63) take the most.
 - One mismatch sample of pfd_pump (ss, sample 2) reaches another pump operating point under ngspice's KLU solver (335.5 ps static error, against 1.90 ps under the sparse solver that the deck benches keep). Which state a part takes from power-up has not been simulated.
 
