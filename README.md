@@ -35,26 +35,28 @@ Each figure names the run that made it and whether it comes from the extracted l
 | Range with passives against transistors | 450 and 660 MHz | 339.4 to 793.7 MHz (ss, low passives), 257.9 to 1055.7 MHz (ff, high passives) | extracted ring, `make crossings` on 23 December 2026, outside CI (`doc/crossings.rst`) |
 | Divide-by-three duty, mean +/- 3 sigma | 48 to 52 % | 50.32 to 51.26 % (ss); 49.29 to 51.02 % at the crossings | extracted ring, divider bench, 20 mismatch samples a corner (CI) |
 | 600 MHz duty, mean +/- 3 sigma (own row) | 47 to 53 % | 50.61 to 52.97 % (ss); 47.98 % slow and cold, 52.67 % fast and hot | extracted ring, divider bench, 20 samples (CI) |
-| Static phase error after trim | at most 20 ps | 11.34 ps (ss) | extracted ring, pfd_pump bench, 10 mismatch samples a corner (CI) |
+| Static phase error after trim | at most 20 ps | 11.41 ps (ss); 10.28 (tt), 10.16 (ff) | extracted ring, pfd_pump bench, 10 mismatch samples a corner, the trim searched as pump_trim searches it on the bench's own arbiter (CI) |
+| Static phase error after trim at the crossings (own rows) | at most 20 ps | 10.05 ps slow and cold, 9.56 ps fast and hot at 1.71 V | extracted ring, pfd_pump bench, the same 10 samples (CI) |
+| Cold start on each corner's fit misses no check of the logic bench (own row) | 0 | 0 at tt, ss and ff, trim off its rails | model with the arbiter's measured decision, through the logic's own bench (CI) |
 | Lock on transistors | locked | locked at tt, ss and ff: twelve cycles in every period, every error of the measured window under 50 ps. The window's errors run from 0.5 to 0.7 ps at tt, 1.5 to 1.7 ps at ss and 0.5 to 0.9 ps at ff | extracted ring, loop bench: the transistor run starts from the open-loop lock point with refdet's timer empty and the trim of the logic's search, window of pairs 5 to 14 (CI) |
-| Settled window (own row) | first window error within 3 ps of its settled error | 0.38 ps (ff); 0.19 ps (tt), 0.20 ps (ss) | extracted ring, loop bench, pairs 5 to 14 of the transistor run (CI) |
-| Reference spur | at most -35 dBc | -35.49 dBc (ss); -42.52 (tt), -47.42 (ff) | extracted ring, loop bench, the twelve cycle times of clk600 over pairs 5 to 14, where every detector error lies within 0.5 ps of its settled one: the cycle that holds the injected edge is 9.5 ps short of the mean at tt, 21.7 ps at ss and 2.1 ps at ff, the seventh counted from it 2.0 to 4.6 ps long (2.7, 4.6 and 2.0 ps), each within 0.34 ps from period to period (CI, read from its transistor runs' clk600) |
+| Settled window (own row) | first window error within 3 ps of its settled error | 0.45 ps (ff); 0.19 ps (tt), 0.25 ps (ss) | extracted ring, loop bench, pairs 5 to 14 of the transistor run (CI) |
+| Reference spur | at most -35 dBc | -35.49 dBc (ss); -42.52 (tt), -47.41 (ff) | extracted ring, loop bench at the trim that the logic's search reaches on the corner's fit (-1, +3 and -4), the twelve cycle times of clk600 over pairs 5 to 14, where every detector error lies within 0.5 ps of its settled one: the cycle that holds the injected edge is 9.4 ps short of the mean at tt, 21.7 ps at ss and 2.1 ps at ff, the seventh counted from it 2.7, 4.6 and 2.0 ps long, each within 0.28 ps from period to period (CI, read from its transistor runs' clk600) |
 | Power at typical | at most 8 mW | 4.31 mW with both outputs into 0.2 pF | extracted ring, loop bench at tt, pairs 5 to 14 (CI) |
-| Model against transistors, phase step | at most 20 % | 13.77 % (ss); 8.26 % (tt), 8.85 % (ff) | model against the extracted ring, loop bench, errors and natural intervals after a 60 ps step from lock at pair 15 (CI) |
-| Relock after 100 us of standby | at most 12 cycles | 3 cycles (ss); 2 (tt, ff) | model fitted at each corner to the benches on the extracted ring, with the first-period error and hold steps of its own restart runs, the first period run half on the held vctrl (CI) |
-| Restart from the wait at the mux (own rows) | first period within 300 ps of the settled one | 217.9 ps (tt); 186.3 (ss), 209.6 (ff), 156.8 slow and cold, 167.8 fast and hot | extracted ring, loop open: the loop bench's restart at tt, ss and ff, the restart bench at the crossings (CI) |
+| Model against transistors, phase step | at most 20 % | 13.59 % (ss); 8.14 % (tt), 8.76 % (ff) | model against the extracted ring, loop bench, errors and natural intervals after a 60 ps step from lock at pair 15 (CI) |
+| Relock after 100 us of standby | at most 12 cycles | 3 cycles (ss); 2 (tt, ff), counted from the first comparison after the wake, which follows the write that clears sleep by 5 reference cycles. Counted from that write, the wake takes 8 cycles at ss and 7 at tt and ff, over the 6 of the stretch row | model fitted at each corner to the benches on the extracted ring, with the first-period error and hold steps of its own restart runs, the first period run half on the held vctrl (CI) |
+| Restart from the wait at the mux (own rows) | first period within 300 ps of the settled one | 217.9 ps (tt); 186.3 (ss), 209.6 (ff), 156.9 slow and cold, 167.9 fast and hot | extracted ring, loop open: the loop bench's restart at tt, ss and ff, the restart bench at the crossings (CI) |
 | Loop capacitor droop over 100 us of standby (own rows) | within 6 mV (0.3 nA on 5 pF) | 2.48 mV fast and hot at 1.71 V; 1.93 mV (ss) | model's equation on the leakage of the hold bench over 0.5 to 1.2 V, loop capacitor alone, schematic (CI) |
 | Wake on transistors, pump pulse and relock (own rows) | at most 1 ns, at most 12 cycles | 0.393 ns (ss) and 3 cycles (ff) after 0.46 us of standby; the model's first error 20.3, 10.0 and 26.0 ps from the transistors' at tt, ss and ff, missed at ff against 25 ps | extracted ring, wake bench of `bench/long.toml`, outside CI (`doc/long_runs.rst`) |
 | Cold start with band search | at most 20 us | 15.43 us (tt) | model, through the logic's own bench (CI) |
 | Integrated jitter, 10 kHz to 25 MHz | at most 10 ps | 1.45 ps (tt), an estimate | model fitted to the extracted ring (CI) |
 | Logic bench failures, reset test | 0, 0 | 0, 0 | RTL against the model in Icarus (CI) |
-| Mux path skew (own row) | at most 8 ps | 6.1 ps (ss); 7.53 ps fast and hot at 1.71 V; 9.72 ps slow and cold, missed | extracted ring, paths bench (CI) |
+| Mux path skew (own row) | at most 8 ps | 6.11 ps (ss); 7.54 ps fast and hot at 1.71 V; 9.73 ps slow and cold, missed | extracted ring, paths bench (CI) |
 | Early capture window (own row) | at least 400 ps | 337.1 ps (ff), missed; 396.9 ps (tt), 382.7 ps (ss) | extracted ring, capture bench (CI) |
 | Detector enable, runt on refgate (own row) | at most 100 mV | 0.76 mV (worst of the corners and crossings) | extracted ring, cmpsync bench (CI) |
 | Fast first pair after a release (own rows) | no flag on the first pair, a flag on the second | met at tt, ss, ff and both crossings | extracted ring, pfd_bound bench (CI) |
-| Routing, slack at slow and fast corners | no violation, no negative slack | 0 violations; 0.618 ns (slow), 0.158 ns (fast) | routed logic with OpenRCX parasitics, the kit's stock OpenROAD flow (flow bench, `signoff sim` on 23 December 2026, `doc/logic_flow.rst`) |
+| Routing, slack at slow and fast corners | no violation, no negative slack | 0 violations; 0.576 ns (slow), 0.180 ns (fast) | routed logic with OpenRCX parasitics, the kit's stock OpenROAD flow (flow bench, CI; `doc/logic_flow.rst`) |
 
-CI means the last clean-clone run of `.ci/run` on this machine, of this tree but for its documents and the captions of its pictures, on 25 December 2026 (make check 2922 s and 361.7 CPU-minutes on 8 cores with nothing beside it). In it `signoff run signoff/ring.toml` ended SIGNOFF PASS and `signoff run signoff/thalm.toml` ended SIGNOFF OPEN: every failing item was on the pending list, and every fault was caught. It runs every bench at tt (1.80 V, 25 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), the crossing rows slow and cold (ss, 1.71 V, -40 C) and fast and hot at low supply (ff, 1.71 V, 125 C), with 20 fixed-seed mismatch samples for the duty rows and 10 for the static error. Its report is `build/signoff/thalm/spec/table.md`. The reference-stop run is recorded in `doc/long_runs.rst`, the passive crossings in `doc/crossings.rst`, the ring's temperature design in `doc/ring_bias.rst`, the model in `doc/model.rst`, the time-step checks in `doc/loop_time_step.rst`, and each design failure with its cause and fix under `doc/failures/`.
+CI means the last clean-clone run of `.ci/run` on this machine, of this tree but for its documents and the captions of its pictures, on 25 December 2026 (make check 3755 s and 479.6 CPU-minutes on 8 cores with nothing beside it). In it `signoff run signoff/ring.toml` ended SIGNOFF PASS and `signoff run signoff/thalm.toml` ended SIGNOFF OPEN: every failing item was on the pending list, and every fault was caught. It runs every bench at tt (1.80 V, 25 C), ss (1.71 V, 125 C, passives high) and ff (1.89 V, -40 C, passives low), the crossing rows slow and cold (ss, 1.71 V, -40 C) and fast and hot at low supply (ff, 1.71 V, 125 C), with 20 fixed-seed mismatch samples for the duty rows and 10 for the static error, at the corners and at both crossings. Its report is `build/signoff/thalm/spec/table.md`. The reference-stop run is recorded in `doc/long_runs.rst`, the passive crossings in `doc/crossings.rst`, the ring's temperature design in `doc/ring_bias.rst`, the model in `doc/model.rst`, the time-step checks in `doc/loop_time_step.rst`, and each design failure with its cause and fix under `doc/failures/`.
 
 ![Ring tuning by band at tt, extracted ring, ring bench of the CI run](doc/tuning_tt.png)
 
@@ -143,12 +145,13 @@ Both commands install the Python packages that the scripts import on first use. 
 Every item below stands in `signoff/pending` with its figure and reason.
 
 - The early capture window is 337 to 397 ps on the extracted ring against the project's own 400 ps, at the corners and at every crossing, so a natural edge 400 ps late is not injected cleanly (slow_start). Three attempts are recorded.
-- The path skew reads 9.72 ps slow and cold on the extracted ring, against the project's own 8 ps. The excess is in the mux, where the reference path is charged only after sel rises, and three attempts in refbuf and the gates could not lift it without pushing fast and hot over 8 ps.
+- The pump trim's range runs out in three of pfd_pump's 50 samples: the search, on each sample's own arbiter, ends at +15 in ss samples 3 and 7 and in sample 3 fast and hot at 1.71 V (static error 9.1 to 11.4 ps), which the logic reports as a failed calibration. The arbiter's flip point spreads from -9.75 to +10.25 ps over the samples, and the wider trim waits for the spur calibration.
+- The path skew reads 9.73 ps slow and cold on the extracted ring, against the project's own 8 ps. The excess is in the mux, where the reference path is charged only after sel rises, and three attempts in refbuf and the gates could not lift it without pushing fast and hot over 8 ps.
 - A lost reference moves vctrl 31 to 33 mV against the project's own 5 mV, and one bounded pulse is the floor.
 - The transistor wake has run at tt, ss and ff after 0.46 us with the ring stopped (longest pump pulse 0.393 ns, relock within 3 cycles), and the model's first wake error lies 20.3, 10.0 and 26.0 ps from the transistors', 1.0 ps over the project's 25 ps at ff after three attempts. The restart bench stops the ring for 40 ns, the wake for 0.46 us, and the off band plates have no DC level.
 - The logic's recoveries have run on transistors with the logic co-simulated: the loss of lock at tt, ss and ff (relock in 3, 4 and 3 cycles) and a reference stopped for 100 ns and for 2 us at tt (relock in 1 cycle), in which clk600 stops for 33 ns while refdet's timer runs and then runs free within 0.32 % of its locked frequency. The reference stop has not run at ss or ff, and recalibration after two failed wakes has not run on transistors.
 - The settling run from the preset code with a phase error runs in `make long` (bench `settle`), not beside the transistor run in CI, so the three settling rows are not measured there yet.
-- make check takes 362 CPU-minutes on the extracted ring (49 minutes on 8 cores), more than the 150 that a 2-core machine allows; the loop (95) and the model (63) take the most.
+- make check took 3755 s and 480 CPU-minutes on the extracted ring in the last run, over the 60 minutes on 8 cores and the 150 CPU-minutes that a 2-core machine allows; the loop (113), pfd_pump (109) and the model (78) take the most.
 - One mismatch sample of pfd_pump (ss, sample 2) reaches another pump operating point under ngspice's KLU solver (335.5 ps static error, against 1.90 ps under the sparse solver that the deck benches keep). Which state a part takes from power-up has not been simulated.
 
 Limits of the benches, under which no row fails:

@@ -28,22 +28,27 @@ The source column says what was simulated. In "extracted ring" the ring is its e
 | Highest band reaches 660 MHz | at least 660 MHz | 947.4 | 730.3 | 1241 | met | extracted ring |
 | Adjacent bands overlap (least pair) | at least 10 % | 77.47 | 70.12 | 82.03 | met | extracted ring |
 | 200 MHz duty cycle, mean +/- 3 sigma (20 samples) | 48 to 52 % | 50.07 to 50.88 | 50.32 to 51.26 | 50 to 50.68 | met | extracted ring |
-| Static phase error after trim (worst of 10 samples) | at most 20 ps | 2.081 | 11.34 | 3.323 | met | extracted ring |
+| Static phase error after trim (worst of 10 samples) | at most 20 ps | 10.28 | 11.41 | 10.16 | met | extracted ring |
 | Loop locks on transistors at typical | at least 1 | 1 | n/a | n/a | met | extracted ring |
 | Loop locks on transistors | at least 1 | 1 | 1 | 1 | met | extracted ring |
-| Reference spur, locked run | at most -35 dBc | -42.52 | -35.49 | -47.42 | met | extracted ring |
-| Power, locked, outputs loaded | at most 8 mW | 4.314 | n/a | n/a | met | extracted ring |
-| Model against transistors, phase step | at most 20 % | 8.26 | 13.77 | 8.85 | met | model |
-| Relock after 100 us standby, to 50 ps | at most 12 cycles | 2 | 3 | 2 | met | model |
-| Relock after 100 us standby, stretch | at most 6 cycles | 2 | 3 | 2 | met (stretch) | model |
+| Reference spur, locked run | at most -35 dBc | -42.52 | -35.49 | -47.41 | met | extracted ring |
+| Power, locked, outputs loaded | at most 8 mW | 4.313 | n/a | n/a | met | extracted ring |
+| Model against transistors, phase step | at most 20 % | 8.14 | 13.59 | 8.76 | met | model |
+| Settling run (behavioural ring and dividers fitted at the corner, logic co-simulated) holds twelve ring cycles in every period and its last ten errors within 50 ps | at least 1 | not measured | not measured | not measured | open | extracted ring |
+| Settling run starts from the preset code with a phase error | at least 50 ps | not measured | not measured | not measured | open | extracted ring |
+| Settling run ends with the error within 3 ps of its static value | at most 3 ps | not measured | not measured | not measured | open | extracted ring |
+| Relock after 100 us standby, to 50 ps | at most 12 cycles | 2 | 3 | 2 | met, from the first comparison | model |
+| Relock after 100 us standby, stretch | at most 6 cycles | 2 | 3 | 2 | met (stretch), from the first comparison | model |
 | Cold start with band search, to lock | at most 20 us | 15.43 | 15.43 | 15.43 | met | model |
 | Integrated jitter 10 kHz to 25 MHz, estimate | at most 10 ps | 1.452 | 1.348 | 1.413 | met | model, estimate |
 | Integrated jitter, stretch | at most 8 ps | 1.452 | 1.348 | 1.413 | met (stretch) | model, estimate |
 | Logic bench failures, model in the loop | at most 0 | 0 | n/a | n/a | met | logic |
 | Unknown outputs after reset, Icarus | at most 0 | 0 | n/a | n/a | met | logic |
 | Routing and DRC violations, stock flow | at most 0 | 0 | n/a | n/a | met | logic |
-| Worst setup or hold slack, slow corner | at least 0 ns | 0.618 | n/a | n/a | met | logic |
-| Worst setup or hold slack, fast corner | at least 0 ns | 0.158 | n/a | n/a | met | logic |
+| Worst setup or hold slack, slow corner | at least 0 ns | 0.576 | n/a | n/a | met | logic |
+| Worst setup or hold slack, fast corner | at least 0 ns | 0.18 | n/a | n/a | met | logic |
+
+Relock is counted from the first comparison after the wake, which follows the write that clears sleep by 5 reference cycles: one to leave STANDBY, 2 in PARK, one in RELEASE and the cycle in CLOSE in which the first pair is compared. Counted from that write, the error stays within 50 ps after 7 (tt), 8 (ss), 7 (ff) reference cycles, within the 12 cycles of the binding row and beyond the 6 cycles of the stretch row.
 
 ### Design rows
 
@@ -51,6 +56,10 @@ These rows are the design's own and cover the cases that the specification's row
 
 | Row | Limit | tt | ss | ff | Status | Source |
 |---|---|---|---|---|---|---|
+| Cold start on the fitted model misses no check of the logic bench, a trim off its rails and no calibration failure among them | at most 0 | 0 | 0 | 0 | met | model |
+| Static phase error at the code that pump_trim's rule reaches on the arbiter's captured decisions (worst of 10 samples) | at most 20 ps | 10.28 | 11.41 | 10.16 | met | extracted ring |
+| Static phase error at the code that pump_trim's rule reaches, slow and cold (worst of 10 samples) | at most 20 ps | n/a | 10.05 | n/a | met | extracted ring |
+| Static phase error at the code that pump_trim's rule reaches, fast and hot at 1.71 V (worst of 10 samples) | at most 20 ps | n/a | n/a | 9.56 | met | extracted ring |
 | Ring cycles per reference period with injection on | exactly 12 cycles | 12 | 12 | 12 | met | extracted ring |
 | Early reference still injected in full | at least 400 ps | 396.9 | 382.7 | 337.1 | open | extracted ring |
 | Late reference still injected in full | at least 700 ps | 1027 | 1062 | 990.4 | met | extracted ring |
@@ -62,15 +71,15 @@ These rows are the design's own and cover the cases that the specification's row
 | Captured arbiter bit follows the sign, both orders | at least 1 | 1 | 1 | 1 | met | schematic |
 | Dump node within 10 mV of vctrl over 0.5 to 1.2 V | at most 10 mV | 4.032 | 3.717 | 4.902 | met | schematic |
 | Guard within 10 mV of vctrl over 0.5 to 1.2 V | at most 10 mV | 0.4072 | 0.688 | 0.4977 | met | schematic |
-| Mux path difference less gate path difference | at most 8 ps | 2.54 | 6.1 | 3.62 | met | extracted ring |
+| Mux path difference less gate path difference | at most 8 ps | 2.53 | 6.11 | 3.61 | met | extracted ring |
 | No runt on refgate when cmp_en rises from 1.9 ns before to 1.5 ns after ref falls | at most 100 mV | 0.4724 | 0.4894 | 0.4518 | met | schematic |
 | The first reference edge after cmp_en passes, and cmp_on falls with cmp_en | at least 1 | 1 | 1 | 1 | met | schematic |
 | Preset settles 5 pF to half a tap within 1 us | at least 1 | 1 | 1 | 1 | met | schematic |
-| First error of the transistor run's measured window within 3 ps of the error it settles to | at most 3 ps | 0.19 | 0.2 | 0.38 | met | extracted ring |
+| First error of the transistor run's measured window within 3 ps of the error it settles to | at most 3 ps | 0.19 | 0.25 | 0.45 | met | extracted ring |
 | Twelve ring cycles in every period after a release from the wait at the mux, loop open (AB4) | at least 1 | 1 | 1 | 1 | met | extracted ring |
 | First period after the wait at the mux against the settled one, inside the pulse bound's shortest window (AB4) | at most 300 ps | 217.9 | 186.3 | 209.6 | met | extracted ring |
-| First period after the wait at the mux against the settled one, slow and cold | at most 300 ps | n/a | 156.8 | n/a | met | extracted ring |
-| First period after the wait at the mux against the settled one, fast and hot at 1.71 V | at most 300 ps | n/a | n/a | 167.8 | met | extracted ring |
+| First period after the wait at the mux against the settled one, slow and cold | at most 300 ps | n/a | 156.9 | n/a | met | extracted ring |
+| First period after the wait at the mux against the settled one, fast and hot at 1.71 V | at most 300 ps | n/a | n/a | 167.9 | met | extracted ring |
 | Twelve ring cycles in every period after a release from the wait at the mux, slow and cold | at least 1 | n/a | 1 | n/a | met | extracted ring |
 | Twelve ring cycles in every period after a release from the wait at the mux, fast and hot at 1.71 V | at least 1 | n/a | n/a | 1 | met | extracted ring |
 | Loop capacitor alone moved by the hold's leakage over 100 us of standby, worst over 0.5 to 1.2 V, 0.3 nA on 5 pF at most | -6 to 6 mV | -0.0478 | 1.934 | -0.0619 | met | model |
@@ -113,8 +122,8 @@ These rows are the design's own and cover the cases that the specification's row
 | Ring cycles in the first period after a release, fast and hot at 1.71 V | exactly 12 cycles | n/a | n/a | 12 | met | extracted ring |
 | sel falls ahead of n4's forced edge after the restart injection, slow and cold | at least 50 ps | n/a | 176.6 | n/a | met | extracted ring |
 | sel falls ahead of n4's forced edge after the restart injection, fast and hot at 1.71 V | at least 50 ps | n/a | n/a | 277.1 | met | extracted ring |
-| Mux path difference less gate path difference, slow and cold | at most 8 ps | n/a | 9.72 | n/a | open | extracted ring |
-| Mux path difference less gate path difference, fast and hot at 1.71 V | at most 8 ps | n/a | n/a | 7.53 | met | extracted ring |
+| Mux path difference less gate path difference, slow and cold | at most 8 ps | n/a | 9.73 | n/a | open | extracted ring |
+| Mux path difference less gate path difference, fast and hot at 1.71 V | at most 8 ps | n/a | n/a | 7.54 | met | extracted ring |
 | 200 MHz duty cycle, mean +/- 3 sigma, slow and cold (20 samples) | 48 to 52 % | n/a | 49.29 to 50.35 | n/a | met | extracted ring |
 | 200 MHz duty cycle, mean +/- 3 sigma, fast and hot at 1.71 V (20 samples) | 48 to 52 % | n/a | n/a | 50.25 to 51.02 | met | extracted ring |
 | 600 MHz duty cycle, mean +/- 3 sigma, slow and cold (20 samples) | 47 to 53 % | n/a | 47.98 to 50.56 | n/a | met | extracted ring |
@@ -130,6 +139,9 @@ These rows are the design's own and cover the cases that the specification's row
 
 These rows are on the pending list and are not signed off:
 
+- Settling run (behavioural ring and dividers fitted at the corner, logic co-simulated) holds twelve ring cycles in every period and its last ten errors within 50 ps: not built in CI: the loop bench prints no settle_locked.
+- Settling run starts from the preset code with a phase error: not built in CI: the loop bench prints no settle_first_error_abs_ps; make long's settle bench started from -163.9, -84.6 and -82.3 ps at tt, ss and ff (design review AD1).
+- Settling run ends with the error within 3 ps of its static value: not built in CI: the loop bench prints no settle_residual_ps; make long's settle bench has no residual figure of this definition (design review AD1).
 - Early reference still injected in full: 396.9 ps at tt, 382.7 ps at ss, 337.1 ps at ff in the last clean-clone CI run, on the extracted ring (limit 400 ps; 347.1, 390.9 and 360.0 ps on the schematic), after three attempts: (1) sel from the divider after tapbuf, 119.8 ps at ss; (2) sel raised from n4's fall ahead of tapbuf, 305, 335 and 323 ps at ss, tt and ff; (3) a make-before-break select handover in the mux, 394.0, 390.4 and 378.8 ps at ss, tt and ff, the best figures.
 - Clean injection with the natural edge 400 ps late: 0 at tt, ss and ff: a natural edge 400 ps late is capture_early's case at 400 ps, so it moves with the three attempts listed there, and that period is not injected cleanly.
 - Early reference still injected in full, slow and cold: 398.8 ps at ss, 1.71 V, -40 C on the extracted ring (387.8 ps on the schematic): the case and the three attempts of capture_early.
@@ -166,7 +178,7 @@ The top subcircuit only wires the blocks. The controls come from the logic's reg
 | pump_en | in | Charge pump enable |
 | hold_n | in | Hold switch, closed when high |
 | preset_en | in | Connects the preset DAC to vctrl |
-| early | out | Arbiter decision, read by the trim search |
+| early | out | Arbiter decision, high when the feedback edge reached the detector first, held for a reference period. The trim search counts it low as feedback late |
 | in_window | out | Phase error inside the lock window |
 | ref_lost | out | Reference lost. It opens the hold switch and stops the pump without a clock |
 | vctrl | inout | Loop capacitor node, for probing only |
