@@ -442,7 +442,7 @@ one mismatch sample follows the solver"), and the mismatch benches are judged on
 they were judged on before. Each deck below was run
 twice by hand at tt, one thread each, side by side, once as the clean-clone CI run of
 24 December 2026 wrote it (default sparse solver) and once with ``.option klu`` added. The
-runs are scratch copies under ``/work/runs/klu``, outside the tree.
+runs are scratch copies in a folder outside the tree.
 
 .. list-table::
    :header-rows: 1
@@ -487,7 +487,7 @@ wrote the same spectra, byte for byte, as with the sparse solver alone. A test c
 noise deck selects the sparse solver ahead of its noise analysis. The restart bench, which took
 KLU on its own before, now takes it with the other Python benches.
 
-The clean-clone run with KLU in every deck (``/work/ci5``, shared with one recovery run) took
+The clean-clone run with KLU in every deck (shared with one recovery run) took
 3278 s and 377.9 CPU-minutes for make check and failed row ``static_phase_error`` on pfd_pump's
 ss sample 2 alone (335.5 ps); its loop, model and restart figures were those of the run before
 at tt and ss, and within 0.5 % at ff.

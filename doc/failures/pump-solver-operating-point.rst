@@ -2,7 +2,7 @@ Pump current of one mismatch sample follows the solver
 ======================================================
 
 With ngspice's KLU solver in every deck of the sign-off run (clean-clone run of 24 December
-2026, ``/work/ci5``), pfd_pump's sample 2 at ss read a static error of 335.5 ps, with the pump
+2026), pfd_pump's sample 2 at ss read a static error of 335.5 ps, with the pump
 at 186.6 uA up and 216.5 uA down, the trim search at its bottom rail (-16) and an untrimmed
 error of -173.1 ps. The same sample with the default sparse solver reads 1.90 ps, 142.9 and
 154.0 uA, trim -10 and -25.0 ps, in the run before and in a run by hand of the same deck. The
