@@ -120,3 +120,10 @@ Sign-off
 deck and Magic's rules, LVS against the ring and its starving bias, and extraction. Its
 planted fault ``bank_plate_open`` moves the via of each band switch's drain riser off the
 capacitor's plate, which LVS finds.
+
+Signoff's KLayout deck is the kit's ``sky130A_mr.drc``. The kit's other KLayout deck,
+``sky130A.lydrc``, has its front-end rules switched off as installed. Run on the drawing
+from a scratch copy with them switched on, it finds every poly contact enclosed by its npc
+and poly (licon.15, licon.8), because each resistor head's 2.0 um contact stands 0.08 um
+inside the poly's outer end and 0.175 um inside the npc. The same run still reports the
+items listed under Known issues in the README.

@@ -124,6 +124,17 @@ Both commands install the Python packages that the scripts import on first use. 
 | `make dev-loop TRANSISTOR=ring,divider` | the loop with the named blocks on transistors and the rest behavioural |
 | `python3 bench/crossings.py ring --process ss --res low --cap low --vdd 1.71 --temp 125` | a bench at a crossing that the corners can't express |
 
+## Known issues
+
+The kit's KLayout deck `sky130A.lydrc`, with its front-end rules switched on (they are off as installed) and run on the drawn ring from a scratch copy, reports the items below, which `signoff` does not. None of them has been worked on yet.
+
+| Item | Count | Where |
+|---|---|---|
+| `ring:drc:ring/capm.10` | 1290 | The twenty band capacitors' MIM plates run over the stages and cross diffusion and tap edges (ten cross n-well edges too), and one of the bias's two filter capacitors crosses an n-well edge. The rule forbids a plate to straddle any of them. |
+| `ring:drc:ring/licon.7` | 16 | The sixteen resistor-head contacts (0.19 um wide) of the starving bias. The deck applies the tap enclosure rule to every contact that is not 0.17 um wide, and these contacts lie on poly, not tap. |
+| `ring:drc:ring/capm.3` | 5 | Metal 2 edges 0.1 um from a MIM plate's edge, under the band capacitors. The deck asks for metal 2 around the plate, whose bottom plate here is metal 3. |
+| `ring:drc:ring/capm.8` | 1 | A metal 1 to metal 2 via within 0.14 um of a MIM plate's edge, at (33.6, 3.0) um. |
+
 ## Layout of the repository
 
 | Folder | Contents |
