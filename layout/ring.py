@@ -215,8 +215,9 @@ class Drawing:
         ends = []
         # Keep each head's 2.0 um contact 0.08 um inside the poly's outer end and 0.175 um
         # inside the npc, against the body, for the poly and npc enclosure of poly contacts
-        for start, contact in ((x0, x0 + 0.08), (x2, x2)):
-            self.box("licon", contact, y - 0.095, contact + 2.0, y + 0.095)
+        contact = 2.0
+        for start, inner in ((x0, x0 + head - contact), (x2, x2)):
+            self.box("licon", inner, y - 0.095, inner + contact, y + 0.095)
             self.box("li", start, y - half, start + head, y + half)
             rows = [0.0] if width < 0.5 else [-0.18, 0.18]
             for offset in rows:

@@ -461,7 +461,7 @@ def render(root):
         f"{run_words(paths['ring'], reports['ring'], 'signoff run signoff/ring.toml')}. "
         f"Its layout measures {area:.1f} um2. Signoff's DRC {'is clean' if drc == 'pass' else 'ended ' + drc}, "
         f"and LVS {'matches the schematic' if lvs == 'pass' else 'ended ' + lvs}. "
-        f"Known issues in the README lists the rules of the kit's other KLayout deck that the drawing still breaks.",
+        f"Known issues in the README lists what the kit's other KLayout deck still reports on the drawing.",
         "",
         *table(["Row", "Limit", *ring_names, "Status", "Source"],
                [(row["label"], row["limit"], *[row["cells"][name] for name in ring_names], row["status"], row["source"])

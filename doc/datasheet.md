@@ -150,7 +150,7 @@ These rows are on the pending list and are not signed off:
 
 ## Ring block
 
-The ring is drawn and signed off as a block of its own. Its figures come from the last `signoff run signoff/ring.toml` (signoff 1.6c), which ended SIGNOFF PASS. Its layout measures 8231.3 um2. Signoff's DRC is clean, and LVS matches the schematic. Known issues in the README lists the rules of the kit's other KLayout deck that the drawing still breaks.
+The ring is drawn and signed off as a block of its own. Its figures come from the last `signoff run signoff/ring.toml` (signoff 1.6c), which ended SIGNOFF PASS. Its layout measures 8231.3 um2. Signoff's DRC is clean, and LVS matches the schematic. Known issues in the README lists what the kit's other KLayout deck still reports on the drawing.
 
 | Row | Limit | tt | ss | ff | ss_cold | Status | Source |
 |---|---|---|---|---|---|---|---|
